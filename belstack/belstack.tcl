@@ -1,0 +1,11 @@
+package require Tcl 8.6
+package provide belstack 0.1
+
+namespace eval ::belstack {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {units toml kit spec ngspice table tables main} {
+    source [file join $::belstack::home $part.tcl]
+}
+unset part

@@ -1,0 +1,75 @@
+namespace eval ::belstack::kit {
+    variable folders {sky130 sky130A}
+}
+
+proc ::belstack::kit::folder {kit} {
+    variable folders
+    global env
+    if {![dict exists $folders $kit]} {
+        error "$kit is not a kit that belstack sizes for (known: [join [dict keys $folders] {, }])"
+    }
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set, so $kit cannot be found"
+    }
+    set folder [file join $env(PDK_ROOT) [dict get $folders $kit]]
+    if {![file readable [file join $folder libs.tech combined sky130.lib.spice]]} {
+        error "$kit is not installed under $env(PDK_ROOT)"
+    }
+    return $folder
+}
+
+proc ::belstack::kit::library {kit} {
+    file join [folder $kit] libs.tech combined sky130.lib.spice
+}
+
+# the kit's device names in a netlist
+proc ::belstack::kit::cell {kit device} {
+    return sky130_fd_pr__$device
+}
+
+# length and width range in um of a device's model bins, read from the kit's model file;
+# a finger outside it has no model in ngspice
+proc ::belstack::kit::bins {kit device} {
+    set path [file join [folder $kit] libs.tech combined continuous models_fet.spice]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set name [cell $kit $device]
+    if {![regexp -indices -line "^\\.subckt\\s+$name\\s" $text start]} {
+        error "$path has no subcircuit $name"
+    }
+    set body [string range $text [lindex $start 0] end]
+    set body [string range $body 0 [string first "\n.ends" $body]]
+    set ranges {}
+    foreach key {lmin lmax wmin wmax} {
+        set values [regexp -all -inline -- "\\m$key\\s*=\\s*(\[0-9.eE+-\]+)" $body]
+        if {![llength $values]} {
+            error "$path: no $key in the bins of $name"
+        }
+        set numbers {}
+        foreach {match value} $values { lappend numbers [expr {$value * 1e6}] }
+        set pick [expr {[string match *min $key] ? "min" : "max"}]
+        dict set ranges $key [expr "$pick\([join $numbers ,]\)"]
+    }
+    return $ranges
+}
+
+# the corners of a specification's limits file, as dicts with name process vdd temp res cap
+proc ::belstack::kit::corners {document} {
+    set corners {}
+    foreach corner [::belstack::toml::tables $document corner] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "a corner has no $key"
+            }
+        }
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} { dict set corner $key typical }
+        }
+        if {[dict get $corner process] ni {tt ss ff sf fs}} {
+            error "corner [dict get $corner name] has process [dict get $corner process], not one of tt ss ff sf fs"
+        }
+        lappend corners $corner
+    }
+    return $corners
+}

@@ -1,0 +1,47 @@
+namespace eval ::belstack {
+    variable usage {usage: belstack COMMAND ...
+  spec SPEC [--out FOLDER]      check a spec and write it, in SI units, to FOLDER/BLOCK.tcl (build/spec)
+  tables SPEC [--out FOLDER]    sweep the kit's nfet_01v8 and pfet_01v8 at the spec's corners into FOLDER (build/gmid)}
+}
+
+proc ::belstack::options {arguments defaults} {
+    set positional {}
+    set options $defaults
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        if {[string match --* $word]} {
+            set key [string range $word 2 end]
+            if {![dict exists $defaults $key] || ![llength $arguments]} {
+                error "unknown option or missing value: $word"
+            }
+            set arguments [lassign $arguments value]
+            dict set options $key $value
+        } else {
+            lappend positional $word
+        }
+    }
+    list $positional $options
+}
+
+proc ::belstack::main {arguments} {
+    variable usage
+    set arguments [lassign $arguments command]
+    switch -- $command {
+        spec {
+            lassign [options $arguments {out build/spec}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set spec [::belstack::spec::read [lindex $positional 0]]
+            puts "spec: wrote [::belstack::spec::write $spec [dict get $options out]]"
+        }
+        tables {
+            lassign [options $arguments {out build/gmid}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set spec [::belstack::spec::read [lindex $positional 0]]
+            set paths [::belstack::tables::build $spec [dict get $options out]]
+            puts "tables: wrote [llength $paths] tables to [dict get $options out]"
+        }
+        default {
+            error $usage
+        }
+    }
+}
