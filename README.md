@@ -1,0 +1,83 @@
+# belstack
+
+belstack is a Tcl sizing tool for stacked thin-oxide switches on SKY130, together with the blocks that it sizes. A stack of nfet_01v8 devices, each in its own isolated p-well inside a deep n-well, holds a supply above the 1.8 V rating of one device, and a gate network, a level-shifting driver and an MCML trigger fire it from the 1.8 V core. The first block, `stack_switch`, holds 5.0 V on a 1 pF load with four devices and discharges it on command. The circuit follows the stacked-MOSFET switch of the dissertation "High frequency devices and circuit modules for biochemical microsystems" (Sections 3.2.2 and 3.4.2).
+
+The tool reads a spec, builds device tables from the kit's models, and will size the block and write its netlists, benches and layout. So far the spec reader and the device tables exist. No view of the block is built yet, so the sign-off run ends open.
+
+## Use
+
+On a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Tcl 8.6, make and the sign-off command `signoff`:
+
+    make          # builds every view of stack_switch that exists so far
+    make test     # runs the tests; the last line reads "N passed, N failed"
+
+`.ci/run` installs the Debian packages that the project uses, runs `make test`, rebuilds the device tables once with `make tables`, runs `make` and the whole sign-off, and prints the open items. It fails with the name of any tool that is missing.
+
+## Sign-off
+
+`signoff` is a tool that the project needs and does not contain. `signoff run signoff/stack_switch.toml` judges the block against the specification, whose corners and rows are locked in `signoff/stack_switch.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While rows, cells or faults are not met or not built, the run ends with SIGNOFF OPEN and lists them from `signoff/pending`, which may only drop or narrow rows of the locked list or add rows whose reason starts with 'tool:'. Rows under `belstack:` are the project's own open items.
+
+## Tool
+
+The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each step is a subcommand and a Makefile target.
+
+| step | command | target | writes |
+|---|---|---|---|
+| spec | `belstack spec SPEC [--out FOLDER]` | `make spec` | `build/spec/BLOCK.tcl`, the checked spec in SI units |
+| tables | `belstack tables SPEC [--out FOLDER]` | `make tables` | `build/gmid/DEVICE_PROCESS_TEMP.tsv` |
+
+`make update-tables` copies rebuilt tables into `data/gmid/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds the committed tables equal to the rebuilt ones.
+
+### Spec
+
+A spec is a Tcl dict in `spec/BLOCK.spec`, with a unit on every quantity.
+
+| key | example | meaning |
+|---|---|---|
+| block | `stack_switch` | cell name |
+| kit | `sky130` | process kit, installed under `$PDK_ROOT` |
+| hv | `{5.0 V}` | held supply |
+| load | `{1 pF}` | load capacitance |
+| vdd | `{min {1.62 V} max {1.98 V}}` | core supply range |
+| corners | `{tt ss_hot ...}` | corners by name, every corner of the limits file |
+| limits | `signoff/stack_switch.limits.toml` | the locked specification that defines the corners |
+
+A missing or unknown key, a wrong unit, a kit that is not installed, a corner that the limits file does not define or leaves out, and a corner whose supply lies outside the range are refused with a message that names the key, and nothing is written.
+
+### Device tables
+
+`belstack tables` sweeps nfet_01v8 and pfet_01v8 at every process and temperature of the spec's corners. Each table holds one finger of width `wf` with its own drain and source diffusions (0.29 um long, as the kit's device generator draws them), over these axes:
+
+| axis | values |
+|---|---|
+| l (um) | 0.15 0.18 0.25 0.35 0.5 1 2 4 |
+| wf (um) | 0.42 1 2 3 5 7 |
+| vds (V) | 0.05 0.2 0.5 0.9 1.25 1.6 2 |
+| vgs (V) | 0 to 2 in steps of 0.1 |
+
+| column | unit | source |
+|---|---|---|
+| id_w | uA/um | drain terminal current, DC sweep |
+| gm_id, gds_id | 1/V | AC at low frequency over id |
+| vth | V | the model's threshold at the bias, positive for both types |
+| cgg_w, cgs_w, cgd_w, cdb_w | fF/um | AC at 1e6 rad/s: dQg/dVg, -dQg/dVs, -dQg/dVd, -dQb/dVd, overlaps and junctions included |
+
+Voltages are magnitudes with source and body at 0 V. The off-current is `id_w` at vgs = 0. The runs set gmin to 1e-21 S, because ngspice's default of 1e-12 S across each junction adds a picoampere at 1.25 V, which is more than the whole off-current of a cold device. Drain currents under 1e-17 A are within the runs' numerical noise and are written as 1e-17 A.
+
+Every length and finger width of the grid lies within the kit's model bins, which the tool reads from the model file. The netlists will write a stacked device as fingers of a width that the tables hold, multiplied with `m` on the kit device, because the kit's subcircuits use a `mult` parameter only in their mismatch terms and ignore it otherwise without a word.
+
+Inside the tool, `::belstack::table::lookup` interpolates a table at any point of its grid, in log for `id_w` and linearly for the rest, and refuses a point outside the grid with the axis named. Each ngspice run has its own folder and one thread, and as many runs go at once as there are cores (`BELSTACK_WORKERS` sets another count).
+
+## Tests
+
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, and one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance).
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| belstack/, bin/ | the tool |
+| spec/ | specs of the blocks |
+| data/gmid/ | device tables, generated by `belstack tables` and committed |
+| signoff/ | sign-off configuration, locked limits, open items |
+| tests/ | tcltest suites and `cases/`, the tests' own inputs |
