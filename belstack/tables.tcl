@@ -108,13 +108,12 @@ proc ::belstack::tables::rows {device folder log} {
                 if {![::belstack::units::number $value]} {
                     error "$where: '$value' is not a number"
                 }
-                if {![regexp {v(\d+)gd|x(\d+)g\.} $name -> current vth]} {
-                    error "$where: unknown vector $name"
-                }
-                if {$current ne ""} {
-                    dict set dc $b $r $current id [expr {-$sense * $value}]
+                if {[regexp {^i\(v(\d+)gd\)$} $name -> group]} {
+                    dict set dc $b $r $group id [expr {-$sense * $value}]
+                } elseif {[regexp {^@m\.x(\d+)g\.m[a-z0-9_]+\[vth\]$} $name -> group]} {
+                    dict set dc $b $r $group vth $value
                 } else {
-                    dict set dc $b $r $vth vth $value
+                    error "$where: unknown vector $name"
                 }
             }
         }
@@ -154,7 +153,11 @@ proc ::belstack::tables::rows {device folder log} {
                         error "the log lacks small-signal values at vds $vds, vgs $vgs, group $group"
                     }
                     set small [dict get $ac $b $r $group]
-                    set id [expr {max($floor, [dict get $dc $b $r $group id])}]
+                    set id [dict get $dc $b $r $group id]
+                    if {$id < -$floor} {
+                        error "the drain current at l $l, wf $wf, vds $vds, vgs $vgs flows the wrong way ($id A)"
+                    }
+                    set id [expr {max($floor, $id)}]
                     lappend rows [list $l $wf $vds $vgs \
                         [format %.4g [expr {$id / $wf / 1e-6}]] \
                         [format %.4g [expr {[dict get $small gm] / $id}]] \

@@ -74,6 +74,12 @@ test sweep-dc-garbled "a dc.txt with a value that is not a number is refused" -b
     list $failed [string match "*'1.2.3' is not a number*" $message]
 } -result {1 1}
 
+test sweep-dc-reversed "a drain current that flows the wrong way is refused" -body {
+    set copy [sweeptest::damaged nfet_01v8 {apply {lines {lreplace $lines 3 3 [regsub {^(\s*\S+\s+)-} [lindex $lines 3] {\1}]}}}]
+    lassign [sweeptest::rows nfet_01v8 $copy [lindex [sweeptest::run nfet_01v8] 1]] failed message
+    list $failed [string match "*flows the wrong way*" $message]
+} -result {1 1}
+
 test sweep-dc-missing "a run without dc.txt is refused" -body {
     lassign [sweeptest::rows nfet_01v8 [fresh sweep-empty] [lindex [sweeptest::run nfet_01v8] 1]] failed message
     set failed
