@@ -14,7 +14,7 @@ proc ::belstack::spec::read {path} {
     }
     set text [::read $f]
     close $f
-    if {[catch {dict size $text}] || [catch {llength $text}]} {
+    if {[catch {dict size $text}]} {
         error "spec $path: not a Tcl dict of keys and values"
     }
     set seen {}
