@@ -30,11 +30,15 @@ proc ::belstack::kit::cell {kit device} {
 # length and width range in um of a device's model bins, read from the kit's model file;
 # a finger outside it has no model in ngspice
 proc ::belstack::kit::bins {kit device} {
-    set path [file join [folder $kit] libs.tech combined continuous models_fet.spice]
-    set f [open $path]
+    binrange [file join [folder $kit] libs.tech combined continuous models_fet.spice] [cell $kit $device]
+}
+
+proc ::belstack::kit::binrange {path name} {
+    if {[catch {open $path} f]} {
+        error "cannot read $path"
+    }
     set text [read $f]
     close $f
-    set name [cell $kit $device]
     if {![regexp -indices -line "^\\.subckt\\s+$name\\s" $text start]} {
         error "$path has no subcircuit $name"
     }
@@ -42,12 +46,16 @@ proc ::belstack::kit::bins {kit device} {
     set body [string range $body 0 [string first "\n.ends" $body]]
     set ranges {}
     foreach key {lmin lmax wmin wmax} {
-        set values [regexp -all -inline -- "\\m$key\\s*=\\s*(\[0-9.eE+-\]+)" $body]
-        if {![llength $values]} {
+        set numbers {}
+        foreach {match value} [regexp -all -inline -- "\\m$key\\s*=\\s*(\[^\\s\]+)" $body] {
+            if {![::belstack::units::number $value]} {
+                error "$path: $key = $value in the bins of $name is not a number"
+            }
+            lappend numbers [expr {$value * 1e6}]
+        }
+        if {![llength $numbers]} {
             error "$path: no $key in the bins of $name"
         }
-        set numbers {}
-        foreach {match value} $values { lappend numbers [expr {$value * 1e6}] }
         set pick [expr {[string match *min $key] ? "min" : "max"}]
         dict set ranges $key [expr "$pick\([join $numbers ,]\)"]
     }

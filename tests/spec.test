@@ -32,6 +32,7 @@ foreach {case key} {
     unknown_corner corners
     corner_left_out corners
     vdd_below_corner corners
+    vdd_above_corner corners
     key_twice hv
     zero_hv hv
 } {

@@ -80,6 +80,16 @@ test sweep-dc-reversed "a drain current that flows the wrong way is refused" -bo
     list $failed [string match "*flows the wrong way*" $message]
 } -result {1 1}
 
+test sweep-floor "a drain current within the noise is written as the floor, one above it as it is" -body {
+    # rows 1 and 2 of the first block are l 0.15, wf 0.42, vds 0.05 at vgs 0 and 0.1
+    set copy [sweeptest::damaged nfet_01v8 {apply {lines {
+        set lines [lreplace $lines 1 1 [regsub {^(\s*\S+\s+)\S+} [lindex $lines 1] {\1 5e-18}]]
+        lreplace $lines 2 2 [regsub {^(\s*\S+\s+)\S+} [lindex $lines 2] {\1-3e-17}]
+    }}}]
+    lassign [sweeptest::rows nfet_01v8 $copy [lindex [sweeptest::run nfet_01v8] 1]] failed rows
+    list $failed [lindex $rows 0 4] [lindex $rows 1 4]
+} -result {0 2.381e-11 7.143e-11}
+
 test sweep-dc-missing "a run without dc.txt is refused" -body {
     lassign [sweeptest::rows nfet_01v8 [fresh sweep-empty] [lindex [sweeptest::run nfet_01v8] 1]] failed message
     set failed
@@ -108,6 +118,20 @@ test sweep-outside-bins "a finger outside the kit's bins is refused before any r
     set ::belstack::tables::grid $saved
     list $failed $message
 } -result {1 {tables: nfet_01v8 with l 0.1 um and finger 0.42 um lies outside the kit's bins}}
+
+test sweep-binrange-orders "the bin range is the least minimum and the greatest maximum, in either order of the bins" -body {
+    set path [file join [fresh binrange] models.spice]
+    set f [open $path w]
+    puts $f ".subckt up d g s b\n.model up.1 nmos\n+ lmin = 1.5E-7 lmax = 1E-6 wmin = 4.2E-7\n+ wmax = 7E-6"
+    puts $f ".model up.2 nmos\n+ lmin = 1E-6 lmax = 2E-5 wmin = 7E-6\n+ wmax = 1E-3\n.ends"
+    puts $f ".subckt down d g s b\n.model down.1 nmos\n+ lmin = 1E-6 lmax = 2E-5 wmin = 7E-6\n+ wmax = 1E-3"
+    puts $f ".model down.2 nmos\n+ lmin = 1.5E-7 lmax = 1E-6 wmin = 4.2E-7\n+ wmax = 7E-6\n.ends"
+    puts $f ".subckt bad d g s b\n.model bad.1 nmos\n+ lmin = 1.5E-7 lmax = x wmin = 4.2E-7\n+ wmax = 7E-6\n.ends"
+    close $f
+    list [::belstack::kit::binrange $path up] [::belstack::kit::binrange $path down] \
+        [catch {::belstack::kit::binrange $path bad} message] $message \
+        [catch {::belstack::kit::binrange $path none} message] $message
+} -match glob -result {{lmin 0.15 lmax 20.0 wmin 0.42 wmax 1000.0} {lmin 0.15 lmax 20.0 wmin 0.42 wmax 1000.0} 1 {*lmax = x in the bins of bad is not a number} 1 {*has no subcircuit none}}
 
 test sweep-bins "the kit's bins of both devices are read from its model file" -body {
     list [::belstack::kit::bins sky130 nfet_01v8] [::belstack::kit::bins sky130 pfet_01v8]
