@@ -71,6 +71,11 @@ proc ::belstack::kit::corners {document} {
                 error "a corner has no $key"
             }
         }
+        foreach key {vdd temp} {
+            if {![::belstack::units::number [dict get $corner $key]]} {
+                error "corner [dict get $corner name] has $key [dict get $corner $key], not a number"
+            }
+        }
         foreach key {res cap} {
             if {![dict exists $corner $key]} { dict set corner $key typical }
         }

@@ -78,7 +78,6 @@ proc ::belstack::ngspice::run {decks {progress ""}} {
 
 proc ::belstack::ngspice::start {deck} {
     variable running
-    global env
     set folder [file dirname [file normalize $deck]]
     set name [file tail $deck]
     set log [file rootname $name].log

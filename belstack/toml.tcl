@@ -28,11 +28,11 @@ proc ::belstack::toml::read {path} {
             error "$path:$number: unreadable line: $line"
         }
         set value [value $text "$path:$number"]
-        if {$current eq ""} {
-            dict set top $key $value
-        } else {
-            dict set entry $key $value
+        set scope [expr {$current eq "" ? "top" : "entry"}]
+        if {[dict exists [set $scope] $key]} {
+            error "$path:$number: $key is given twice"
         }
+        dict set $scope $key $value
     }
     if {$current ne ""} { lappend entries $current $entry }
     dict create top $top entries $entries

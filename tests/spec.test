@@ -90,3 +90,19 @@ test toml-corners "the locked limits give the seven corners with their passive c
     set corners [::belstack::kit::corners [::belstack::toml::read signoff/stack_switch.limits.toml]]
     lmap corner $corners {list [dict get $corner name] [dict get $corner process] [dict get $corner res]}
 } -result {{tt tt typical} {ss_hot ss high} {ss_cold ss high} {ff_hot ff low} {ff_cold ff low} {sf sf typical} {fs fs typical}}
+
+foreach {case from to expected} {
+    key-twice "temp = 125\n" "temp = 125\ntemp = 27\n" {*temp is given twice}
+    temp-not-a-number "temp = 125\n" "temp = \"hot\"\n" {*has temp hot, not a number}
+} {
+    test toml-refused-$case "a limits file with $case is refused" -body {
+        set f [open signoff/stack_switch.limits.toml]
+        set text [string map [list $from $to] [read $f]]
+        close $f
+        set path [file join [fresh toml-$case] limits.toml]
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+        list [catch {::belstack::kit::corners [::belstack::toml::read $path]} message] [string match $expected $message]
+    } -result {1 1}
+}
