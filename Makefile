@@ -1,15 +1,32 @@
 SPEC := spec/stack_switch.spec
+BLOCK := stack_switch
 BELSTACK := tclsh bin/belstack
 TOOL := $(wildcard belstack/*.tcl) bin/belstack
+TABLES := $(wildcard data/gmid/*.tsv)
 
-.PHONY: all spec tables update-tables test clean
+.PHONY: all spec size netlist benches tables update-tables update-views test clean
 
-all: spec
+all: spec size netlist benches
 
-spec: build/spec/stack_switch.tcl
+spec: build/spec/$(BLOCK).tcl
 
-build/spec/stack_switch.tcl: $(SPEC) signoff/stack_switch.limits.toml $(TOOL)
+build/spec/$(BLOCK).tcl: $(SPEC) signoff/$(BLOCK).limits.toml $(TOOL)
 	$(BELSTACK) spec $(SPEC) --out build/spec
+
+size: build/size/$(BLOCK).tcl
+
+build/size/$(BLOCK).tcl: build/spec/$(BLOCK).tcl $(TABLES)
+	$(BELSTACK) size $(SPEC) --tables data/gmid --out build/size --report build/doc/sizing_$(BLOCK).rst
+
+netlist: build/netlist/$(BLOCK).spice
+
+build/netlist/$(BLOCK).spice: build/size/$(BLOCK).tcl
+	$(BELSTACK) netlist build/size/$(BLOCK).tcl --out build/netlist
+
+benches: build/bench/hold.sp
+
+build/bench/hold.sp: build/size/$(BLOCK).tcl
+	$(BELSTACK) benches build/size/$(BLOCK).tcl --out build/bench
 
 # the tables are rebuilt only on request; nothing else depends on them
 tables:
@@ -18,6 +35,13 @@ tables:
 update-tables:
 	test -d build/gmid || { echo "run make tables first" >&2; exit 1; }
 	cp build/gmid/*.tsv data/gmid/
+
+# committed views take the built ones
+update-views: all
+	mkdir -p netlist bench doc
+	cp build/netlist/$(BLOCK).spice netlist/
+	cp build/bench/hold.sp build/bench/fire.sp bench/
+	cp build/doc/sizing_$(BLOCK).rst doc/
 
 test:
 	tclsh tests/all.tcl

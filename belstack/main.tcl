@@ -1,7 +1,12 @@
 namespace eval ::belstack {
     variable usage {usage: belstack COMMAND ...
   spec SPEC [--out FOLDER]      check a spec and write it, in SI units, to FOLDER/BLOCK.tcl (build/spec)
-  tables SPEC [--out FOLDER]    sweep the kit's nfet_01v8 and pfet_01v8 at the spec's corners into FOLDER (build/gmid)}
+  tables SPEC [--out FOLDER]    sweep the kit's nfet_01v8 and pfet_01v8 at the spec's corners into FOLDER (build/gmid)
+  size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH]
+                                size the block from the tables (data/gmid) into FOLDER/BLOCK.tcl (build/size)
+                                and the report PATH (doc/sizing_BLOCK.rst); nothing is written when refused
+  netlist SIZING [--out FOLDER] write the schematic netlist of a sizing into FOLDER (netlist)
+  benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)}
 }
 
 proc ::belstack::options {arguments defaults} {
@@ -39,6 +44,28 @@ proc ::belstack::main {arguments} {
             set spec [::belstack::spec::read [lindex $positional 0]]
             set paths [::belstack::tables::build $spec [dict get $options out]]
             puts "tables: wrote [llength $paths] tables to [dict get $options out]"
+        }
+        size {
+            lassign [options $arguments {tables data/gmid out build/size report ""}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set spec [::belstack::spec::read [lindex $positional 0]]
+            set sizing [::belstack::size::size $spec [dict get $options tables]]
+            set report [dict get $options report]
+            if {$report eq ""} { set report doc/sizing_[dict get $spec block].rst }
+            puts "size: wrote [::belstack::size::write $sizing [dict get $options out]]"
+            puts "size: wrote [::belstack::size::report $sizing $report]"
+        }
+        netlist {
+            lassign [options $arguments {out netlist}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set sizing [::belstack::size::read [lindex $positional 0]]
+            puts "netlist: wrote [::belstack::netlist::write $sizing [dict get $options out]]"
+        }
+        benches {
+            lassign [options $arguments {out bench}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set sizing [::belstack::size::read [lindex $positional 0]]
+            puts "benches: wrote [::belstack::benches::write $sizing [dict get $options out]]"
         }
         default {
             error $usage

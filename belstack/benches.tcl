@@ -1,0 +1,255 @@
+namespace eval ::belstack::benches {
+    variable settle 1e-6
+    variable gap 0.5e-6
+    variable ramp 1e-6
+    # hv stays at zero only briefly: with every terminal near zero volts the kit's
+    # high-resistance poly model stalls ngspice's time step after a few microseconds
+    variable dwell 0.5e-6
+    variable edge 1e-9
+    variable step 20e-9
+}
+
+proc ::belstack::benches::number {value} {
+    format %.6g $value
+}
+
+# running largest (or least) of VECTOR and TERM, element by element
+proc ::belstack::benches::fold {vector term {sense max}} {
+    set sign [expr {$sense eq "max" ? "+" : "-"}]
+    return "let $vector = ($vector+$term${sign}abs($vector-($term)))/2"
+}
+
+# p-well junctions to hv: the well of device i sits on its source
+proc ::belstack::benches::junctions {sizing} {
+    set well [dict get $sizing pwell]
+    set lines {}
+    for {set i 1} {$i <= [dict get $sizing depth]} {incr i} {
+        set node [expr {$i == 1 ? "0" : "xdut.d[expr {$i - 1}]"}]
+        lappend lines [format "dpw%d %s hv pw2dn_junction area=%s pj=%s" $i $node \
+            [number [dict get $well area]] [number [dict get $well perim]]]
+    }
+    return $lines
+}
+
+# Vds of every stacked device as vectors vd1..vdN, from node vectors
+proc ::belstack::benches::drains {depth} {
+    set lines {}
+    for {set i 1} {$i <= $depth} {incr i} {
+        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
+        set source [expr {$i == 1 ? "" : "-v(xdut.d[expr {$i - 1}])"}]
+        lappend lines "let vd$i = $drain$source"
+    }
+    return $lines
+}
+
+# spread: largest less least of vd1..vdN, into VECTOR
+proc ::belstack::benches::spread {depth vector} {
+    set lines [list "let most = vd1" "let least = vd1"]
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines [fold most vd$i max] [fold least vd$i min]
+    }
+    lappend lines "let $vector = most-least"
+    return $lines
+}
+
+# the hold bench; times in seconds from the sizing
+proc ::belstack::benches::hold {sizing card} {
+    variable settle
+    variable gap
+    variable ramp
+    variable dwell
+    variable edge
+    variable step
+    set depth [dict get $sizing depth]
+    set rearm [dict get $sizing rearm simulated]
+    set clock [dict get $sizing timing clock]
+    set long [dict get $sizing timing long]
+
+    set fire1 $settle
+    set release1 [expr {$fire1 + $clock}]
+    set fire2 [expr {$release1 + $rearm + $gap}]
+    set release2 [expr {$fire2 + $long}]
+    set fall [expr {$release2 + 1.5 * $rearm}]
+    set rise [expr {$fall + $ramp + $dwell}]
+    set stop [expr {$rise + $ramp + $rearm}]
+    foreach name {rearm fire1 release1 fire2 release2 fall rise stop edge ramp step} {
+        set t($name) [number [set $name]]
+    }
+
+    set lines {}
+    lappend lines "hold bench of [dict get $sizing block]: written by belstack benches (belstack/benches.tcl); do not edit"
+    lappend lines "xdut hv out vdd 0 fire [dict get $sizing block]"
+    lappend lines "vhv hv 0 pwl(0 {vhv} $t(fall) {vhv} [number [expr {$fall + $ramp}]] 0 [number [expr {$rise}]] 0 [number [expr {$rise + $ramp}]] {vhv})"
+    lappend lines "vdd vdd 0 {vdd}"
+    set pulses "0 0"
+    foreach {on off} [list $fire1 $release1 $fire2 $release2] {
+        append pulses " [number $on] 0 [number [expr {$on + $edge}]] {vdd} [number $off] {vdd} [number [expr {$off + $edge}]] 0"
+    }
+    lappend lines "vfire fire 0 pwl($pulses)"
+    lappend lines "cload out 0 {cload}"
+    lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
+    lappend lines {*}[junctions $sizing]
+    lappend lines {*}[split [string trimright $card] \n]
+
+    lappend lines ".control"
+    lappend lines "tran 1n $t(stop) 0 $t(step)"
+
+    lappend lines "* operating point with the trigger low"
+    lappend lines "meas tran supply0 find v(hv) at=0"
+    lappend lines "meas tran out0 find v(out) at=0"
+    lappend lines "meas tran current0 find i(vhv) at=0"
+    lappend lines "let held_v = out0"
+    lappend lines "let leakage_ua = -current0*1e6"
+    lappend lines {echo "held_v = $&held_v"}
+    lappend lines {echo "leakage_ua = $&leakage_ua"}
+    for {set i 1} {$i < $depth} {incr i} {
+        lappend lines "meas tran level$i find v(xdut.d$i) at=0"
+    }
+
+    lappend lines "* releases: g1 through a tenth of vdd, falling"
+    lappend lines "meas tran supplyvdd find v(vdd) at=0"
+    lappend lines "let tenth = 0.1*supplyvdd"
+    lappend lines {meas tran release1 when v(xdut.g1)=$&tenth fall=1}
+    lappend lines {meas tran release2 when v(xdut.g1)=$&tenth fall=2}
+    lappend lines "let armed1 = release1+$t(rearm)"
+    lappend lines "let armed2 = release2+$t(rearm)"
+
+    lappend lines "* stress over every instant with the trigger off"
+    lappend lines {*}[drains $depth]
+    lappend lines "let stress = abs(vd1)"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines "let term = abs(vd$i)" [fold stress term]
+    }
+    for {set i 1} {$i <= $depth} {incr i} {
+        set source [expr {$i == 1 ? "0" : "v(xdut.d[expr {$i - 1}])"}]
+        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
+        lappend lines "let term = abs(v(xdut.g$i)-$source)" [fold stress term]
+        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
+    }
+    lappend lines "meas tran stressa max stress from=0 to=$t(fire1)"
+    lappend lines "meas tran stressb max stress from=release1 to=$t(fire2)"
+    lappend lines "meas tran stressc max stress from=release2 to=$t(stop)"
+    lappend lines "let stress_v = stressa"
+    lappend lines [fold stress_v stressb] [fold stress_v stressc]
+    lappend lines {echo "stress_v = $&stress_v"}
+
+    lappend lines "* spread at the operating point, each armed instant and the end"
+    lappend lines {*}[spread $depth spread]
+    lappend lines "meas tran spreadop find spread at=0"
+    lappend lines "meas tran spread1 find spread at=armed1"
+    lappend lines "meas tran spread2 find spread at=armed2"
+    lappend lines "meas tran spreadend find spread at=$t(stop)"
+    lappend lines "let spread_v = spreadop"
+    lappend lines [fold spread_v spread1] [fold spread_v spread2] [fold spread_v spreadend]
+    lappend lines {echo "spread_v = $&spread_v"}
+
+    lappend lines "* load at the end of the long on-time and at the armed instants"
+    lappend lines "meas tran outon find v(out) at=$t(release2)"
+    lappend lines "let on_v = outon"
+    lappend lines {echo "on_v = $&on_v"}
+    lappend lines "meas tran outarmed1 find v(out) at=armed1"
+    lappend lines "meas tran outarmed2 find v(out) at=armed2"
+    lappend lines "let armed_v = outarmed1"
+    lappend lines [fold armed_v outarmed2 min]
+    lappend lines {echo "armed_v = $&armed_v"}
+
+    lappend lines "* re-arm after the long on-time: last instant a node is out of its 1 percent"
+    lappend lines "let late = abs(v(out)-supply0) gt 0.01*supply0"
+    for {set i 1} {$i < $depth} {incr i} {
+        lappend lines "let late = late + (abs(v(xdut.d$i)-level$i) gt 0.01*supply0)"
+    }
+    lappend lines "let lateness = (late gt 0)*time"
+    lappend lines "meas tran lastlate max lateness from=release2 to=$t(fall)"
+    lappend lines "let rearm_us = (lastlate-release2)*1e6"
+    lappend lines {echo "rearm_us = $&rearm_us"}
+
+    lappend lines "* least on-state Vgs of the upper devices at the end of the long on-time"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines "meas tran drive$i find v(xdut.g$i) at=$t(release2)"
+        lappend lines "meas tran source$i find v(xdut.d[expr {$i - 1}]) at=$t(release2)"
+    }
+    lappend lines "let von_v = drive2-source2"
+    for {set i 3} {$i <= $depth} {incr i} {
+        lappend lines "let term = drive$i-source$i" [fold von_v term min]
+    }
+    lappend lines {echo "von_v = $&von_v"}
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+# the fire bench: one discharge from the held operating point
+proc ::belstack::benches::fire {sizing card} {
+    set depth [dict get $sizing depth]
+    set falls {}
+    dict for {corner figures} [dict get $sizing predicted] {
+        lappend falls [dict get $figures fall_ps]
+    }
+    set fall [expr {1e-12 * [tcl::mathfunc::max {*}$falls]}]
+    set start 1e-9
+    set stop [number [expr {$start + 2e-9 + 10 * $fall}]]
+    set step [number [expr {$fall / 50}]]
+
+    set lines {}
+    lappend lines "fire bench of [dict get $sizing block]: written by belstack benches (belstack/benches.tcl); do not edit"
+    lappend lines "xdut hv out vdd 0 fire [dict get $sizing block]"
+    lappend lines "vhv hv 0 {vhv}"
+    lappend lines "vdd vdd 0 {vdd}"
+    lappend lines "vfire fire 0 pwl(0 0 [number $start] 0 [number [expr {$start + 50e-12}]] {vdd})"
+    lappend lines "cload out 0 {cload}"
+    lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
+    lappend lines {*}[junctions $sizing]
+    lappend lines {*}[split [string trimright $card] \n]
+
+    lappend lines ".control"
+    lappend lines "tran $step $stop"
+    lappend lines "meas tran supply0 find v(hv) at=0"
+    lappend lines "meas tran supplyvdd find v(vdd) at=0"
+    lappend lines "let high = 0.9*supply0"
+    lappend lines "let low = 0.1*supply0"
+    lappend lines "let half = 0.5*supply0"
+    lappend lines "let trigger = 0.5*supplyvdd"
+    lappend lines {meas tran falling90 when v(out)=$&high fall=1}
+    lappend lines {meas tran falling10 when v(out)=$&low fall=1}
+    lappend lines {meas tran fired when v(fire)=$&trigger rise=1}
+    lappend lines {meas tran crossed when v(out)=$&half fall=1}
+    lappend lines "let fall_ps = (falling10-falling90)*1e12"
+    lappend lines "let delay_ps = (crossed-fired)*1e12"
+    lappend lines {echo "fall_ps = $&fall_ps"}
+    lappend lines {echo "delay_ps = $&delay_ps"}
+
+    lappend lines "* Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge"
+    lappend lines {*}[drains $depth]
+    lappend lines "let stress = abs(vd1)"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines "let term = abs(vd$i)" [fold stress term]
+    }
+    for {set i 1} {$i <= $depth} {incr i} {
+        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
+        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
+        if {$i > 1} {
+            lappend lines "let term = abs(v(xdut.g$i)-v(xdut.d[expr {$i - 1}]))" [fold stress term]
+        }
+    }
+    lappend lines "meas tran stressfire max stress from=fired to=$stop"
+    lappend lines "let stress_v = stressfire"
+    lappend lines {echo "stress_v = $&stress_v"}
+    lappend lines ".endc"
+    lappend lines ".end"
+    return [join $lines \n]\n
+}
+
+proc ::belstack::benches::write {sizing folder} {
+    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
+    file mkdir $folder
+    set paths {}
+    foreach bench {hold fire} {
+        set path [file join $folder $bench.sp]
+        set f [open $path.new w]
+        puts -nonewline $f [$bench $sizing $card]
+        close $f
+        file rename -force $path.new $path
+        lappend paths $path
+    }
+    return $paths
+}

@@ -1,0 +1,645 @@
+namespace eval ::belstack::size {
+    # design margins on the specification's rows
+    variable margins {
+        stress 0.25
+        fall 0.5
+        held 0.5
+        leakage 0.75
+        spread 0.1
+        discharge 0.5
+    }
+    variable depth_max 8
+    variable width_max 1000.0
+    variable grid 0.005
+    variable resistor_width 0.35
+    variable ring 1.2
+    variable pitch 0.46
+    # turn-on kick as a share of vdd, taus of tap recovery per Rc load time constant
+    variable kick 0.8
+    variable recovery 3.0
+    variable settle_segments 8
+    variable diode_drop 0.7
+    variable taper 4.0
+    variable edge_share 0.2
+    variable clock 100e-9
+    variable long_fire 50e-6
+    variable rc_room 1.25
+    # Rc's own capacitance to the substrate is not counted in the load node
+    variable rearm_margin 1.15
+    variable cache {}
+}
+
+proc ::belstack::size::refuse {block conflicts} {
+    return -code error -errorcode {BELSTACK SIZE} "size $block: the budgets conflict: [join $conflicts {; }]"
+}
+
+# value and corner of the largest (max) or smallest (min) of a dict corner -> value
+proc ::belstack::size::worst {sense values} {
+    if {$sense ni {max min}} { error "worst: sense must be max or min, not $sense" }
+    if {[dict size $values] == 0} { error "worst: no values" }
+    set best ""
+    dict for {corner value} $values {
+        if {![string is double -strict $value]} { error "worst: $corner has no number ($value)" }
+        if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)} {
+            set best $value
+            set at $corner
+        }
+    }
+    list $best $at
+}
+
+proc ::belstack::size::up {value step} {
+    expr {$step * ceil($value / $step - 1e-9)}
+}
+
+# the rows of the limits file, name -> {min .. max ..}
+proc ::belstack::size::rows {spec} {
+    set document [::belstack::toml::read [dict get $spec limits]]
+    set rows {}
+    foreach row [::belstack::toml::tables $document spec] {
+        set limit {}
+        foreach bound {min max} {
+            if {[dict exists $row $bound]} { dict set limit $bound [dict get $row $bound] }
+        }
+        dict set rows [dict get $row name] $limit
+    }
+    return $rows
+}
+
+proc ::belstack::size::row {rows name bound} {
+    if {![dict exists $rows $name $bound]} {
+        error "size: the limits file has no $bound for the row $name"
+    }
+    dict get $rows $name $bound
+}
+
+# budgets from the rows and the margins
+proc ::belstack::size::budgets {spec rows} {
+    variable margins
+    set hv [dict get $spec hv]
+    dict create \
+        stress [expr {[row $rows stress_off max] - [dict get $margins stress]}] \
+        fall [expr {[row $rows fall_time max] * 1e-12 * [dict get $margins fall]}] \
+        held [expr {($hv - [row $rows hold_level min]) * [dict get $margins held]}] \
+        leakage [expr {[row $rows leakage max] * 1e-6 * [dict get $margins leakage]}] \
+        spread [expr {[row $rows vds_spread max] - [dict get $margins spread]}] \
+        discharge [expr {[row $rows discharge_level max] * [dict get $margins discharge]}]
+}
+
+proc ::belstack::size::tables {spec folder} {
+    set loaded {}
+    foreach corner [dict get $spec corners] {
+        foreach device {nfet_01v8 pfet_01v8} {
+            set path [file join $folder [::belstack::tables::name $device $corner].tsv]
+            dict set loaded [dict get $corner name] $device [::belstack::table::load $path]
+        }
+    }
+    return $loaded
+}
+
+# resistor length for a resistance at the typical corner; R is linear in l
+proc ::belstack::size::length {kit typical resistance} {
+    variable resistor_width
+    variable grid
+    set short [passive resistor $kit $typical $resistor_width 10.0]
+    set long [passive resistor $kit $typical $resistor_width 110.0]
+    set slope [expr {($long - $short) / 100.0}]
+    set l [up [expr {10.0 + ($resistance - $short) / $slope}] $grid]
+    expr {max($l, 1.0)}
+}
+
+# square MIM side for a capacitance, whole femtofarads, at the typical corner; the root of C is linear in the side
+proc ::belstack::size::side {kit typical capacitance} {
+    variable grid
+    set target [expr {1e-15 * ceil($capacitance / 1e-15 - 1e-9)}]
+    set small [expr {sqrt([passive mim $kit $typical 5.0 5.0])}]
+    set large [expr {sqrt([passive mim $kit $typical 20.0 20.0])}]
+    set slope [expr {($large - $small) / 15.0}]
+    set value [up [expr {max(1.0, 5.0 + (sqrt($target) - $small) / $slope)}] $grid]
+    while {[passive mim $kit $typical $value $value] < $target} {
+        set value [expr {$value + $grid}]
+    }
+    return $value
+}
+
+# the kit's passives, each asked once
+proc ::belstack::size::passive {what args} {
+    variable cache
+    set key [list $what {*}$args]
+    if {![dict exists $cache $key]} {
+        dict set cache $key [::belstack::passives::$what {*}$args]
+    }
+    dict get $cache $key
+}
+
+# p-well of one stacked device, an estimate until the layout writer reports the drawn one
+proc ::belstack::size::pwell {fingers wf l} {
+    variable ring
+    variable pitch
+    set x [expr {$fingers * ($l + $pitch) + $pitch + 2 * $ring}]
+    set y [expr {$wf + 2 * $ring}]
+    dict create area [expr {$x * $y}] perim [expr {2 * ($x + $y)}]
+}
+
+# charge-equivalent junction capacitance from zero to a reverse bias
+proc ::belstack::size::swing {diode area perim bias} {
+    set total 0.0
+    foreach {c m p scale} [list cj mj pb $area cjsw mjsw php $perim] {
+        set exponent [expr {1.0 - [dict get $diode $m]}]
+        set potential [dict get $diode $p]
+        set total [expr {$total + [dict get $diode $c] * $scale * $potential / $exponent
+            * (pow(1.0 + $bias / $potential, $exponent) - 1.0) / $bias}]
+    }
+    return $total
+}
+
+proc ::belstack::size::corner {spec name} {
+    foreach corner [dict get $spec corners] {
+        if {[dict get $corner name] eq $name} { return $corner }
+    }
+    error "size: no corner $name"
+}
+
+proc ::belstack::size::typical {spec} {
+    foreach corner [dict get $spec corners] {
+        if {[dict get $corner process] eq "tt"} { return $corner }
+    }
+    error "size: the spec has no typical corner"
+}
+
+# on-resistance of one device of width w, over the discharge
+proc ::belstack::size::ron {table l wf w vds vgs} {
+    expr {$vds / ([::belstack::table::lookup $table id_w [list l $l wf $wf vds $vds vgs $vgs]] * $w)}
+}
+
+# drain-source voltage of a diode-connected device carrying a current
+proc ::belstack::size::clampvoltage {table l wf current} {
+    set low 0.0
+    set high 2.0
+    if {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $high vgs $high]] * $wf < $current} {
+        return $high
+    }
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2}]
+        if {$middle < 0.05} {
+            set id [expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds 0.05 vgs $middle]] * $wf * $middle / 0.05}]
+        } else {
+            set id [expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $middle vgs $middle]] * $wf}]
+        }
+        if {$id < $current} { set low $middle } else { set high $middle }
+    }
+    expr {($low + $high) / 2}
+}
+
+proc ::belstack::size::size {spec folder} {
+    variable depth_max
+    variable width_max
+    variable grid
+    variable resistor_width
+    variable kick
+    variable recovery
+    variable settle_segments
+    variable diode_drop
+    variable taper
+    variable edge_share
+    variable clock
+    variable long_fire
+    variable rc_room
+    variable rearm_margin
+
+    set block [dict get $spec block]
+    set kit [dict get $spec kit]
+    set hv [dict get $spec hv]
+    set load [dict get $spec load]
+    set rows [rows $spec]
+    set budget [budgets $spec $rows]
+    set tables [tables $spec $folder]
+    set typical [typical $spec]
+    set corners [dict get $spec corners]
+    set names {}
+    foreach corner $corners { lappend names [dict get $corner name] }
+    set temperatures {}
+    foreach corner $corners { lappend temperatures [dict get $corner temp] }
+    set cold [tcl::mathfunc::min {*}$temperatures]
+    set hot [tcl::mathfunc::max {*}$temperatures]
+    set result [dict create block $block kit $kit hv $hv load $load budgets $budget]
+
+    # stack depth
+    set depth [expr {int(ceil($hv / [dict get $budget stress] - 1e-9))}]
+    if {$depth > $depth_max} {
+        refuse $block [list "stress_off: $hv V needs $depth devices at [dict get $budget stress] V each, more than $depth_max"]
+    }
+    set share [expr {$hv / $depth}]
+    dict set result depth $depth
+
+    # finger width: least off-current per um at the corner where it is worst
+    set axis [dict get [dict get $tables [dict get $typical name] nfet_01v8] axes]
+    set lengths [dict get $axis l]
+    set widths [dict get $axis wf]
+    set lmin [lindex $lengths 0]
+    set best ""
+    foreach wf $widths {
+        set leaks {}
+        foreach name $names {
+            dict set leaks $name [::belstack::table::lookup [dict get $tables $name nfet_01v8] ioff [list l $lmin wf $wf vds $share]]
+        }
+        lassign [worst max $leaks] leak corner_of_leak
+        if {$best eq "" || $leak < $best} {
+            set best $leak
+            set finger $wf
+            set hold_corner $corner_of_leak
+        }
+    }
+    set hold_table [dict get $tables $hold_corner nfet_01v8]
+    dict set result finger $finger
+    dict set result binding hold $hold_corner
+
+    # passives at every corner
+    set pw2dn {}
+    set pd2nw {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        dict set pw2dn $name [passive diode $kit sky130_fd_pr__model__parasitic__diode_pw2dn $corner]
+        dict set pd2nw $name [passive diode $kit sky130_fd_pr__diode_pd2nw_05v5 $corner]
+    }
+
+    # divider from the current budget at the hot corner, with the resistors' own temperature coefficient
+    set divider_current [expr {[dict get $budget leakage] * 0.9}]
+    set rseg_actual [expr {$hv / ($depth * $divider_current)}]
+    set factors {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set r_corner [passive resistor $kit $corner $resistor_width 100.0]
+        set r_typical [passive resistor $kit $typical $resistor_width 100.0]
+        set ratio [passive ratio $kit $corner $resistor_width 100.0 $hot]
+        dict set factors $name [expr {$r_corner / $r_typical * $ratio}]
+    }
+    lassign [worst min $factors] factor leak_corner
+    set rseg [expr {$rseg_actual / $factor}]
+    set segment_length [length $kit $typical $rseg]
+    set rseg [passive resistor $kit $typical $resistor_width $segment_length]
+    dict set result divider [dict create length $segment_length width $resistor_width ohms $rseg]
+    dict set result binding leakage $leak_corner
+
+    # widths, lengths and capacitors, refined until they agree
+    set length $lmin
+    set fingers 4
+    set overflow 0
+    for {set pass 0} {$pass < 12} {incr pass} {
+        set w [expr {$fingers * $finger}]
+        set well [pwell $fingers $finger $length]
+
+        # turn-on capacitors from the kick
+        set gates {}
+        foreach name $names {
+            set vdd [dict get [corner $spec $name] vdd]
+            dict set gates $name [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] cgg_w [list l $length wf $finger vds $share vgs [expr {$vdd / 2}]]] * $w}]
+        }
+        lassign [worst max $gates] cg gate_corner
+        set ton [expr {$cg * $kick / (1.0 - $kick)}]
+        set ton_side [side $kit $typical $ton]
+        set ton [passive mim $kit $typical $ton_side $ton_side]
+
+        # balance capacitors against the p-well junctions, in the ratio of the held levels
+        set junctions {}
+        set balance {}
+        for {set i 1} {$i < $depth} {incr i} {
+            set swings {}
+            foreach name $names {
+                dict set swings $name [swing [dict get $pw2dn $name] [dict get $well area] [dict get $well perim] [expr {$hv - $i * $share}]]
+            }
+            lassign [worst max $swings] cj
+            lappend junctions $cj
+            set cb [expr {$cj * ($depth - $i) / double($i)}]
+            set cb_side [side $kit $typical $cb]
+            lappend balance $cb_side
+        }
+
+        # fall time over the corners
+        set falls {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set vdd [dict get $corner vdd]
+            set table [dict get $tables $name nfet_01v8]
+            set vds [expr {$share / 4.0}]
+            set resistance [ron $table $length $finger $w $vds $vdd]
+            set resistance [expr {$resistance + ($depth - 1) * [ron $table $length $finger $w $vds [expr {$kick * $vdd}]]}]
+            set charge [expr {$load * $hv + [::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] * $w * $hv}]
+            for {set i 1} {$i < $depth} {incr i} {
+                set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
+                set charge [expr {$charge + ($cb + [lindex $junctions $i-1]) * $i * $share}]
+            }
+            dict set falls $name [expr {log(9.0) * $resistance * $charge / $hv}]
+            if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "  $name r $resistance q $charge w $w" }
+        }
+        lassign [worst max $falls] fall fall_corner
+
+        # Rc between the re-arm stress and the hold budget
+        set tap [expr {$rseg * $depth / 4.0 * ($ton + $cg)}]
+        set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
+            + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
+        set rc_min [expr {$recovery * $tap / $out_cap}]
+        set leak [expr {[::belstack::table::lookup $hold_table ioff [list l $length wf $finger vds $share]] * $w}]
+        set rc_max [expr {[dict get $budget held] / $leak}]
+        if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg ton $ton junctions $junctions balance $balance rc $rc_min..$rc_max" }
+
+        # grow the width for the fall, lengthen the devices for the hold
+        set changed 0
+        if {$fall > [dict get $budget fall]} {
+            set wanted [expr {int(ceil($fingers * $fall / [dict get $budget fall]))}]
+            set fingers [expr {max($fingers + 1, $wanted)}]
+            set changed 1
+        }
+        if {$rc_max < 1.5 * $rc_min} {
+            set next [lsearch -exact $lengths $length]
+            if {$next < [llength $lengths] - 1} {
+                set length [lindex $lengths $next+1]
+                set changed 1
+            }
+        }
+        if {$fingers * $finger > $width_max} {
+            set overflow 1
+            break
+        }
+        if {!$changed} break
+    }
+    set conflicts {}
+    if {$overflow} {
+        lappend conflicts "fall_time: [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps needs more than $width_max um of stack, since the balance and junction charge grow with the width"
+    } elseif {$fall > [dict get $budget fall]} {
+        lappend conflicts "fall_time: [format %.0f [expr {$fall * 1e12}]] ps predicted at $fall_corner against [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps"
+    }
+    if {$rc_min > $rc_max} {
+        lappend conflicts \
+            "Rc bounds cross: the re-arm stress needs at least [format %.3g $rc_min] ohm" \
+            "the hold budget of [format %.3g [dict get $budget held]] V with [format %.3g $leak] A of stack leakage at $hold_corner allows at most [format %.3g $rc_max] ohm"
+    }
+    if {[llength $conflicts]} { refuse $block $conflicts }
+    set w [expr {$fingers * $finger}]
+    dict set result device [dict create l $length wf $finger fingers $fingers w $w]
+    dict set result pwell $well
+    dict set result turn_on [dict create side $ton_side farads $ton]
+    dict set result balance $balance
+    dict set result binding fall $fall_corner
+    dict set result binding gate $gate_corner
+
+    # Rc near its lower bound, with room
+    set rc [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max))}]
+    set rc_length [length $kit $typical $rc]
+    set rc [passive resistor $kit $typical $resistor_width $rc_length]
+    dict set result rc [dict create length $rc_length width $resistor_width ohms $rc min $rc_min max $rc_max]
+
+    # settling resistors
+    set settle_length [length $kit $typical [expr {$settle_segments * $rseg}]]
+    set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
+    dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
+
+    # clamps: the weakest single finger that holds the budget at the cold corner
+    set clamp_corners {}
+    foreach corner $corners {
+        if {[dict get $corner temp] == $cold} { lappend clamp_corners [dict get $corner name] }
+    }
+    set rearm_current [expr {$hv / ($depth * $rseg)}]
+    set clamp ""
+    foreach l [lreverse $lengths] {
+        set voltages {}
+        foreach name $clamp_corners {
+            dict set voltages $name [clampvoltage [dict get $tables $name nfet_01v8] $l [lindex $widths 0] $rearm_current]
+        }
+        lassign [worst max $voltages] voltage clamp_corner
+        if {$voltage <= [dict get $budget stress]} {
+            set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner]
+            break
+        }
+    }
+    if {$clamp eq ""} {
+        refuse $block [list "clamp: no single finger holds [dict get $budget stress] V at [format %.3g $rearm_current] A"]
+    }
+    dict set result clamp $clamp
+
+    # on state: the gates sit on the clamps, G3-like gates between their neighbours
+    set ons {}
+    set vons {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set table [dict get $tables $name nfet_01v8]
+        set top_current [expr {($hv - $vdd) / (($depth - 1) * $rseg)}]
+        set vclamp [clampvoltage $table [dict get $clamp l] [dict get $clamp w] $top_current]
+        set middle [expr {2.0 * $vclamp / (2.0 + $rseg / $rsettle)}]
+        set von [expr {min($vclamp, $middle)}]
+        set resistance [expr {[ron $table $length $finger $w 0.05 $vdd] + ($depth - 1) * [ron $table $length $finger $w 0.05 $von]}]
+        dict set vons $name $von
+        dict set ons $name [expr {($hv / $rc + $top_current) * $resistance}]
+    }
+    lassign [worst max $ons] on on_corner
+    lassign [worst min $vons] von von_corner
+    if {$on > [dict get $budget discharge]} {
+        refuse $block [list "discharge_level: [format %.3g $on] V predicted at $on_corner with $von V of gate drive, against [dict get $budget discharge] V"]
+    }
+    dict set result binding discharge $on_corner
+
+    # supply diode: the fall of hv through one junction drop
+    set typical_diode [dict get $pd2nw [dict get $typical name]]
+    set current [expr {$out_cap * $hv / 1e-6}]
+    set thermal [expr {1.380649e-23 * (273.15 + [dict get $typical temp]) / 1.602176634e-19}]
+    set saturation [expr {$current / exp($diode_drop / ([dict get $typical_diode n] * $thermal))}]
+    set side 1.0
+    while {[dict get $typical_diode js] * $side * $side + [dict get $typical_diode jsw] * 4 * $side < $saturation} {
+        set side [expr {$side + 0.5}]
+    }
+    set sizes_diode [dict create area [expr {$side * $side}] perim [expr {4 * $side}]]
+    dict set result diode $sizes_diode
+
+    # driver: the last stage charges G1 within a share of the fall budget, earlier stages taper
+    set g1 [expr {($depth - 1) * $ton}]
+    set gate1s {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        dict set gate1s $name [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] cgg_w [list l $length wf $finger vds [expr {$vdd / 2}] vgs [expr {$vdd / 2}]]] * $w}]
+    }
+    lassign [worst max $gate1s] gate1
+    set g1 [expr {$g1 + $gate1}]
+    set drives {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set vdd [dict get $corner vdd]
+        set id [::belstack::table::lookup [dict get $tables $name pfet_01v8] id_w [list l $lmin wf [lindex $widths end] vds [expr {$vdd / 2}] vgs $vdd]]
+        dict set drives $name [expr {$g1 * $vdd / 2 / $id / ($edge_share * [dict get $budget fall] / log(9.0))}]
+    }
+    lassign [worst max $drives] wp driver_corner
+    set stages {}
+    set wn [expr {$wp / 2}]
+    while {$wn > [lindex $widths 0] * $taper || [llength $stages] % 2 == 1 || [llength $stages] == 0} {
+        set fingers_n [expr {max(1, int(ceil($wn / [lindex $widths end])))}]
+        set wf_n [up [expr {max([lindex $widths 0], $wn / $fingers_n)}] $grid]
+        set fingers_p [expr {max(1, int(ceil(2 * $wn / [lindex $widths end])))}]
+        set wf_p [up [expr {max([lindex $widths 0], 2 * $wn / $fingers_p)}] $grid]
+        set stages [linsert $stages 0 [dict create wn $wf_n mn $fingers_n wp $wf_p mp $fingers_p]]
+        set wn [expr {$wn / $taper}]
+        if {[llength $stages] > 12} { error "size $block: the driver taper does not end" }
+    }
+    dict set result driver [dict create l $lmin stages $stages load $g1]
+    dict set result binding driver $driver_corner
+
+    # predicted figures at every corner
+    set predicted {}
+    set rearms {}
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set table [dict get $tables $name nfet_01v8]
+        set r_scale [expr {[passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
+        set leak_corner_value [expr {[::belstack::table::lookup $table ioff [list l $length wf $finger vds $share]] * $w}]
+        set held [expr {$hv - $leak_corner_value * $rc * $r_scale}]
+        set diode [dict get $pd2nw $name]
+        set c_out [expr {$out_cap + [dict get $diode cj] * [dict get $sizes_diode area] + [dict get $diode cjsw] * [dict get $sizes_diode perim]}]
+        # out must come within 1 percent of hv, less what the held level already lacks
+        set room [expr {0.01 * $hv - ($hv - $held)}]
+        if {$room <= 0} {
+            refuse $block [list "armed_level: the held level at $name, [format %.4g $held] V, leaves no room within 1 percent of hv"]
+        }
+        set t_out [expr {$rearm_margin * log($hv / $room) * $rc * $r_scale * $c_out}]
+        set vth [::belstack::table::lookup $table vth [list l $length wf $finger vds $share vgs 0]]
+        set drain_times {}
+        for {set i 1} {$i < $depth} {incr i} {
+            set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
+            set cd [expr {$cb + [lindex $junctions $i-1] + ([::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] + [::belstack::table::lookup $table cgs_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
+            lappend drain_times [expr {$rearm_margin * $rsettle * $r_scale * $cd * log($vth / (0.01 * $hv))}]
+        }
+        set t_gate [expr {log(100.0) * $rseg * $r_scale * $depth / 4.0 * ($ton + $cg)}]
+        set rearm [expr {max($t_out, $t_gate + [tcl::mathfunc::max {*}$drain_times])}]
+        dict set rearms $name $rearm
+        set divider [expr {$hv / ($depth * $rseg * $r_scale)}]
+        dict set predicted $name [dict create \
+            fall_ps [expr {[dict get $falls $name] * 1e12}] \
+            held_v $held \
+            leakage_ua [expr {($divider + $leak_corner_value) * 1e6}] \
+            leakage_tc_ua [expr {($divider / [passive ratio $kit $corner $resistor_width $segment_length [dict get $corner temp]] + $leak_corner_value) * 1e6}] \
+            on_v [dict get $ons $name] \
+            von_v [dict get $vons $name] \
+            rearm_us [expr {$rearm * 1e6}]]
+    }
+    lassign [worst max $rearms] rearm rearm_corner
+    lassign [worst min [dict map {name figures} $predicted {dict get $figures held_v}]] held held_corner
+    if {$hv - $held > [dict get $budget held]} {
+        refuse $block [list "hold_level: [format %.4g $held] V predicted at $held_corner, more than [dict get $budget held] V below hv"]
+    }
+    set hot_leak [dict get $predicted $leak_corner leakage_tc_ua]
+    if {$hot_leak * 1e-6 > [dict get $budget leakage]} {
+        refuse $block [list "leakage: [format %.3g $hot_leak] uA predicted at $leak_corner with the resistors' temperature coefficient, against [expr {[dict get $budget leakage] * 1e6}] uA"]
+    }
+
+    # the re-arm time the benches use, and the one the datasheet and sequencer take
+    set ratios {}
+    foreach corner $corners {
+        foreach temp [list $cold $hot] {
+            foreach l [list $rc_length $settle_length $segment_length] {
+                lappend ratios [passive ratio $kit $corner $resistor_width $l $temp]
+            }
+        }
+    }
+    set ratio [tcl::mathfunc::max 1.0 {*}$ratios]
+    set rearm [expr {1e-7 * ceil($rearm / 1e-7)}]
+    dict set result rearm [dict create simulated $rearm ratio $ratio corrected [expr {$rearm * $ratio}] corner $rearm_corner]
+    dict set result predicted $predicted
+    dict set result timing [dict create clock $clock long $long_fire]
+    return $result
+}
+
+# the sizing into build/size/BLOCK.tcl, one key a line
+proc ::belstack::size::write {sizing folder} {
+    file mkdir $folder
+    set path [file join $folder [dict get $sizing block].tcl]
+    set f [open $path.new w]
+    puts $f "# written by belstack size (belstack/size.tcl) from the spec and the device tables"
+    dict for {key value} $sizing {
+        puts $f [list $key $value]
+    }
+    close $f
+    file rename -force $path.new $path
+    return $path
+}
+
+proc ::belstack::size::read {path} {
+    if {[catch {open $path} f]} { error "sizing $path: cannot be read" }
+    set text {}
+    foreach line [split [::read $f] \n] {
+        if {[string index $line 0] ne "#"} { append text $line \n }
+    }
+    close $f
+    if {[catch {dict size $text}]} { error "sizing $path: not a dict" }
+    foreach key {block depth device divider settle rc clamp turn_on balance diode driver rearm timing} {
+        if {![dict exists $text $key]} { error "sizing $path: no $key" }
+    }
+    return $text
+}
+
+proc ::belstack::size::fmt {value digits} {
+    format %.${digits}g $value
+}
+
+# the sizing report, reStructuredText
+proc ::belstack::size::report {sizing path} {
+    set budget [dict get $sizing budgets]
+    set device [dict get $sizing device]
+    set lines {}
+    set title "Sizing of [dict get $sizing block]"
+    lappend lines ".. written by belstack size (belstack/size.tcl); do not edit" ""
+    lappend lines $title [string repeat = [string length $title]] ""
+    lappend lines "The sizes below come from the equations of the sizing step and the device tables in data/gmid.\
+They are a first pass and have not yet been corrected by the tool's own simulation.\
+Each worst case is taken over every corner of the specification, and the corner that binds is named." ""
+
+    lappend lines "Budgets" "-------" ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - budget" "     - value"
+    foreach {key unit scale} {stress V 1 fall ps 1e12 held V 1 leakage uA 1e6 spread V 1 discharge V 1} {
+        lappend lines "   * - $key" "     - [fmt [expr {[dict get $budget $key] * $scale}] 4] $unit"
+    }
+    lappend lines ""
+
+    lappend lines "Sizes" "-----" ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - part" "     - size" "     - set by"
+    set rows [list \
+        "stack depth" "[dict get $sizing depth] devices" "stress budget" \
+        "stacked devices" "[dict get $device fingers] fingers of [dict get $device wf] um, l = [dict get $device l] um ([fmt [dict get $device w] 4] um)" "fall budget at [dict get $sizing binding fall], hold budget at [dict get $sizing binding hold]" \
+        "divider segment" "[fmt [expr {[dict get $sizing divider ohms] / 1e6}] 4] MOhm (res_xhigh_po, [dict get $sizing divider width] x [dict get $sizing divider length] um)" "leakage budget at [dict get $sizing binding leakage] with the resistors' temperature coefficient" \
+        "settling resistors" "[fmt [expr {[dict get $sizing settle ohms] / 1e6}] 4] MOhm ([dict get $sizing settle width] x [dict get $sizing settle length] um)" "eight divider segments" \
+        "turn-on capacitors" "[fmt [expr {[dict get $sizing turn_on farads] * 1e15}] 4] fF (MIM [dict get $sizing turn_on side] um square)" "kick at [dict get $sizing binding gate]" \
+        "clamps" "l = [dict get $sizing clamp l] um, w = [dict get $sizing clamp w] um, [fmt [dict get $sizing clamp volts] 3] V at [dict get $sizing clamp corner]" "clamp budget" \
+        "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions (estimated [fmt [dict get $sizing pwell area] 4] um2 each)" \
+        "charge resistor Rc" "[fmt [expr {[dict get $sizing rc ohms] / 1e6}] 4] MOhm ([dict get $sizing rc width] x [dict get $sizing rc length] um), bounds [fmt [expr {[dict get $sizing rc min] / 1e6}] 3] to [fmt [expr {[dict get $sizing rc max] / 1e6}] 3] MOhm" "re-arm stress below, hold budget above" \
+        "supply diode" "[dict get $sizing diode area] um2" "hv falling 1 us with one junction drop" \
+        "driver" "[llength [dict get $sizing driver stages]] inverters into [fmt [expr {[dict get $sizing driver load] * 1e15}] 4] fF" "G1 edge at [dict get $sizing binding driver]"]
+    foreach {part size reason} $rows {
+        lappend lines "   * - $part" "     - $size" "     - $reason"
+    }
+    lappend lines ""
+
+    lappend lines "Re-arm time" "-----------" ""
+    set rearm [dict get $sizing rearm]
+    lappend lines "The predicted re-arm time is [fmt [expr {[dict get $rearm simulated] * 1e6}] 4] us at [dict get $rearm corner],\
+with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's\
+ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's\
+resistance to the simulated one over the temperature range, [fmt [dict get $rearm ratio] 4], giving\
+[fmt [expr {[dict get $rearm corrected] * 1e6}] 4] us. The benches sample the armed instant at the uncorrected time." ""
+
+    lappend lines "Predicted figures" "-----------------" ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage (uA)" "     - leakage with TC (uA)" "     - on (V)" "     - on-state Vgs (V)" "     - re-arm (us)"
+    dict for {corner figures} [dict get $sizing predicted] {
+        lappend lines "   * - $corner"
+        foreach {key digits} {fall_ps 4 held_v 5 leakage_ua 3 leakage_tc_ua 3 on_v 3 von_v 3 rearm_us 3} {
+            lappend lines "     - [fmt [dict get $figures $key] $digits]"
+        }
+    }
+    lappend lines ""
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f [join $lines \n]
+    close $f
+    file rename -force $path.new $path
+    return $path
+}

@@ -1,0 +1,159 @@
+hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
+xdut hv out vdd 0 fire stack_switch
+vhv hv 0 pwl(0 {vhv} 0.00017335 {vhv} 0.00017435 0 0.00017485 0 0.00017585 {vhv})
+vdd vdd 0 {vdd}
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.03e-05 0 5.0301e-05 {vdd} 0.0001003 {vdd} 0.000100301 0)
+cload out 0 {cload}
+* p-well junctions, which the schematic and the extracted netlist leave out
+dpw1 0 hv pw2dn_junction area=112.894 pj=42.82
+dpw2 xdut.d1 hv pw2dn_junction area=112.894 pj=42.82
+dpw3 xdut.d2 hv pw2dn_junction area=112.894 pj=42.82
+dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
+.model pw2dn_junction d
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+.control
+tran 1n 0.00022455 0 2e-08
+* operating point with the trigger low
+meas tran supply0 find v(hv) at=0
+meas tran out0 find v(out) at=0
+meas tran current0 find i(vhv) at=0
+let held_v = out0
+let leakage_ua = -current0*1e6
+echo "held_v = $&held_v"
+echo "leakage_ua = $&leakage_ua"
+meas tran level1 find v(xdut.d1) at=0
+meas tran level2 find v(xdut.d2) at=0
+meas tran level3 find v(xdut.d3) at=0
+* releases: g1 through a tenth of vdd, falling
+meas tran supplyvdd find v(vdd) at=0
+let tenth = 0.1*supplyvdd
+meas tran release1 when v(xdut.g1)=$&tenth fall=1
+meas tran release2 when v(xdut.g1)=$&tenth fall=2
+let armed1 = release1+4.87e-05
+let armed2 = release2+4.87e-05
+* stress over every instant with the trigger off
+let vd1 = v(xdut.d1)
+let vd2 = v(xdut.d2)-v(xdut.d1)
+let vd3 = v(xdut.d3)-v(xdut.d2)
+let vd4 = v(out)-v(xdut.d3)
+let stress = abs(vd1)
+let term = abs(vd2)
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(vd3)
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(vd4)
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g1)-0)
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g1)-v(xdut.d1))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g2)-v(xdut.d1))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g2)-v(xdut.d2))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g3)-v(xdut.d2))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g3)-v(xdut.d3))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g4)-v(xdut.d3))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g4)-v(out))
+let stress = (stress+term+abs(stress-(term)))/2
+meas tran stressa max stress from=0 to=1e-06
+meas tran stressb max stress from=release1 to=5.03e-05
+meas tran stressc max stress from=release2 to=0.00022455
+let stress_v = stressa
+let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
+let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
+echo "stress_v = $&stress_v"
+* spread at the operating point, each armed instant and the end
+let most = vd1
+let least = vd1
+let most = (most+vd2+abs(most-(vd2)))/2
+let least = (least+vd2-abs(least-(vd2)))/2
+let most = (most+vd3+abs(most-(vd3)))/2
+let least = (least+vd3-abs(least-(vd3)))/2
+let most = (most+vd4+abs(most-(vd4)))/2
+let least = (least+vd4-abs(least-(vd4)))/2
+let spread = most-least
+meas tran spreadop find spread at=0
+meas tran spread1 find spread at=armed1
+meas tran spread2 find spread at=armed2
+meas tran spreadend find spread at=0.00022455
+let spread_v = spreadop
+let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
+let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
+let spread_v = (spread_v+spreadend+abs(spread_v-(spreadend)))/2
+echo "spread_v = $&spread_v"
+* load at the end of the long on-time and at the armed instants
+meas tran outon find v(out) at=0.0001003
+let on_v = outon
+echo "on_v = $&on_v"
+meas tran outarmed1 find v(out) at=armed1
+meas tran outarmed2 find v(out) at=armed2
+let armed_v = outarmed1
+let armed_v = (armed_v+outarmed2-abs(armed_v-(outarmed2)))/2
+echo "armed_v = $&armed_v"
+* re-arm after the long on-time: last instant a node is out of its 1 percent
+let late = abs(v(out)-supply0) gt 0.01*supply0
+let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
+let lateness = (late gt 0)*time
+meas tran lastlate max lateness from=release2 to=0.00017335
+let rearm_us = (lastlate-release2)*1e6
+echo "rearm_us = $&rearm_us"
+* least on-state Vgs of the upper devices at the end of the long on-time
+meas tran drive2 find v(xdut.g2) at=0.0001003
+meas tran source2 find v(xdut.d1) at=0.0001003
+meas tran drive3 find v(xdut.g3) at=0.0001003
+meas tran source3 find v(xdut.d2) at=0.0001003
+meas tran drive4 find v(xdut.g4) at=0.0001003
+meas tran source4 find v(xdut.d3) at=0.0001003
+let von_v = drive2-source2
+let term = drive3-source3
+let von_v = (von_v+term-abs(von_v-(term)))/2
+let term = drive4-source4
+let von_v = (von_v+term-abs(von_v-(term)))/2
+echo "von_v = $&von_v"
+.endc
+.end
