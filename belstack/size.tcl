@@ -40,7 +40,9 @@ proc ::belstack::size::worst {sense values} {
     set best ""
     dict for {corner value} $values {
         if {![string is double -strict $value]} { error "worst: $corner has no number ($value)" }
-        if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)} {
+        # equal values go to the first name in order, so the corners' order never matters
+        if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)
+                || ($value == $best && [string compare $corner $at] < 0)} {
             set best $value
             set at $corner
         }
@@ -271,7 +273,7 @@ proc ::belstack::size::size {spec folder} {
         set name [dict get $corner name]
         set r_corner [passive resistor $kit $corner $resistor_width 100.0]
         set r_typical [passive resistor $kit $typical $resistor_width 100.0]
-        set ratio [passive ratio $kit $corner $resistor_width 100.0 $hot]
+        set ratio [passive ratio $kit $corner $resistor_width 100.0 [dict get $corner temp]]
         dict set factors $name [expr {$r_corner / $r_typical * $ratio}]
     }
     lassign [worst min $factors] factor leak_corner

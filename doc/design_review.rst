@@ -30,7 +30,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time/schematic", "covered"
    "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic, and the run on the extracted block is not built yet", "not built yet"
    "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of about eight divider segments, checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic", "covered"
-   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "hold bench supply fall, stress_off/schematic", "covered"
+   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "hold bench supply fall, stress_off/schematic; the sizing still sizes the balance capacitors against the rise alone", "open"
    "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.

@@ -1,0 +1,146 @@
+# sizing: worst-corner picks, refusals, and figures against hand calculations
+
+test size-worst-max "the largest value is picked in either order" -body {
+    list [::belstack::size::worst max {tt 1.0 ss_hot 2.0}] [::belstack::size::worst max {ss_hot 2.0 tt 1.0}]
+} -result {{2.0 ss_hot} {2.0 ss_hot}}
+
+test size-worst-min "the least value is picked in either order" -body {
+    list [::belstack::size::worst min {tt 1.0 ss_hot 2.0}] [::belstack::size::worst min {ss_hot 2.0 tt 1.0}]
+} -result {{1.0 tt} {1.0 tt}}
+
+test size-worst-close "values a part in a million apart are told apart" -body {
+    list [lindex [::belstack::size::worst max {a 1.000001 b 1.0}] 1] [lindex [::belstack::size::worst max {b 1.0 a 1.000001}] 1]
+} -result {a a}
+
+test size-worst-tie "equal values go to the same corner in either order" -body {
+    list [::belstack::size::worst max {tt 1.0 sf 1.0}] [::belstack::size::worst max {sf 1.0 tt 1.0}]
+} -result {{1.0 sf} {1.0 sf}}
+
+test size-worst-empty "no values is refused" -body {
+    ::belstack::size::worst max {}
+} -returnCodes error -result {worst: no values}
+
+test size-worst-garbled "a value that is not a number is refused" -body {
+    ::belstack::size::worst max {tt 1.0 ss_hot 2,0}
+} -returnCodes error -match glob -result {*ss_hot has no number*}
+
+test size-worst-sense "a sense other than max or min is refused" -body {
+    ::belstack::size::worst most {tt 1.0}
+} -returnCodes error -match glob -result {*sense must be max or min*}
+
+set sizing [::belstack::size::size [::belstack::spec::read spec/stack_switch.spec] data/gmid]
+
+test size-corner-order "every size and binding corner is the same with the corners listed in reverse" -body {
+    set reversed [::belstack::size::size [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
+    set differ {}
+    foreach key {depth finger device divider settle rc clamp turn_on balance pwell diode driver rearm binding} {
+        if {[dict get $sizing $key] ne [dict get $reversed $key]} { lappend differ $key }
+    }
+    dict for {corner figures} [dict get $sizing predicted] {
+        if {$figures ne [dict get $reversed predicted $corner]} { lappend differ $corner }
+    }
+    set differ
+} -result {}
+
+test size-bindings "each budget binds at the corner where its figure is worst" -body {
+    set binding [dict get $sizing binding]
+    list [dict get $binding fall] [dict get $binding leakage] [dict get $sizing clamp corner]
+} -result {ss_hot ff_hot ss_cold}
+
+test size-stack "four devices of equal length for a 5.0 V supply" -body {
+    list [dict get $sizing depth] [dict get $sizing device l] [expr {[dict get $sizing rc min] < [dict get $sizing rc ohms] && [dict get $sizing rc ohms] < [dict get $sizing rc max]}]
+} -result {4 0.15 1}
+
+# divider current at ff_hot by hand: the body of res_xhigh_po is simulated flat, so the model file's
+# coefficients apply to it alone (models_resistors.spice: resbody tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
+# tnom = 25; rs = 2000 - 300 at res low, parameters_res_low.spice)
+test size-divider-current "predicted hot-corner divider current against a hand calculation with the body's temperature coefficient" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set corner [::belstack::size::corner $spec ff_hot]
+    set parts [::belstack::passives::resistor_parts sky130 $corner 0.35 [dict get $sizing divider length]]
+    set simulated [::belstack::passives::simulated sky130 $corner 0.35 [dict get $sizing divider length] 125]
+    set head [expr {$simulated - [dict get $parts body]}]
+    set tc1 [expr {-1.47e-3 - 5e-7 * 1700.0}]
+    set hot [expr {[dict get $parts body] * (1 + $tc1 * 100 + 2.7e-6 * 100 * 100) + $head}]
+    set leak [expr {[dict get $sizing predicted ff_hot leakage_ua] * 1e-6 - 5.0 / (4 * [dict get $parts body] + 8 * [dict get $parts head])}]
+    set hand [expr {(5.0 / (4 * $hot) + $leak) * 1e6}]
+    set tool [dict get $sizing predicted ff_hot leakage_tc_ua]
+    list [near $tool $hand 0.01] [expr {$tool > [dict get $sizing predicted ff_hot leakage_ua] * 1.2}]
+} -result {1 1}
+
+# corrected re-arm time by hand: at -40 C with res high (rs = 2300) the body's factor is
+# 1 + tc1*(-65) + 2.7e-6*65^2, and the longest resistor carries the largest ratio
+test size-rearm-corrected "the corrected re-arm time is the simulated one times the body's cold ratio" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set corner [::belstack::size::corner $spec ss_cold]
+    set length [dict get $sizing settle length]
+    set parts [::belstack::passives::resistor_parts sky130 $corner 0.35 $length]
+    set simulated [::belstack::passives::simulated sky130 $corner 0.35 $length -40]
+    set head [expr {$simulated - [dict get $parts body]}]
+    set tc1 [expr {-1.47e-3 - 5e-7 * 2300.0}]
+    set cold [expr {[dict get $parts body] * (1 + $tc1 * -65 + 2.7e-6 * 65 * 65) + $head}]
+    set hand [expr {$cold / $simulated}]
+    set rearm [dict get $sizing rearm]
+    list [near [expr {[dict get $rearm corrected] / [dict get $rearm simulated]}] $hand 0.002] [expr {$hand > 1.1}]
+} -result {1 1}
+
+foreach {case says} {
+    big_load {fall_time: 250 ps needs more than 1000.0 um}
+    small_load {Rc bounds cross}
+    high_hv {stress_off: 20.0 V needs 13 devices}
+} {
+    test size-refused-$case "size_$case is refused with the budgets that conflict, and nothing is written" -body {
+        set out [fresh size-$case]
+        lassign [belstack size tests/cases/size_$case.spec --out $out --report [file join $out report.rst]] status output
+        list $status [string match "*the budgets conflict*$says*" $output] [glob -nocomplain -directory $out *]
+    } -result {1 1 {}}
+}
+
+test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
+    set out [fresh size-nokit]
+    lassign [belstack size tests/cases/spec_nokit.spec --out $out --report [file join $out report.rst]] status output
+    list $status [string match "*kit*nokit*" $output] [glob -nocomplain -directory $out *]
+} -result {1 1 {}}
+
+test size-missing-tables "a missing table folder fails" -body {
+    set out [fresh size-missing-tables]
+    lassign [belstack size spec/stack_switch.spec --tables [file join $out none] --out $out --report [file join $out report.rst]] status output
+    list $status [string match "*cannot be read*" $output]
+} -result {1 1}
+
+test size-written "the sizing reads back, and the report names the binding corners" -body {
+    set out [fresh size-written]
+    lassign [belstack size spec/stack_switch.spec --out $out --report [file join $out report.rst]] status
+    set back [::belstack::size::read [file join $out stack_switch.tcl]]
+    set f [open [file join $out report.rst]]
+    set text [read $f]
+    close $f
+    list $status [expr {[dict get $back device] eq [dict get $sizing device]}] [string match "*fall budget at ss_hot*" $text]
+} -result {0 1 1}
+
+test size-read-garbled "a sizing that is not a dict, or lacks a key, is refused" -body {
+    set out [fresh size-read-garbled]
+    set f [open [file join $out broken.tcl] w]
+    puts $f "depth \{4"
+    close $f
+    set f [open [file join $out short.tcl] w]
+    puts $f "block stack_switch depth 4"
+    close $f
+    list [catch {::belstack::size::read [file join $out broken.tcl]} one] $one \
+        [catch {::belstack::size::read [file join $out short.tcl]} two] $two
+} -match glob -result {1 {*not a dict} 1 {*no device}}
+
+test size-netlist "the netlist has kit devices only, m on kit devices, and every stack node" -body {
+    set text [::belstack::netlist::text $sizing]
+    set bad {}
+    foreach line [split $text \n] {
+        if {$line eq "" || [string index $line 0] in {* .}} continue
+        if {![regexp {^x\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|res_xhigh_po|cap_mim_m3_1|diode_pd2nw_05v5) } "$line "]} {
+            lappend bad $line
+        }
+    }
+    list $bad [regexp {xm4 out g4 d3 d3 } $text] [regexp {xds out hv sky130_fd_pr__diode_pd2nw_05v5 .* rs_int=0} $text] \
+        [regexp {xk2 g2 g2 d1 d1 } $text] [regexp {xrs3 g3 d2 } $text]
+} -result {{} 1 1 1 1}
+
+unset sizing

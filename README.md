@@ -2,13 +2,13 @@
 
 belstack is a Tcl sizing tool for stacked thin-oxide switches on SKY130, together with the blocks that it sizes. A stack of nfet_01v8 devices, each in its own isolated p-well inside a deep n-well, holds a supply above the 1.8 V rating of one device, and a gate network, a level-shifting driver and an MCML trigger fire it from the 1.8 V core. The first block, `stack_switch`, holds 5.0 V on a 1 pF load with four devices and discharges it on command. The circuit follows the stacked-MOSFET switch of the dissertation "High frequency devices and circuit modules for biochemical microsystems" (Sections 3.2.2 and 3.4.2).
 
-The tool reads a spec, builds device tables from the kit's models, and will size the block and write its netlists, benches and layout. So far the spec reader and the device tables exist. No view of the block is built yet, so the sign-off run ends open.
+The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, and writes its schematic netlist and its hold and fire benches. The layout, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run judges the schematic and ends open.
 
 ## Use
 
 On a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Tcl 8.6, make and the sign-off command `signoff`:
 
-    make          # builds every view of stack_switch that exists so far
+    make          # sizes stack_switch and writes its netlist and benches under build/
     make test     # runs the tests; the last line reads "N passed, N failed"
 
 `.ci/run` installs the Debian packages that the project uses, runs `make test`, rebuilds the device tables once with `make tables`, runs `make` and the whole sign-off, and prints the open items. It fails with the name of any tool that is missing.
@@ -25,8 +25,21 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 |---|---|---|---|
 | spec | `belstack spec SPEC [--out FOLDER]` | `make spec` | `build/spec/BLOCK.tcl`, the checked spec in SI units |
 | tables | `belstack tables SPEC [--out FOLDER]` | `make tables` | `build/gmid/DEVICE_PROCESS_TEMP.tsv` |
+| size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst` |
+| netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
+| benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
 
-`make update-tables` copies rebuilt tables into `data/gmid/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds the committed tables equal to the rebuilt ones.
+`make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches and sizing report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
+
+### Sizing
+
+`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, turn-on capacitors, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+
+The re-arm time that the datasheet and the sequencer use is the predicted one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the predicted time.
+
+### Benches
+
+The hold bench starts from the operating point with the trigger low, fires for one 100 ns clock and re-arms, fires for 50 us and re-arms, lowers `hv` to zero in 1 us and raises it again in 1 us with the trigger low, and ends one re-arm time later. It prints `held_v`, `leakage_ua`, `stress_v` (the largest Vds, Vgs or Vgd of any stacked device while the trigger is off), `spread_v` (at the operating point, each armed instant and the end), `on_v`, `armed_v`, `rearm_us` and `von_v`. The fire bench fires once from the held state and prints `fall_ps`, `delay_ps` and `stress_v` over the discharge edge. Both add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
 
 ### Spec
 
@@ -70,7 +83,7 @@ Inside the tool, `::belstack::table::lookup` interpolates a table at any point o
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, and one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance).
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, and the bench measurements on fixture circuits with known answers.
 
 ## Layout of the repository
 
@@ -79,5 +92,7 @@ Inside the tool, `::belstack::table::lookup` interpolates a table at any point o
 | belstack/, bin/ | the tool |
 | spec/ | specs of the blocks |
 | data/gmid/ | device tables, generated by `belstack tables` and committed |
+| netlist/, bench/ | schematic netlist and benches, generated and committed |
+| doc/ | sizing report and design review table |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest suites and `cases/`, the tests' own inputs |
