@@ -31,6 +31,27 @@ proc ::belstack::benches::junctions {sizing} {
     return $lines
 }
 
+# a bench reaches into the block by node name, and ngspice makes a new node of a name
+# that the block lacks; such a node floats to hv, so every drain must sit below its tap
+# plus half a share at the operating point, or the run prints no figure
+proc ::belstack::benches::nodes {depth} {
+    set lines [list "meas tran checkhv find v(hv) at=0" "let wrong = 0"]
+    for {set i 1} {$i < $depth} {incr i} {
+        lappend lines "meas tran check$i find v(xdut.d$i) at=0"
+        lappend lines "let wrong = wrong + (check$i gt checkhv*[number [expr {($i + 0.5) / $depth}]])"
+    }
+    return $lines
+}
+
+proc ::belstack::benches::report {figures} {
+    set lines [list "if wrong > 0" {  echo "error: an inner node of the block is missing or off its tap at the operating point"} "else"]
+    foreach figure $figures {
+        lappend lines "  echo \"$figure = \$&$figure\""
+    }
+    lappend lines "end"
+    return $lines
+}
+
 # Vds of every stacked device as vectors vd1..vdN, from node vectors
 proc ::belstack::benches::drains {depth} {
     set lines {}
@@ -72,7 +93,9 @@ proc ::belstack::benches::hold {sizing card} {
     set fall [expr {$release2 + 1.5 * $rearm}]
     set rise [expr {$fall + $ramp + $dwell}]
     set stop [expr {$rise + $ramp + $rearm}]
-    foreach name {rearm fire1 release1 fire2 release2 fall rise stop edge ramp step} {
+    # the end of the final wait is sampled one step before the stop, which the run may not reach exactly
+    set end [expr {$stop - $step}]
+    foreach name {rearm fire1 release1 fire2 release2 fall rise stop end edge ramp step} {
         set t($name) [number [set $name]]
     }
 
@@ -100,8 +123,6 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "meas tran current0 find i(vhv) at=0"
     lappend lines "let held_v = out0"
     lappend lines "let leakage_ua = -current0*1e6"
-    lappend lines {echo "held_v = $&held_v"}
-    lappend lines {echo "leakage_ua = $&leakage_ua"}
     for {set i 1} {$i < $depth} {incr i} {
         lappend lines "meas tran level$i find v(xdut.d$i) at=0"
     }
@@ -131,27 +152,23 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "meas tran stressc max stress from=release2 to=$t(stop)"
     lappend lines "let stress_v = stressa"
     lappend lines [fold stress_v stressb] [fold stress_v stressc]
-    lappend lines {echo "stress_v = $&stress_v"}
 
     lappend lines "* spread at the operating point, each armed instant and the end"
     lappend lines {*}[spread $depth spread]
     lappend lines "meas tran spreadop find spread at=0"
     lappend lines "meas tran spread1 find spread at=armed1"
     lappend lines "meas tran spread2 find spread at=armed2"
-    lappend lines "meas tran spreadend find spread at=$t(stop)"
+    lappend lines "meas tran spreadend find spread at=$t(end)"
     lappend lines "let spread_v = spreadop"
     lappend lines [fold spread_v spread1] [fold spread_v spread2] [fold spread_v spreadend]
-    lappend lines {echo "spread_v = $&spread_v"}
 
     lappend lines "* load at the end of the long on-time and at the armed instants"
     lappend lines "meas tran outon find v(out) at=$t(release2)"
     lappend lines "let on_v = outon"
-    lappend lines {echo "on_v = $&on_v"}
     lappend lines "meas tran outarmed1 find v(out) at=armed1"
     lappend lines "meas tran outarmed2 find v(out) at=armed2"
     lappend lines "let armed_v = outarmed1"
     lappend lines [fold armed_v outarmed2 min]
-    lappend lines {echo "armed_v = $&armed_v"}
 
     lappend lines "* re-arm after the long on-time: last instant a node is out of its 1 percent"
     lappend lines "let late = abs(v(out)-supply0) gt 0.01*supply0"
@@ -161,7 +178,8 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let lateness = (late gt 0)*time"
     lappend lines "meas tran lastlate max lateness from=release2 to=$t(fall)"
     lappend lines "let rearm_us = (lastlate-release2)*1e6"
-    lappend lines {echo "rearm_us = $&rearm_us"}
+    lappend lines "let zero = 0"
+    lappend lines [fold rearm_us zero max]
 
     lappend lines "* least on-state Vgs of the upper devices at the end of the long on-time"
     for {set i 2} {$i <= $depth} {incr i} {
@@ -172,7 +190,8 @@ proc ::belstack::benches::hold {sizing card} {
     for {set i 3} {$i <= $depth} {incr i} {
         lappend lines "let term = drive$i-source$i" [fold von_v term min]
     }
-    lappend lines {echo "von_v = $&von_v"}
+    lappend lines {*}[nodes $depth]
+    lappend lines {*}[report {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
@@ -215,8 +234,6 @@ proc ::belstack::benches::fire {sizing card} {
     lappend lines {meas tran crossed when v(out)=$&half fall=1}
     lappend lines "let fall_ps = (falling10-falling90)*1e12"
     lappend lines "let delay_ps = (crossed-fired)*1e12"
-    lappend lines {echo "fall_ps = $&fall_ps"}
-    lappend lines {echo "delay_ps = $&delay_ps"}
 
     lappend lines "* Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge"
     lappend lines {*}[drains $depth]
@@ -233,7 +250,8 @@ proc ::belstack::benches::fire {sizing card} {
     }
     lappend lines "meas tran stressfire max stress from=fired to=$stop"
     lappend lines "let stress_v = stressfire"
-    lappend lines {echo "stress_v = $&stress_v"}
+    lappend lines {*}[nodes $depth]
+    lappend lines {*}[report {fall_ps delay_ps stress_v}]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

@@ -64,8 +64,6 @@ meas tran fired when v(fire)=$&trigger rise=1
 meas tran crossed when v(out)=$&half fall=1
 let fall_ps = (falling10-falling90)*1e12
 let delay_ps = (crossed-fired)*1e12
-echo "fall_ps = $&fall_ps"
-echo "delay_ps = $&delay_ps"
 * Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge
 let vd1 = v(xdut.d1)
 let vd2 = v(xdut.d2)-v(xdut.d1)
@@ -94,6 +92,20 @@ let term = abs(v(xdut.g4)-v(xdut.d3))
 let stress = (stress+term+abs(stress-(term)))/2
 meas tran stressfire max stress from=fired to=5.44382e-09
 let stress_v = stressfire
-echo "stress_v = $&stress_v"
+meas tran checkhv find v(hv) at=0
+let wrong = 0
+meas tran check1 find v(xdut.d1) at=0
+let wrong = wrong + (check1 gt checkhv*0.375)
+meas tran check2 find v(xdut.d2) at=0
+let wrong = wrong + (check2 gt checkhv*0.625)
+meas tran check3 find v(xdut.d3) at=0
+let wrong = wrong + (check3 gt checkhv*0.875)
+if wrong > 0
+  echo "error: an inner node of the block is missing or off its tap at the operating point"
+else
+  echo "fall_ps = $&fall_ps"
+  echo "delay_ps = $&delay_ps"
+  echo "stress_v = $&stress_v"
+end
 .endc
 .end

@@ -58,8 +58,6 @@ meas tran out0 find v(out) at=0
 meas tran current0 find i(vhv) at=0
 let held_v = out0
 let leakage_ua = -current0*1e6
-echo "held_v = $&held_v"
-echo "leakage_ua = $&leakage_ua"
 meas tran level1 find v(xdut.d1) at=0
 meas tran level2 find v(xdut.d2) at=0
 meas tran level3 find v(xdut.d3) at=0
@@ -104,7 +102,6 @@ meas tran stressc max stress from=release2 to=0.00022455
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
-echo "stress_v = $&stress_v"
 * spread at the operating point, each armed instant and the end
 let most = vd1
 let least = vd1
@@ -118,21 +115,18 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00022455
+meas tran spreadend find spread at=0.00022453
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
 let spread_v = (spread_v+spreadend+abs(spread_v-(spreadend)))/2
-echo "spread_v = $&spread_v"
 * load at the end of the long on-time and at the armed instants
 meas tran outon find v(out) at=0.0001003
 let on_v = outon
-echo "on_v = $&on_v"
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
 let armed_v = outarmed1
 let armed_v = (armed_v+outarmed2-abs(armed_v-(outarmed2)))/2
-echo "armed_v = $&armed_v"
 * re-arm after the long on-time: last instant a node is out of its 1 percent
 let late = abs(v(out)-supply0) gt 0.01*supply0
 let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
@@ -141,7 +135,8 @@ let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
 meas tran lastlate max lateness from=release2 to=0.00017335
 let rearm_us = (lastlate-release2)*1e6
-echo "rearm_us = $&rearm_us"
+let zero = 0
+let rearm_us = (rearm_us+zero+abs(rearm_us-(zero)))/2
 * least on-state Vgs of the upper devices at the end of the long on-time
 meas tran drive2 find v(xdut.g2) at=0.0001003
 meas tran source2 find v(xdut.d1) at=0.0001003
@@ -154,6 +149,25 @@ let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2
 let term = drive4-source4
 let von_v = (von_v+term-abs(von_v-(term)))/2
-echo "von_v = $&von_v"
+meas tran checkhv find v(hv) at=0
+let wrong = 0
+meas tran check1 find v(xdut.d1) at=0
+let wrong = wrong + (check1 gt checkhv*0.375)
+meas tran check2 find v(xdut.d2) at=0
+let wrong = wrong + (check2 gt checkhv*0.625)
+meas tran check3 find v(xdut.d3) at=0
+let wrong = wrong + (check3 gt checkhv*0.875)
+if wrong > 0
+  echo "error: an inner node of the block is missing or off its tap at the operating point"
+else
+  echo "held_v = $&held_v"
+  echo "leakage_ua = $&leakage_ua"
+  echo "stress_v = $&stress_v"
+  echo "spread_v = $&spread_v"
+  echo "on_v = $&on_v"
+  echo "armed_v = $&armed_v"
+  echo "rearm_us = $&rearm_us"
+  echo "von_v = $&von_v"
+end
 .endc
 .end

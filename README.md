@@ -81,6 +81,10 @@ Every length and finger width of the grid lies within the kit's model bins, whic
 
 Inside the tool, `::belstack::table::lookup` interpolates a table at any point of its grid, in log for `id_w` and linearly for the rest, and refuses a point outside the grid with the axis named. Each ngspice run has its own folder and one thread, and as many runs go at once as there are cores (`BELSTACK_WORKERS` sets another count).
 
+## Parts not built yet
+
+The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire` are to be requests taken on a rising edge, and each must go low before it counts again, so that an input held high through an abort, a re-arm or the end of a shot starts nothing. A `fire` request before `armed` is dropped and counted. It will wait ARM_CYCLES, taken from the temperature-corrected re-arm time of the sizing report, before it raises `armed`. The Icarus case that holds both inputs high through an abort, a re-arm and the end of a shot stands on the pending list as belstack:sequencer:edge_requests.
+
 ## Tests
 
 `make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, and the bench measurements on fixture circuits with known answers.
