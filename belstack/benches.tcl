@@ -52,6 +52,17 @@ proc ::belstack::benches::report {figures} {
     return $lines
 }
 
+# title, block, supplies, trigger, load and the p-well junctions
+proc ::belstack::benches::head {sizing bench supply trigger card} {
+    set block [dict get $sizing block]
+    set lines [list "$bench bench of $block: written by belstack benches (belstack/benches.tcl); do not edit"]
+    lappend lines "xdut hv out vdd 0 fire $block" "vhv hv 0 $supply" "vdd vdd 0 {vdd}" "vfire fire 0 $trigger" "cload out 0 {cload}"
+    lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
+    lappend lines {*}[junctions $sizing]
+    lappend lines {*}[split [string trimright $card] \n]
+    return $lines
+}
+
 # Vds of every stacked device as vectors vd1..vdN, from node vectors
 proc ::belstack::benches::drains {depth} {
     set lines {}
@@ -99,20 +110,12 @@ proc ::belstack::benches::hold {sizing card} {
         set t($name) [number [set $name]]
     }
 
-    set lines {}
-    lappend lines "hold bench of [dict get $sizing block]: written by belstack benches (belstack/benches.tcl); do not edit"
-    lappend lines "xdut hv out vdd 0 fire [dict get $sizing block]"
-    lappend lines "vhv hv 0 pwl(0 {vhv} $t(fall) {vhv} [number [expr {$fall + $ramp}]] 0 [number [expr {$rise}]] 0 [number [expr {$rise + $ramp}]] {vhv})"
-    lappend lines "vdd vdd 0 {vdd}"
     set pulses "0 0"
     foreach {on off} [list $fire1 $release1 $fire2 $release2] {
         append pulses " [number $on] 0 [number [expr {$on + $edge}]] {vdd} [number $off] {vdd} [number [expr {$off + $edge}]] 0"
     }
-    lappend lines "vfire fire 0 pwl($pulses)"
-    lappend lines "cload out 0 {cload}"
-    lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
-    lappend lines {*}[junctions $sizing]
-    lappend lines {*}[split [string trimright $card] \n]
+    set supply "pwl(0 {vhv} $t(fall) {vhv} [number [expr {$fall + $ramp}]] 0 [number $rise] 0 [number [expr {$rise + $ramp}]] {vhv})"
+    set lines [head $sizing hold $supply "pwl($pulses)" $card]
 
     lappend lines ".control"
     lappend lines "tran 1n $t(stop) 0 $t(step)"
@@ -209,16 +212,7 @@ proc ::belstack::benches::fire {sizing card} {
     set stop [number [expr {$start + 2e-9 + 10 * $fall}]]
     set step [number [expr {$fall / 50}]]
 
-    set lines {}
-    lappend lines "fire bench of [dict get $sizing block]: written by belstack benches (belstack/benches.tcl); do not edit"
-    lappend lines "xdut hv out vdd 0 fire [dict get $sizing block]"
-    lappend lines "vhv hv 0 {vhv}"
-    lappend lines "vdd vdd 0 {vdd}"
-    lappend lines "vfire fire 0 pwl(0 0 [number $start] 0 [number [expr {$start + 50e-12}]] {vdd})"
-    lappend lines "cload out 0 {cload}"
-    lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
-    lappend lines {*}[junctions $sizing]
-    lappend lines {*}[split [string trimright $card] \n]
+    set lines [head $sizing fire "{vhv}" "pwl(0 0 [number $start] 0 [number [expr {$start + 50e-12}]] {vdd})" $card]
 
     lappend lines ".control"
     lappend lines "tran $step $stop"

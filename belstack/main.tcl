@@ -9,6 +9,20 @@ namespace eval ::belstack {
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)}
 }
 
+# a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
+proc ::belstack::dictfile {folder name comment values} {
+    file mkdir $folder
+    set path [file join $folder $name.tcl]
+    set f [open $path.new w]
+    puts $f "# $comment"
+    dict for {key value} $values {
+        puts $f [list $key $value]
+    }
+    close $f
+    file rename -force $path.new $path
+    return $path
+}
+
 proc ::belstack::options {arguments defaults} {
     set positional {}
     set options $defaults

@@ -551,16 +551,7 @@ proc ::belstack::size::size {spec folder} {
 
 # the sizing into build/size/BLOCK.tcl, one key a line
 proc ::belstack::size::write {sizing folder} {
-    file mkdir $folder
-    set path [file join $folder [dict get $sizing block].tcl]
-    set f [open $path.new w]
-    puts $f "# written by belstack size (belstack/size.tcl) from the spec and the device tables"
-    dict for {key value} $sizing {
-        puts $f [list $key $value]
-    }
-    close $f
-    file rename -force $path.new $path
-    return $path
+    ::belstack::dictfile $folder [dict get $sizing block] "written by belstack size (belstack/size.tcl) from the spec and the device tables" $sizing
 }
 
 proc ::belstack::size::read {path} {

@@ -106,14 +106,5 @@ proc ::belstack::spec::read {path} {
 
 # the checked spec, one key a line, into FOLDER/BLOCK.tcl
 proc ::belstack::spec::write {spec folder} {
-    file mkdir $folder
-    set path [file join $folder [dict get $spec block].tcl]
-    set f [open $path.new w]
-    puts $f "# written by belstack spec from the checked spec; values in SI units"
-    dict for {key value} $spec {
-        puts $f [list $key $value]
-    }
-    close $f
-    file rename -force $path.new $path
-    return $path
+    ::belstack::dictfile $folder [dict get $spec block] "written by belstack spec from the checked spec; values in SI units" $spec
 }
