@@ -24,6 +24,8 @@ namespace eval ::belstack::size {
     variable clock 100e-9
     variable long_fire 50e-6
     variable rc_room 1.25
+    # the rest of the leakage budget is left to the stack and the junctions
+    variable divider_share 0.9
     # Rc's own capacitance to the substrate is not counted in the load node
     variable rearm_margin 1.15
     variable cache {}
@@ -208,6 +210,7 @@ proc ::belstack::size::size {spec folder} {
     variable long_fire
     variable rc_room
     variable rearm_margin
+    variable divider_share
 
     set block [dict get $spec block]
     set kit [dict get $spec kit]
@@ -266,7 +269,7 @@ proc ::belstack::size::size {spec folder} {
     }
 
     # divider from the current budget at the hot corner, with the resistors' own temperature coefficient
-    set divider_current [expr {[dict get $budget leakage] * 0.9}]
+    set divider_current [expr {[dict get $budget leakage] * $divider_share}]
     set rseg_actual [expr {$hv / ($depth * $divider_current)}]
     set factors {}
     foreach corner $corners {
