@@ -74,6 +74,24 @@ proc ::belstack::benches::drains {depth} {
     return $lines
 }
 
+# largest |Vds| and |Vgd| of every device and |Vgs| from device FIRST up, into the vector stress
+proc ::belstack::benches::stress {depth first} {
+    set lines [drains $depth]
+    lappend lines "let stress = abs(vd1)"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines "let term = abs(vd$i)" [fold stress term]
+    }
+    for {set i 1} {$i <= $depth} {incr i} {
+        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
+        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
+        if {$i >= $first} {
+            set source [expr {$i == 1 ? "0" : "v(xdut.d[expr {$i - 1}])"}]
+            lappend lines "let term = abs(v(xdut.g$i)-$source)" [fold stress term]
+        }
+    }
+    return $lines
+}
+
 # spread: largest less least of vd1..vdN, into VECTOR
 proc ::belstack::benches::spread {depth vector} {
     set lines [list "let most = vd1" "let least = vd1"]
@@ -139,17 +157,7 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let armed2 = release2+$t(rearm)"
 
     lappend lines "* stress over every instant with the trigger off"
-    lappend lines {*}[drains $depth]
-    lappend lines "let stress = abs(vd1)"
-    for {set i 2} {$i <= $depth} {incr i} {
-        lappend lines "let term = abs(vd$i)" [fold stress term]
-    }
-    for {set i 1} {$i <= $depth} {incr i} {
-        set source [expr {$i == 1 ? "0" : "v(xdut.d[expr {$i - 1}])"}]
-        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
-        lappend lines "let term = abs(v(xdut.g$i)-$source)" [fold stress term]
-        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
-    }
+    lappend lines {*}[stress $depth 1]
     lappend lines "meas tran stressa max stress from=0 to=$t(fire1)"
     lappend lines "meas tran stressb max stress from=release1 to=$t(fire2)"
     lappend lines "meas tran stressc max stress from=release2 to=$t(stop)"
@@ -230,18 +238,7 @@ proc ::belstack::benches::fire {sizing card} {
     lappend lines "let delay_ps = (crossed-fired)*1e12"
 
     lappend lines "* Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge"
-    lappend lines {*}[drains $depth]
-    lappend lines "let stress = abs(vd1)"
-    for {set i 2} {$i <= $depth} {incr i} {
-        lappend lines "let term = abs(vd$i)" [fold stress term]
-    }
-    for {set i 1} {$i <= $depth} {incr i} {
-        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
-        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
-        if {$i > 1} {
-            lappend lines "let term = abs(v(xdut.g$i)-v(xdut.d[expr {$i - 1}]))" [fold stress term]
-        }
-    }
+    lappend lines {*}[stress $depth 2]
     lappend lines "meas tran stressfire max stress from=fired to=$stop"
     lappend lines "let stress_v = stressfire"
     lappend lines {*}[nodes $depth]

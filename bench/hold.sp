@@ -80,21 +80,21 @@ let term = abs(vd3)
 let stress = (stress+term+abs(stress-(term)))/2
 let term = abs(vd4)
 let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g1)-0)
-let stress = (stress+term+abs(stress-(term)))/2
 let term = abs(v(xdut.g1)-v(xdut.d1))
 let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g2)-v(xdut.d1))
+let term = abs(v(xdut.g1)-0)
 let stress = (stress+term+abs(stress-(term)))/2
 let term = abs(v(xdut.g2)-v(xdut.d2))
 let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g3)-v(xdut.d2))
+let term = abs(v(xdut.g2)-v(xdut.d1))
 let stress = (stress+term+abs(stress-(term)))/2
 let term = abs(v(xdut.g3)-v(xdut.d3))
 let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g4)-v(xdut.d3))
+let term = abs(v(xdut.g3)-v(xdut.d2))
 let stress = (stress+term+abs(stress-(term)))/2
 let term = abs(v(xdut.g4)-v(out))
+let stress = (stress+term+abs(stress-(term)))/2
+let term = abs(v(xdut.g4)-v(xdut.d3))
 let stress = (stress+term+abs(stress-(term)))/2
 meas tran stressa max stress from=0 to=1e-06
 meas tran stressb max stress from=release1 to=5.03e-05
