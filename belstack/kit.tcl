@@ -86,3 +86,35 @@ proc ::belstack::kit::corners {document} {
     }
     return $corners
 }
+
+# model includes, temperature and parameters of one corner, as signoff's runs have them;
+# MISMATCH 1 lets the kit draw each device's mismatch, from SEED
+proc ::belstack::kit::header {kit corner {parameters {}} {mismatch 0} {seed 1}} {
+    set folder [file join [folder $kit] libs.tech combined]
+    set process [dict get $corner process]
+    foreach key {res cap} {
+        set value typical
+        if {[dict exists $corner $key]} { set value [dict get $corner $key] }
+        if {$value ni {typical high low}} {
+            error "corner [dict get $corner name] has $key $value, not one of typical high low"
+        }
+        set $key $value
+    }
+    set suffix [dict create typical nom high high low low]
+    set text "* corner [dict get $corner name]: $process, [dict get $corner vdd] V, [dict get $corner temp] C, res $res, cap $cap\n"
+    append text ".param MC_MM_SWITCH=$mismatch\n.param MC_PR_SWITCH=0\n"
+    append text ".param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n"
+    foreach name [list parameters_fet_$process parameters_res_[dict get $suffix $res] parameters_cap_[dict get $suffix $cap] \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        append text ".include [file join $folder continuous $name.spice]\n"
+    }
+    foreach name [list corners/$process.spice corners/$process/specialized_cells.spice \
+            rescap/res_${res}__cap_$cap.spice rescap/res_${res}__cap_${cap}__lin.spice] {
+        append text ".include [file join $folder $name]\n"
+    }
+    append text ".option seed=$seed\n.temp [dict get $corner temp]\n.param vdd=[dict get $corner vdd]\n"
+    dict for {name value} $parameters {
+        append text ".param $name=$value\n"
+    }
+    return $text
+}

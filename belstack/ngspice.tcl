@@ -15,11 +15,13 @@ proc ::belstack::ngspice::workers {} {
     return $count
 }
 
-# a deck in a run folder of its own, with a start-up file that keeps ngspice on one thread
-proc ::belstack::ngspice::deck {folder text} {
+# a deck in a run folder of its own, with a start-up file that keeps ngspice on one thread;
+# INIT adds lines to the start-up file
+proc ::belstack::ngspice::deck {folder text {init {}}} {
     file mkdir $folder
     set f [open [file join $folder .spiceinit] w]
     puts $f "set num_threads=1\nset ng_nomodcheck"
+    foreach line $init { puts $f $line }
     close $f
     set path [file join $folder deck.sp]
     set f [open $path w]
@@ -103,10 +105,12 @@ proc ::belstack::ngspice::done {chan deck} {
     incr running -1
 }
 
-# lines of a log that void a run; the decks that belstack writes print neither errors nor warnings
+# lines of a log that void a run; the decks that belstack writes print neither errors nor warnings,
+# but for the kit's own diode models, whose ikr of zero ngspice reports on every instance
 proc ::belstack::ngspice::problems {text} {
     set found {}
     foreach line [split $text \n] {
+        if {[regexp {^Warning: [^ ]+: IKR too small - model effect disabled!$} [string trim $line]]} continue
         if {[regexp -nocase {error|warning|fatal|abort|timestep too small|singular|no such|unable to|could not|cannot} $line]} {
             lappend found [string trim $line]
         }

@@ -30,3 +30,9 @@ test ngspice-workers "a worker count that is not a number is refused" -body {
     unset ::env(BELSTACK_WORKERS)
     list $failed $message
 } -result {1 {BELSTACK_WORKERS is 'two', not a count of workers}}
+
+test ngspice-ikr "the kit's ikr notice passes, any other warning voids the run" -body {
+    list [::belstack::ngspice::problems "Warning: xdut.xds:pdiode: IKR too small - model effect disabled!\nv(b) = 1\n"] \
+        [::belstack::ngspice::problems "Warning: xdut.xds:pdiode: IKR too small - model effect disabled! and more\n"] \
+        [::belstack::ngspice::problems "Warning: xdut.m1: BV too small\n"]
+} -result {{} {{Warning: xdut.xds:pdiode: IKR too small - model effect disabled! and more}} {{Warning: xdut.m1: BV too small}}}
