@@ -164,6 +164,17 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let stress_v = stressa"
     lappend lines [fold stress_v stressb] [fold stress_v stressc]
 
+    # each supply edge is measured from one trigger edge before it, since ngspice places the
+    # time point of a breakpoint a few picoseconds early and that point belongs to the edge
+    lappend lines "* stress by phase: operating point, re-arm, supply fall and supply rise"
+    lappend lines "meas tran stressrearm max stress from=release2 to=$t(fall)"
+    lappend lines "meas tran stressfall max stress from=[number [expr {$fall - $edge}]] to=$t(rise)"
+    lappend lines "meas tran stressrise max stress from=[number [expr {$rise - $edge}]] to=$t(stop)"
+    lappend lines "let stress_op_v = stressa"
+    lappend lines "let stress_rearm_v = stressb" [fold stress_rearm_v stressrearm]
+    lappend lines "let stress_fall_v = stressfall"
+    lappend lines "let stress_rise_v = stressrise"
+
     lappend lines "* spread at the operating point, each armed instant and the end"
     lappend lines {*}[spread $depth spread]
     lappend lines "meas tran spreadop find spread at=0"
@@ -172,6 +183,12 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "meas tran spreadend find spread at=$t(end)"
     lappend lines "let spread_v = spreadop"
     lappend lines [fold spread_v spread1] [fold spread_v spread2] [fold spread_v spreadend]
+    lappend lines "let spread_op_v = spreadop"
+    lappend lines "let spread_armed_v = spread1" [fold spread_armed_v spread2] [fold spread_armed_v spreadend]
+
+    lappend lines "* spread over the re-arm after the long on-time, printed only"
+    lappend lines "meas tran spreadwindow max spread from=release2 to=armed2"
+    lappend lines "let spread_window_v = spreadwindow"
 
     lappend lines "* load at the end of the long on-time and at the armed instants"
     lappend lines "meas tran outon find v(out) at=$t(release2)"
@@ -201,8 +218,15 @@ proc ::belstack::benches::hold {sizing card} {
     for {set i 3} {$i <= $depth} {incr i} {
         lappend lines "let term = drive$i-source$i" [fold von_v term min]
     }
+    set vons {}
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines "let von${i}_v = drive$i-source$i"
+        lappend vons von${i}_v
+    }
     lappend lines {*}[nodes $depth]
-    lappend lines {*}[report {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}]
+    set figures {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}
+    lappend figures stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v {*}$vons
+    lappend lines {*}[report $figures]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

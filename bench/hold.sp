@@ -102,6 +102,15 @@ meas tran stressc max stress from=release2 to=0.00022455
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
+* stress by phase: operating point, re-arm, supply fall and supply rise
+meas tran stressrearm max stress from=release2 to=0.00017335
+meas tran stressfall max stress from=0.000173349 to=0.00017485
+meas tran stressrise max stress from=0.000174849 to=0.00022455
+let stress_op_v = stressa
+let stress_rearm_v = stressb
+let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
+let stress_fall_v = stressfall
+let stress_rise_v = stressrise
 * spread at the operating point, each armed instant and the end
 let most = vd1
 let least = vd1
@@ -120,6 +129,13 @@ let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
 let spread_v = (spread_v+spreadend+abs(spread_v-(spreadend)))/2
+let spread_op_v = spreadop
+let spread_armed_v = spread1
+let spread_armed_v = (spread_armed_v+spread2+abs(spread_armed_v-(spread2)))/2
+let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/2
+* spread over the re-arm after the long on-time, printed only
+meas tran spreadwindow max spread from=release2 to=armed2
+let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
 meas tran outon find v(out) at=0.0001003
 let on_v = outon
@@ -149,6 +165,9 @@ let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2
 let term = drive4-source4
 let von_v = (von_v+term-abs(von_v-(term)))/2
+let von2_v = drive2-source2
+let von3_v = drive3-source3
+let von4_v = drive4-source4
 meas tran checkhv find v(hv) at=0
 let wrong = 0
 meas tran check1 find v(xdut.d1) at=0
@@ -168,6 +187,16 @@ else
   echo "armed_v = $&armed_v"
   echo "rearm_us = $&rearm_us"
   echo "von_v = $&von_v"
+  echo "stress_op_v = $&stress_op_v"
+  echo "stress_rearm_v = $&stress_rearm_v"
+  echo "stress_fall_v = $&stress_fall_v"
+  echo "stress_rise_v = $&stress_rise_v"
+  echo "spread_op_v = $&spread_op_v"
+  echo "spread_armed_v = $&spread_armed_v"
+  echo "spread_window_v = $&spread_window_v"
+  echo "von2_v = $&von2_v"
+  echo "von3_v = $&von3_v"
+  echo "von4_v = $&von4_v"
 end
 .endc
 .end

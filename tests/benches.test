@@ -50,11 +50,41 @@ namespace eval benchtest {
         return $points
     }
 
+    # hv as a fraction of its held value, at its corners
+    proc supply {} {
+        list 0 1 [at fall] 1 [at fall [at ramp]] 0 [at rise] 0 [at rise [at ramp]] 1
+    }
+
+    # hv as a fraction of its held value at TIME
+    proc scale {time} {
+        set previous {}
+        foreach {corner factor} [supply] {
+            if {$time <= $corner} {
+                if {![llength $previous]} { return $factor }
+                lassign $previous before value
+                return [expr {$value + ($factor - $value) * ($time - $before) / ($corner - $before)}]
+            }
+            set previous [list $corner $factor]
+        }
+        return [lindex $previous 1]
+    }
+
+    # a triangle HEIGHT above the held wave of NODE at TIME, which may lie on a supply ramp
+    proc lift {node time height {width 0.1e-6}} {
+        variable levels
+        set level [dict get $levels $node]
+        set points {}
+        foreach {offset extra} [list [expr {-$width}] 0 0 $height $width 0] {
+            set instant [expr {$time + $offset}]
+            lappend points $instant [expr {$level * [scale $instant] + $extra}]
+        }
+        return $points
+    }
+
     # a node held at LEVEL that follows hv down and back up, with POINTS laid over it
     proc wave {level points} {
         set vertices {}
-        set up [expr {[at rise] + [at ramp]}]
-        foreach {time factor} [list 0 1 [at fall] 1 [at fall [at ramp]] 0 [at rise] 0 $up 1] {
+        foreach {time factor} [supply] {
             dict set vertices [format %.10g $time] [expr {$level * $factor}]
         }
         foreach {time value} $points {
@@ -119,6 +149,13 @@ namespace eval benchtest {
     proc volts {figures name} {
         format %.3f [dict get $figures $name]
     }
+
+    proc log {name} {
+        set f [open [file join [::tcltest::temporaryDirectory] $name deck.log]]
+        set text [read $f]
+        close $f
+        return $text
+    }
 }
 
 test benches-stress-order "stress_v is the larger of Vds of M4 and Vgs of M2, in both orders" -body {
@@ -145,6 +182,35 @@ test benches-stress-past "a stress just past 1.8 V is printed as it is" -body {
     set value [dict get $figures stress_v]
     list $value [expr {abs($value - 1.801) <= 1e-4}]
 } -result {1.801 1}
+
+# one gate lifted above its source in each window, by a height that climbs from window to window
+# (each lift just inside the window's start) and then falls (each lift just inside its end), so
+# a window that reaches into its neighbour or stops short reads another height
+test benches-stress-windows "stress of each window is the lift placed in it, with stress_v the largest" -body {
+    set result {}
+    foreach {heights instants} [list \
+            {1.40 1.50 1.60 1.70} [list 0.15e-6 [benchtest::at release1 0.15e-6] [benchtest::at fall 0.15e-6] [benchtest::at rise 0.15e-6]] \
+            {1.70 1.60 1.50 1.40} [list [benchtest::at fire1 -0.15e-6] [benchtest::at fall -0.15e-6] [benchtest::at rise -0.15e-6] [benchtest::at stop -0.15e-6]]] {
+        set points {}
+        foreach node {g2 g3 g4 g3} height $heights instant $instants {
+            dict lappend points $node {*}[benchtest::lift $node $instant $height]
+        }
+        set figures [benchtest::hold stress-windows-[join $heights -] $points]
+        lappend result [lmap name {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{1.400 1.500 1.600 1.700 1.700} {1.700 1.600 1.500 1.400 1.700}}
+
+test benches-stress-rearm-order "stress_rearm_v is the larger of the two re-arm windows, in both orders" -body {
+    set result {}
+    foreach {first second} {1.55 1.45 1.45 1.55} {
+        set figures [benchtest::hold stress-rearm-$first-$second [list \
+            g3 [concat [benchtest::lift g3 [benchtest::at fire2 -0.15e-6] $first] \
+                       [benchtest::lift g3 [benchtest::at release2 0.15e-6] $second]]]]
+        lappend result [lmap name {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{1.250 1.550 1.250 1.250 1.550} {1.250 1.550 1.250 1.250 1.550}}
 
 test benches-armed-order "armed_v is the lower load voltage of the two armed instants, in both orders" -body {
     set result {}
@@ -174,6 +240,37 @@ test benches-spread-order "spread_v is the largest spread of the four instants, 
     set result
 } -result {0.080 0.080}
 
+test benches-spread-armed-order "spread_armed_v is the largest spread of the armed instants and the end, spread_op_v the operating point" -body {
+    set result {}
+    foreach spreads {{0.03 0.07 0.05 0.02} {0.03 0.05 0.07 0.02} {0.09 0.02 0.05 0.07}} {
+        lassign $spreads op first second end
+        set stop [benchtest::at end]
+        set points [list \
+            d1 [list 0 [expr {1.25 + $op / 2}] 0.2e-6 1.25 [expr {$stop - 0.2e-6}] 1.25 $stop [expr {1.25 - $end / 2}]] \
+            d2 [benchtest::peak 2.5 [benchtest::at armed1] [expr {2.5 + $first / 2}]] \
+            d3 [benchtest::peak 3.75 [benchtest::at armed2] [expr {3.75 - $second / 2}]]]
+        set figures [benchtest::hold spread-armed-[join $spreads -] $points]
+        lappend result [lmap name {spread_op_v spread_armed_v spread_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{0.030 0.070 0.070} {0.030 0.070 0.070} {0.090 0.070 0.090}}
+
+# two spreads just inside the re-arm window after the long on-time, in both orders, and a larger
+# one just outside each end
+test benches-spread-window "spread_window_v is the largest spread from the second release to the second armed instant" -body {
+    set result {}
+    foreach {early late} {0.06 0.04 0.04 0.06} {
+        set points {}
+        foreach instant [list [benchtest::at release2 -0.15e-6] [benchtest::at release2 0.15e-6] \
+                [benchtest::at armed2 -0.15e-6] [benchtest::at armed2 0.15e-6]] spread [list 0.09 $early $late 0.09] {
+            lappend points {*}[benchtest::peak 2.5 $instant [expr {2.5 + $spread / 2}]]
+        }
+        set figures [benchtest::hold spread-window-$early-$late [list d2 $points]]
+        lappend result [lmap name {spread_window_v spread_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{0.060 0.000} {0.060 0.000}}
+
 # out ramps from 0 V at the second release and passes 4.95 V, 1 percent below hv, 2.5 us later.
 # The bench takes the last sample out of band, up to one 20 ns step early, so the crossing is
 # placed late enough for that to stay under 1 percent.
@@ -185,9 +282,36 @@ test benches-rearm "rearm_us is the time from the second release to the load bac
     list $value [near $value 2.5 0.01]
 } -match glob -result {* 1}
 
+test benches-von "von2_v to von4_v are Vgs of each upper device at the second release, von_v the least, in both orders" -body {
+    set result {}
+    foreach heights {{1.50 1.70 1.60} {1.60 1.70 1.50}} {
+        set points {}
+        foreach node {g2 g3 g4} height $heights {
+            dict set points $node [benchtest::lift $node [benchtest::at release2] $height]
+        }
+        set figures [benchtest::hold von-[join $heights -] $points]
+        lappend result [lmap name {von2_v von3_v von4_v von_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{1.500 1.700 1.600 1.500} {1.600 1.700 1.500 1.500}}
+
 test benches-missing-node "a stand-in without node d2 fails the run" -body {
     list [catch {benchtest::hold missing {} d2} message] [string match "ngspice failed on *" $message]
 } -result {1 1}
+
+test benches-missing-figures "a stand-in without an inner node prints the error line and no figure" -body {
+    set result {}
+    foreach node {d1 d2 d3} {
+        set failed [catch {benchtest::hold missing-$node {} $node}]
+        set log [benchtest::log missing-$node]
+        lappend result $node $failed [regexp -line {^error: an inner node} $log] [benchtest::figures $log]
+    }
+    set result
+} -result {d1 1 1 {} d2 1 1 {} d3 1 1 {}}
+
+test benches-hold-names "the hold bench prints its figures in order, one upper-device Vgs for each of M2 to M4" -body {
+    dict keys [benchtest::hold names {}]
+} -result {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v von2_v von3_v von4_v}
 
 # the trigger crosses half of vdd at 1.025 ns, and out falls from 1.05 ns to 2.05 ns
 test benches-fire "fall_ps and delay_ps of a linear fall of 1 ns" -body {
