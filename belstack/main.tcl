@@ -2,11 +2,16 @@ namespace eval ::belstack {
     variable usage {usage: belstack COMMAND ...
   spec SPEC [--out FOLDER]      check a spec and write it, in SI units, to FOLDER/BLOCK.tcl (build/spec)
   tables SPEC [--out FOLDER]    sweep the kit's nfet_01v8 and pfet_01v8 at the spec's corners into FOLDER (build/gmid)
-  size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH]
-                                size the block from the tables (data/gmid) into FOLDER/BLOCK.tcl (build/size)
-                                and the report PATH (doc/sizing_BLOCK.rst); nothing is written when refused
+  size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]
+                                size the block from the tables (data/gmid), confirm and correct it by the
+                                hold and fire benches at every corner (runs in build/size/runs), and write
+                                FOLDER/BLOCK.tcl (build/size) and the report PATH (doc/sizing_BLOCK.rst);
+                                nothing is written when refused
   netlist SIZING [--out FOLDER] write the schematic netlist of a sizing into FOLDER (netlist)
-  benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)}
+  benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
+  study rc SPEC SIZING [--out PATH] [--runs FOLDER]
+                                run the hold bench of a sizing at every corner over Rc, across both of its
+                                bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)}
 }
 
 # a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
@@ -60,10 +65,14 @@ proc ::belstack::main {arguments} {
             puts "tables: wrote [llength $paths] tables to [dict get $options out]"
         }
         size {
-            lassign [options $arguments {tables data/gmid out build/size report ""}] positional options
+            lassign [options $arguments {tables data/gmid out build/size report "" runs build/size/runs}] positional options
             if {[llength $positional] != 1} { error $usage }
             set spec [::belstack::spec::read [lindex $positional 0]]
-            set sizing [::belstack::size::size $spec [dict get $options tables]]
+            set sizing [::belstack::size::size $spec [dict get $options tables] [dict get $options runs]]
+            foreach miss [dict get $sizing confirm unmet] {
+                lassign $miss budget corner value limit
+                puts "size: the $budget budget is missed: $value at $corner against $limit"
+            }
             set report [dict get $options report]
             if {$report eq ""} { set report doc/sizing_[dict get $spec block].rst }
             puts "size: wrote [::belstack::size::write $sizing [dict get $options out]]"
@@ -80,6 +89,16 @@ proc ::belstack::main {arguments} {
             if {[llength $positional] != 1} { error $usage }
             set sizing [::belstack::size::read [lindex $positional 0]]
             puts "benches: wrote [::belstack::benches::write $sizing [dict get $options out]]"
+        }
+        study {
+            lassign [options $arguments {out tests/cases/rc_sweep.tsv runs build/study}] positional options
+            if {[llength $positional] != 3 || [lindex $positional 0] ne "rc"} { error $usage }
+            lassign $positional what specpath sizingpath
+            set spec [::belstack::spec::read $specpath]
+            set sizing [::belstack::size::read $sizingpath]
+            set rows [::belstack::study::sweep $sizing $spec [dict get $options runs]]
+            set command "belstack study rc $specpath $sizingpath"
+            puts "study: wrote [::belstack::study::write $sizing $rows [dict get $options out] $command]"
         }
         default {
             error $usage

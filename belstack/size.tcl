@@ -29,6 +29,12 @@ namespace eval ::belstack::size {
     # Rc's own capacitance to the substrate is not counted in the load node
     variable rearm_margin 1.15
     variable cache {}
+    # runs of the benches, and how far each correction reaches past the figure it answers
+    variable passes 4
+    variable step 1.3
+    variable fall_room 1.05
+    variable clamp_samples 40
+    variable clamp_seed 1
 }
 
 proc ::belstack::size::refuse {block conflicts} {
@@ -195,7 +201,14 @@ proc ::belstack::size::clampvoltage {table l wf current} {
     expr {($low + $high) / 2}
 }
 
-proc ::belstack::size::size {spec folder} {
+# a correction of the sizing from the tool's own runs, or its neutral value
+proc ::belstack::size::adjusted {adjust key neutral} {
+    if {[dict exists $adjust $key]} { return [dict get $adjust $key] }
+    return $neutral
+}
+
+# sizes and predicted figures from the equations and the tables, with ADJUST's corrections
+proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable depth_max
     variable width_max
     variable grid
@@ -280,15 +293,15 @@ proc ::belstack::size::size {spec folder} {
         dict set factors $name [expr {$r_corner / $r_typical * $ratio}]
     }
     lassign [worst min $factors] factor leak_corner
-    set rseg [expr {$rseg_actual / $factor}]
+    set rseg [expr {$rseg_actual / $factor * [adjusted $adjust segment 1.0]}]
     set segment_length [length $kit $typical $rseg]
     set rseg [passive resistor $kit $typical $resistor_width $segment_length]
     dict set result divider [dict create length $segment_length width $resistor_width ohms $rseg]
     dict set result binding leakage $leak_corner
 
     # widths, lengths and capacitors, refined until they agree
-    set length $lmin
-    set fingers 4
+    set length [lindex $lengths [adjusted $adjust length 0]]
+    set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
     set overflow 0
     for {set pass 0} {$pass < 12} {incr pass} {
         set w [expr {$fingers * $finger}]
@@ -315,7 +328,7 @@ proc ::belstack::size::size {spec folder} {
             }
             lassign [worst max $swings] cj
             lappend junctions $cj
-            set cb [expr {$cj * ($depth - $i) / double($i)}]
+            set cb [expr {$cj * ($depth - $i) / double($i) * [adjusted $adjust balance 1.0]}]
             set cb_side [side $kit $typical $cb]
             lappend balance $cb_side
         }
@@ -389,13 +402,13 @@ proc ::belstack::size::size {spec folder} {
     dict set result binding gate $gate_corner
 
     # Rc near its lower bound, with room
-    set rc [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max))}]
+    set rc [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max)) * [adjusted $adjust rc 1.0]}]
     set rc_length [length $kit $typical $rc]
     set rc [passive resistor $kit $typical $resistor_width $rc_length]
     dict set result rc [dict create length $rc_length width $resistor_width ohms $rc min $rc_min max $rc_max]
 
     # settling resistors
-    set settle_length [length $kit $typical [expr {$settle_segments * $rseg}]]
+    set settle_length [length $kit $typical [expr {$settle_segments * [adjusted $adjust settle 1.0] * $rseg}]]
     set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
     dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
 
@@ -407,13 +420,14 @@ proc ::belstack::size::size {spec folder} {
     set rearm_current [expr {$hv / ($depth * $rseg)}]
     set clamp ""
     foreach l [lreverse $lengths] {
+        if {$l > [adjusted $adjust clamp $l]} continue
         set voltages {}
         foreach name $clamp_corners {
             dict set voltages $name [clampvoltage [dict get $tables $name nfet_01v8] $l [lindex $widths 0] $rearm_current]
         }
         lassign [worst max $voltages] voltage clamp_corner
         if {$voltage <= [dict get $budget stress]} {
-            set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner]
+            set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
             break
         }
     }
@@ -545,11 +559,170 @@ proc ::belstack::size::size {spec folder} {
         }
     }
     set ratio [tcl::mathfunc::max 1.0 {*}$ratios]
-    set rearm [expr {1e-7 * ceil($rearm / 1e-7)}]
-    dict set result rearm [dict create simulated $rearm ratio $ratio corrected [expr {$rearm * $ratio}] corner $rearm_corner]
+    set predicted_rearm $rearm
+    set rearm [expr {1e-7 * ceil(max($rearm, [adjusted $adjust rearm 0.0]) / 1e-7)}]
+    dict set result rearm [dict create simulated $rearm ratio $ratio corrected [expr {$rearm * $ratio}] corner $rearm_corner predicted $predicted_rearm]
     dict set result predicted $predicted
     dict set result timing [dict create clock $clock long $long_fire]
+    dict set result adjust $adjust
     return $result
+}
+
+# the window of the hold bench where the stress at CORNER peaks
+proc ::belstack::size::window {figures} {
+    set values {}
+    foreach name {op rearm fall rise} {
+        if {![dict exists $figures stress_${name}_v]} { error "no stress_${name}_v simulated" }
+        dict set values $name [dict get $figures stress_${name}_v]
+    }
+    lindex [worst max $values] 1
+}
+
+# corrections for the budgets that the runs miss: the next ADJUST and the budgets that no
+# correction reaches or whose corrections pull one size both ways
+proc ::belstack::size::correct {adjust sizing simulated missed} {
+    variable fall_room
+    variable step
+    set hv [dict get $sizing hv]
+    set wants {}
+    set stuck {}
+    foreach miss $missed {
+        lassign $miss budget corner value limit
+        set figures [dict get $simulated $corner]
+        switch -- $budget {
+            fall {
+                set fingers [dict get $sizing device fingers]
+                dict set adjust fingers [expr {int(ceil($fingers * $value / $limit * $fall_room))}]
+            }
+            held {
+                set rc [dict get $sizing rc ohms]
+                set floor [dict get $sizing rc min]
+                if {$rc > $floor * (1.0 + 1e-6)} {
+                    set scale [expr {max($floor / $rc, ($hv - $limit) / ($hv - $value) / $step)}]
+                    dict lappend wants rc [list down $budget $scale]
+                } else {
+                    dict set adjust length [expr {[adjusted $adjust length 0] + 1}]
+                }
+            }
+            leakage {
+                dict set adjust segment [expr {[adjusted $adjust segment 1.0] * $value / $limit * $fall_room}]
+            }
+            stress {
+                switch -- [window $figures] {
+                    rearm { dict lappend wants rc [list up $budget $step] }
+                    rise { dict lappend wants balance [list up $budget $step] }
+                    fall { dict lappend wants balance [list down $budget [expr {1.0 / $step}]] }
+                    op { lappend stuck "stress: [format %.3f $value] V at $corner in the held state, which no size here moves" }
+                }
+            }
+            spread {
+                if {![dict exists $figures spread_op_v]} { error "no spread_op_v simulated at $corner" }
+                if {[dict get $figures spread_op_v] > $limit} {
+                    lappend stuck "spread: [format %.3f [dict get $figures spread_op_v]] V at $corner in the held state, which the re-arm time does not move"
+                } else {
+                    dict set adjust rearm [expr {[dict get $sizing rearm simulated] * $step}]
+                }
+            }
+            discharge {
+                dict set adjust settle [expr {[adjusted $adjust settle 1.0] * $step}]
+            }
+            armed {
+                dict set adjust rearm [expr {[dict get $sizing rearm simulated] * $step}]
+            }
+            default { error "correct: no budget $budget" }
+        }
+    }
+    dict for {part asks} $wants {
+        set ways [lsort -unique [lmap ask $asks {lindex $ask 0}]]
+        if {[llength $ways] > 1} {
+            lappend stuck "[join [lsort -unique [lmap ask $asks {lindex $ask 1}]] { and }]: $part would have to grow and shrink at once"
+            continue
+        }
+        set scale [lindex $asks 0 2]
+        foreach ask $asks {
+            set scale [expr {[lindex $ways 0] eq "up" ? max($scale, [lindex $ask 2]) : min($scale, [lindex $ask 2])}]
+        }
+        dict set adjust $part [expr {[adjusted $adjust $part 1.0] * $scale}]
+    }
+    list $adjust $stuck
+}
+
+# the clamp: the longest length whose mean plus three sigma at its corner holds the stress
+# budget, from the tool's own Monte Carlo
+proc ::belstack::size::clampcheck {spec sizing lengths folder} {
+    variable clamp_samples
+    variable clamp_seed
+    set clamp [dict get $sizing clamp]
+    set corner [corner $spec [dict get $clamp corner]]
+    set runs [::belstack::clamp::montecarlo [dict get $sizing kit] $corner $lengths [dict get $clamp w] \
+        [dict get $clamp current] $clamp_samples $clamp_seed $folder]
+    set chosen ""
+    foreach l [lsort -real -decreasing $lengths] {
+        if {[dict get $runs $l worst] <= [dict get $sizing budgets stress]} {
+            set chosen $l
+            break
+        }
+    }
+    list $chosen $runs
+}
+
+# sizes from the equations, confirmed and corrected by the hold and fire benches at every corner
+proc ::belstack::size::size {spec folder runs} {
+    variable passes
+    variable rearm_margin
+    set block [dict get $spec block]
+    set adjust {}
+    set sizing [equations $spec $folder $adjust]
+    set budget [dict get $sizing budgets]
+    set rows [rows $spec]
+
+    # clamp length from the Monte Carlo
+    set lengths [dict get [::belstack::table::load [file join $folder [::belstack::tables::name nfet_01v8 [corner $spec [dict get $sizing clamp corner]]].tsv]] axes l]
+    lassign [clampcheck $spec $sizing $lengths [file join $runs clamp]] chosen montecarlo
+    if {$chosen eq ""} {
+        refuse $block [list "clamp: no length of a [dict get $sizing clamp w] um finger holds [dict get $budget stress] V with three sigma of mismatch at [dict get $sizing clamp corner]"]
+    }
+    if {$chosen != [dict get $sizing clamp l]} {
+        dict set adjust clamp $chosen
+        set sizing [equations $spec $folder $adjust]
+    }
+
+    set best {}
+    set stuck {}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        set simulated [::belstack::confirm::run $sizing [dict get $spec corners] [file join $runs pass$pass]]
+        foreach corner [dict get $spec corners] {
+            set name [dict get $corner name]
+            dict set simulated $name leakage_tc_ua [::belstack::confirm::leakage_tc $sizing $corner [dict get $simulated $name leakage_ua]]
+        }
+        set missed [::belstack::confirm::unmet $sizing $simulated $budget [dict get $sizing binding leakage] [row $rows armed_level min]]
+        # the best of each missed figure over the passes
+        foreach miss $missed {
+            lassign $miss name corner value limit
+            set upper [expr {$name ni {held armed}}]
+            if {![dict exists $best $name] || ($upper ? $value < [lindex [dict get $best $name] 1] : $value > [lindex [dict get $best $name] 1])} {
+                dict set best $name [list $corner $value $limit $pass]
+            }
+        }
+
+        # the re-arm time the benches use: never below the simulated one with its margin
+        set longest [lindex [worst max [dict map {name figures} $simulated {dict get $figures rearm_us}]] 0]
+        set needed [expr {$rearm_margin * $longest * 1e-6}]
+        set short [expr {$needed > [dict get $sizing rearm simulated] * (1.0 + 1e-6)}]
+        if {!$short && ![llength $missed]} break
+        if {$pass == $passes} break
+
+        lassign [correct $adjust $sizing $simulated $missed] next stuck
+        if {$short} { dict set next rearm [expr {max([adjusted $next rearm 0.0], $needed)}] }
+        if {$next eq $adjust} break
+        set adjust $next
+        set sizing [equations $spec $folder $adjust]
+    }
+    dict set sizing simulated $simulated
+    dict set sizing clamp montecarlo [dict get $montecarlo [dict get $sizing clamp l]]
+    dict set sizing confirm [dict create passes $pass unmet $missed stuck $stuck best $best \
+        rearm_needed $needed runs $runs samples $::belstack::size::clamp_samples seed $::belstack::size::clamp_seed]
+    return $sizing
 }
 
 # the sizing into build/size/BLOCK.tcl, one key a line
@@ -583,8 +756,9 @@ proc ::belstack::size::report {sizing path} {
     set title "Sizing of [dict get $sizing block]"
     lappend lines ".. written by belstack size (belstack/size.tcl); do not edit" ""
     lappend lines $title [string repeat = [string length $title]] ""
-    lappend lines "The sizes below come from the equations of the sizing step and the device tables in data/gmid.\
-They are a first pass and have not yet been corrected by the tool's own simulation.\
+    set confirm [dict get $sizing confirm]
+    lappend lines "The sizes below come from the equations of the sizing step and the device tables in data/gmid,\
+and were then run in the hold and fire benches at every corner and corrected until the budgets below held or no correction was left.\
 Each worst case is taken over every corner of the specification, and the corner that binds is named." ""
 
     lappend lines "Budgets" "-------" ""
@@ -616,22 +790,106 @@ Each worst case is taken over every corner of the specification, and the corner 
 
     lappend lines "Re-arm time" "-----------" ""
     set rearm [dict get $sizing rearm]
-    lappend lines "The predicted re-arm time is [fmt [expr {[dict get $rearm simulated] * 1e6}] 4] us at [dict get $rearm corner],\
-with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's\
+    set longest [worst max [dict map {name figures} [dict get $sizing simulated] {dict get $figures rearm_us}]]
+    lappend lines "The equations predict a re-arm time of [fmt [expr {[dict get $rearm predicted] * 1e6}] 4] us at [dict get $rearm corner],\
+and the hold bench measured at most [fmt [lindex $longest 0] 4] us, at [lindex $longest 1].\
+The re-arm time is the larger of the prediction and the measured time with a margin of [fmt $::belstack::size::rearm_margin 3],\
+[fmt [expr {[dict get $rearm simulated] * 1e6}] 4] us, with the resistors as ngspice simulates them.\
+The high-resistance poly body has no temperature coefficient in the kit's\
 ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's\
 resistance to the simulated one over the temperature range, [fmt [dict get $rearm ratio] 4], giving\
 [fmt [expr {[dict get $rearm corrected] * 1e6}] 4] us. The benches sample the armed instant at the uncorrected time." ""
 
-    lappend lines "Predicted figures" "-----------------" ""
+    lappend lines "Confirmation by simulation" "--------------------------" ""
+    set passes [dict get $confirm passes]
+    set runs [dict get $confirm runs]
+    set last [expr {$passes == 1 ? "its first pass, which needed no correction" : "pass $passes, the last"}]
+    lappend lines "The figures below are from the runs of \`\`belstack size\`\` in $last\
+(hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at the estimated area;\
+run folders $runs/pass$passes/hold_CORNER and fire_CORNER).\
+Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share\
+scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time." ""
+    set unmet {}
+    foreach miss [dict get $confirm unmet] { dict set unmet [lindex $miss 0] $miss }
     lappend lines ".. list-table::" "   :header-rows: 1" ""
-    lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage (uA)" "     - leakage with TC (uA)" "     - on (V)" "     - on-state Vgs (V)" "     - re-arm (us)"
+    lappend lines "   * - budget" "     - limit" "     - worst simulated" "     - corner" "     - state"
+    set simulated [dict get $sizing simulated]
+    set leak_corner [dict get $sizing binding leakage]
+    set hv [dict get $sizing hv]
+    foreach {key figure sense limit unit digits} [list \
+            fall fall_ps max [expr {[dict get $budget fall] * 1e12}] ps 4 \
+            held held_v min [expr {$hv - [dict get $budget held]}] V 5 \
+            leakage leakage_tc_ua max [expr {[dict get $budget leakage] * 1e6}] uA 3 \
+            stress stress_v max [dict get $budget stress] V 4 \
+            spread spread_v max [dict get $budget spread] V 3 \
+            discharge on_v max [dict get $budget discharge] V 3] {
+        if {$key eq "leakage"} {
+            set value [dict get $simulated $leak_corner $figure]
+            set corner $leak_corner
+        } else {
+            lassign [worst $sense [dict map {name figures} $simulated {dict get $figures $figure}]] value corner
+        }
+        set state [expr {[dict exists $unmet $key] ? "missed" : "met"}]
+        set shown [expr {$key eq "held" ? [format %.4f $value] : [fmt $value $digits]}]
+        lappend lines "   * - $key" "     - [fmt $limit 4] $unit" "     - $shown $unit" "     - $corner" "     - $state"
+    }
+    lappend lines ""
+
+    lappend lines ".. list-table:: Predicted and simulated figures" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage with TC (uA)" "     - on (V)" "     - least on-state Vgs (V)" "     - re-arm (us)"
     dict for {corner figures} [dict get $sizing predicted] {
+        set run [dict get $simulated $corner]
         lappend lines "   * - $corner"
-        foreach {key digits} {fall_ps 4 held_v 5 leakage_ua 3 leakage_tc_ua 3 on_v 3 von_v 3 rearm_us 3} {
-            lappend lines "     - [fmt [dict get $figures $key] $digits]"
+        foreach {figure digits} {fall_ps 4 held_v 0 leakage_tc_ua 3 on_v 2 von_v 3 rearm_us 3} {
+            if {$figure eq "held_v"} {
+                lappend lines "     - [format %.4f [dict get $figures $figure]] / [format %.4f [dict get $run $figure]]"
+            } else {
+                lappend lines "     - [fmt [dict get $figures $figure] $digits] / [fmt [dict get $run $figure] $digits]"
+            }
         }
     }
     lappend lines ""
+
+    set depth [dict get $sizing depth]
+    lappend lines ".. list-table:: Simulated stress, spread and on-state bias (V)" "   :header-rows: 1" ""
+    set columns {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_fire_v spread_op_v spread_armed_v spread_window_v}
+    for {set i 2} {$i <= $depth} {incr i} { lappend columns von${i}_v }
+    set header [list "   * - corner"]
+    foreach column $columns { lappend header "     - [string map {_v {} _ { }} $column]" }
+    lappend lines {*}$header
+    dict for {corner run} $simulated {
+        lappend lines "   * - $corner"
+        foreach column $columns { lappend lines "     - [fmt [dict get $run $column] 3]" }
+    }
+    lappend lines ""
+    lappend lines "The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held state before the first fire,\
+in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge\
+(|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over\
+the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first." ""
+
+    set clamp [dict get $sizing clamp]
+    set montecarlo [dict get $clamp montecarlo]
+    lappend lines "Clamp Monte Carlo" "-----------------" ""
+    lappend lines "The clamp was run [dict get $montecarlo samples] times at [dict get $clamp corner] with the kit's mismatch\
+(one deck, seed [dict get $confirm seed], each device drawing its own), carrying [fmt [expr {[dict get $clamp current] * 1e6}] 3] uA.\
+The longest length whose mean plus three sigma holds the stress budget is taken." ""
+    lappend lines ".. list-table::" "   :header-rows: 1" ""
+    lappend lines "   * - size" "     - nominal (V)" "     - mean (V)" "     - sigma (mV)" "     - mean plus 3 sigma (V)"
+    lappend lines "   * - [dict get $clamp w] / [dict get $clamp l] um" "     - [fmt [dict get $montecarlo nominal] 4]" \
+        "     - [fmt [dict get $montecarlo mean] 4]" "     - [fmt [expr {[dict get $montecarlo sigma] * 1e3}] 3]" \
+        "     - [fmt [dict get $montecarlo worst] 4]"
+    lappend lines ""
+
+    if {[llength [dict get $confirm unmet]]} {
+        lappend lines "Budgets not met" "---------------" ""
+        foreach miss [dict get $confirm unmet] {
+            lassign $miss key corner value limit
+            lassign [dict get $confirm best $key] best_corner best_value best_limit best_pass
+            lappend lines "* $key: [fmt $value 4] at $corner against [fmt $limit 4] in the last pass; the best was [fmt $best_value 4] at $best_corner in pass $best_pass."
+        }
+        foreach reason [dict get $confirm stuck] { lappend lines "* $reason" }
+        lappend lines ""
+    }
     file mkdir [file dirname $path]
     set f [open $path.new w]
     puts $f [join $lines \n]

@@ -28,10 +28,10 @@ test size-worst-sense "a sense other than max or min is refused" -body {
     ::belstack::size::worst most {tt 1.0}
 } -returnCodes error -match glob -result {*sense must be max or min*}
 
-set sizing [::belstack::size::size [::belstack::spec::read spec/stack_switch.spec] data/gmid]
+set sizing [::belstack::size::equations [::belstack::spec::read spec/stack_switch.spec] data/gmid]
 
 test size-corner-order "every size and binding corner is the same with the corners listed in reverse" -body {
-    set reversed [::belstack::size::size [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
+    set reversed [::belstack::size::equations [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
     set differ {}
     foreach key {depth finger device divider settle rc clamp turn_on balance pwell diode driver rearm binding} {
         if {[dict get $sizing $key] ne [dict get $reversed $key]} { lappend differ $key }
@@ -95,6 +95,26 @@ foreach {case says} {
         list $status [string match "*the budgets conflict*$says*" $output] [glob -nocomplain -directory $out *]
     } -result {1 1 {}}
 }
+
+# a hold_level row of 4.999 V leaves a hold budget of half a millivolt, which no Rc above the re-arm bound meets
+test size-refused-hold "a spec whose hold budget cannot be met is refused, naming the hold budget" -body {
+    set out [fresh size-refused-hold]
+    set f [open signoff/stack_switch.limits.toml]
+    set limits [read $f]
+    close $f
+    set at [string first {name = "hold_level"} $limits]
+    set limits [string replace $limits $at [expr {$at + 80}] [string map {"min = 4.95" "min = 4.999"} [string range $limits $at [expr {$at + 80}]]]]
+    set f [open [file join $out limits.toml] w]
+    puts -nonewline $f $limits
+    close $f
+    set f [open [file join $out tight.spec] w]
+    puts $f "block stack_switch\nkit sky130\nhv {5.0 V}\nload {1 pF}\nvdd {min {1.62 V} max {1.98 V}}"
+    puts $f "corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}\nlimits [file join $out limits.toml]"
+    close $f
+    lassign [belstack size [file join $out tight.spec] --out [file join $out size] --report [file join $out size report.rst]] status output
+    list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]] \
+        [string match "*min = 4.999*" $limits]
+} -result {1 1 0 1}
 
 test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
     set out [fresh size-nokit]

@@ -1,0 +1,115 @@
+namespace eval ::belstack::confirm {
+    variable benches {hold fire}
+    # as signoff starts ngspice, so that the tool's runs and the sign-off read decks alike
+    variable init {{set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
+    variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+}
+
+# a bench of the sizing at one corner: title, corner, block, then the bench
+proc ::belstack::confirm::deck {sizing bench corner card} {
+    set text [::belstack::benches::$bench $sizing $card]
+    set title [string range $text 0 [string first \n $text]]
+    set body [string range $text [string length $title] end]
+    set parameters [dict create cload [dict get $sizing load] vhv [dict get $sizing hv]]
+    return "$title[::belstack::kit::header [dict get $sizing kit] $corner $parameters][::belstack::netlist::text $sizing]$body"
+}
+
+# the figures that a deck prints, as named in its echo lines
+proc ::belstack::confirm::names {text} {
+    set names {}
+    foreach {match name} [regexp -all -line -inline {^\s*echo "(\w+) = \$&\w+"$} $text] {
+        lappend names $name
+    }
+    if {![llength $names]} { error "the deck prints no figure" }
+    return $names
+}
+
+# each named figure, once, from a run's log; an error line of the bench voids the run
+proc ::belstack::confirm::parse {log names} {
+    variable number
+    set figures {}
+    foreach line [split $log \n] {
+        set line [string trim $line]
+        if {[string match error:* $line]} { error "the bench reports $line" }
+        if {![regexp {^(\w+) = (.*)$} $line -> name value] || $name ni $names} continue
+        if {![regexp "^$number\$" $value]} { error "$name is '$value', not a number" }
+        if {[dict exists $figures $name]} { error "$name is printed twice" }
+        dict set figures $name $value
+    }
+    foreach name $names {
+        if {![dict exists $figures $name]} { error "no $name in the log" }
+    }
+    return $figures
+}
+
+# the hold and fire benches at each corner, every run in a folder of its own; corner -> figures,
+# the fire bench's stress as stress_fire_v
+proc ::belstack::confirm::run {sizing corners folder {only {}}} {
+    variable benches
+    variable init
+    if {[llength $only]} { set benches $only }
+    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
+    set decks {}
+    set jobs {}
+    foreach corner $corners {
+        foreach bench $benches {
+            set name [dict get $corner name]
+            set text [deck $sizing $bench $corner $card]
+            lappend decks [::belstack::ngspice::deck [file join $folder ${bench}_$name] $text $init]
+            lappend jobs [list $name $bench [names $text]]
+        }
+    }
+    set logs [::belstack::ngspice::run $decks]
+    set results {}
+    foreach job $jobs log $logs deck $decks {
+        lassign $job name bench names
+        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+        dict for {figure value} $figures {
+            if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
+            dict set results $name $figure $value
+        }
+    }
+    return $results
+}
+
+# the held current with the divider's share scaled to the model file's temperature coefficient;
+# ngspice keeps the body of the high-resistance poly flat, so only its share of the current moves
+proc ::belstack::confirm::leakage_tc {sizing corner leakage_ua} {
+    set kit [dict get $sizing kit]
+    set divider [dict get $sizing divider]
+    set width [dict get $divider width]
+    set length [dict get $divider length]
+    set segment [::belstack::passives::resistor $kit $corner $width $length]
+    set ratio [::belstack::passives::ratio $kit $corner $width $length [dict get $corner temp]]
+    set current [expr {[dict get $sizing hv] / ([dict get $sizing depth] * $segment) * 1e6}]
+    expr {$leakage_ua + $current * (1.0 / $ratio - 1.0)}
+}
+
+# budgets that the simulated figures miss, each as {budget corner value limit}; the worst corner
+# of each figure decides, so a budget is listed once
+proc ::belstack::confirm::unmet {sizing simulated budget leak_corner armed_min} {
+    set hv [dict get $sizing hv]
+    set checks [list \
+        fall fall_ps max [expr {[dict get $budget fall] * 1e12}] \
+        held held_v min [expr {$hv - [dict get $budget held]}] \
+        stress stress_v max [dict get $budget stress] \
+        spread spread_v max [dict get $budget spread] \
+        discharge on_v max [dict get $budget discharge] \
+        armed armed_v min $armed_min]
+    set missed {}
+    foreach {budget_name figure sense limit} $checks {
+        set values [dict map {corner figures} $simulated {
+            if {![dict exists $figures $figure]} { error "no $figure simulated at $corner" }
+            dict get $figures $figure
+        }]
+        lassign [::belstack::size::worst $sense $values] value corner
+        if {$sense eq "max" ? $value > $limit : $value < $limit} {
+            lappend missed [list $budget_name $corner $value $limit]
+        }
+    }
+    if {![dict exists $simulated $leak_corner leakage_tc_ua]} { error "no leakage simulated at $leak_corner" }
+    set leak [dict get $simulated $leak_corner leakage_tc_ua]
+    set limit [expr {[dict get $budget leakage] * 1e6}]
+    if {$leak > $limit} { lappend missed [list leakage $leak_corner $leak $limit] }
+    return $missed
+}

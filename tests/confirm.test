@@ -1,0 +1,186 @@
+# the tool's own bench runs: reading their logs, the budgets against the runs, the corrections,
+# and the predicted figures against the simulated ones
+
+namespace eval confirmtest {
+    variable deck "hold bench\n.control\n  echo \"held_v = \$&held_v\"\n  echo \"rearm_us = \$&rearm_us\"\n.endc\n"
+    variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025}
+
+    # simulated figures of two corners that meet every budget, with one figure changed
+    proc simulated {args} {
+        set figures {
+            tt {fall_ps 140 held_v 4.9999 stress_v 1.35 spread_v 0.02 on_v 0.002 armed_v 4.994 leakage_tc_ua 0.46
+                stress_op_v 1.25 stress_rearm_v 1.3 stress_fall_v 1.35 stress_rise_v 1.34 spread_op_v 0.003}
+            ss_hot {fall_ps 210 held_v 4.982 stress_v 1.28 spread_v 0.04 on_v 0.0015 armed_v 4.968 leakage_tc_ua 0.52
+                stress_op_v 1.25 stress_rearm_v 1.27 stress_fall_v 1.28 stress_rise_v 1.27 spread_op_v 0.024}
+        }
+        foreach {corner figure value} $args { dict set figures $corner $figure $value }
+        return $figures
+    }
+
+    proc unmet {figures} {
+        variable budget
+        ::belstack::confirm::unmet {hv 5.0} $figures $budget ss_hot 4.95
+    }
+
+    # a sizing as far as the corrections read it
+    variable sizing {hv 5.0 device {fingers 15} rc {ohms 6.6e6 min 5.3e6} rearm {simulated 48.7e-6}}
+}
+
+test confirm-names "the figures are named by the deck's echo lines, and a deck without one is refused" -body {
+    list [::belstack::confirm::names $confirmtest::deck] [catch {::belstack::confirm::names "x\n.control\nop\n.endc\n"} message] $message
+} -result {{held_v rearm_us} 1 {the deck prints no figure}}
+
+test confirm-parse "each figure is read once from a log" -body {
+    ::belstack::confirm::parse "Circuit: hold bench\nheld_v = 4.98257\nnoise = 3\nrearm_us = 4.2e+01\n" {held_v rearm_us}
+} -result {held_v 4.98257 rearm_us 4.2e+01}
+
+test confirm-parse-missing "a log without a figure fails" -body {
+    ::belstack::confirm::parse "held_v = 4.98257\n" {held_v rearm_us}
+} -returnCodes error -result {no rearm_us in the log}
+
+test confirm-parse-garbled "a figure that is not a number fails" -body {
+    ::belstack::confirm::parse "held_v = 4,98257\nrearm_us = 42\n" {held_v rearm_us}
+} -returnCodes error -result {held_v is '4,98257', not a number}
+
+test confirm-parse-twice "a figure printed twice fails" -body {
+    ::belstack::confirm::parse "held_v = 4.9\nrearm_us = 42\nheld_v = 4.8\n" {held_v rearm_us}
+} -returnCodes error -result {held_v is printed twice}
+
+test confirm-parse-error "the bench's own error line voids the run" -body {
+    ::belstack::confirm::parse "error: an inner node of the block is missing or off its tap at the operating point\n" {held_v}
+} -returnCodes error -match glob -result {the bench reports error: an inner node*}
+
+test confirm-unmet-none "figures inside every budget miss nothing" -body {
+    confirmtest::unmet [confirmtest::simulated]
+} -result {}
+
+# each budget just past its limit at one corner and just inside it, the worse corner named in either order
+foreach {budget figure inside outside} {
+    fall fall_ps 249.9 250.1
+    held held_v 4.9751 4.9749
+    stress stress_v 1.549 1.551
+    spread spread_v 0.149 0.151
+    discharge on_v 0.0249 0.0251
+    armed armed_v 4.9501 4.9499
+} {
+    test confirm-unmet-$budget "the $budget budget is missed just past its limit and met just inside it" -body {
+        set met [confirmtest::unmet [confirmtest::simulated ss_hot $figure $inside]]
+        set missed [lindex [confirmtest::unmet [confirmtest::simulated ss_hot $figure $outside]] 0]
+        list $met [lrange $missed 0 2]
+    } -result [list {} [list $budget ss_hot $outside]]
+
+    test confirm-unmet-$budget-order "the $budget budget names the worse corner in either order" -body {
+        set one [lindex [confirmtest::unmet [confirmtest::simulated tt $figure $outside]] 0 1]
+        set two [lindex [confirmtest::unmet [confirmtest::simulated ss_hot $figure $outside]] 0 1]
+        list $one $two
+    } -result {tt ss_hot}
+}
+
+test confirm-unmet-leakage "the leakage budget is judged at its corner alone, just past and inside 0.75 uA" -body {
+    list [confirmtest::unmet [confirmtest::simulated ss_hot leakage_tc_ua 0.7499 tt leakage_tc_ua 0.9]] \
+        [confirmtest::unmet [confirmtest::simulated ss_hot leakage_tc_ua 0.7501]]
+} -result {{} {{leakage ss_hot 0.7501 0.75}}}
+
+test confirm-unmet-missing "a corner without a figure fails" -body {
+    set figures [confirmtest::simulated]
+    dict unset figures ss_hot spread_v
+    confirmtest::unmet $figures
+} -returnCodes error -result {no spread_v simulated at ss_hot}
+
+test confirm-correct-fall "a slow fall widens the stack by the ratio of the figure to the budget" -body {
+    lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0
+} -result {fingers 19}
+
+test confirm-correct-held "a low held level lowers Rc while it is above its floor, and lengthens the devices at the floor" -body {
+    set above [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{held ss_hot 4.96 4.975}}] 0]
+    set floor [dict replace $confirmtest::sizing rc {ohms 5.3e6 min 5.3e6}]
+    set at [lindex [::belstack::size::correct {} $floor [confirmtest::simulated] {{held ss_hot 4.96 4.975}}] 0]
+    list [expr {abs([dict get $above rc] - 5.3 / 6.6) < 1e-9}] $at
+} -result {1 {length 1}}
+
+test confirm-correct-stress "the stress is answered where it peaks: Rc for re-arm, the balance capacitors for the supply edges" -body {
+    set rearm [confirmtest::simulated ss_hot stress_rearm_v 1.6]
+    set rise [confirmtest::simulated ss_hot stress_rise_v 1.6]
+    set fall [confirmtest::simulated ss_hot stress_fall_v 1.6]
+    lmap figures [list $rearm $rise $fall] {
+        lindex [::belstack::size::correct {} $confirmtest::sizing $figures {{stress ss_hot 1.6 1.55}}] 0
+    }
+} -result {{rc 1.3} {balance 1.3} {balance 0.7692307692307692}}
+
+test confirm-correct-conflict "a supply rise at one corner and a supply fall at another pull the balance capacitors both ways, and are reported" -body {
+    set figures [confirmtest::simulated ss_hot stress_rise_v 1.6 tt stress_fall_v 1.6]
+    ::belstack::size::correct {balance 1.1} $confirmtest::sizing $figures {{stress ss_hot 1.6 1.55} {stress tt 1.6 1.55}}
+} -result {{balance 1.1} {{stress: balance would have to grow and shrink at once}}}
+
+test confirm-correct-held-stress "a low held level and re-arm stress pull Rc both ways, and are reported" -body {
+    set figures [confirmtest::simulated ss_hot stress_rearm_v 1.6]
+    lindex [::belstack::size::correct {} $confirmtest::sizing $figures {{held ss_hot 4.96 4.975} {stress ss_hot 1.6 1.55}}] 1
+} -result {{held and stress: rc would have to grow and shrink at once}}
+
+test confirm-correct-held-state "stress and spread in the held state have no correction, and are reported" -body {
+    set figures [confirmtest::simulated ss_hot stress_op_v 1.6 ss_hot spread_op_v 0.2]
+    ::belstack::size::correct {} $confirmtest::sizing $figures {{stress ss_hot 1.6 1.55} {spread ss_hot 0.2 0.15}}
+} -match glob -result {{} {{stress: 1.600 V at ss_hot in the held state*} {spread: 0.200 V at ss_hot in the held state*}}}
+
+test confirm-correct-others "leakage lengthens the divider, discharge the settling resistors, spread and armed level the re-arm time" -body {
+    set figures [confirmtest::simulated]
+    set leak [lindex [::belstack::size::correct {} $confirmtest::sizing $figures {{leakage ss_hot 0.8 0.75}}] 0]
+    set rest [lindex [::belstack::size::correct {} $confirmtest::sizing $figures {{discharge tt 0.03 0.025} {spread tt 0.16 0.15}}] 0]
+    list [format %.4f [dict get $leak segment]] [dict get $rest settle] [format %.3g [dict get $rest rearm]]
+} -result {1.1200 1.3 6.33e-05}
+
+test confirm-correct-unknown "an unknown budget fails" -body {
+    ::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{noise tt 1 0}}
+} -returnCodes error -result {correct: no budget noise}
+
+# divider share of the held current by hand, at ff_hot: the body of res_xhigh_po is simulated flat and
+# the model file's coefficients move it alone (models_resistors.spice: tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
+# tnom 25; rs = 1700 at res low)
+test confirm-leakage-tc "the held current with TC moves only the divider's share, by the body's coefficient" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set corner [::belstack::size::corner $spec ff_hot]
+    set length [dict get $sizing divider length]
+    set parts [::belstack::passives::resistor_parts sky130 $corner 0.35 $length]
+    set flat [::belstack::passives::simulated sky130 $corner 0.35 $length 125]
+    set tc1 [expr {-1.47e-3 - 5e-7 * 1700.0}]
+    set hot [expr {[dict get $parts body] * (1 + $tc1 * 100 + 2.7e-6 * 100 * 100) + $flat - [dict get $parts body]}]
+    set hand [expr {0.5 + (5.0 / (4 * $hot) - 5.0 / (4 * $flat)) * 1e6}]
+    set tool [::belstack::confirm::leakage_tc $sizing $corner 0.5]
+    list [near $tool $hand 0.002] [expr {$tool > 0.6}]
+} -result {1 1}
+
+# the benches of the equations' sizing at tt and at the corners that bind fall, held level, leakage and
+# re-arm; a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge
+set spec [::belstack::spec::read spec/stack_switch.spec]
+set sizing [::belstack::size::equations $spec data/gmid]
+set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $sizing binding hold] [dict get $sizing binding leakage] [dict get $sizing rearm corner]]]
+set corners [lmap name $bound {::belstack::size::corner $spec $name}]
+set simulated [::belstack::confirm::run $sizing $corners [fresh confirm-runs]]
+
+foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] leakage_ua tt leakage_ua [dict get $sizing binding leakage] \
+        rearm_us tt rearm_us [dict get $sizing rearm corner]] {
+    test confirm-predicted-$figure-$where "predicted $figure at $where against the hold and fire benches" -body {
+        set ratio [expr {[dict get $sizing predicted $where $figure] / [dict get $simulated $where $figure]}]
+        expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
+    } -result within
+}
+
+test confirm-predicted-held-binding "the held level's distance below hv at its binding corner against the hold bench" -body {
+    set corner [dict get $sizing binding hold]
+    set ratio [expr {(5.0 - [dict get $sizing predicted $corner held_v]) / (5.0 - [dict get $simulated $corner held_v])}]
+    expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
+} -result within
+
+# at tt the stack leaks picoamperes and the held level sits a fraction of a millivolt below hv,
+# too little to compare as a ratio, so the level itself is compared
+test confirm-predicted-held-tt "the held level at tt against the hold bench, within a millivolt" -body {
+    expr {abs([dict get $sizing predicted tt held_v] - [dict get $simulated tt held_v]) < 1e-3}
+} -result 1
+
+test confirm-stress-windows "stress_v of the hold bench is the largest of its four windows" -body {
+    set run [dict get $simulated tt]
+    expr {[dict get $run stress_v] == max([dict get $run stress_op_v], [dict get $run stress_rearm_v], [dict get $run stress_fall_v], [dict get $run stress_rise_v])}
+} -result 1
+
+unset spec sizing bound corners simulated
