@@ -4,7 +4,7 @@ BELSTACK := tclsh bin/belstack
 TOOL := $(wildcard belstack/*.tcl) bin/belstack
 TABLES := $(wildcard data/gmid/*.tsv)
 
-.PHONY: all spec size netlist benches tables update-tables update-views test clean
+.PHONY: all spec size netlist benches tables update-tables update-views study test clean
 
 all: spec size netlist benches
 
@@ -42,6 +42,10 @@ update-views: all
 	cp build/netlist/$(BLOCK).spice netlist/
 	cp build/bench/hold.sp build/bench/fire.sp bench/
 	cp build/doc/sizing_$(BLOCK).rst doc/
+
+# the Rc sweep of the design review, recorded in tests/cases; nothing depends on it
+study: build/size/$(BLOCK).tcl
+	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 
 test:
 	tclsh tests/all.tcl

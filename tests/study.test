@@ -1,0 +1,35 @@
+# the Rc sweep: the sizing it draws and the bounds it reads from its rows
+
+test study-rc "Rc is drawn for the asked resistance at the typical corner" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set swept [::belstack::study::rc $sizing $spec 3.0e6]
+    set hand [::belstack::passives::resistor sky130 [::belstack::size::typical $spec] 0.35 [dict get $swept rc length]]
+    list [near [dict get $swept rc ohms] 3.0e6 0.002] [expr {[dict get $swept rc ohms] == $hand}] \
+        [expr {[dict get $swept rc length] < [dict get $sizing rc length]}]
+} -result {1 1 1}
+
+# rows of {ohms corner held_v stress_rearm_v}; the stress bound is the least Rc whose worst corner holds
+test study-bounds "the bounds are the least Rc within the stress budget and the greatest within the held level" -body {
+    set rows {
+        {1e6 tt 4.999 1.60} {1e6 ss_cold 4.999 1.70}
+        {2e6 tt 4.990 1.549} {2e6 ss_cold 4.998 1.50}
+        {4e6 tt 4.9751 1.40} {4e6 ss_hot 4.9760 1.30}
+        {8e6 tt 4.980 1.30} {8e6 ss_hot 4.9749 1.30}
+    }
+    list [::belstack::study::bounds $rows 1.55 4.975] [::belstack::study::bounds [lreverse $rows] 1.55 4.975]
+} -result {{2e6 4e6} {2e6 4e6}}
+
+test study-bounds-past "a stress just past the budget at one corner, and a held level just below, move each bound" -body {
+    set rows {{2e6 tt 4.99 1.551} {2e6 ss_cold 4.99 1.50} {4e6 tt 4.99 1.40} {4e6 ss_hot 4.9749 1.30}}
+    ::belstack::study::bounds $rows 1.55 4.975
+} -result {4e6 2e6}
+
+test study-bounds-none "no Rc within a budget gives an empty bound" -body {
+    ::belstack::study::bounds {{2e6 tt 4.9 1.9}} 1.55 4.975
+} -result {{} {}}
+
+test study-bounds-garbled "an empty or garbled row fails" -body {
+    list [catch {::belstack::study::bounds {} 1.55 4.975} one] $one \
+        [catch {::belstack::study::bounds {{2e6 tt 4,99 1.5}} 1.55 4.975} two] $two
+} -result {1 {study: no rows} 1 {study: '2e6 tt 4,99 1.5' is not a row of numbers}}
