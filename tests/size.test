@@ -96,14 +96,17 @@ foreach {case says} {
     } -result {1 1 {}}
 }
 
-# a hold_level row of 4.999 V leaves a hold budget of half a millivolt, which no Rc above the re-arm bound meets
-test size-refused-hold "a spec whose hold budget cannot be met is refused, naming the hold budget" -body {
-    set out [fresh size-refused-hold]
+# a spec whose limits file has one row's bound changed, in a folder of its own
+proc tightened {name row old new} {
+    set out [fresh $name]
     set f [open signoff/stack_switch.limits.toml]
     set limits [read $f]
     close $f
-    set at [string first {name = "hold_level"} $limits]
-    set limits [string replace $limits $at [expr {$at + 80}] [string map {"min = 4.95" "min = 4.999"} [string range $limits $at [expr {$at + 80}]]]]
+    set at [string first "name = \"$row\"" $limits]
+    set end [string first "\n\n" $limits $at]
+    set block [string range $limits $at $end]
+    if {$at < 0 || [string first $old $block] < 0} { error "tightened: no '$old' in the row $row" }
+    set limits [string replace $limits $at $end [string map [list $old $new] $block]]
     set f [open [file join $out limits.toml] w]
     puts -nonewline $f $limits
     close $f
@@ -111,10 +114,28 @@ test size-refused-hold "a spec whose hold budget cannot be met is refused, namin
     puts $f "block stack_switch\nkit sky130\nhv {5.0 V}\nload {1 pF}\nvdd {min {1.62 V} max {1.98 V}}"
     puts $f "corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}\nlimits [file join $out limits.toml]"
     close $f
+    return $out
+}
+
+# a hold_level row of 4.999 V leaves a hold budget of half a millivolt, which no Rc above the re-arm bound meets
+test size-refused-hold "a spec whose hold budget cannot be met is refused, naming the hold budget" -body {
+    set out [tightened size-refused-hold hold_level "min = 4.95" "min = 4.999"]
     lassign [belstack size [file join $out tight.spec] --out [file join $out size] --report [file join $out size report.rst]] status output
-    list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]] \
-        [string match "*min = 4.999*" $limits]
-} -result {1 1 0 1}
+    list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]]
+} -result {1 1 0}
+
+# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first runs miss at ss_cold
+# (0.040 V at the armed instants); the correction delays the armed instant, and the second runs meet it
+test size-corrected "a spread budget missed in the first runs is met by a longer re-arm time in the second" -body {
+    set out [tightened size-corrected vds_spread "max = 0.25" "max = 0.13"]
+    lassign [belstack size [file join $out tight.spec] --out $out --report [file join $out report.rst] --runs [file join $out runs]] status
+    set corrected [::belstack::size::read [file join $out stack_switch.tcl]]
+    set confirm [dict get $corrected confirm]
+    set spreads [dict values [dict map {corner figures} [dict get $corrected simulated] {dict get $figures spread_v}]]
+    list $status [dict get $confirm passes] [dict get $confirm unmet] [lindex [dict get $confirm best] 0] \
+        [expr {[dict get $corrected rearm simulated] > [dict get $sizing rearm simulated] * 1.2}] \
+        [expr {[tcl::mathfunc::max {*}$spreads] <= 0.03}]
+} -result {0 2 {} spread 1 1}
 
 test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
     set out [fresh size-nokit]
