@@ -1,19 +1,19 @@
 Design review findings
 ======================
 
-The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review and R15 to R25 from its Second review. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. No figure is quoted here, because the figures belong to the sign-off run.
+The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review and R15 to R25 from its Second review. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. No figure is quoted here, because the figures belong to those runs.
 
 .. csv-table::
    :header: "id", "failing case", "fix", "covered by", "state"
    :widths: 4, 34, 32, 22, 8
 
-   "R1", "Spread taken over the whole off window includes the re-arm, when the lower devices take the voltage first, and reaches 1.27 V at tt without mismatch.", "``spread_v`` is taken at the operating point, at each armed instant and at the end of the final wait, and the re-arm is judged by stress_off.", "hold bench, vds_spread/schematic and stress_off/schematic", "covered"
-   "R2", "At ff_hot the stack leakage through Rc holds ``out`` at 4.5 to 4.7 V, so the re-arm time is undefined and a bench that waits for it never ends.", "Rows hold_level and armed_level, a 25 mV hold budget taken at the drawn finger width, and a fixed end time for every bench.", "hold bench, hold_level/schematic and armed_level/schematic, and tests/size.test (a spec whose Rc bounds cross is refused)", "covered"
-   "R3", "With the divider returned to ``vss``, the clamp pulls G4 down in DISCHARGE and ``out`` creeps to 0.3 to 0.5 V.", "The divider and the turn-on capacitors return to G1, so every upper gate keeps a DC path above its source while the switch is on.", "hold bench 50 us on-time, discharge_level/schematic", "covered"
-   "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off/schematic", "covered"
+   "R1", "Spread taken over the whole off window includes the re-arm, when the lower devices take the voltage first, and reaches 1.27 V at tt without mismatch.", "``spread_v`` is taken at the operating point, at each armed instant and at the end of the final wait, and the re-arm is judged by stress_off.", "hold bench, vds_spread/schematic and stress_off/schematic; spread at the operating point, at the armed instants and over the re-arm window per corner in the sizing report", "covered"
+   "R2", "At ff_hot the stack leakage through Rc holds ``out`` at 4.5 to 4.7 V, so the re-arm time is undefined and a bench that waits for it never ends.", "Rows hold_level and armed_level, a 25 mV hold budget taken at the drawn finger width, and a fixed end time for every bench.", "hold bench, hold_level/schematic and armed_level/schematic, the held level per corner in the sizing report, and tests/size.test (a spec whose hold budget cannot be met and one whose Rc bounds cross are refused)", "covered"
+   "R3", "With the divider returned to ``vss``, the clamp pulls G4 down in DISCHARGE and ``out`` creeps to 0.3 to 0.5 V.", "The divider and the turn-on capacitors return to G1, so every upper gate keeps a DC path above its source while the switch is on.", "hold bench 50 us on-time, discharge_level/schematic; ``out`` and each on-state Vgs per corner in the sizing report", "covered"
+   "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off/schematic; stress during the fall per corner in the sizing report", "covered"
    "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "The capacitor is mis-sized as drawn after sizing, at a factor taken from a recorded sweep, and a fault that no plausible factor fails is listed as a miss.", "divider-capacitor sweep in tests/cases, faults divider_cap_stress and divider_cap_spread", "not built yet"
-   "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic", "covered"
-   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "Monte Carlo of the hold bench at ss_cold, with the mismatch fit of R8", "not built yet"
+   "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
+   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed), which chooses its length, and tests/clamp.test; a Monte Carlo of the whole hold bench at ss_cold is not run", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
    "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure counts Vds and Vgd of M1 to M4 and Vgs of M2 to M4 only.", "fire bench, stress_fire/schematic", "covered"
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock.", "minimum pulse width case in tests/cases", "not built yet"
@@ -22,15 +22,15 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection and the supply diode's cathode, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout.", "signoff's faults check on the layout", "not built yet"
    "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners/schematic", "covered"
    "R15", "At ss_cold a re-arm time that ignores the resistors' temperature coefficient leaves ``out`` at 4.938 V when ``armed`` rises, and a simulation with the same error passes.", "The re-arm time for the datasheet and ARM_CYCLES is the simulated one times the largest resistance ratio over temperature from the model file.", "tests/passives.test and tests/size.test, with ARM_CYCLES to follow with the sequencer", "covered"
-   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic (junction area against the layout not built yet)", "covered"
-   "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread/schematic and spread_corners/schematic", "covered"
+   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report (junction area against the layout not built yet)", "covered"
+   "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread/schematic and spread_corners/schematic; spread at the armed instants per corner in the sizing report", "covered"
    "R18", "Read as levels, an ``arm`` held high through an abort recharges the load, and a ``fire`` raised during re-arm fires as soon as ``armed`` rises.", "Both inputs are requests on a rising edge and must go low before they count again.", "Icarus testbench of the sequencer, pending as belstack:sequencer:edge_requests", "not built yet"
-   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, and tests/size.test", "covered"
-   "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage/schematic and hold_level/schematic", "covered"
+   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``)", "covered"
+   "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage/schematic and hold_level/schematic; predicted against simulated leakage in the sizing report and tests/confirm.test", "covered"
    "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time/schematic", "covered"
    "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic, and the run on the extracted block is not built yet", "not built yet"
-   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of about eight divider segments, checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic", "covered"
-   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "hold bench supply fall, stress_off/schematic; the sizing still sizes the balance capacitors against the rise alone", "open"
+   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of about eight divider segments, checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
+   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off/schematic", "covered"
    "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.
@@ -44,7 +44,7 @@ The Second review of "Design review of the architecture" gave four cases, filed 
    :header: "case", "finding", "answer"
    :widths: 6, 8, 86
 
-   "1", "R15", "``belstack size`` multiplies the simulated re-arm time by the largest resistance ratio over temperature from the model file, and the hold bench samples ``armed_v`` at the simulated time."
+   "1", "R15", "``belstack size`` takes the re-arm time as the larger of its prediction and 1.15 times the longest that its hold runs measured, multiplies it by the largest resistance ratio over temperature from the model file for the datasheet and the sequencer, and the hold bench samples ``armed_v`` at the uncorrected time."
    "2", "R16", "The sizing places balance capacitors against the p-well junctions, and the hold bench ends with a 1 us rise of ``hv`` to 5.0 V with the trigger low and a pw2dn diode on each p-well."
    "3", "R17", "The sizing places a settling resistor from each upper gate to its source, and the hold bench takes ``spread_v`` at each armed instant and at the end of the final wait."
    "4", "R18", "Edge requests belong to the sequencer, which is not built yet, and stand on the pending list as belstack:sequencer:edge_requests."
@@ -55,3 +55,5 @@ Simulation hazards
 In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it. It measures 737.4 kOhm at -40, 27 and 125 C. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
 
 For areas given in um2, the diode models of the same library give the series resistance as 900e-12 or 600e-12 ohm, which is a conductance near 1e10 to 1e11 S. At a high-impedance node ngspice then rounds away every other conductance. A 4 um2 p+ to n-well diode from ``out`` to ``hv`` left ``out`` at 3.42 V instead of 5.0 V in the operating point. The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs``.
+
+ngspice places the time point of a source's breakpoint a few picoseconds before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error, and no window of the benches is shorter than a microsecond.

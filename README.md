@@ -2,7 +2,7 @@
 
 belstack is a Tcl sizing tool for stacked thin-oxide switches on SKY130, together with the blocks that it sizes. A stack of nfet_01v8 devices, each in its own isolated p-well inside a deep n-well, holds a supply above the 1.8 V rating of one device, and a gate network, a level-shifting driver and an MCML trigger fire it from the 1.8 V core. The first block, `stack_switch`, holds 5.0 V on a 1 pF load with four devices and discharges it on command. The circuit follows the stacked-MOSFET switch of the dissertation "High frequency devices and circuit modules for biochemical microsystems" (Sections 3.2.2 and 3.4.2).
 
-The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, and writes its schematic netlist and its hold and fire benches. The layout, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run judges the schematic and ends open.
+The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, confirms and corrects the sizes with its own runs of the hold and fire benches at every corner, and writes its schematic netlist and its benches. The layout, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run judges the schematic and ends open.
 
 ## Use
 
@@ -25,9 +25,10 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 |---|---|---|---|
 | spec | `belstack spec SPEC [--out FOLDER]` | `make spec` | `build/spec/BLOCK.tcl`, the checked spec in SI units |
 | tables | `belstack tables SPEC [--out FOLDER]` | `make tables` | `build/gmid/DEVICE_PROCESS_TEMP.tsv` |
-| size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst` |
+| size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` |
 | netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
+| study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches and sizing report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
@@ -35,11 +36,41 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 
 `belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, turn-on capacitors, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
 
-The re-arm time that the datasheet and the sequencer use is the predicted one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the predicted time.
+The equations only start the design. The clamp is then run 40 times at its binding corner (ss_cold) with the kit's mismatch, every candidate length in one deck with a fixed seed, and the longest length whose mean plus three sigma stays within the stress budget is kept. The hold and fire benches of the sizing are then run at every corner on its schematic, with the same model includes and start-up settings as the sign-off runs, and their figures are checked against the budgets at the worst corner. A missed budget is answered by a correction and another pass, at most four:
+
+| budget missed | correction |
+|---|---|
+| fall | more fingers, in the ratio of the simulated fall to the budget |
+| held level | lower Rc, down to its re-arm bound, then longer devices |
+| leakage with TC | longer divider segments |
+| stress in a re-arm | higher Rc |
+| stress on a supply rise or fall | larger or smaller balance capacitors |
+| spread or armed level at the armed instants | a longer re-arm time |
+| discharge level | longer settling resistors |
+
+Stress or spread in the held state has no correction. A budget that is still missed after the last pass, or whose corrections pull one size both ways, is written into the report with its best figure and the budgets that conflict, and printed by `belstack size`. The report puts the predicted and simulated figures of every corner side by side and names the runs.
+
+The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
+
+`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. Nothing else depends on it.
 
 ### Benches
 
-The hold bench starts from the operating point with the trigger low, fires for one 100 ns clock and re-arms, fires for 50 us and re-arms, lowers `hv` to zero in 1 us and raises it again in 1 us with the trigger low, and ends one re-arm time later. It prints `held_v`, `leakage_ua`, `stress_v` (the largest Vds, Vgs or Vgd of any stacked device while the trigger is off), `spread_v` (at the operating point, each armed instant and the end), `on_v`, `armed_v`, `rearm_us` and `von_v`. The fire bench fires once from the held state and prints `fall_ps`, `delay_ps` and `stress_v` over the discharge edge. Both add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
+The hold bench starts from the operating point with the trigger low, fires for one 100 ns clock and re-arms, fires for 50 us and re-arms, lowers `hv` to zero in 1 us and raises it again in 1 us with the trigger low, and ends one re-arm time later. It prints these figures:
+
+| figure | meaning |
+|---|---|
+| held_v, leakage_ua | `out` and the current from `hv` at the operating point |
+| stress_v | the largest Vds, Vgs or Vgd of any stacked device while the trigger is off |
+| stress_op_v, stress_rearm_v, stress_fall_v, stress_rise_v | the same, in the held state before the first fire, in the two re-arm windows, during the fall of `hv` and during its rise with the final wait |
+| spread_v | the largest difference of the four Vds at the operating point, each armed instant and the end |
+| spread_op_v, spread_armed_v | the same, at the operating point alone and at the armed instants and the end |
+| spread_window_v | the largest spread over the whole re-arm after the long on-time, printed only |
+| on_v | `out` at the end of the 50 us on-time |
+| armed_v | `out` at each armed instant, the lower |
+| rearm_us | time from the second release until `out` and every inner drain are within 1 percent of `hv` of their held levels |
+| von_v, von2_v to von4_v | on-state Vgs of the upper devices at the end of the on-time, the least and each |
+ The fire bench fires once from the held state and prints `fall_ps`, `delay_ps` and `stress_v` over the discharge edge. Both add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
 
 ### Spec
 
@@ -87,7 +118,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, and the bench measurements on fixture circuits with known answers.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage and re-arm time against the benches at tt and at the binding corners, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, and the Rc sweep's bounds.
 
 ## Layout of the repository
 
