@@ -6,12 +6,13 @@ namespace eval ::belstack::confirm {
 }
 
 # a bench of the sizing at one corner: title, corner, block, then the bench
-proc ::belstack::confirm::deck {sizing bench corner card} {
+proc ::belstack::confirm::deck {sizing bench corner card {seed 0}} {
     set text [::belstack::benches::$bench $sizing $card]
     set title [string range $text 0 [string first \n $text]]
     set body [string range $text [string length $title] end]
     set parameters [dict create cload [dict get $sizing load] vhv [dict get $sizing hv]]
-    return "$title[::belstack::kit::header [dict get $sizing kit] $corner $parameters][::belstack::netlist::text $sizing]$body"
+    set header [::belstack::kit::header [dict get $sizing kit] $corner $parameters [expr {$seed > 0}] [expr {max(1, $seed)}]]
+    return "$title$header[::belstack::netlist::text $sizing]$body"
 }
 
 # the figures that a deck prints, as named in its echo lines
@@ -112,4 +113,24 @@ proc ::belstack::confirm::unmet {sizing simulated budget leak_corner armed_min} 
     set limit [expr {[dict get $budget leakage] * 1e6}]
     if {$leak > $limit} { lappend missed [list leakage $leak_corner $leak $limit] }
     return $missed
+}
+
+# one bench at one corner with the kit's mismatch, a run for each seed; seed -> figures
+proc ::belstack::confirm::samples {sizing bench corner seeds folder} {
+    variable init
+    if {![llength $seeds]} { error "no seeds" }
+    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
+    set decks {}
+    foreach seed $seeds {
+        if {![string is integer -strict $seed] || $seed < 1} { error "seed $seed is not a positive integer" }
+        set text [deck $sizing $bench $corner $card $seed]
+        lappend decks [::belstack::ngspice::deck [file join $folder ${bench}_[dict get $corner name]_$seed] $text $init]
+    }
+    set names [names $text]
+    set results {}
+    foreach seed $seeds deck $decks log [::belstack::ngspice::run $decks] {
+        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+        dict set results $seed $figures
+    }
+    return $results
 }

@@ -11,7 +11,10 @@ namespace eval ::belstack {
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
   study rc SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run the hold bench of a sizing at every corner over Rc, across both of its
-                                bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)}
+                                bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)
+  study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]
+                                run the hold bench with the kit's mismatch, seeds 1 to N (40) at one corner
+                                (ss_cold), into PATH (tests/cases/hold_montecarlo_CORNER.tsv; runs in build/study)}
 }
 
 # a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
@@ -91,14 +94,26 @@ proc ::belstack::main {arguments} {
             puts "benches: wrote [::belstack::benches::write $sizing [dict get $options out]]"
         }
         study {
-            lassign [options $arguments {out tests/cases/rc_sweep.tsv runs build/study}] positional options
-            if {[llength $positional] != 3 || [lindex $positional 0] ne "rc"} { error $usage }
+            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40}] positional options
+            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo}} { error $usage }
             lassign $positional what specpath sizingpath
             set spec [::belstack::spec::read $specpath]
             set sizing [::belstack::size::read $sizingpath]
-            set rows [::belstack::study::sweep $sizing $spec [dict get $options runs]]
-            set command "belstack study rc $specpath $sizingpath"
-            puts "study: wrote [::belstack::study::write $sizing $rows [dict get $options out] $command]"
+            set out [dict get $options out]
+            if {$what eq "rc"} {
+                if {$out eq ""} { set out tests/cases/rc_sweep.tsv }
+                set rows [::belstack::study::sweep $sizing $spec [dict get $options runs]]
+                set command "belstack study rc $specpath $sizingpath"
+                puts "study: wrote [::belstack::study::write $sizing $rows $out $command]"
+            } else {
+                set corner [::belstack::size::corner $spec [dict get $options corner]]
+                set samples [dict get $options samples]
+                if {![string is integer -strict $samples] || $samples < 2} { error "study: --samples $samples is not a count of at least 2" }
+                if {$out eq ""} { set out tests/cases/hold_montecarlo_[dict get $corner name].tsv }
+                set rows [::belstack::study::montecarlo $sizing $corner $samples [file join [dict get $options runs] montecarlo]]
+                set command "belstack study montecarlo $specpath $sizingpath --corner [dict get $corner name] --samples $samples"
+                puts "study: wrote [::belstack::study::write_montecarlo $sizing $corner $rows $out $command]"
+            }
         }
         default {
             error $usage

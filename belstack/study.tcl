@@ -1,5 +1,6 @@
 namespace eval ::belstack::study {
     variable figures {held_v stress_rearm_v armed_v rearm_us}
+    variable spread_figures {stress_v stress_rearm_v stress_fall_v stress_rise_v spread_v spread_armed_v held_v armed_v von_v}
     # Rc from well below the re-arm bound to well above the hold bound
     variable below {0.0625 0.25 0.5 0.75 1.0}
     variable above {1.0 1.5 2.0 4.0}
@@ -85,6 +86,52 @@ proc ::belstack::study::write {sizing rows path command} {
         foreach value [lrange $row 2 end] { lappend fields [format %.5g $value] }
         puts $f [join $fields \t]
     }
+    close $f
+    file rename -force $path.new $path
+    return $path
+}
+
+# the hold bench at one corner with the kit's mismatch, seeds 1 to SAMPLES; rows of seed and figures
+proc ::belstack::study::montecarlo {sizing corner samples folder} {
+    variable spread_figures
+    set seeds {}
+    for {set seed 1} {$seed <= $samples} {incr seed} { lappend seeds $seed }
+    set runs [::belstack::confirm::samples $sizing hold $corner $seeds $folder]
+    set rows {}
+    dict for {seed figures} $runs {
+        set row [list $seed]
+        foreach figure $spread_figures { lappend row [dict get $figures $figure] }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc ::belstack::study::write_montecarlo {sizing corner rows path command} {
+    variable spread_figures
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# hold bench of [dict get $sizing block] at [dict get $corner name] with the kit's mismatch, one run a seed:\
+written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# the last rows give the mean, the sample sigma and the mean plus and less three sigma of each figure"
+    puts $f [join [list seed {*}$spread_figures] \t]
+    foreach row $rows {
+        foreach value [lrange $row 1 end] {
+            if {![string is double -strict $value]} {
+                close $f
+                file delete $path.new
+                error "study: sample [lindex $row 0] has '$value', not a number"
+            }
+        }
+        puts $f [join [list [lindex $row 0] {*}[lmap value [lrange $row 1 end] {format %.5g $value}]] \t]
+    }
+    set summary {mean {} sigma {} mean_plus_3sigma {} mean_less_3sigma {}}
+    for {set column 1} {$column <= [llength $spread_figures]} {incr column} {
+        lassign [::belstack::clamp::statistics [lmap row $rows {lindex $row $column}]] mean sigma
+        foreach {key value} [list mean $mean sigma $sigma mean_plus_3sigma [expr {$mean + 3 * $sigma}] mean_less_3sigma [expr {$mean - 3 * $sigma}]] {
+            dict lappend summary $key [format %.5g $value]
+        }
+    }
+    dict for {key values} $summary { puts $f [join [list $key {*}$values] \t] }
     close $f
     file rename -force $path.new $path
     return $path

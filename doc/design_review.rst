@@ -13,7 +13,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off/schematic; stress during the fall per corner in the sizing report", "covered"
    "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "The capacitor is mis-sized as drawn after sizing, at a factor taken from a recorded sweep, and a fault that no plausible factor fails is listed as a miss.", "divider-capacitor sweep in tests/cases, faults divider_cap_stress and divider_cap_spread", "not built yet"
    "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
-   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed), which chooses its length, and tests/clamp.test; a Monte Carlo of the whole hold bench at ss_cold is not run", "covered"
+   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``)", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
    "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure counts Vds and Vgd of M1 to M4 and Vgs of M2 to M4 only.", "fire bench, stress_fire/schematic", "covered"
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock.", "minimum pulse width case in tests/cases", "not built yet"

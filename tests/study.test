@@ -33,3 +33,43 @@ test study-bounds-garbled "an empty or garbled row fails" -body {
     list [catch {::belstack::study::bounds {} 1.55 4.975} one] $one \
         [catch {::belstack::study::bounds {{2e6 tt 4,99 1.5}} 1.55 4.975} two] $two
 } -result {1 {study: no rows} 1 {study: '2e6 tt 4,99 1.5' is not a row of numbers}}
+
+test study-montecarlo-summary "the Monte Carlo summary rows against a hand calculation" -body {
+    set out [fresh study-montecarlo]
+    set figures $::belstack::study::spread_figures
+    set rows {}
+    foreach seed {1 2 3} stress {1.40 1.42 1.44} {
+        lappend rows [list $seed $stress {*}[lrepeat [expr {[llength $figures] - 1}] 1.0]]
+    }
+    set path [::belstack::study::write_montecarlo {block stack_switch} {name ss_cold} $rows [file join $out mc.tsv] "a test"]
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    # mean 1.42, sigma sqrt((0.02^2 * 2) / 2) = 0.02
+    lmap line [lrange $lines end-3 end] {lrange [split $line \t] 0 1}
+} -result {{mean 1.42} {sigma 0.02} {mean_plus_3sigma 1.48} {mean_less_3sigma 1.36}}
+
+test study-montecarlo-garbled "a sample without a number fails" -body {
+    set out [fresh study-montecarlo-garbled]
+    set rows [list [list 1 {*}[lrepeat 9 1.0]] [list 2 x {*}[lrepeat 8 1.0]]]
+    ::belstack::study::write_montecarlo {block stack_switch} {name ss_cold} $rows [file join $out mc.tsv] "a test"
+} -returnCodes error -match glob -result {*not a number}
+
+test study-samples-seeds "runs with mismatch need positive seeds" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set corner [::belstack::size::corner $spec ss_cold]
+    list [catch {::belstack::confirm::samples {kit sky130} hold $corner {} [fresh study-seeds]} one] $one \
+        [catch {::belstack::confirm::samples {kit sky130} hold $corner {0} [fresh study-seeds]} two] $two
+} -result {1 {no seeds} 1 {seed 0 is not a positive integer}}
+
+# the deck of a seeded run is the plain one with the kit's mismatch turned on at that seed
+test study-samples-deck "a seeded deck differs from the plain one only in the mismatch switch and the seed" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set corner [::belstack::size::corner $spec ss_cold]
+    set plain [split [::belstack::confirm::deck $sizing hold $corner "* card"] \n]
+    set seeded [split [::belstack::confirm::deck $sizing hold $corner "* card" 7] \n]
+    set differ {}
+    foreach a $plain b $seeded { if {$a ne $b} { lappend differ $b } }
+    set differ
+} -result {{.param MC_MM_SWITCH=1} {.option seed=7}}
