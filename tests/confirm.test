@@ -173,7 +173,9 @@ test confirm-predicted-held-binding "the held level's distance below hv at its b
 } -result within
 
 # at tt the stack leaks picoamperes and the held level sits a fraction of a millivolt below hv,
-# too little to compare as a ratio, so the level itself is compared
+# too little to compare as a ratio, so the level itself is compared; the bench's level is 0.12 mV
+# lower than predicted because ngspice's default gmin across each junction of the top device adds
+# about 20 pA (4.99997 V with gmin at 1e-21 S, as predicted)
 test confirm-predicted-held-tt "the held level at tt against the hold bench, within a millivolt" -body {
     expr {abs([dict get $sizing predicted tt held_v] - [dict get $simulated tt held_v]) < 1e-3}
 } -result 1
