@@ -58,4 +58,4 @@ For areas given in um2, the diode models of the same library give the series res
 
 ngspice places the time point of a source's breakpoint a few picoseconds before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error, and no window of the benches is shorter than a microsecond.
 
-The benches run with ngspice's default gmin of 1e-12 S, as the sign-off runs do, and that conductance across each junction of the top device adds about 20 pA to the current through Rc. At tt this sets the held level 0.12 mV below the prediction from the device tables, which were swept with gmin at 1e-21 S. With gmin at 1e-21 S the same hold run gives 4.99997 V, as predicted. At the corners that bind the hold budget the stack's own off-current is a thousand times larger, so the difference does not show there.
+The benches run with ngspice's default gmin of 1e-12 S, as the sign-off runs do, and that conductance across each junction of the top device adds about 20 pA to the current through Rc. At tt this sets the held level 0.12 mV below the prediction from the device tables, which were swept with gmin at 1e-21 S. With gmin at 1e-21 S the same hold run gives 4.99997 V, as predicted. At the corners that bind the hold budget the stack's own off-current is more than a hundred times larger (2.6 nA at ss_hot), so the difference is under one percent there.
