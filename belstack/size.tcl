@@ -300,7 +300,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result binding leakage $leak_corner
 
     # widths, lengths and capacitors, refined until they agree
-    set length [lindex $lengths [adjusted $adjust length 0]]
+    set length [lindex $lengths [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]]
     set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
     set overflow 0
     for {set pass 0} {$pass < 12} {incr pass} {
@@ -715,8 +715,18 @@ proc ::belstack::size::size {spec folder runs} {
         lassign [correct $adjust $sizing $simulated $missed] next stuck
         if {$short} { dict set next rearm [expr {max([adjusted $next rearm 0.0], $needed)}] }
         if {$next eq $adjust} break
+
+        # a correction that the equations refuse ends the passes on the last sizing that ran
+        if {[catch {equations $spec $folder $next} candidate options]} {
+            if {[dict get $options -errorcode] ne {BELSTACK SIZE}} { return -options $options $candidate }
+            lappend stuck "the next correction ([join [dict keys $next] {, }]) is refused: $candidate"
+            break
+        }
         set adjust $next
-        set sizing [equations $spec $folder $adjust]
+        set sizing $candidate
+    }
+    if {$short} {
+        lappend stuck "re-arm: the benches used [format %.4g [expr {[dict get $sizing rearm simulated] * 1e6}]] us, short of [format %.3g $rearm_margin] times the longest simulated, [format %.4g [expr {$needed * 1e6}]] us, when the passes ran out"
     }
     dict set sizing simulated $simulated
     dict set sizing clamp montecarlo [dict get $montecarlo [dict get $sizing clamp l]]
@@ -880,7 +890,7 @@ The longest length whose mean plus three sigma holds the stress budget is taken.
         "     - [fmt [dict get $montecarlo worst] 4]"
     lappend lines ""
 
-    if {[llength [dict get $confirm unmet]]} {
+    if {[llength [dict get $confirm unmet]] || [llength [dict get $confirm stuck]]} {
         lappend lines "Budgets not met" "---------------" ""
         foreach miss [dict get $confirm unmet] {
             lassign $miss key corner value limit

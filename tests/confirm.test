@@ -186,3 +186,9 @@ test confirm-stress-windows "stress_v of the hold bench is the largest of its fo
 } -result 1
 
 unset spec sizing bound corners simulated
+
+test confirm-length-end "a length correction past the longest table length takes the longest, where this block's fall budget refuses it" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set lengths [dict get [::belstack::table::load data/gmid/[::belstack::tables::name nfet_01v8 [::belstack::size::typical $spec]].tsv] axes l]
+    ::belstack::size::equations $spec data/gmid [list length [llength $lengths]]
+} -returnCodes error -match glob -result {*the budgets conflict: fall_time*}

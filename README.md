@@ -49,7 +49,7 @@ The equations only start the design. The clamp is then run 40 times at its bindi
 | spread or armed level at the armed instants | a longer re-arm time |
 | discharge level | longer settling resistors |
 
-Stress or spread in the held state has no correction. A budget that is still missed after the last pass, or whose corrections pull one size both ways, is written into the report with its best figure and the budgets that conflict, and printed by `belstack size`. The report puts the predicted and simulated figures of every corner side by side and names the runs.
+Stress or spread in the held state has no correction. A budget that is still missed after the last pass, whose corrections pull one size both ways, or whose correction the equations refuse, is written into the report with its best figure and the budgets that conflict, and printed by `belstack size`. The report puts the predicted and simulated figures of every corner side by side and names the runs.
 
 The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
 
