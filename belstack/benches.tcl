@@ -272,8 +272,13 @@ proc ::belstack::benches::fire {sizing card} {
     return [join $lines \n]\n
 }
 
+# the p-well junction's model card, the kit's pw2dn without its series resistance
+proc ::belstack::benches::card {kit} {
+    ::belstack::passives::card $kit sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction
+}
+
 proc ::belstack::benches::write {sizing folder} {
-    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
+    set card [card [dict get $sizing kit]]
     file mkdir $folder
     set paths {}
     foreach bench {hold fire} {

@@ -43,31 +43,43 @@ proc ::belstack::confirm::parse {log names} {
     return $figures
 }
 
+# runs, each {FOLDER BENCH CORNER SEED} with a seed of 0 for none, at once; their figures in order
+proc ::belstack::confirm::launch {sizing jobs folder} {
+    variable init
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set decks {}
+    set expected {}
+    foreach job $jobs {
+        lassign $job name bench corner seed
+        set text [deck $sizing $bench $corner $card $seed]
+        lappend decks [::belstack::ngspice::deck [file join $folder $name] $text $init]
+        lappend expected [names $text]
+    }
+    set results {}
+    foreach deck $decks log [::belstack::ngspice::run $decks] names $expected {
+        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+        lappend results $figures
+    }
+    return $results
+}
+
 # the hold and fire benches at each corner, every run in a folder of its own; corner -> figures,
 # the fire bench's stress as stress_fire_v
 proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     variable benches
-    variable init
     if {[llength $only]} { set benches $only }
-    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
-    set decks {}
     set jobs {}
     foreach corner $corners {
         foreach bench $benches {
-            set name [dict get $corner name]
-            set text [deck $sizing $bench $corner $card]
-            lappend decks [::belstack::ngspice::deck [file join $folder ${bench}_$name] $text $init]
-            lappend jobs [list $name $bench [names $text]]
+            lappend jobs [list ${bench}_[dict get $corner name] $bench $corner 0]
         }
     }
-    set logs [::belstack::ngspice::run $decks]
     set results {}
-    foreach job $jobs log $logs deck $decks {
-        lassign $job name bench names
-        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+    foreach job $jobs figures [launch $sizing $jobs $folder] {
+        lassign $job run bench corner
         dict for {figure value} $figures {
             if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
-            dict set results $name $figure $value
+            dict set results [dict get $corner name] $figure $value
         }
     }
     return $results
@@ -117,19 +129,14 @@ proc ::belstack::confirm::unmet {sizing simulated budget leak_corner armed_min} 
 
 # one bench at one corner with the kit's mismatch, a run for each seed; seed -> figures
 proc ::belstack::confirm::samples {sizing bench corner seeds folder} {
-    variable init
     if {![llength $seeds]} { error "no seeds" }
-    set card [::belstack::passives::card [dict get $sizing kit] sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
-    set decks {}
+    set jobs {}
     foreach seed $seeds {
         if {![string is integer -strict $seed] || $seed < 1} { error "seed $seed is not a positive integer" }
-        set text [deck $sizing $bench $corner $card $seed]
-        lappend decks [::belstack::ngspice::deck [file join $folder ${bench}_[dict get $corner name]_$seed] $text $init]
+        lappend jobs [list ${bench}_[dict get $corner name]_$seed $bench $corner $seed]
     }
-    set names [names $text]
     set results {}
-    foreach seed $seeds deck $decks log [::belstack::ngspice::run $decks] {
-        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+    foreach seed $seeds figures [launch $sizing $jobs $folder] {
         dict set results $seed $figures
     }
     return $results
