@@ -7,10 +7,25 @@ namespace eval ::belstack::benches {
     variable dwell 0.5e-6
     variable edge 1e-9
     variable step 20e-9
+    # a window that starts at a found event opens this long after it, since control-mode meas
+    # keeps seven significant digits of the time found, which near 100 us can be 45 ps early
+    variable lag 1e-9
+    # collapse window offset, past the rounding of a time found near 1 ns
+    variable offset 1e-12
 }
 
 proc ::belstack::benches::number {value} {
     format %.6g $value
+}
+
+# positive sizing value
+proc ::belstack::benches::positive {sizing args} {
+    if {![dict exists $sizing {*}$args]} { error "the sizing has no $args" }
+    set value [dict get $sizing {*}$args]
+    if {![string is double -strict $value] || !($value > 0 && $value < Inf)} {
+        error "the sizing's $args is '$value', not a positive number"
+    }
+    return $value
 }
 
 # running largest (or least) of VECTOR and TERM, element by element
@@ -43,8 +58,16 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
-proc ::belstack::benches::report {figures} {
-    set lines [list "if wrong > 0" {  echo "error: an inner node of the block is missing or off its tap at the operating point"} "else"]
+# CHECKS pairs flag vectors with messages, and a run with any flag set prints its message and no figure
+proc ::belstack::benches::report {figures {checks {}}} {
+    set checks [list wrong "an inner node of the block is missing or off its tap at the operating point" {*}$checks]
+    set lines {}
+    set flags {}
+    foreach {flag message} $checks {
+        lappend lines "if $flag > 0" "  echo \"error: $message\"" "end"
+        lappend flags $flag
+    }
+    lappend lines "if [join $flags +] eq 0"
     foreach figure $figures {
         lappend lines "  echo \"$figure = \$&$figure\""
     }
@@ -74,20 +97,32 @@ proc ::belstack::benches::drains {depth} {
     return $lines
 }
 
-# largest |Vds| and |Vgd| of every device and |Vgs| from device FIRST up, into the vector stress
+# the terms counted on device INDEX, which is |Vds| alone below device FIRST
+proc ::belstack::benches::counted {index first} {
+    if {$index < $first} { return [list vds$index] }
+    list vds$index vgs$index vgd$index
+}
+
+# counted terms as vectors vds1, vgs2, vgd2 and so on, the largest of each device's
+# as device1..deviceN, and the largest of all into the vector stress
 proc ::belstack::benches::stress {depth first} {
     set lines [drains $depth]
-    lappend lines "let stress = abs(vd1)"
-    for {set i 2} {$i <= $depth} {incr i} {
-        lappend lines "let term = abs(vd$i)" [fold stress term]
-    }
     for {set i 1} {$i <= $depth} {incr i} {
-        set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
-        lappend lines "let term = abs(v(xdut.g$i)-$drain)" [fold stress term]
+        lappend lines "let vds$i = abs(vd$i)"
         if {$i >= $first} {
+            set drain [expr {$i == $depth ? "v(out)" : "v(xdut.d$i)"}]
             set source [expr {$i == 1 ? "0" : "v(xdut.d[expr {$i - 1}])"}]
-            lappend lines "let term = abs(v(xdut.g$i)-$source)" [fold stress term]
+            lappend lines "let vgs$i = abs(v(xdut.g$i)-$source)" "let vgd$i = abs(v(xdut.g$i)-$drain)"
         }
+        set terms [counted $i $first]
+        lappend lines "let device$i = [lindex $terms 0]"
+        foreach term [lrange $terms 1 end] {
+            lappend lines [fold device$i $term]
+        }
+    }
+    lappend lines "let stress = device1"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines [fold stress device$i]
     }
     return $lines
 }
@@ -110,6 +145,7 @@ proc ::belstack::benches::hold {sizing card} {
     variable dwell
     variable edge
     variable step
+    variable lag
     set depth [dict get $sizing depth]
     set rearm [dict get $sizing rearm simulated]
     set clock [dict get $sizing timing clock]
@@ -155,19 +191,21 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines {meas tran release2 when v(xdut.g1)=$&tenth fall=2}
     lappend lines "let armed1 = release1+$t(rearm)"
     lappend lines "let armed2 = release2+$t(rearm)"
+    lappend lines "let open1 = release1+[number $lag]"
+    lappend lines "let open2 = release2+[number $lag]"
 
     lappend lines "* stress over every instant with the trigger off"
     lappend lines {*}[stress $depth 1]
     lappend lines "meas tran stressa max stress from=0 to=$t(fire1)"
-    lappend lines "meas tran stressb max stress from=release1 to=$t(fire2)"
-    lappend lines "meas tran stressc max stress from=release2 to=$t(stop)"
+    lappend lines "meas tran stressb max stress from=open1 to=$t(fire2)"
+    lappend lines "meas tran stressc max stress from=open2 to=$t(stop)"
     lappend lines "let stress_v = stressa"
     lappend lines [fold stress_v stressb] [fold stress_v stressc]
 
     # each supply edge is measured from one trigger edge before it, since ngspice places the
     # time point of a breakpoint a few picoseconds early and that point belongs to the edge
     lappend lines "* stress by phase: operating point, re-arm, supply fall and supply rise"
-    lappend lines "meas tran stressrearm max stress from=release2 to=$t(fall)"
+    lappend lines "meas tran stressrearm max stress from=open2 to=$t(fall)"
     lappend lines "meas tran stressfall max stress from=[number [expr {$fall - $edge}]] to=$t(rise)"
     lappend lines "meas tran stressrise max stress from=[number [expr {$rise - $edge}]] to=$t(stop)"
     lappend lines "let stress_op_v = stressa"
@@ -187,7 +225,7 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let spread_armed_v = spread1" [fold spread_armed_v spread2] [fold spread_armed_v spreadend]
 
     lappend lines "* spread over the re-arm after the long on-time, printed only"
-    lappend lines "meas tran spreadwindow max spread from=release2 to=armed2"
+    lappend lines "meas tran spreadwindow max spread from=open2 to=armed2"
     lappend lines "let spread_window_v = spreadwindow"
 
     lappend lines "* load at the end of the long on-time and at the armed instants"
@@ -204,7 +242,7 @@ proc ::belstack::benches::hold {sizing card} {
         lappend lines "let late = late + (abs(v(xdut.d$i)-level$i) gt 0.01*supply0)"
     }
     lappend lines "let lateness = (late gt 0)*time"
-    lappend lines "meas tran lastlate max lateness from=release2 to=$t(fall)"
+    lappend lines "meas tran lastlate max lateness from=open2 to=$t(fall)"
     lappend lines "let rearm_us = (lastlate-release2)*1e6"
     lappend lines "let zero = 0"
     lappend lines [fold rearm_us zero max]
@@ -232,22 +270,27 @@ proc ::belstack::benches::hold {sizing card} {
     return [join $lines \n]\n
 }
 
-# the fire bench: one discharge from the held operating point
+# the fire bench: one discharge from the held operating point, run until every gate has recovered
 proc ::belstack::benches::fire {sizing card} {
+    variable offset
     set depth [dict get $sizing depth]
+    set rating [number [positive $sizing rating]]
+    set recovery [positive $sizing timing recovery]
     set falls {}
     dict for {corner figures} [dict get $sizing predicted] {
         lappend falls [dict get $figures fall_ps]
     }
     set fall [expr {1e-12 * [tcl::mathfunc::max {*}$falls]}]
     set start 1e-9
-    set stop [number [expr {$start + 2e-9 + 10 * $fall}]]
-    set step [number [expr {$fall / 50}]]
+    set stop [number [expr {$start + $recovery}]]
+    # a tenth of the fall keeps a run over the whole recovery to seconds
+    set step [number [expr {$fall / 10}]]
+    set window "from=[number $start] to=$stop"
 
     set lines [head $sizing fire "{vhv}" "pwl(0 0 [number $start] 0 [number [expr {$start + 50e-12}]] {vdd})" $card]
 
     lappend lines ".control"
-    lappend lines "tran $step $stop"
+    lappend lines "tran $step $stop 0 $step"
     lappend lines "meas tran supply0 find v(hv) at=0"
     lappend lines "meas tran supplyvdd find v(vdd) at=0"
     lappend lines "let high = 0.9*supply0"
@@ -261,12 +304,39 @@ proc ::belstack::benches::fire {sizing card} {
     lappend lines "let fall_ps = (falling10-falling90)*1e12"
     lappend lines "let delay_ps = (crossed-fired)*1e12"
 
-    lappend lines "* Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge"
+    lappend lines "* Vds of every device, Vgs and Vgd of the upper ones, from the trigger edge to the stop"
     lappend lines {*}[stress $depth 2]
-    lappend lines "meas tran stressfire max stress from=fired to=$stop"
+    lappend lines "meas tran stressfire max stress $window"
     lappend lines "let stress_v = stressfire"
+
+    lappend lines "* each term, and the time each device spends above the rating"
+    set figures {fall_ps delay_ps stress_v}
+    foreach kind {vds vgs vgd} {
+        for {set i 1} {$i <= $depth} {incr i} {
+            if {"$kind$i" ni [counted $i 2]} continue
+            lappend lines "meas tran most$kind$i max $kind$i $window" "let $kind${i}_v = most$kind$i"
+            lappend figures $kind${i}_v
+        }
+    }
+    lappend lines "let rating = $rating"
+    for {set i 1} {$i <= $depth} {incr i} {
+        lappend lines "let above$i = device$i gt rating"
+        lappend lines "meas tran spent$i integ above$i $window" "let over${i}_ns = spent$i*1e9"
+        lappend figures over${i}_ns
+    }
+
+    lappend lines "* every counted term back under the rating at the stop"
+    lappend lines "let unrecovered = stress\[length(stress)-1\] gt rating"
+
+    # a g1 that has not finished its edge, or sags, while out falls from 90 to 10 percent starves M1 alike
+    lappend lines "* least g1 while out falls from 90 to 10 percent of hv"
+    lappend lines "let collapse = falling90+[number $offset]"
+    lappend lines "meas tran least min v(xdut.g1) from=collapse to=falling10"
+    lappend lines "let g1_least_v = least"
+    lappend figures g1_least_v
+
     lappend lines {*}[nodes $depth]
-    lappend lines {*}[report {fall_ps delay_ps stress_v}]
+    lappend lines {*}[report $figures {unrecovered "a gate has not recovered by the end of the run"}]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

@@ -1,13 +1,12 @@
-# the hold and fire benches on a stand-in block of ideal sources, whose figures are known by hand
-
 namespace eval benchtest {
     variable sizing {
         block stack_switch
         depth 4
         pwell {area 100 perim 40}
         rearm {simulated 2e-6}
-        timing {clock 100e-9 long 8e-6}
+        timing {clock 100e-9 long 8e-6 recovery 20e-9}
         predicted {tt {fall_ps 100} ss_hot {fall_ps 150}}
+        rating 1.8
     }
     variable card ".model pw2dn_junction d is=1e-18 cj=1e-16"
     variable supplies ".param vdd=1.8 vhv=5.0 cload=1e-12"
@@ -81,13 +80,10 @@ namespace eval benchtest {
         return $points
     }
 
-    # a node held at LEVEL that follows hv down and back up, with POINTS laid over it
-    proc wave {level points} {
+    # the vertices of BASE with POINTS laid over them, in time order
+    proc merge {base points} {
         set vertices {}
-        foreach {time factor} [supply] {
-            dict set vertices [format %.10g $time] [expr {$level * $factor}]
-        }
-        foreach {time value} $points {
+        foreach {time value} [concat $base $points] {
             dict set vertices [format %.10g $time] $value
         }
         set sorted {}
@@ -95,6 +91,19 @@ namespace eval benchtest {
             lappend sorted $time [dict get $vertices $time]
         }
         return $sorted
+    }
+
+    # a node held at LEVEL that follows hv down and back up, with POINTS laid over it
+    proc wave {level points} {
+        set base {}
+        foreach {time factor} [supply] {
+            lappend base $time [expr {$level * $factor}]
+        }
+        merge $base $points
+    }
+
+    proc overlay {points node} {
+        expr {[dict exists $points $node] ? [dict get $points $node] : {}}
     }
 
     proc subcircuit {waves} {
@@ -109,12 +118,69 @@ namespace eval benchtest {
     # the hold stand-in: POINTS per node over the held levels, nodes in WITHOUT left out
     proc standin {points {without {}}} {
         variable levels
-        set waves [dict create g1 [concat [trigger] [expr {[dict exists $points g1] ? [dict get $points g1] : {}}]]]
+        set waves [dict create g1 [merge [trigger] [overlay $points g1]]]
         dict for {node level} $levels {
-            set extra [expr {[dict exists $points $node] ? [dict get $points $node] : {}}]
-            dict set waves $node [wave $level $extra]
+            dict set waves $node [wave $level [overlay $points $node]]
         }
         subcircuit [dict remove $waves {*}$without]
+    }
+
+    # the fire stand-in: g1 follows the trigger edge to vdd, every other node falls from its held
+    # level to zero from 1.05 ns to 2.05 ns, and POINTS per node are laid over that
+    proc collapse {{points {}}} {
+        variable levels
+        set waves [dict create g1 [merge {0 0 1e-9 0 1.05e-9 1.8} [overlay $points g1]]]
+        dict for {node level} $levels {
+            dict set waves $node [merge [list 0 $level 1.05e-9 $level 2.05e-9 0] [overlay $points $node]]
+        }
+        return $waves
+    }
+
+    # node values that put HEIGHT on one term (vds, vgs or vgd) of device INDEX and half of it on
+    # the device's other two, with every other term at zero, since the source sits at zero and
+    # every node above the drain follows the drain
+    proc pose {kind index height} {
+        variable sizing
+        set depth [dict get $sizing depth]
+        set half [expr {$height / 2.0}]
+        switch $kind {
+            vds { lassign [list $half $height] gate drain }
+            vgs { lassign [list $height $half] gate drain }
+            vgd { lassign [list $half [expr {-$half}]] gate drain }
+        }
+        set values {}
+        if {$index > 1} { dict set values g$index $gate }
+        for {set i $index} {$i <= $depth} {incr i} {
+            dict set values [expr {$i == $depth ? "out" : "d$i"}] $drain
+            if {$i > $index} { dict set values g$i $drain }
+        }
+        return $values
+    }
+
+    # POSE scaled by PROFILE, pairs of time and factor, as points per node
+    proc shape {pose profile} {
+        set points {}
+        dict for {node value} $pose {
+            foreach {time factor} $profile {
+                dict lappend points $node $time [expr {$value * $factor}]
+            }
+        }
+        return $points
+    }
+
+    proc triangle {time {width 0.2e-9}} {
+        list [expr {$time - $width}] 0 $time 1 [expr {$time + $width}] 0
+    }
+
+    # points per node of every dict given, in one dict
+    proc gather {args} {
+        set all {}
+        foreach points $args {
+            dict for {node values} $points {
+                dict lappend all $node {*}$values
+            }
+        }
+        return $all
     }
 
     # the bench with the supplies and the stand-in placed after its title line
@@ -200,6 +266,34 @@ test benches-stress-windows "stress of each window is the lift placed in it, wit
     }
     set result
 } -result {{1.400 1.500 1.600 1.700 1.700} {1.700 1.600 1.500 1.400 1.700}}
+
+# Near 100 us control-mode meas rounds a found time to 100 ps. G1 overshoots to 1.86 V at
+# 100.4999 us plus 27 ps, 73 ps before the second release at 100.5 us, and falls to zero in 20 ps,
+# so it crosses a tenth of vdd 45 ps past 100.4999 us. meas keeps 100.4999 us as the release, and
+# the overshoot lies after it.
+test benches-stress-overshoot "an overshoot of g1 just before a release near 100 us does not count as stress" -setup {
+    set saved $benchtest::sizing
+    dict set benchtest::sizing timing long 96.9e-6
+} -body {
+    set peak [benchtest::at release2 -73e-12]
+    set figures [benchtest::hold stress-overshoot [list g1 \
+        [list [expr {$peak - 30e-12}] 1.8 $peak 1.86 [expr {$peak + 20e-12}] 0]]]
+    lmap name {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_v} {benchtest::volts $figures $name}
+} -cleanup {
+    set benchtest::sizing $saved
+} -result {1.250 1.250 1.250 1.250 1.250}
+
+# each lift starts 1.1 ns after its release, just inside the window that opens 1 ns after it
+test benches-stress-after-release "a stress just past the opening of each window after a release counts, in both orders" -body {
+    set result {}
+    foreach {first second} {1.45 1.55 1.55 1.45} {
+        set figures [benchtest::hold stress-after-$first-$second [list \
+            g3 [concat [benchtest::lift g3 [benchtest::at release1 1.5e-9] $first 0.4e-9] \
+                       [benchtest::lift g3 [benchtest::at release2 1.5e-9] $second 0.4e-9]]]]
+        lappend result [lmap name {stress_op_v stress_rearm_v stress_v} {benchtest::volts $figures $name}]
+    }
+    set result
+} -result {{1.250 1.550 1.550} {1.250 1.550 1.550}}
 
 test benches-stress-rearm-order "stress_rearm_v is the larger of the two re-arm windows, in both orders" -body {
     set result {}
@@ -315,14 +409,143 @@ test benches-hold-names "the hold bench prints its figures in order, one upper-d
 
 # the trigger crosses half of vdd at 1.025 ns, and out falls from 1.05 ns to 2.05 ns
 test benches-fire "fall_ps and delay_ps of a linear fall of 1 ns" -body {
-    set waves [dict create g1 {0 0} out {0 5.0 1.05e-9 5.0 2.05e-9 0}]
-    dict for {node level} $benchtest::levels {
-        if {$node ne "out"} { dict set waves $node [list 0 $level] }
-    }
-    set figures [benchtest::fire fire $waves]
+    set figures [benchtest::fire fire [benchtest::collapse]]
     list [dict get $figures fall_ps] [near [dict get $figures fall_ps] 800 0.01] \
         [dict get $figures delay_ps] [near [dict get $figures delay_ps] 525 0.01]
 } -match glob -result {* 1 * 1}
+
+# G3 is lifted above its held level, by 1.75 V at 0.5 ns and by 1.6 V at 1.025 ns, before the
+# collapse starts at 1.05 ns
+test benches-fire-window "the stress window opens at the trigger edge" -body {
+    set figures [benchtest::fire fire-window [benchtest::collapse \
+        {g3 {0.4e-9 2.5 0.5e-9 4.25 0.6e-9 2.5 1.005e-9 2.5 1.025e-9 4.1 1.045e-9 2.5}}]]
+    lmap name {stress_v vgs3_v} {benchtest::volts $figures $name}
+} -result {1.600 1.600}
+
+test benches-fire-names "the fire bench prints its figures in order, each term of each device counted" -body {
+    dict keys [benchtest::fire fire-names [benchtest::collapse]]
+} -result {fall_ps delay_ps stress_v vds1_v vds2_v vds3_v vds4_v vgs2_v vgs3_v vgs4_v vgd2_v vgd3_v vgd4_v over1_ns over2_ns over3_ns over4_ns g1_least_v}
+
+# Vds of M1 peaks at 1.6 V with the stack above it following D1, then D1 sits at -0.15 V to the
+# end with G1 at vdd, which puts 1.95 V on Vgd of M1 and 0.15 V on every other term next to D1
+test benches-fire-m1 "stress_v counts Vds of M1 and leaves its Vgd out, in the window and at the stop" -body {
+    set points [benchtest::gather [benchtest::shape [benchtest::pose vds 1 1.6] [benchtest::triangle 4e-9]] \
+        {d1 {8e-9 0 8.5e-9 -0.15 30e-9 -0.15}}]
+    set figures [benchtest::fire fire-m1 [benchtest::collapse $points]]
+    lmap name {stress_v vds1_v over1_ns} {benchtest::volts $figures $name}
+} -result {1.600 1.600 0.000}
+
+# each term peaks twice, in triangles 0.5 ns apart, at 0.02 V apart and 0.04 V above the term before
+test benches-fire-terms "each per-device term is the larger of its two peaks, in both orders" -body {
+    set names {vds1 vds2 vds3 vds4 vgs2 vgs3 vgs4 vgd2 vgd3 vgd4}
+    set result {}
+    foreach order {rising falling} {
+        set points {}
+        set slot 0
+        foreach name $names {
+            regexp {^(\D+)(\d)$} $name -> kind index
+            set low [expr {1.30 + 0.04 * [lsearch $names $name]}]
+            set heights [list $low [expr {$low + 0.02}]]
+            if {$order eq "falling"} { set heights [lreverse $heights] }
+            foreach height $heights {
+                set profile [benchtest::triangle [expr {3e-9 + 0.5e-9 * $slot}]]
+                set points [benchtest::gather $points [benchtest::shape [benchtest::pose $kind $index $height] $profile]]
+                incr slot
+            }
+        }
+        set figures [benchtest::fire fire-terms-$order [benchtest::collapse $points]]
+        lappend result [lmap name [list {*}$names stress] {benchtest::volts $figures ${name}_v}]
+    }
+    set result
+} -result [lrepeat 2 {1.320 1.360 1.400 1.440 1.480 1.520 1.560 1.600 1.640 1.680 1.680}]
+
+# Vds of M2 is a trapezoid to 2 V, up from 11 ns to 11.5 ns and down from 13.5 ns to 14 ns, so it
+# is above 1.8 V from 11.45 ns to 13.55 ns, 2.10 ns. On M3 with D2 at zero, G3 is a trapezoid to
+# 2 V over 4, 4.5, 7.5 and 8 ns and D3 one over 6, 6.5, 9.5 and 10 ns, so Vgs is above 1.8 V from
+# 4.45 ns to 7.55 ns, Vds from 6.45 ns to 9.55 ns and Vgd from 4.45 ns to 6.05 ns and from 7.95 ns
+# to 9.55 ns, so M3 has a term above from 4.45 ns to 9.55 ns, 5.10 ns.
+test benches-fire-over "over2_ns and over3_ns are the time each device has any term above the rating" -body {
+    set upper {6e-9 0 6.5e-9 2 9.5e-9 2 10e-9 0}
+    set points [benchtest::gather \
+        [benchtest::shape [benchtest::pose vds 2 2.0] {11e-9 0 11.5e-9 1 13.5e-9 1 14e-9 0}] \
+        [dict create g3 {4e-9 0 4.5e-9 2 7.5e-9 2 8e-9 0} d3 $upper out $upper g4 $upper]]
+    set figures [benchtest::fire fire-over [benchtest::collapse $points]]
+    set over2 [dict get $figures over2_ns]
+    set over3 [dict get $figures over3_ns]
+    list [benchtest::volts $figures over1_ns] $over2 [near $over2 2.10 0.03] $over3 [near $over3 5.10 0.03] \
+        [benchtest::volts $figures over4_ns] [benchtest::volts $figures stress_v]
+} -match glob -result {0.000 * 1 * 1 0.000 2.000}
+
+# Vgs of M3 rises from 15 ns and sits at HEIGHT through the stop at 21 ns
+test benches-fire-recovery "a term just past the rating at the stop prints the error line and no figure, one just under it the figures" -body {
+    set result {}
+    foreach height {1.801 1.799} {
+        set points [benchtest::shape [benchtest::pose vgs 3 $height] {15e-9 0 16e-9 1 30e-9 1}]
+        set failed [catch {benchtest::fire fire-recovery-$height [benchtest::collapse $points]}]
+        set log [benchtest::log fire-recovery-$height]
+        set figures [benchtest::figures $log]
+        lappend result $height $failed [regexp -line {^error: a gate has not recovered by the end of the run$} $log] \
+            [expr {[dict size $figures] ? [benchtest::volts $figures stress_v] : "none"}]
+    }
+    set result
+} -result {1.801 1 1 none 1.799 0 0 1.799}
+
+# g1 reaches vdd at 1.05 ns and dips by each depth in a triangle 1 ns wide, at 3 ns and 6 ns
+# out falls through 90 percent of hv at 1.15 ns and through 10 percent at 1.95 ns
+test benches-fire-g1-least "g1_least_v is the bottom of the deeper dip of g1 while out falls, in both orders" -body {
+    set result {}
+    foreach depths {{0.40 0.30} {0.30 0.40}} {
+        set dips {}
+        foreach depth $depths time {1.4e-9 1.7e-9} {
+            foreach {instant factor} [benchtest::triangle $time 0.1e-9] {
+                lappend dips $instant [expr {1.8 - $depth * $factor}]
+            }
+        }
+        set figures [benchtest::fire fire-g1-[join $depths -] [benchtest::collapse [list g1 $dips]]]
+        lappend result [benchtest::volts $figures g1_least_v]
+    }
+    set result
+} -result {1.400 1.400}
+
+test benches-fire-g1-droop "g1_least_v is the bottom of a dip of 0.1 V while out falls, and a deeper dip after it does not count" -body {
+    set dips {}
+    foreach {time depth} {1.5e-9 0.1 3e-9 0.5} {
+        foreach {instant factor} [benchtest::triangle $time 0.1e-9] {
+            lappend dips $instant [expr {1.8 - $depth * $factor}]
+        }
+    }
+    benchtest::volts [benchtest::fire fire-g1-droop [benchtest::collapse [list g1 $dips]]] g1_least_v
+} -result 1.700
+
+test benches-fire-g1-edge "a g1 that has not finished its edge while out falls reads as droop" -body {
+    benchtest::volts [benchtest::fire fire-g1-edge [benchtest::collapse {g1 {1.05e-9 1.2 2.0e-9 1.2 2.5e-9 1.8}}]] g1_least_v
+} -result 1.200
+
+test benches-fire-no-fall "an out that never falls to 10 percent of hv fails the run" -body {
+    set waves [benchtest::collapse]
+    dict set waves out {0 5.0 1.05e-9 5.0 2.05e-9 1.0}
+    list [catch {benchtest::fire fire-no-fall $waves} message] [string match "ngspice failed on *" $message]
+} -result {1 1}
+
+test benches-fire-missing-node "a fire stand-in without node d2 prints the error line and no figure" -body {
+    set failed [catch {benchtest::fire fire-missing [dict remove [benchtest::collapse] d2]}]
+    set log [benchtest::log fire-missing]
+    list $failed [regexp -line {^error: an inner node} $log] [benchtest::figures $log]
+} -result {1 1 {}}
+
+test benches-fire-sizing "a sizing without a recovery time or a rating, or with either garbled, is refused" -body {
+    set result {}
+    foreach {keys value} {{timing recovery} {} rating {} rating 1.8V {timing recovery} 0 {timing recovery} -20e-9} {
+        set sizing $benchtest::sizing
+        if {$value eq ""} {
+            dict unset sizing {*}$keys
+        } else {
+            dict set sizing {*}$keys $value
+        }
+        lappend result [catch {::belstack::benches::fire $sizing $benchtest::card} message] $message
+    }
+    set result
+} -result {1 {the sizing has no timing recovery} 1 {the sizing has no rating} 1 {the sizing's rating is '1.8V', not a positive number} 1 {the sizing's timing recovery is '0', not a positive number} 1 {the sizing's timing recovery is '-20e-9', not a positive number}}
 
 # the run can end a rounding error short of its stop time, as it does with an on-time of 5 us,
 # so the end of the final wait is sampled one step before the stop
