@@ -64,7 +64,7 @@ proc ::belstack::confirm::launch {sizing jobs folder} {
 }
 
 # the hold and fire benches at each corner, every run in a folder of its own; corner -> figures,
-# the fire bench's stress as stress_fire_v
+# the fire bench's stress as stress_fire_v and G1's droop below vdd as droop_v
 proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     variable benches
     if {[llength $only]} { set benches $only }
@@ -80,6 +80,9 @@ proc ::belstack::confirm::run {sizing corners folder {only {}}} {
         dict for {figure value} $figures {
             if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
             dict set results [dict get $corner name] $figure $value
+        }
+        if {$bench eq "fire"} {
+            dict set results [dict get $corner name] droop_v [expr {[dict get $corner vdd] - [dict get $figures g1_least_v]}]
         }
     }
     return $results
@@ -108,6 +111,7 @@ proc ::belstack::confirm::unmet {sizing simulated budget leak_corner armed_min} 
         stress stress_v max [dict get $budget stress] \
         spread spread_v max [dict get $budget spread] \
         discharge on_v max [dict get $budget discharge] \
+        droop droop_v max [dict get $budget droop] \
         armed armed_v min $armed_min]
     set missed {}
     foreach {budget_name figure sense limit} $checks {

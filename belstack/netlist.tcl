@@ -3,12 +3,13 @@ namespace eval ::belstack::netlist {
     variable diffusion 0.29
 }
 
+# a device of FINGERS units: the kit's current follows m and its mismatch divides by the root of mult, so both are written
 proc ::belstack::netlist::mos {name drain gate source body device l wf fingers} {
     variable diffusion
     set area [format %.4g [expr {$wf * $diffusion}]]
     set perimeter [format %.4g [expr {2 * ($wf + $diffusion)}]]
-    format "%s %s %s %s %s sky130_fd_pr__%s l=%s w=%s nf=1 ad=%s as=%s pd=%s ps=%s m=%d" \
-        $name $drain $gate $source $body $device $l $wf $area $area $perimeter $perimeter $fingers
+    format "%s %s %s %s %s sky130_fd_pr__%s l=%s w=%s nf=1 ad=%s as=%s pd=%s ps=%s m=%d mult=%d" \
+        $name $drain $gate $source $body $device $l $wf $area $area $perimeter $perimeter $fingers $fingers
 }
 
 proc ::belstack::netlist::resistor {name from to length width} {
@@ -47,7 +48,15 @@ proc ::belstack::netlist::text {sizing} {
 
     lappend lines "* turn-on capacitors"
     for {set i 2} {$i <= $depth} {incr i} {
-        lappend lines [mim xct$i g$i g1 [dict get $sizing turn_on side]]
+        lappend lines [mim xct$i g$i g1 [lindex [dict get $sizing turn_on sides] $i-2]]
+    }
+
+    lappend lines "* gate capacitors"
+    set caps [dict get $sizing gate_caps]
+    for {set i 2} {$i <= $depth} {incr i} {
+        set source d[expr {$i - 1}]
+        lappend lines [mos xcm$i $source g$i $source $source nfet_01v8 [dict get $caps l] \
+            [lindex [dict get $caps wf] $i-2] [lindex [dict get $caps fingers] $i-2]]
     }
 
     lappend lines "* clamps"

@@ -9,13 +9,15 @@ namespace eval ::belstack::size {
         discharge 0.5
     }
     variable depth_max 8
+    # G1 may sag this far below vdd while the collapse pulls charge off it
+    variable droop 0.1
     variable width_max 1000.0
     variable grid 0.005
     variable resistor_width 0.35
     variable ring 1.2
     variable pitch 0.46
-    # turn-on kick as a share of vdd, taus of tap recovery per Rc load time constant
-    variable kick 0.8
+    # largest turn-on kick as a share of vdd, taus of tap recovery per Rc load time constant
+    variable kick_share 0.8
     variable recovery 3.0
     variable settle_segments 8
     variable diode_drop 0.7
@@ -24,6 +26,9 @@ namespace eval ::belstack::size {
     variable clock 100e-9
     variable long_fire 50e-6
     variable rc_room 1.25
+    # fire bench length: room on the clamp's predicted bleed, and the least count of fall times
+    variable recovery_room 3.0
+    variable recovery_falls 20
     # the rest of the leakage budget is left to the stack and the junctions
     variable divider_share 0.9
     # Rc's own capacitance to the substrate is not counted in the load node
@@ -58,8 +63,13 @@ proc ::belstack::size::worst {sense values} {
     list $best $at
 }
 
+# VALUE rounded up to a multiple of STEP, written without floating-point noise
 proc ::belstack::size::up {value step} {
-    expr {$step * ceil($value / $step - 1e-9)}
+    clean [expr {$step * ceil($value / $step - 1e-9)}]
+}
+
+proc ::belstack::size::clean {value} {
+    expr {double([format %.6f $value])}
 }
 
 # the rows of the limits file, name -> {min .. max ..}
@@ -93,7 +103,8 @@ proc ::belstack::size::budgets {spec rows} {
         held [expr {($hv - [row $rows hold_level min]) * [dict get $margins held]}] \
         leakage [expr {[row $rows leakage max] * 1e-6 * [dict get $margins leakage]}] \
         spread [expr {[row $rows vds_spread max] - [dict get $margins spread]}] \
-        discharge [expr {[row $rows discharge_level max] * [dict get $margins discharge]}]
+        discharge [expr {[row $rows discharge_level max] * [dict get $margins discharge]}] \
+        droop $::belstack::size::droop
 }
 
 proc ::belstack::size::tables {spec folder} {
@@ -127,7 +138,7 @@ proc ::belstack::size::side {kit typical capacitance} {
     set slope [expr {($large - $small) / 15.0}]
     set value [up [expr {max(1.0, 5.0 + (sqrt($target) - $small) / $slope)}] $grid]
     while {[passive mim $kit $typical $value $value] < $target} {
-        set value [expr {$value + $grid}]
+        set value [clean [expr {$value + $grid}]]
     }
     return $value
 }
@@ -201,6 +212,68 @@ proc ::belstack::size::clampvoltage {table l wf current} {
     expr {($low + $high) / 2}
 }
 
+# predicted fall time at each corner: M1 at vdd and each upper device part of the way from its kick to its peak,
+# or at the share DRIVE of vdd, discharging the load, the drain junctions and the balance capacitors with
+# their p-well junctions
+proc ::belstack::size::falls {spec tables gate_values network ratios length finger w junctions balance {drive ""}} {
+    set kit [dict get $spec kit]
+    set hv [dict get $spec hv]
+    set depth [expr {[llength $network] + 1}]
+    set share [expr {$hv / $depth}]
+    set falls {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        set table [dict get $tables $name nfet_01v8]
+        set vds [expr {$share / 4.0}]
+        set resistance [ron $table $length $finger $w $vds [dict get $corner vdd]]
+        set i 1
+        foreach pair $network {
+            incr i
+            lassign $pair c cm
+            set vgs [::belstack::gate::drive [dict get $gate_values $name] [expr {$c * [dict get $ratios $name]}] $cm $i $depth $hv]
+            if {$drive ne ""} { set vgs [expr {$drive * [dict get $corner vdd]}] }
+            set vgs [expr {min(2.0, $vgs)}]
+            set resistance [expr {$resistance + [ron $table $length $finger $w $vds $vgs]}]
+        }
+        set charge [expr {[dict get $spec load] * $hv + [::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] * $w * $hv}]
+        for {set i 1} {$i < $depth} {incr i} {
+            set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
+            set charge [expr {$charge + ($cb + [lindex $junctions $i-1]) * $i * $share}]
+        }
+        dict set falls $name [expr {log(9.0) * $resistance * $charge / $hv}]
+    }
+    return $falls
+}
+
+# each upper gate at CORNER as {C CM kick peak}, its turn-on capacitor at that corner
+proc ::belstack::size::edges {spec gate_values network ratios corner} {
+    set hv [dict get $spec hv]
+    set depth [expr {[llength $network] + 1}]
+    set edges {}
+    set i 1
+    foreach pair $network {
+        incr i
+        lassign $pair c cm
+        set c [expr {$c * [dict get $ratios $corner]}]
+        lappend edges [list $c $cm {*}[::belstack::gate::charge [dict get $gate_values $corner] $c $cm $i $depth $hv]]
+    }
+    return $edges
+}
+
+# charge that the turn-on capacitors pull off G1 at CORNER while each gate falls from its tap and
+# kick to its peak above a collapsed source
+proc ::belstack::size::collapse {spec gate_values network ratios corner} {
+    set share [expr {[dict get $spec hv] / ([llength $network] + 1)}]
+    set pull 0.0
+    set i 1
+    foreach edge [edges $spec $gate_values $network $ratios $corner] {
+        incr i
+        lassign $edge c cm kick peak
+        set pull [expr {$pull + $c * (($i - 1) * $share + $kick - $peak)}]
+    }
+    return $pull
+}
+
 # a correction of the sizing from the tool's own runs, or its neutral value
 proc ::belstack::size::adjusted {adjust key neutral} {
     if {[dict exists $adjust $key]} { return [dict get $adjust $key] }
@@ -213,7 +286,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable width_max
     variable grid
     variable resistor_width
-    variable kick
+    variable kick_share
     variable recovery
     variable settle_segments
     variable diode_drop
@@ -224,6 +297,8 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable rc_room
     variable rearm_margin
     variable divider_share
+    variable recovery_room
+    variable recovery_falls
 
     set block [dict get $spec block]
     set kit [dict get $spec kit]
@@ -299,6 +374,12 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result divider [dict create length $segment_length width $resistor_width ohms $rseg]
     dict set result binding leakage $leak_corner
 
+    # MIM capacitance at each corner against the typical one
+    set mim_ratios {}
+    foreach corner $corners {
+        dict set mim_ratios [dict get $corner name] [expr {[passive mim $kit $corner 20.0 20.0] / [passive mim $kit $typical 20.0 20.0]}]
+    }
+
     # widths, lengths and capacitors, refined until they agree
     set length [lindex $lengths [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]]
     set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
@@ -306,17 +387,6 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     for {set pass 0} {$pass < 12} {incr pass} {
         set w [expr {$fingers * $finger}]
         set well [pwell $fingers $finger $length]
-
-        # turn-on capacitors from the kick
-        set gates {}
-        foreach name $names {
-            set vdd [dict get [corner $spec $name] vdd]
-            dict set gates $name [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] cgg_w [list l $length wf $finger vds $share vgs [expr {$vdd / 2}]]] * $w}]
-        }
-        lassign [worst max $gates] cg gate_corner
-        set ton [expr {$cg * $kick / (1.0 - $kick)}]
-        set ton_side [side $kit $typical $ton]
-        set ton [passive mim $kit $typical $ton_side $ton_side]
 
         # balance capacitors against the p-well junctions, in the ratio of the held levels
         set junctions {}
@@ -333,38 +403,66 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             lappend balance $cb_side
         }
 
-        # fall time over the corners
-        set falls {}
+        # gate network: the least drive whose fall meets the budget, designed at the corner with the
+        # least headroom of vdd over the gate capacitor's threshold
+        set gate_values {}
         foreach corner $corners {
             set name [dict get $corner name]
-            set vdd [dict get $corner vdd]
-            set table [dict get $tables $name nfet_01v8]
-            set vds [expr {$share / 4.0}]
-            set resistance [ron $table $length $finger $w $vds $vdd]
-            set resistance [expr {$resistance + ($depth - 1) * [ron $table $length $finger $w $vds [expr {$kick * $vdd}]]}]
-            set charge [expr {$load * $hv + [::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] * $w * $hv}]
-            for {set i 1} {$i < $depth} {incr i} {
-                set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
-                set charge [expr {$charge + ($cb + [lindex $junctions $i-1]) * $i * $share}]
-            }
-            dict set falls $name [expr {log(9.0) * $resistance * $charge / $hv}]
-            if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "  $name r $resistance q $charge w $w" }
+            dict set gate_values $name [::belstack::gate::values [dict get $tables $name nfet_01v8] [dict get $corner vdd] $length $finger $w $share]
         }
+        lassign [worst min [dict map {name values} $gate_values {expr {[dict get $values vdd] - [dict get $values vth]}}]] - gate_corner
+        set design [dict get $gate_values $gate_corner]
+        set floor [expr {[dict get $design channel] * [lindex $widths 0]}]
+        set target [expr {[dict get $budget fall] * [adjusted $adjust fall 1.0]}]
+        set drive [clean [expr {[dict get $design vth] + $::belstack::gate::drive_step}]]
+        set highest [clean [expr {$kick_share * [dict get $design vdd]}]]
+        while 1 {
+            lassign [::belstack::gate::design $design $drive $depth $hv $floor] network
+            set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance]
+            lassign [worst max $falls] fall fall_corner
+            if {$fall <= $target || $drive >= $highest} break
+            set drive [clean [expr {min($highest, $drive + $::belstack::gate::drive_step)}]]
+        }
+
+        # drawn sizes: whole femtofarads of MIM, and gate capacitors in fingers of the widest table width
+        set sides {}
+        set channels {}
+        set drawn {}
+        foreach pair $network {
+            lassign $pair c cm
+            set ton_side [side $kit $typical $c]
+            lappend sides $ton_side
+            set width [expr {$cm / [dict get $design channel]}]
+            set count [expr {max(1, int(ceil($width / [lindex $widths end] - 1e-9)))}]
+            set wf_m [up [expr {max([lindex $widths 0], $width / $count)}] $grid]
+            lappend channels [dict create wf $wf_m fingers $count]
+            lappend drawn [list [passive mim $kit $typical $ton_side $ton_side] [expr {$count * $wf_m * [dict get $design channel]}]]
+        }
+        set network $drawn
+        set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance]
         lassign [worst max $falls] fall fall_corner
 
+        # the width is the one that meets the fall with the upper gates driven at the largest kick, so
+        # that the gate network has room to trade drive for a lower peak
+        set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $kick_share]
+        lassign [worst max $references] reference
+        set cg [dict get $design cg]
+        # the gate capacitor holds no channel while the taps recover below its threshold
+        set node [tcl::mathfunc::max {*}[lmap pair $network {lindex $pair 0}]]
+
         # Rc between the re-arm stress and the hold budget
-        set tap [expr {$rseg * $depth / 4.0 * ($ton + $cg)}]
+        set tap [expr {$rseg * $depth / 4.0 * ($node + $cg)}]
         set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
             + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
         set rc_min [expr {$recovery * $tap / $out_cap}]
         set leak [expr {[::belstack::table::lookup $hold_table ioff [list l $length wf $finger vds $share]] * $w}]
         set rc_max [expr {[dict get $budget held] / $leak}]
-        if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg ton $ton junctions $junctions balance $balance rc $rc_min..$rc_max" }
+        if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
 
         # grow the width for the fall, lengthen the devices for the hold
         set changed 0
-        if {$fall > [dict get $budget fall]} {
-            set wanted [expr {int(ceil($fingers * $fall / [dict get $budget fall]))}]
+        if {$reference > $target} {
+            set wanted [expr {int(ceil($fingers * $reference / $target))}]
             set fingers [expr {max($fingers + 1, $wanted)}]
             set changed 1
         }
@@ -384,7 +482,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set conflicts {}
     if {$overflow} {
         lappend conflicts "fall_time: [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps needs more than $width_max um of stack, since the balance and junction charge grow with the width"
-    } elseif {$fall > [dict get $budget fall]} {
+    } elseif {$fall > max($target, [dict get $budget fall])} {
         lappend conflicts "fall_time: [format %.0f [expr {$fall * 1e12}]] ps predicted at $fall_corner against [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps"
     }
     if {$rc_min > $rc_max} {
@@ -396,7 +494,10 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set w [expr {$fingers * $finger}]
     dict set result device [dict create l $length wf $finger fingers $fingers w $w]
     dict set result pwell $well
-    dict set result turn_on [dict create side $ton_side farads $ton]
+    dict set result turn_on [dict create sides $sides farads [lmap pair $network {lindex $pair 0}]]
+    dict set result gate_caps [dict create l $::belstack::gate::length fingers [lmap channel $channels {dict get $channel fingers}] \
+        wf [lmap channel $channels {dict get $channel wf}] farads [lmap pair $network {lindex $pair 1}]]
+    dict set result gate [dict create corner $gate_corner drive $drive reach $::belstack::gate::reach]
     dict set result balance $balance
     dict set result binding fall $fall_corner
     dict set result binding gate $gate_corner
@@ -470,8 +571,10 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set sizes_diode [dict create area [expr {$side * $side}] perim [expr {4 * $side}]]
     dict set result diode $sizes_diode
 
-    # driver: the last stage charges G1 within a share of the fall budget, earlier stages taper
-    set g1 [expr {($depth - 1) * $ton}]
+    # driver: the last stage charges G1 within a share of the fall budget, and holds it within the droop
+    # budget while the turn-on capacitors pull the gates' charge off it in the collapse; earlier stages taper
+    set g1 [tcl::mathfunc::max {*}[dict values $mim_ratios]]
+    set g1 [expr {$g1 * [::tcl::mathop::+ {*}[lmap pair $network {lindex $pair 0}]]}]
     set gate1s {}
     foreach corner $corners {
         set name [dict get $corner name]
@@ -481,11 +584,17 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     lassign [worst max $gate1s] gate1
     set g1 [expr {$g1 + $gate1}]
     set drives {}
+    set pulls {}
     foreach corner $corners {
         set name [dict get $corner name]
         set vdd [dict get $corner vdd]
-        set id [::belstack::table::lookup [dict get $tables $name pfet_01v8] id_w [list l $lmin wf [lindex $widths end] vds [expr {$vdd / 2}] vgs $vdd]]
-        dict set drives $name [expr {$g1 * $vdd / 2 / $id / ($edge_share * [dict get $budget fall] / log(9.0))}]
+        set table [dict get $tables $name pfet_01v8]
+        set id [::belstack::table::lookup $table id_w [list l $lmin wf [lindex $widths end] vds [expr {$vdd / 2}] vgs $vdd]]
+        set edge [expr {$g1 * $vdd / 2 / $id / ($edge_share * [dict get $budget fall] / log(9.0))}]
+        set linear [::belstack::table::lookup $table id_w [list l $lmin wf [lindex $widths end] vds [dict get $budget droop] vgs $vdd]]
+        set pull [collapse $spec $gate_values $network $mim_ratios $name]
+        dict set pulls $name $pull
+        dict set drives $name [expr {max($edge, $pull / [dict get $falls $name] / $linear) * [adjusted $adjust driver 1.0]}]
     }
     lassign [worst max $drives] wp driver_corner
     set stages {}
@@ -505,6 +614,8 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     # predicted figures at every corner
     set predicted {}
     set rearms {}
+    set bleeds_at {}
+    set rating [row $rows stress_off max]
     foreach corner $corners {
         set name [dict get $corner name]
         set table [dict get $tables $name nfet_01v8]
@@ -526,10 +637,26 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             set cd [expr {$cb + [lindex $junctions $i-1] + ([::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] + [::belstack::table::lookup $table cgs_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
             lappend drain_times [expr {$rearm_margin * $rsettle * $r_scale * $cd * log($vth / (0.01 * $hv))}]
         }
-        set t_gate [expr {log(100.0) * $rseg * $r_scale * $depth / 4.0 * ($ton + $cg)}]
+        set t_gate [expr {log(100.0) * $rseg * $r_scale * $depth / 4.0 * ($node + $cg)}]
         set rearm [expr {max($t_out, $t_gate + [tcl::mathfunc::max {*}$drain_times])}]
         dict set rearms $name $rearm
         set divider [expr {$hv / ($depth * $rseg * $r_scale)}]
+
+        # discharge edge: each upper gate's kick and peak, the clamp's time to bring the peak back
+        # under a tenth below the rating, and G1's droop through the last stage in its linear region
+        set kicks {}
+        set peaks {}
+        set bleeds {}
+        foreach edge [edges $spec $gate_values $network $mim_ratios $name] {
+            lassign $edge c cm kick_i peak_i
+            lappend kicks $kick_i
+            lappend peaks $peak_i
+            lappend bleeds [::belstack::gate::bleed $table [dict get $clamp l] [dict get $clamp w] [expr {$c + $cm + $cg}] $peak_i [expr {0.9 * $rating}]]
+        }
+        dict set bleeds_at $name [tcl::mathfunc::max {*}$bleeds]
+        set last [lindex [dict get $result driver stages] end]
+        set linear [::belstack::table::lookup [dict get $tables $name pfet_01v8] id_w [list l $lmin wf [dict get $last wp] vds [dict get $budget droop] vgs [dict get $corner vdd]]]
+        set droop [expr {[dict get $pulls $name] / [dict get $falls $name] * [dict get $budget droop] / ($linear * [dict get $last wp] * [dict get $last mp])}]
         dict set predicted $name [dict create \
             fall_ps [expr {[dict get $falls $name] * 1e12}] \
             held_v $held \
@@ -537,7 +664,10 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             leakage_tc_ua [expr {($divider / [passive ratio $kit $corner $resistor_width $segment_length [dict get $corner temp]] + $leak_corner_value) * 1e6}] \
             on_v [dict get $ons $name] \
             von_v [dict get $vons $name] \
-            rearm_us [expr {$rearm * 1e6}]]
+            rearm_us [expr {$rearm * 1e6}] \
+            kick_v [tcl::mathfunc::min {*}$kicks] \
+            stress_fire_v [tcl::mathfunc::max {*}$peaks] \
+            droop_v $droop]
     }
     lassign [worst max $rearms] rearm rearm_corner
     lassign [worst min [dict map {name figures} $predicted {dict get $figures held_v}]] held held_corner
@@ -563,7 +693,12 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set rearm [expr {1e-7 * ceil(max($rearm, [adjusted $adjust rearm 0.0]) / 1e-7)}]
     dict set result rearm [dict create simulated $rearm ratio $ratio corrected [expr {$rearm * $ratio}] corner $rearm_corner predicted $predicted_rearm]
     dict set result predicted $predicted
-    dict set result timing [dict create clock $clock long $long_fire]
+    # the fire bench runs until every gate is back under the rating, with room, and for no less than a number of falls
+    set falls_ps [lmap figures [dict values $predicted] {dict get $figures fall_ps}]
+    set fire_time [expr {max($recovery_falls * 1e-12 * [tcl::mathfunc::max {*}$falls_ps], $recovery_room * [tcl::mathfunc::max {*}[dict values $bleeds_at]])}]
+    set fire_time [expr {10e-9 * ceil($fire_time / 10e-9)}]
+    dict set result rating $rating
+    dict set result timing [dict create clock $clock long $long_fire recovery $fire_time]
     dict set result adjust $adjust
     return $result
 }
@@ -591,8 +726,10 @@ proc ::belstack::size::correct {adjust sizing simulated missed} {
         set figures [dict get $simulated $corner]
         switch -- $budget {
             fall {
-                set fingers [dict get $sizing device fingers]
-                dict set adjust fingers [expr {int(ceil($fingers * $value / $limit * $fall_room))}]
+                dict set adjust fall [expr {[adjusted $adjust fall 1.0] * $limit / $value / $fall_room}]
+            }
+            droop {
+                dict set adjust driver [expr {[adjusted $adjust driver 1.0] * $value / $limit * $fall_room}]
             }
             held {
                 set rc [dict get $sizing rc ohms]
@@ -748,7 +885,7 @@ proc ::belstack::size::read {path} {
     }
     close $f
     if {[catch {dict size $text}]} { error "sizing $path: not a dict" }
-    foreach key {block depth device divider settle rc clamp turn_on balance diode driver rearm timing} {
+    foreach key {block depth device divider settle rc clamp turn_on gate_caps balance diode driver rearm timing rating} {
         if {![dict exists $text $key]} { error "sizing $path: no $key" }
     }
     return $text
@@ -756,6 +893,25 @@ proc ::belstack::size::read {path} {
 
 proc ::belstack::size::fmt {value digits} {
     format %.${digits}g $value
+}
+
+proc ::belstack::size::range {first last} {
+    set values {}
+    for {set i $first} {$i <= $last} {incr i} { lappend values $i }
+    return $values
+}
+
+# the largest counted stress of the fire bench, of device ONLY or of all, as {value device term}
+proc ::belstack::size::stressing {run depth {only ""}} {
+    set terms {}
+    for {set i 1} {$i <= $depth} {incr i} {
+        if {$only ne "" && $i != $only} continue
+        foreach kind [expr {$i == 1 ? "vds" : "vds vgs vgd"}] {
+            dict set terms "$i $kind" [dict get $run ${kind}${i}_v]
+        }
+    }
+    lassign [worst max $terms] value key
+    list $value {*}$key
 }
 
 # the sizing report, reStructuredText
@@ -774,7 +930,7 @@ Each worst case is taken over every corner of the specification, and the corner 
     lappend lines "Budgets" "-------" ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - budget" "     - value"
-    foreach {key unit scale} {stress V 1 fall ps 1e12 held V 1 leakage uA 1e6 spread V 1 discharge V 1} {
+    foreach {key unit scale} {stress V 1 fall ps 1e12 held V 1 leakage uA 1e6 spread V 1 discharge V 1 droop V 1} {
         lappend lines "   * - $key" "     - [fmt [expr {[dict get $budget $key] * $scale}] 4] $unit"
     }
     lappend lines ""
@@ -787,7 +943,8 @@ Each worst case is taken over every corner of the specification, and the corner 
         "stacked devices" "[dict get $device fingers] fingers of [dict get $device wf] um, l = [dict get $device l] um ([fmt [dict get $device w] 4] um)" "fall budget at [dict get $sizing binding fall], hold budget at [dict get $sizing binding hold]" \
         "divider segment" "[fmt [expr {[dict get $sizing divider ohms] / 1e6}] 4] MOhm (res_xhigh_po, [dict get $sizing divider width] x [dict get $sizing divider length] um)" "leakage budget at [dict get $sizing binding leakage] with the resistors' temperature coefficient" \
         "settling resistors" "[fmt [expr {[dict get $sizing settle ohms] / 1e6}] 4] MOhm ([dict get $sizing settle width] x [dict get $sizing settle length] um)" "eight divider segments" \
-        "turn-on capacitors" "[fmt [expr {[dict get $sizing turn_on farads] * 1e15}] 4] fF (MIM [dict get $sizing turn_on side] um square)" "kick at [dict get $sizing binding gate]" \
+        "turn-on capacitors" "[join [lmap c [dict get $sizing turn_on farads] {fmt [expr {$c * 1e15}] 4}] {, }] fF (MIM sides [join [dict get $sizing turn_on sides] {, }] um)" "a drive of [fmt [dict get $sizing gate drive] 3] V for each upper device at [dict get $sizing gate corner], the least that meets the fall budget" \
+        "gate capacitors" "[join [lmap c [dict get $sizing gate_caps farads] {fmt [expr {$c * 1e15}] 4}] {, }] fF (nfet_01v8, l = [dict get $sizing gate_caps l] um, [join [lmap count [dict get $sizing gate_caps fingers] wf [dict get $sizing gate_caps wf] {format "%d x %s" $count $wf}] {, }] um)" "the top gate's kick [fmt [expr {100 * [dict get $sizing gate reach]}] 3] percent of the way to its limit, the others held to its peak" \
         "clamps" "l = [dict get $sizing clamp l] um, w = [dict get $sizing clamp w] um, [fmt [dict get $sizing clamp volts] 3] V at [dict get $sizing clamp corner]" "clamp budget" \
         "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions (estimated [fmt [dict get $sizing pwell area] 4] um2 each)" \
         "charge resistor Rc" "[fmt [expr {[dict get $sizing rc ohms] / 1e6}] 4] MOhm ([dict get $sizing rc width] x [dict get $sizing rc length] um), bounds [fmt [expr {[dict get $sizing rc min] / 1e6}] 3] to [fmt [expr {[dict get $sizing rc max] / 1e6}] 3] MOhm" "re-arm stress below, hold budget above" \
@@ -832,7 +989,8 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
             leakage leakage_tc_ua max [expr {[dict get $budget leakage] * 1e6}] uA 3 \
             stress stress_v max [dict get $budget stress] V 4 \
             spread spread_v max [dict get $budget spread] V 3 \
-            discharge on_v max [dict get $budget discharge] V 3] {
+            discharge on_v max [dict get $budget discharge] V 3 \
+            droop droop_v max [dict get $budget droop] V 3] {
         if {$key eq "leakage"} {
             set value [dict get $simulated $leak_corner $figure]
             set corner $leak_corner
@@ -876,6 +1034,37 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
 in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge\
 (|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over\
 the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first." ""
+
+    lappend lines "Discharge edge" "--------------" ""
+    lappend lines "The fire bench runs [fmt [expr {[dict get $sizing timing recovery] * 1e9}] 3] ns past the trigger edge, long enough for the clamps\
+to bring every gate back under the [fmt [dict get $sizing rating] 3] V rating. Its stress counts |Vds| of every stacked device and\
+|Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge\
+on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage." ""
+    lappend lines ".. list-table:: Predicted and simulated discharge edge" "   :header-rows: 1" ""
+    lappend lines "   * - corner" "     - fall (ps)" "     - peak upper Vgs (V)" "     - stress (V)" "     - set by" "     - G1 droop (V)"
+    dict for {corner figures} [dict get $sizing predicted] {
+        set run [dict get $simulated $corner]
+        lassign [stressing $run $depth] value device term
+        set vgs [tcl::mathfunc::max {*}[lmap i [range 2 $depth] {dict get $run vgs${i}_v}]]
+        lappend lines "   * - $corner" \
+            "     - [fmt [dict get $figures fall_ps] 4] / [fmt [dict get $run fall_ps] 4]" \
+            "     - [fmt [dict get $figures stress_fire_v] 3] / [fmt $vgs 3]" \
+            "     - [fmt $value 3]" "     - $term of M$device" \
+            "     - [fmt [dict get $figures droop_v] 2] / [fmt [dict get $run droop_v] 2]"
+    }
+    lappend lines ""
+    lappend lines ".. list-table:: Simulated stress of each device over the discharge edge, the term that sets it, and its time above the rating" "   :header-rows: 1" ""
+    set header [list "   * - corner"]
+    for {set i 1} {$i <= $depth} {incr i} { lappend header "     - M$i" }
+    lappend lines {*}$header
+    dict for {corner run} $simulated {
+        lappend lines "   * - $corner"
+        for {set i 1} {$i <= $depth} {incr i} {
+            lassign [stressing $run $depth $i] value device term
+            lappend lines "     - [fmt $value 3] V ($term), [fmt [dict get $run over${i}_ns] 3] ns"
+        }
+    }
+    lappend lines ""
 
     set clamp [dict get $sizing clamp]
     set montecarlo [dict get $clamp montecarlo]

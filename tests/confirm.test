@@ -3,14 +3,14 @@
 
 namespace eval confirmtest {
     variable deck "hold bench\n.control\n  echo \"held_v = \$&held_v\"\n  echo \"rearm_us = \$&rearm_us\"\n.endc\n"
-    variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025}
+    variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025 droop 0.1}
 
     # simulated figures of two corners that meet every budget, with one figure changed
     proc simulated {args} {
         set figures {
-            tt {fall_ps 140 held_v 4.9999 stress_v 1.35 spread_v 0.02 on_v 0.002 armed_v 4.994 leakage_tc_ua 0.46
+            tt {fall_ps 140 held_v 4.9999 stress_v 1.35 spread_v 0.02 on_v 0.002 armed_v 4.994 leakage_tc_ua 0.46 droop_v 0.05
                 stress_op_v 1.25 stress_rearm_v 1.3 stress_fall_v 1.35 stress_rise_v 1.34 spread_op_v 0.003}
-            ss_hot {fall_ps 210 held_v 4.982 stress_v 1.28 spread_v 0.04 on_v 0.0015 armed_v 4.968 leakage_tc_ua 0.52
+            ss_hot {fall_ps 210 held_v 4.982 stress_v 1.28 spread_v 0.04 on_v 0.0015 armed_v 4.968 leakage_tc_ua 0.52 droop_v 0.06
                 stress_op_v 1.25 stress_rearm_v 1.27 stress_fall_v 1.28 stress_rise_v 1.27 spread_op_v 0.024}
         }
         foreach {corner figure value} $args { dict set figures $corner $figure $value }
@@ -61,6 +61,7 @@ foreach {budget figure inside outside} {
     stress stress_v 1.549 1.551
     spread spread_v 0.149 0.151
     discharge on_v 0.0249 0.0251
+    droop droop_v 0.0999 0.1001
     armed armed_v 4.9501 4.9499
 } {
     test confirm-unmet-$budget "the $budget budget is missed just past its limit and met just inside it" -body {
@@ -87,9 +88,18 @@ test confirm-unmet-missing "a corner without a figure fails" -body {
     confirmtest::unmet $figures
 } -returnCodes error -result {no spread_v simulated at ss_hot}
 
-test confirm-correct-fall "a slow fall widens the stack by the ratio of the figure to the budget" -body {
-    lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0
-} -result {fingers 19}
+# 250/300/1.05 of the budget, and again on a target already tightened to 0.9
+test confirm-correct-fall "a slow fall tightens the equations' fall target by the ratio of the budget to the figure" -body {
+    set first [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0]
+    set second [lindex [::belstack::size::correct {fall 0.9} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0]
+    list [format %.5f [dict get $first fall]] [format %.5f [dict get $second fall]]
+} -result {0.79365 0.71429}
+
+# 0.14/0.1*1.05 of the driver's width
+test confirm-correct-droop "a deep G1 droop widens the driver by the ratio of the figure to the budget" -body {
+    set next [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{droop ss_hot 0.14 0.1}}] 0]
+    format %.3f [dict get $next driver]
+} -result 1.470
 
 test confirm-correct-held "a low held level lowers Rc while it is above its floor, and lengthens the devices at the floor" -body {
     set above [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{held ss_hot 4.96 4.975}}] 0]
@@ -154,7 +164,8 @@ test confirm-leakage-tc "the held current with TC moves only the divider's share
 # re-arm; a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge
 set spec [::belstack::spec::read spec/stack_switch.spec]
 set sizing [::belstack::size::equations $spec data/gmid]
-set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $sizing binding hold] [dict get $sizing binding leakage] [dict get $sizing rearm corner]]]
+set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $sizing binding hold] [dict get $sizing binding leakage] \
+    [dict get $sizing rearm corner] [dict get $sizing gate corner]]]
 set corners [lmap name $bound {::belstack::size::corner $spec $name}]
 set simulated [::belstack::confirm::run $sizing $corners [fresh confirm-runs]]
 
@@ -165,6 +176,25 @@ foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] 
         expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
     } -result within
 }
+
+# the peak Vgs by charge on each upper gate against the largest simulated Vgs of M2 to M4, at tt and
+# at the corner the gate network is designed at; the clamps bleed a little during the fall, so the
+# relation reads a few percent high
+foreach where [list tt [dict get $sizing gate corner]] {
+    test confirm-predicted-peak-$where "predicted peak Vgs of the upper devices at $where against the fire bench" -body {
+        set run [dict get $simulated $where]
+        set vgs [tcl::mathfunc::max {*}[lmap i {2 3 4} {dict get $run vgs${i}_v}]]
+        set ratio [expr {[dict get $sizing predicted $where stress_fire_v] / $vgs}]
+        expr {$ratio > 0.9 && $ratio < 1.1 ? "within" : "ratio $ratio"}
+    } -result within
+}
+
+# G1's droop through the last stage in its linear region, with the whole collapse charge over the fall
+# time, reads high; at tt it lies within 0.7 to 1.6 of the bench
+test confirm-predicted-droop-tt "predicted G1 droop at tt against the fire bench" -body {
+    set ratio [expr {[dict get $sizing predicted tt droop_v] / [dict get $simulated tt droop_v]}]
+    expr {$ratio > 0.7 && $ratio < 1.6 ? "within" : "ratio $ratio"}
+} -result within
 
 test confirm-predicted-held-binding "the held level's distance below hv at its binding corner against the hold bench" -body {
     set corner [dict get $sizing binding hold]

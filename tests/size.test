@@ -33,7 +33,7 @@ set sizing [::belstack::size::equations [::belstack::spec::read spec/stack_switc
 test size-corner-order "every size and binding corner is the same with the corners listed in reverse" -body {
     set reversed [::belstack::size::equations [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
     set differ {}
-    foreach key {depth finger device divider settle rc clamp turn_on balance pwell diode driver rearm binding} {
+    foreach key {depth finger device divider settle rc clamp turn_on gate_caps gate balance pwell diode driver rearm binding timing rating} {
         if {[dict get $sizing $key] ne [dict get $reversed $key]} { lappend differ $key }
     }
     dict for {corner figures} [dict get $sizing predicted] {
@@ -86,7 +86,6 @@ test size-rearm-corrected "the corrected re-arm time is the simulated one times 
 
 foreach {case says} {
     big_load {fall_time: 250 ps needs more than 1000.0 um}
-    small_load {Rc bounds cross}
     high_hv {stress_off: 20.0 V needs 13 devices}
 } {
     test size-refused-$case "size_$case is refused with the budgets that conflict, and nothing is written" -body {
@@ -95,6 +94,14 @@ foreach {case says} {
         list $status [string match "*the budgets conflict*$says*" $output] [glob -nocomplain -directory $out *]
     } -result {1 1 {}}
 }
+
+# a 20 fF load was refused for crossing Rc bounds while the turn-on capacitors were 552 fF; with the gate
+# network's smaller ones the taps recover faster, and its sizing met every budget at every corner
+test size-small-load "size_small_load's Rc bounds leave room, the re-arm bound under the hold bound" -body {
+    set small [::belstack::size::equations [::belstack::spec::read tests/cases/size_small_load.spec] data/gmid]
+    set rc [dict get $small rc]
+    expr {[dict get $rc min] < [dict get $rc ohms] && [dict get $rc ohms] < [dict get $rc max]}
+} -result 1
 
 # a spec whose limits file has one row's bound changed, in a folder of its own
 proc tightened {name row old new} {
@@ -124,8 +131,8 @@ test size-refused-hold "a spec whose hold budget cannot be met is refused, namin
     list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]]
 } -result {1 1 0}
 
-# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first runs miss at ss_cold
-# (0.040 V at the armed instants); the correction delays the armed instant, and the second runs meet it
+# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first two runs miss at ss_cold
+# (0.086 V and 0.042 V at the armed instants); each correction delays the armed instant, and the third runs meet it
 test size-corrected "a spread budget missed in the first runs is met by a longer re-arm time in the second" -body {
     set out [tightened size-corrected vds_spread "max = 0.25" "max = 0.13"]
     lassign [belstack size [file join $out tight.spec] --out $out --report [file join $out report.rst] --runs [file join $out runs]] status
@@ -135,7 +142,7 @@ test size-corrected "a spread budget missed in the first runs is met by a longer
     list $status [dict get $confirm passes] [dict get $confirm unmet] [lindex [dict get $confirm best] 0] \
         [expr {[dict get $corrected rearm simulated] > [dict get $sizing rearm simulated] * 1.2}] \
         [expr {[tcl::mathfunc::max {*}$spreads] <= 0.03}]
-} -result {0 2 {} spread 1 1}
+} -result {0 3 {} spread 1 1}
 
 test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
     set out [fresh size-nokit]
@@ -171,7 +178,7 @@ test size-read-garbled "a sizing that is not a dict, or lacks a key, is refused"
         [catch {::belstack::size::read [file join $out short.tcl]} two] $two
 } -match glob -result {1 {*not a dict} 1 {*no device}}
 
-test size-netlist "the netlist has kit devices only, m on kit devices, and every stack node" -body {
+test size-netlist "the netlist has kit devices only, m with an equal mult on every transistor, and every stack node and gate capacitor" -body {
     set text [::belstack::netlist::text $sizing]
     set bad {}
     foreach line [split $text \n] {
@@ -181,7 +188,8 @@ test size-netlist "the netlist has kit devices only, m on kit devices, and every
         }
     }
     list $bad [regexp {xm4 out g4 d3 d3 } $text] [regexp {xds out hv sky130_fd_pr__diode_pd2nw_05v5 .* rs_int=0} $text] \
-        [regexp {xk2 g2 g2 d1 d1 } $text] [regexp {xrs3 g3 d2 } $text]
-} -result {{} 1 1 1 1}
+        [regexp {xk2 g2 g2 d1 d1 } $text] [regexp {xrs3 g3 d2 } $text] [regexp {xcm4 d3 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=2.0 } $text] \
+        [regexp -all {m=(\d+) mult=\1\M} $text] [regexp -all {sky130_fd_pr__[np]fet_01v8 } $text]
+} -result {{} 1 1 1 1 1 18 18}
 
 unset sizing
