@@ -43,10 +43,11 @@ update-views: all
 	cp build/bench/hold.sp build/bench/fire.sp bench/
 	cp build/doc/sizing_$(BLOCK).rst doc/
 
-# the Rc sweep and the ss_cold Monte Carlo of the design review, recorded in tests/cases; nothing depends on them
+# the Rc sweep, the ss_cold Monte Carlo and the attempts at the fire-edge stress, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
+	$(BELSTACK) study fire $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/stress_fire_attempts.tsv
 
 test:
 	tclsh tests/all.tcl

@@ -14,7 +14,10 @@ namespace eval ::belstack {
                                 bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)
   study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]
                                 run the hold bench with the kit's mismatch, seeds 1 to N (40) at one corner
-                                (ss_cold), into PATH (tests/cases/hold_montecarlo_CORNER.tsv; runs in build/study)}
+                                (ss_cold), into PATH (tests/cases/hold_montecarlo_CORNER.tsv; runs in build/study)
+  study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]
+                                run the fire bench at every corner on the sized design and on each attempt at a
+                                lower fire-edge stress, into PATH (tests/cases/stress_fire_attempts.tsv; runs in build/study)}
 }
 
 # a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
@@ -94,13 +97,18 @@ proc ::belstack::main {arguments} {
             puts "benches: wrote [::belstack::benches::write $sizing [dict get $options out]]"
         }
         study {
-            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40}] positional options
-            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo}} { error $usage }
+            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid}] positional options
+            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire}} { error $usage }
             lassign $positional what specpath sizingpath
             set spec [::belstack::spec::read $specpath]
             set sizing [::belstack::size::read $sizingpath]
             set out [dict get $options out]
-            if {$what eq "rc"} {
+            if {$what eq "fire"} {
+                if {$out eq ""} { set out tests/cases/stress_fire_attempts.tsv }
+                lassign [::belstack::study::fire $sizing $spec [dict get $options tables] [file join [dict get $options runs] fire]] rows networks
+                set command "belstack study fire $specpath $sizingpath"
+                puts "study: wrote [::belstack::study::write_fire $sizing $rows $networks $out $command]"
+            } elseif {$what eq "rc"} {
                 if {$out eq ""} { set out tests/cases/rc_sweep.tsv }
                 set rows [::belstack::study::sweep $sizing $spec [dict get $options runs]]
                 set command "belstack study rc $specpath $sizingpath"

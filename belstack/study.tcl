@@ -136,3 +136,124 @@ written by belstack study (belstack/study.tcl) with $command; do not edit"
     file rename -force $path.new $path
     return $path
 }
+
+# attempts at the fire-edge stress: each name, what it changes against the sized design, and how;
+# every attempt keeps the sized stack width and corrections, and is sized again by the equations
+namespace eval ::belstack::study {
+    variable attempts {
+        sized {} {} "the design as sized"
+        reach {reach 0.85} {} "the top gate capacitor takes its kick 85 percent of the way to its limit, not 75"
+        balance {} {balance 4.0} "balance capacitors four times the sized ones, a core change (R28)"
+        gate_length {length 0.5} {} "gate capacitors at l = 0.5 um, whose higher threshold takes less of the kick"
+        row {} {fall 2.0} "the drive chosen for the 500 ps row instead of the 250 ps budget"
+    }
+    variable fire_figures {stress_v device term fall_ps vds_v vgs_v over_ns}
+}
+
+# one attempt, sized again
+proc ::belstack::study::attempt {spec tables sizing gate adjust} {
+    set merged [dict merge [dict get $sizing adjust] [dict create fingers [dict get $sizing device fingers]] $adjust]
+    if {[dict exists $adjust balance] && [dict exists $sizing adjust balance]} {
+        dict set merged balance [expr {[dict get $sizing adjust balance] * [dict get $adjust balance]}]
+    }
+    set saved {}
+    dict for {name value} $gate {
+        dict set saved $name [set ::belstack::gate::$name]
+        set ::belstack::gate::$name $value
+    }
+    try {
+        set result [::belstack::size::equations $spec $tables $merged]
+    } finally {
+        dict for {name value} $saved { set ::belstack::gate::$name $value }
+    }
+    dict set result rearm [dict get $sizing rearm]
+    return $result
+}
+
+# the fire and hold benches at every corner for each attempt; rows of attempt, corner and the fire
+# figures, and per attempt its network and its worst hold figures
+proc ::belstack::study::fire {sizing spec tables folder} {
+    variable attempts
+    set rows {}
+    set networks {}
+    foreach {name gate adjust what} $attempts {
+        if {[catch {attempt $spec $tables $sizing $gate $adjust} tried options]} {
+            if {[dict get $options -errorcode] ne {BELSTACK SIZE}} { return -options $options $tried }
+            dict set networks $name [list refused $tried]
+            continue
+        }
+        dict set networks $name [list [dict get $tried turn_on farads] [dict get $tried gate_caps farads] \
+            [dict get $tried gate_caps l] [dict get $tried balance] [dict get $tried gate drive]]
+        set runs [::belstack::confirm::run $tried [dict get $spec corners] [file join $folder $name]]
+        set holds {}
+        foreach {figure sense} {stress_v max spread_v max armed_v min held_v min on_v max} {
+            lappend holds [lindex [::belstack::size::worst $sense [dict map {corner run} $runs {dict get $run $figure}]] 0]
+        }
+        dict lappend networks $name $holds
+        dict for {corner run} $runs {
+            lassign [::belstack::size::stressing $run [dict get $tried depth]] value device term
+            set vds [tcl::mathfunc::max {*}[lmap i [::belstack::size::range 1 [dict get $tried depth]] {dict get $run vds${i}_v}]]
+            set vgs [tcl::mathfunc::max {*}[lmap i [::belstack::size::range 2 [dict get $tried depth]] {dict get $run vgs${i}_v}]]
+            set over [tcl::mathfunc::max {*}[lmap i [::belstack::size::range 1 [dict get $tried depth]] {dict get $run over${i}_ns}]]
+            lappend rows [list $name $corner [dict get $run stress_fire_v] M$device $term [dict get $run fall_ps] $vds $vgs $over]
+        }
+    }
+    list $rows $networks
+}
+
+# the worst stress and fall of each attempt over its corners, {attempt {stress corner fall corner}}
+proc ::belstack::study::attempt_worst {rows} {
+    if {![llength $rows]} { error "study: no rows" }
+    set stresses {}
+    set falls {}
+    foreach row $rows {
+        lassign $row name corner stress device term fall
+        foreach value [list $stress $fall] {
+            if {![string is double -strict $value]} { error "study: '$row' is not a row of figures" }
+        }
+        dict set stresses $name $corner $stress
+        dict set falls $name $corner $fall
+    }
+    set result {}
+    dict for {name values} $stresses {
+        dict set result $name [concat [::belstack::size::worst max $values] [::belstack::size::worst max [dict get $falls $name]]]
+    }
+    return $result
+}
+
+proc ::belstack::study::write_fire {sizing rows networks path command} {
+    variable attempts
+    variable fire_figures
+    set worst [attempt_worst $rows]
+    set budget [expr {[dict get $sizing budgets fall] * 1e12}]
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# attempts at the fire-edge stress of [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# fire bench at every corner on the schematic with the pw2dn junctions, until every gate has recovered, and the hold bench beside it;"
+    puts $f "# stress_v counts |Vds| of M1 to M4 and |Vgs| and |Vgd| of M2 to M4, the rating is [dict get $sizing rating] V, the fall budget [format %.4g $budget] ps"
+    foreach {name gate adjust what} $attempts {
+        puts $f "# $name: $what"
+        if {[lindex [dict get $networks $name] 0] eq "refused"} {
+            puts $f "#   refused by the equations: [lindex [dict get $networks $name] 1]"
+            continue
+        }
+        lassign [dict get $networks $name] turn_on gate_caps length balance drive holds
+        lassign [dict get $worst $name] stress corner fall fall_corner
+        puts $f [format "#   turn-on %s fF, gate capacitors %s fF at l = %s um, balance sides %s um, drive %.3f V" \
+            [join [lmap c $turn_on {format %.4g [expr {$c * 1e15}]}] /] [join [lmap c $gate_caps {format %.4g [expr {$c * 1e15}]}] /] \
+            $length [join $balance /] $drive]
+        puts $f [format "#   worst stress %.4g V at %s, worst fall %.4g ps at %s%s" $stress $corner $fall $fall_corner \
+            [expr {$fall > $budget ? ", past the fall budget" : ""}]]
+        puts $f [format "#   hold bench at the sized re-arm time, worst corners: stress_off %.4g V, spread %.3g V, armed %.4g V, held %.4g V, on %.3g V" {*}$holds]
+    }
+    puts $f [join [list attempt corner {*}$fire_figures] \t]
+    foreach row $rows {
+        set fields [lrange $row 0 1]
+        lappend fields [format %.4g [lindex $row 2]] [lindex $row 3] [lindex $row 4]
+        foreach value [lrange $row 5 end] { lappend fields [format %.4g $value] }
+        puts $f [join $fields \t]
+    }
+    close $f
+    file rename -force $path.new $path
+    return $path
+}

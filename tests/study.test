@@ -73,3 +73,28 @@ test study-samples-deck "a seeded deck differs from the plain one only in the mi
     foreach a $plain b $seeded { if {$a ne $b} { lappend differ $b } }
     set differ
 } -result {{.param MC_MM_SWITCH=1} {.option seed=7}}
+
+# rows of {attempt corner stress device term fall ...}
+test study-attempt-worst "each attempt's worst stress and fall are picked over its corners, in both orders" -body {
+    set rows {
+        {sized tt 2.10 M4 vds 160} {sized ss_cold 2.20 M4 vds 180} {sized ss_hot 2.15 M3 vgs 240}
+        {balance tt 2.05 M4 vds 140} {balance ss_cold 2.01 M3 vgs 170}
+    }
+    list [::belstack::study::attempt_worst $rows] [::belstack::study::attempt_worst [lreverse $rows]]
+} -result {{sized {2.20 ss_cold 240 ss_hot} balance {2.05 tt 170 ss_cold}} {balance {2.05 tt 170 ss_cold} sized {2.20 ss_cold 240 ss_hot}}}
+
+test study-attempt-worst-garbled "an empty or garbled row of attempts fails" -body {
+    list [catch {::belstack::study::attempt_worst {}} one] $one \
+        [catch {::belstack::study::attempt_worst {{sized tt 2,1 M4 vds 160}}} two] $two
+} -result {1 {study: no rows} 1 {study: 'sized tt 2,1 M4 vds 160' is not a row of figures}}
+
+test study-attempt-sized "the attempt with no change gives the sized gate network and width again" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set again [::belstack::study::attempt $spec data/gmid $sizing {} {}]
+    set changed [::belstack::study::attempt $spec data/gmid $sizing {reach 0.85} {}]
+    list [expr {[dict get $again turn_on] eq [dict get $sizing turn_on]}] [expr {[dict get $again gate_caps] eq [dict get $sizing gate_caps]}] \
+        [expr {[dict get $again device] eq [dict get $sizing device]}] \
+        [expr {[lindex [dict get $changed gate_caps farads] end] > [lindex [dict get $sizing gate_caps farads] end]}] \
+        $::belstack::gate::reach
+} -result {1 1 1 1 0.75}
