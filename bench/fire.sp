@@ -51,7 +51,7 @@ dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
 + xp = 0
 + xw = 0
 .control
-tran 4.88763e-12 5.44382e-09
+tran 2.46471e-11 1.61e-07 0 2.46471e-11
 meas tran supply0 find v(hv) at=0
 meas tran supplyvdd find v(vdd) at=0
 let high = 0.9*supply0
@@ -64,34 +64,77 @@ meas tran fired when v(fire)=$&trigger rise=1
 meas tran crossed when v(out)=$&half fall=1
 let fall_ps = (falling10-falling90)*1e12
 let delay_ps = (crossed-fired)*1e12
-* Vds and Vgd of every device, Vgs of the upper ones, over the discharge edge
+* Vds of every device, Vgs and Vgd of the upper ones, from the trigger edge to the stop
 let vd1 = v(xdut.d1)
 let vd2 = v(xdut.d2)-v(xdut.d1)
 let vd3 = v(xdut.d3)-v(xdut.d2)
 let vd4 = v(out)-v(xdut.d3)
-let stress = abs(vd1)
-let term = abs(vd2)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(vd3)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(vd4)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g1)-v(xdut.d1))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g2)-v(xdut.d2))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g2)-v(xdut.d1))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g3)-v(xdut.d3))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g3)-v(xdut.d2))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g4)-v(out))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g4)-v(xdut.d3))
-let stress = (stress+term+abs(stress-(term)))/2
-meas tran stressfire max stress from=fired to=5.44382e-09
+let vds1 = abs(vd1)
+let device1 = vds1
+let vds2 = abs(vd2)
+let vgs2 = abs(v(xdut.g2)-v(xdut.d1))
+let vgd2 = abs(v(xdut.g2)-v(xdut.d2))
+let device2 = vds2
+let device2 = (device2+vgs2+abs(device2-(vgs2)))/2
+let device2 = (device2+vgd2+abs(device2-(vgd2)))/2
+let vds3 = abs(vd3)
+let vgs3 = abs(v(xdut.g3)-v(xdut.d2))
+let vgd3 = abs(v(xdut.g3)-v(xdut.d3))
+let device3 = vds3
+let device3 = (device3+vgs3+abs(device3-(vgs3)))/2
+let device3 = (device3+vgd3+abs(device3-(vgd3)))/2
+let vds4 = abs(vd4)
+let vgs4 = abs(v(xdut.g4)-v(xdut.d3))
+let vgd4 = abs(v(xdut.g4)-v(out))
+let device4 = vds4
+let device4 = (device4+vgs4+abs(device4-(vgs4)))/2
+let device4 = (device4+vgd4+abs(device4-(vgd4)))/2
+let stress = device1
+let stress = (stress+device2+abs(stress-(device2)))/2
+let stress = (stress+device3+abs(stress-(device3)))/2
+let stress = (stress+device4+abs(stress-(device4)))/2
+meas tran stressfire max stress from=1e-09 to=1.61e-07
 let stress_v = stressfire
+* each term, and the time each device spends above the rating
+meas tran mostvds1 max vds1 from=1e-09 to=1.61e-07
+let vds1_v = mostvds1
+meas tran mostvds2 max vds2 from=1e-09 to=1.61e-07
+let vds2_v = mostvds2
+meas tran mostvds3 max vds3 from=1e-09 to=1.61e-07
+let vds3_v = mostvds3
+meas tran mostvds4 max vds4 from=1e-09 to=1.61e-07
+let vds4_v = mostvds4
+meas tran mostvgs2 max vgs2 from=1e-09 to=1.61e-07
+let vgs2_v = mostvgs2
+meas tran mostvgs3 max vgs3 from=1e-09 to=1.61e-07
+let vgs3_v = mostvgs3
+meas tran mostvgs4 max vgs4 from=1e-09 to=1.61e-07
+let vgs4_v = mostvgs4
+meas tran mostvgd2 max vgd2 from=1e-09 to=1.61e-07
+let vgd2_v = mostvgd2
+meas tran mostvgd3 max vgd3 from=1e-09 to=1.61e-07
+let vgd3_v = mostvgd3
+meas tran mostvgd4 max vgd4 from=1e-09 to=1.61e-07
+let vgd4_v = mostvgd4
+let rating = 1.8
+let above1 = device1 gt rating
+meas tran spent1 integ above1 from=1e-09 to=1.61e-07
+let over1_ns = spent1*1e9
+let above2 = device2 gt rating
+meas tran spent2 integ above2 from=1e-09 to=1.61e-07
+let over2_ns = spent2*1e9
+let above3 = device3 gt rating
+meas tran spent3 integ above3 from=1e-09 to=1.61e-07
+let over3_ns = spent3*1e9
+let above4 = device4 gt rating
+meas tran spent4 integ above4 from=1e-09 to=1.61e-07
+let over4_ns = spent4*1e9
+* every counted term back under the rating at the stop
+let unrecovered = stress[length(stress)-1] gt rating
+* least g1 while out falls from 90 to 10 percent of hv
+let collapse = falling90+1e-12
+meas tran least min v(xdut.g1) from=collapse to=falling10
+let g1_least_v = least
 meas tran checkhv find v(hv) at=0
 let wrong = 0
 meas tran check1 find v(xdut.d1) at=0
@@ -102,10 +145,29 @@ meas tran check3 find v(xdut.d3) at=0
 let wrong = wrong + (check3 gt checkhv*0.875)
 if wrong > 0
   echo "error: an inner node of the block is missing or off its tap at the operating point"
-else
+end
+if unrecovered > 0
+  echo "error: a gate has not recovered by the end of the run"
+end
+if wrong+unrecovered eq 0
   echo "fall_ps = $&fall_ps"
   echo "delay_ps = $&delay_ps"
   echo "stress_v = $&stress_v"
+  echo "vds1_v = $&vds1_v"
+  echo "vds2_v = $&vds2_v"
+  echo "vds3_v = $&vds3_v"
+  echo "vds4_v = $&vds4_v"
+  echo "vgs2_v = $&vgs2_v"
+  echo "vgs3_v = $&vgs3_v"
+  echo "vgs4_v = $&vgs4_v"
+  echo "vgd2_v = $&vgd2_v"
+  echo "vgd3_v = $&vgd3_v"
+  echo "vgd4_v = $&vgd4_v"
+  echo "over1_ns = $&over1_ns"
+  echo "over2_ns = $&over2_ns"
+  echo "over3_ns = $&over3_ns"
+  echo "over4_ns = $&over4_ns"
+  echo "g1_least_v = $&g1_least_v"
 end
 .endc
 .end

@@ -1,8 +1,8 @@
 hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
 xdut hv out vdd 0 fire stack_switch
-vhv hv 0 pwl(0 {vhv} 0.00017335 {vhv} 0.00017435 0 0.00017485 0 0.00017585 {vhv})
+vhv hv 0 pwl(0 {vhv} 0.0001461 {vhv} 0.0001471 0 0.0001476 0 0.0001486 {vhv})
 vdd vdd 0 {vdd}
-vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.03e-05 0 5.0301e-05 {vdd} 0.0001003 {vdd} 0.000100301 0)
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 3.94e-05 0 3.9401e-05 {vdd} 8.94e-05 {vdd} 8.9401e-05 0)
 cload out 0 {cload}
 * p-well junctions, which the schematic and the extracted netlist leave out
 dpw1 0 hv pw2dn_junction area=112.894 pj=42.82
@@ -51,7 +51,7 @@ dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
 + xp = 0
 + xw = 0
 .control
-tran 1n 0.00022455 0 2e-08
+tran 1n 0.0001864 0 2e-08
 * operating point with the trigger low
 meas tran supply0 find v(hv) at=0
 meas tran out0 find v(out) at=0
@@ -66,46 +66,53 @@ meas tran supplyvdd find v(vdd) at=0
 let tenth = 0.1*supplyvdd
 meas tran release1 when v(xdut.g1)=$&tenth fall=1
 meas tran release2 when v(xdut.g1)=$&tenth fall=2
-let armed1 = release1+4.87e-05
-let armed2 = release2+4.87e-05
+let armed1 = release1+3.78e-05
+let armed2 = release2+3.78e-05
+let open1 = release1+1e-09
+let open2 = release2+1e-09
 * stress over every instant with the trigger off
 let vd1 = v(xdut.d1)
 let vd2 = v(xdut.d2)-v(xdut.d1)
 let vd3 = v(xdut.d3)-v(xdut.d2)
 let vd4 = v(out)-v(xdut.d3)
-let stress = abs(vd1)
-let term = abs(vd2)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(vd3)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(vd4)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g1)-v(xdut.d1))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g1)-0)
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g2)-v(xdut.d2))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g2)-v(xdut.d1))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g3)-v(xdut.d3))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g3)-v(xdut.d2))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g4)-v(out))
-let stress = (stress+term+abs(stress-(term)))/2
-let term = abs(v(xdut.g4)-v(xdut.d3))
-let stress = (stress+term+abs(stress-(term)))/2
+let vds1 = abs(vd1)
+let vgs1 = abs(v(xdut.g1)-0)
+let vgd1 = abs(v(xdut.g1)-v(xdut.d1))
+let device1 = vds1
+let device1 = (device1+vgs1+abs(device1-(vgs1)))/2
+let device1 = (device1+vgd1+abs(device1-(vgd1)))/2
+let vds2 = abs(vd2)
+let vgs2 = abs(v(xdut.g2)-v(xdut.d1))
+let vgd2 = abs(v(xdut.g2)-v(xdut.d2))
+let device2 = vds2
+let device2 = (device2+vgs2+abs(device2-(vgs2)))/2
+let device2 = (device2+vgd2+abs(device2-(vgd2)))/2
+let vds3 = abs(vd3)
+let vgs3 = abs(v(xdut.g3)-v(xdut.d2))
+let vgd3 = abs(v(xdut.g3)-v(xdut.d3))
+let device3 = vds3
+let device3 = (device3+vgs3+abs(device3-(vgs3)))/2
+let device3 = (device3+vgd3+abs(device3-(vgd3)))/2
+let vds4 = abs(vd4)
+let vgs4 = abs(v(xdut.g4)-v(xdut.d3))
+let vgd4 = abs(v(xdut.g4)-v(out))
+let device4 = vds4
+let device4 = (device4+vgs4+abs(device4-(vgs4)))/2
+let device4 = (device4+vgd4+abs(device4-(vgd4)))/2
+let stress = device1
+let stress = (stress+device2+abs(stress-(device2)))/2
+let stress = (stress+device3+abs(stress-(device3)))/2
+let stress = (stress+device4+abs(stress-(device4)))/2
 meas tran stressa max stress from=0 to=1e-06
-meas tran stressb max stress from=release1 to=5.03e-05
-meas tran stressc max stress from=release2 to=0.00022455
+meas tran stressb max stress from=open1 to=3.94e-05
+meas tran stressc max stress from=open2 to=0.0001864
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
 * stress by phase: operating point, re-arm, supply fall and supply rise
-meas tran stressrearm max stress from=release2 to=0.00017335
-meas tran stressfall max stress from=0.000173349 to=0.00017485
-meas tran stressrise max stress from=0.000174849 to=0.00022455
+meas tran stressrearm max stress from=open2 to=0.0001461
+meas tran stressfall max stress from=0.000146099 to=0.0001476
+meas tran stressrise max stress from=0.000147599 to=0.0001864
 let stress_op_v = stressa
 let stress_rearm_v = stressb
 let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
@@ -124,7 +131,7 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00022453
+meas tran spreadend find spread at=0.00018638
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
@@ -134,10 +141,10 @@ let spread_armed_v = spread1
 let spread_armed_v = (spread_armed_v+spread2+abs(spread_armed_v-(spread2)))/2
 let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/2
 * spread over the re-arm after the long on-time, printed only
-meas tran spreadwindow max spread from=release2 to=armed2
+meas tran spreadwindow max spread from=open2 to=armed2
 let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
-meas tran outon find v(out) at=0.0001003
+meas tran outon find v(out) at=8.94e-05
 let on_v = outon
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
@@ -149,17 +156,17 @@ let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
-meas tran lastlate max lateness from=release2 to=0.00017335
+meas tran lastlate max lateness from=open2 to=0.0001461
 let rearm_us = (lastlate-release2)*1e6
 let zero = 0
 let rearm_us = (rearm_us+zero+abs(rearm_us-(zero)))/2
 * least on-state Vgs of the upper devices at the end of the long on-time
-meas tran drive2 find v(xdut.g2) at=0.0001003
-meas tran source2 find v(xdut.d1) at=0.0001003
-meas tran drive3 find v(xdut.g3) at=0.0001003
-meas tran source3 find v(xdut.d2) at=0.0001003
-meas tran drive4 find v(xdut.g4) at=0.0001003
-meas tran source4 find v(xdut.d3) at=0.0001003
+meas tran drive2 find v(xdut.g2) at=8.94e-05
+meas tran source2 find v(xdut.d1) at=8.94e-05
+meas tran drive3 find v(xdut.g3) at=8.94e-05
+meas tran source3 find v(xdut.d2) at=8.94e-05
+meas tran drive4 find v(xdut.g4) at=8.94e-05
+meas tran source4 find v(xdut.d3) at=8.94e-05
 let von_v = drive2-source2
 let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2
@@ -178,7 +185,8 @@ meas tran check3 find v(xdut.d3) at=0
 let wrong = wrong + (check3 gt checkhv*0.875)
 if wrong > 0
   echo "error: an inner node of the block is missing or off its tap at the operating point"
-else
+end
+if wrong eq 0
   echo "held_v = $&held_v"
   echo "leakage_ua = $&leakage_ua"
   echo "stress_v = $&stress_v"

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review and R15 to R25 from its Second review. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. No figure is quoted here, because the figures belong to those runs.
+The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, and R26 to R35 from its third review, of the sized block on its schematic; the rows below give those of R26 to R35 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. No figure is quoted here, because the figures belong to those runs.
 
 .. csv-table::
    :header: "id", "failing case", "fix", "covered by", "state"
@@ -15,7 +15,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
    "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``)", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
-   "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure counts Vds and Vgd of M1 to M4 and Vgs of M2 to M4 only.", "fire bench, stress_fire/schematic", "covered"
+   "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure leaves M1's gate out, as R26 gives it.", "fire bench, stress_fire/schematic", "covered"
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock.", "minimum pulse width case in tests/cases", "not built yet"
    "R11", "ngspice keeps the high-resistance poly flat over temperature, so the divider current at ff_hot is under-simulated by about a quarter.", "The tool adds the temperature coefficient from the model file to the current budget and reports both figures.", "tests/passives.test (ratio against a hand calculation) and tests/size.test", "covered"
    "R12", "If the tables depended on the tool's code in the Makefile, every fault copy would rebuild them at up to 10 minutes each.", "No build target depends on ``make tables`` or ``make mismatch``, and CI rebuilds them once against the committed data.", "the Makefile (no target depends on the tables) and CI time on two cores", "covered"
@@ -32,6 +32,14 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of about eight divider segments, checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
    "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off/schematic", "covered"
    "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
+   "R26", "stress_fire counted Vgd of M1, which is the core supply once the stack has collapsed, so the row could not pass at the fast corners.", "The fire bench's ``stress_v`` counts Vds of M1 to M4 and Vgs and Vgd of M2 to M4, as the locked row now words it.", "fire bench, stress_fire/schematic; tests/benches.test (an M1 Vgd above every other term is not counted, its Vds is)", "covered"
+   "R27", "Each turn-on capacitor keeps its tap's charge on the gate when the sources collapse, so the upper Vgs peaks near three times the kick and stays above 1.8 V for tens of nanoseconds.", "A long-channel nfet_01v8 gate capacitor from each upper gate to its source, and turn-on capacitors sized with it by charge on the gate (the relation of R33); the fire bench runs until every gate is back under the rating and prints each device's terms and time above it.", "the sizing's fire runs at every corner, the predicted against simulated peak Vgs and the stress of each device in the sizing report, tests/gate.test and tests/confirm.test; stress_fire/schematic stays pending with its best figure", "open"
+   "R28", "Under a gate drive referenced to ground the kick pumps the inner drains, so the Vds peaks of the collapse stay near 1.8 V even with an ideal drive.", "The Vds of every device during the collapse is recorded per corner, and core changes are tried only as recorded attempts; the floating gate level shifter of the plan's step 7 is the way to the rating.", "the sizing report's stress of each device, and the attempts in tests/cases/stress_fire_attempts.tsv (``make study``)", "open"
+   "R29", "A window opened at a release found by ``meas ... when`` can start up to 45 ps early near 100 us and read the driver's on-state overshoot of G1 as off-state stress.", "Every window of the hold bench that opens at a found event opens a fixed 1 ns after it; the fire bench opens its stress window at the trigger's own edge.", "tests/benches.test: an overshoot of G1 to 1.86 V 73 ps before a release near 100 us, which the bench before this fix counted and now does not", "covered"
+   "R30", "After a release at ff_cold the inner drains swing below ground, which forward-biases the drain junction of M1.", "The least inner-node voltage after each release is to be reported and held above -0.3 V, or the injected charge shown harmless.", "not measured by the hold bench yet", "not built yet"
+   "R31", "The kit's mismatch divides by the root of ``mult`` and ignores ``m``, so a device written with ``m`` alone carries one unit's mismatch in every Monte Carlo.", "Every transistor of the netlist is written with ``mult`` equal to ``m``.", "tests/size.test checks the netlist; the comparison of one device written both ways and the Monte Carlo figures before and after are not run yet", "open"
+   "R33", "A fire-edge budget of 1.8 V would refuse the proof spec, and the peak relation left out the gate capacitor's threshold and Cgd.", "The peak Vgs relation carries the gate capacitor's threshold and Cgd, and the fire-edge stress is a target that the sizing lowers within the fall budget and never refuses on.", "tests/gate.test (kick and peak against hand calculations), tests/confirm.test (predicted against simulated peak Vgs at tt and at the corner that binds it), the sizing report", "covered"
+   "R34", "The turn-on capacitors pull charge off G1 while the gates fall with their sources, and a driver sized for the edge alone lets G1 sag while all of D1's charge leaves through M1.", "The driver's last stage is sized for that charge too, the fire bench prints the least V(G1) while ``out`` falls from 90 to 10 percent, and the sizing corrects the driver until G1 stays within 0.1 V of ``vdd`` at every corner.", "fire bench ``g1_least_v``, the sizing's droop budget at every corner and its correction (tests/confirm.test), predicted against simulated droop in the sizing report", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.
 

@@ -25,6 +25,8 @@ Budgets
      - 0.15 V
    * - discharge
      - 0.025 V
+   * - droop
+     - 0.1 V
 
 Sizes
 -----
@@ -48,8 +50,11 @@ Sizes
      - 21.92 MOhm (0.35 x 2972.12 um)
      - eight divider segments
    * - turn-on capacitors
-     - 552.1 fF (MIM 16.465 um square)
-     - kick at ff_cold
+     - 224.1, 159.1, 343.2 fF (MIM sides 10.435, 8.77, 12.95 um)
+     - a drive of 1.27 V for each upper device at ss_cold, the least that meets the fall budget
+   * - gate capacitors
+     - 6.712, 34.28, 631.4 fF (nfet_01v8, l = 2.0 um, 1 x 0.42, 1 x 2.145, 6 x 6.585 um)
+     - the top gate's kick 75 percent of the way to its limit, the others held to its peak
    * - clamps
      - l = 4 um, w = 0.42 um, 0.804 V at ss_cold
      - clamp budget
@@ -57,24 +62,24 @@ Sizes
      - MIM sides 8.685, 5.19, 3.095 um
      - p-well junctions (estimated 112.9 um2 each)
    * - charge resistor Rc
-     - 6.592 MOhm (0.35 x 893.745 um), bounds 5.27 to 9.46 MOhm
+     - 4.5 MOhm (0.35 x 610.12 um), bounds 3.6 to 9.46 MOhm
      - re-arm stress below, hold budget above
    * - supply diode
      - 16.0 um2
      - hv falling 1 us with one junction drop
    * - driver
-     - 4 inverters into 1794 fF
+     - 4 inverters into 955.6 fF
      - G1 edge at ss_cold
 
 Re-arm time
 -----------
 
-The equations predict a re-arm time of 48.62 us at ss_hot, and the hold bench measured at most 42.17 us, at ss_hot. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 48.7 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 57.55 us. The benches sample the armed instant at the uncorrected time.
+The equations predict a re-arm time of 31.94 us at ss_hot, and the hold bench measured at most 32.85 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 37.8 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 44.67 us. The benches sample the armed instant at the uncorrected time.
 
 Confirmation by simulation
 --------------------------
 
-The figures below are from the runs of ``belstack size`` in its first pass, which needed no correction (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at the estimated area; run folders build/size/runs/pass1/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.
+The figures below are from the runs of ``belstack size`` in pass 2, the last (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at the estimated area; run folders build/size/runs/pass2/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.
 
 .. list-table::
    :header-rows: 1
@@ -86,12 +91,12 @@ The figures below are from the runs of ``belstack size`` in its first pass, whic
      - state
    * - fall
      - 250 ps
-     - 210.7 ps
+     - 235.9 ps
      - ss_hot
      - met
    * - held
      - 4.975 V
-     - 4.9826 V
+     - 4.9878 V
      - ss_hot
      - met
    * - leakage
@@ -101,18 +106,23 @@ The figures below are from the runs of ``belstack size`` in its first pass, whic
      - met
    * - stress
      - 1.55 V
-     - 1.397 V
+     - 1.358 V
      - ss_cold
      - met
    * - spread
      - 0.15 V
-     - 0.0397 V
+     - 0.056 V
      - ss_cold
      - met
    * - discharge
      - 0.025 V
-     - 0.00293 V
+     - 0.00347 V
      - ss_cold
+     - met
+   * - droop
+     - 0.1 V
+     - 0.0783 V
+     - ff_cold
      - met
 
 .. list-table:: Predicted and simulated figures
@@ -126,54 +136,54 @@ The figures below are from the runs of ``belstack size`` in its first pass, whic
      - least on-state Vgs (V)
      - re-arm (us)
    * - tt
-     - 148.9 / 141.4
+     - 176 / 164.3
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0012 / 0.0018
+     - 0.0016 / 0.0021
      - 0.689 / 0.626
-     - 38 / 33.2
+     - 26 / 22.8
    * - ss_hot
-     - 244.4 / 210.7
-     - 4.9800 / 4.9826
+     - 246.5 / 235.9
+     - 4.9863 / 4.9878
      - 0.521 / 0.522
-     - 0.00076 / 0.0015
-     - 0.691 / 0.597
-     - 48.6 / 42.2
+     - 0.00099 / 0.0017
+     - 0.691 / 0.596
+     - 31.9 / 28.5
    * - ss_cold
-     - 190.3 / 168.1
+     - 179 / 181.1
      - 5.0000 / 4.9999
      - 0.336 / 0.336
-     - 0.0018 / 0.0029
+     - 0.0024 / 0.0035
      - 0.748 / 0.677
-     - 43.8 / 40
+     - 31.1 / 32.8
    * - ff_hot
-     - 148 / 143.9
-     - 4.9874 / 4.9882
+     - 203.1 / 179.7
+     - 4.9914 / 4.9918
      - 0.677 / 0.678
-     - 0.001 / 0.0013
+     - 0.0014 / 0.0016
      - 0.619 / 0.571
-     - 34.3 / 29
+     - 22.9 / 19.9
    * - ff_cold
-     - 82.09 / 96.79
+     - 114 / 108.4
      - 5.0000 / 4.9999
      - 0.462 / 0.462
-     - 0.0027 / 0.0029
+     - 0.0035 / 0.0034
      - 0.683 / 0.645
-     - 32.3 / 27.6
+     - 22 / 18.9
    * - sf
-     - 138.5 / 134.1
+     - 163.9 / 155.6
      - 4.9999 / 4.9998
      - 0.458 / 0.459
-     - 0.0013 / 0.0018
+     - 0.0017 / 0.0022
      - 0.647 / 0.584
-     - 38.1 / 32.9
+     - 26 / 22.7
    * - fs
-     - 160.8 / 149.7
+     - 189.3 / 173
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0012 / 0.0017
+     - 0.0016 / 0.002
      - 0.73 / 0.668
-     - 38 / 33.4
+     - 25.9 / 23.5
 
 .. list-table:: Simulated stress, spread and on-state bias (V)
    :header-rows: 1
@@ -192,90 +202,191 @@ The figures below are from the runs of ``belstack size`` in its first pass, whic
      - von4
    * - tt
      - 1.25
-     - 1.34
-     - 1.35
-     - 1.35
-     - 4.22
-     - 0.0028
-     - 0.015
-     - 1.3
+     - 1.28
+     - 1.33
+     - 1.25
+     - 2.19
+     - 0.00275
+     - 0.0142
+     - 1.19
      - 0.713
      - 0.626
      - 0.899
    * - ss_hot
      - 1.25
+     - 1.26
      - 1.27
-     - 1.28
-     - 1.27
-     - 4.2
-     - 0.0241
-     - 0.0387
-     - 1.23
+     - 1.26
+     - 2.13
+     - 0.019
+     - 0.027
+     - 1.19
      - 0.675
-     - 0.597
+     - 0.596
      - 0.904
    * - ss_cold
      - 1.25
-     - 1.4
-     - 1.38
+     - 1.3
      - 1.36
-     - 4.2
-     - 0.00281
-     - 0.0397
-     - 1.42
+     - 1.27
+     - 2.14
+     - 0.00276
+     - 0.056
+     - 1.22
      - 0.745
      - 0.677
      - 0.922
    * - ff_hot
      - 1.25
+     - 1.25
      - 1.27
-     - 1.28
-     - 1.27
-     - 4.21
-     - 0.0179
-     - 0.0192
-     - 1.19
+     - 1.25
+     - 2.12
+     - 0.0144
+     - 0.0153
+     - 1.22
      - 0.681
      - 0.571
      - 0.885
    * - ff_cold
      - 1.25
-     - 1.38
-     - 1.36
-     - 1.36
-     - 4.2
-     - 0.00273
-     - 0.00528
-     - 1.37
+     - 1.3
+     - 1.35
+     - 1.25
+     - 2.14
+     - 0.0027
+     - 0.00606
+     - 1.19
      - 0.739
      - 0.645
      - 0.892
    * - sf
      - 1.25
-     - 1.32
-     - 1.32
-     - 1.32
-     - 4.21
-     - 0.00287
-     - 0.0117
-     - 1.29
+     - 1.27
+     - 1.31
+     - 1.26
+     - 2.19
+     - 0.0028
+     - 0.00846
+     - 1.19
      - 0.673
      - 0.584
      - 0.857
    * - fs
      - 1.25
-     - 1.36
-     - 1.37
-     - 1.37
-     - 4.22
-     - 0.00278
-     - 0.0191
-     - 1.32
+     - 1.29
+     - 1.34
+     - 1.27
+     - 2.21
+     - 0.00274
+     - 0.0208
+     - 1.19
      - 0.752
      - 0.668
      - 0.941
 
 The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held state before the first fire, in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge (|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first.
+
+Discharge edge
+--------------
+
+The fire bench runs 160 ns past the trigger edge, long enough for the clamps to bring every gate back under the 1.8 V rating. Its stress counts |Vds| of every stacked device and |Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage.
+
+.. list-table:: Predicted and simulated discharge edge
+   :header-rows: 1
+
+   * - corner
+     - fall (ps)
+     - peak upper Vgs (V)
+     - stress (V)
+     - set by
+     - G1 droop (V)
+   * - tt
+     - 176 / 164.3
+     - 2.05 / 2.04
+     - 2.19
+     - vds of M4
+     - 0.073 / 0.059
+   * - ss_hot
+     - 246.5 / 235.9
+     - 2.12 / 2.09
+     - 2.13
+     - vds of M4
+     - 0.071 / 0.041
+   * - ss_cold
+     - 179 / 181.1
+     - 2.14 / 2.11
+     - 2.14
+     - vds of M4
+     - 0.1 / 0.057
+   * - ff_hot
+     - 203.1 / 179.7
+     - 1.96 / 1.95
+     - 2.12
+     - vds of M4
+     - 0.051 / 0.04
+   * - ff_cold
+     - 114 / 108.4
+     - 1.97 / 1.96
+     - 2.14
+     - vds of M4
+     - 0.084 / 0.078
+   * - sf
+     - 163.9 / 155.6
+     - 2.04 / 2.03
+     - 2.19
+     - vds of M4
+     - 0.086 / 0.064
+   * - fs
+     - 189.3 / 173
+     - 2.06 / 2.05
+     - 2.21
+     - vds of M4
+     - 0.063 / 0.037
+
+.. list-table:: Simulated stress of each device over the discharge edge, the term that sets it, and its time above the rating
+   :header-rows: 1
+
+   * - corner
+     - M1
+     - M2
+     - M3
+     - M4
+   * - tt
+     - 1.34 V (vds), 0 ns
+     - 1.69 V (vgs), 0 ns
+     - 2.04 V (vgs), 6.32 ns
+     - 2.19 V (vds), 13.9 ns
+   * - ss_hot
+     - 1.36 V (vds), 0 ns
+     - 1.68 V (vgs), 0 ns
+     - 2.09 V (vgs), 12.6 ns
+     - 2.13 V (vds), 32.3 ns
+   * - ss_cold
+     - 1.37 V (vds), 0 ns
+     - 1.69 V (vgs), 0 ns
+     - 2.11 V (vgs), 7.56 ns
+     - 2.14 V (vds), 20.3 ns
+   * - ff_hot
+     - 1.37 V (vds), 0 ns
+     - 1.68 V (vgs), 0 ns
+     - 1.95 V (vgs), 4.57 ns
+     - 2.12 V (vds), 3.18 ns
+   * - ff_cold
+     - 1.26 V (vds), 0 ns
+     - 1.69 V (vgs), 0 ns
+     - 1.96 V (vgs), 2.83 ns
+     - 2.14 V (vds), 4.05 ns
+   * - sf
+     - 1.32 V (vds), 0 ns
+     - 1.68 V (vgs), 0 ns
+     - 2.03 V (vgs), 5.73 ns
+     - 2.19 V (vds), 12.1 ns
+   * - fs
+     - 1.34 V (vds), 0 ns
+     - 1.7 V (vgs), 0 ns
+     - 2.05 V (vgs), 6.99 ns
+     - 2.21 V (vds), 16 ns
 
 Clamp Monte Carlo
 -----------------

@@ -30,18 +30,24 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
+| study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches and sizing report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
 ### Sizing
 
-`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, turn-on capacitors, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+
+The gate network (`belstack/gate.tcl`) is a turn-on MIM capacitor from each upper gate to G1 and a long-channel nfet_01v8 gate capacitor (l = 2 um) from each upper gate to its source. Charge on the gate gives each upper device's kick when G1 rises and its peak Vgs once the sources have collapsed, with the gate capacitor holding channel charge only above its threshold and the stacked device's Cgd counted. An upper device is taken to conduct through the fall at 0.35 of the way from its kick to its peak, a share fitted to the fire bench. The network is designed at the corner with the least headroom of `vdd` over the gate capacitor's threshold: every upper device gets the same drive, so that the stack collapses evenly, the top gate capacitor takes the top gate's kick 75 percent of the way to its limit and fixes the peak, and each lower gate gets the least gate capacitor that holds it to that peak. The drive is the least, in steps of 10 mV, whose predicted fall meets the budget at every corner, so that the predicted peak is the least that the fall budget allows. The fire-edge stress is a target that the sizing lowers and reports, and it never refuses a spec.
+
+The driver's last stage charges G1 within a fifth of the fall budget, and also carries the charge that the turn-on capacitors pull off G1 while the gates fall with their sources, in its linear region at the droop budget of 0.1 V, over the predicted fall.
 
 The equations only start the design. The clamp is then run 40 times at its binding corner (ss_cold) with the kit's mismatch, every candidate length in one deck with a fixed seed, and the longest length whose mean plus three sigma stays within the stress budget is kept. The hold and fire benches of the sizing are then run at every corner on its schematic, with the same model includes and start-up settings as the sign-off runs, and their figures are checked against the budgets at the worst corner. A missed budget is answered by a correction and another pass, at most four:
 
 | budget missed | correction |
 |---|---|
-| fall | more fingers, in the ratio of the simulated fall to the budget |
+| fall | a tighter fall target for the equations, in the ratio of the budget to the simulated fall, which raises the drive and, past the largest kick, the width |
+| G1 droop | a wider driver, in the ratio of the simulated droop to the budget |
 | held level | lower Rc, down to its re-arm bound, then longer devices |
 | leakage with TC | longer divider segments |
 | stress in a re-arm | higher Rc |
@@ -53,7 +59,7 @@ Stress or spread in the held state has no correction. A budget that is still mis
 
 The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
 
-`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Nothing else depends on either.
+`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header. Nothing else depends on these files.
 
 ### Benches
 
@@ -71,7 +77,20 @@ The hold bench starts from the operating point with the trigger low, fires for o
 | armed_v | `out` at each armed instant, the lower |
 | rearm_us | time from the second release until `out` and every inner drain are within 1 percent of `hv` of their held levels |
 | von_v, von2_v to von4_v | on-state Vgs of the upper devices at the end of the on-time, the least and each |
- The fire bench fires once from the held state and prints `fall_ps`, `delay_ps` and `stress_v` over the discharge edge. Both add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
+
+Every window that opens at a release found by `meas ... when` opens 1 ns after it, because control-mode `meas` keeps seven significant digits of time and near 100 us a found release can lie 45 ps early, on the driver's overshoot of G1.
+
+The fire bench fires once from the held state at 1 ns and runs for the sizing's recovery time past that edge: three times the clamps' predicted time to bring each peak back under a tenth below the rating, and at least twenty fall times. Its time step is a tenth of the predicted fall. It prints these figures:
+
+| figure | meaning |
+|---|---|
+| fall_ps, delay_ps | `out` from 90 to 10 percent of `hv`, and trigger 50 percent to `out` 50 percent |
+| stress_v | the largest Vds of M1 to M4 and Vgs and Vgd of M2 to M4 from the trigger edge to the stop; M1's gate is driven between `vss` and `vdd` and is not counted |
+| vds1_v to vds4_v, vgs2_v to vgs4_v, vgd2_v to vgd4_v | the largest of each counted term |
+| over1_ns to over4_ns | the time each device spends with a counted term above the rating |
+| g1_least_v | the least V(G1) while `out` falls from 90 to 10 percent of `hv`, from 1 ps after the first crossing |
+
+A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
 
 ### Spec
 
@@ -109,7 +128,7 @@ A missing or unknown key, a wrong unit, a kit that is not installed, a corner th
 
 Voltages are magnitudes with source and body at 0 V. The off-current is `id_w` at vgs = 0. The runs set gmin to 1e-21 S, because ngspice's default of 1e-12 S across each junction adds a picoampere at 1.25 V, which is more than the whole off-current of a cold device. Drain currents under 1e-17 A are within the runs' numerical noise and are written as 1e-17 A.
 
-Every length and finger width of the grid lies within the kit's model bins, which the tool reads from the model file. The netlists will write a stacked device as fingers of a width that the tables hold, multiplied with `m` on the kit device, because the kit's subcircuits use a `mult` parameter only in their mismatch terms and ignore it otherwise without a word.
+Every length and finger width of the grid lies within the kit's model bins, which the tool reads from the model file. The netlist writes a device of N fingers of a width that the tables hold with both `m=N` and `mult=N`, because the kit's current follows `m` and ignores `mult`, while its mismatch divides by the square root of `mult` and ignores `m`.
 
 Inside the tool, `::belstack::table::lookup` interpolates a table at any point of its grid, in log for `id_w` and linearly for the rest, and refuses a point outside the grid with the axis named. Each ngspice run has its own folder and one thread, and as many runs go at once as there are cores (`BELSTACK_WORKERS` sets another count).
 
@@ -119,7 +138,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage and re-arm time against the benches at tt and at the binding corners, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, and the Rc sweep's bounds.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage and re-arm time against the benches at tt and at the binding corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, and the Rc sweep's bounds and the attempts' worst figures.
 
 ## Layout of the repository
 
