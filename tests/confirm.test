@@ -143,7 +143,7 @@ test confirm-correct-unknown "an unknown budget fails" -body {
     ::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{noise tt 1 0}}
 } -returnCodes error -result {correct: no budget noise}
 
-# divider share of the held current by hand, at ff_hot: the body of res_xhigh_po is simulated flat and
+# hand calculation of the divider share of the held current at ff_hot: the body of res_xhigh_po is simulated flat and
 # the model file's coefficients move it alone (models_resistors.spice: tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
 # tnom 25; rs = 1700 at res low)
 test confirm-leakage-tc "the held current with TC moves only the divider's share, by the body's coefficient" -body {

@@ -51,7 +51,7 @@ test size-stack "four devices of equal length for a 5.0 V supply" -body {
     list [dict get $sizing depth] [dict get $sizing device l] [expr {[dict get $sizing rc min] < [dict get $sizing rc ohms] && [dict get $sizing rc ohms] < [dict get $sizing rc max]}]
 } -result {4 0.15 1}
 
-# divider current at ff_hot by hand: the body of res_xhigh_po is simulated flat, so the model file's
+# hand calculation of the divider current at ff_hot: the body of res_xhigh_po is simulated flat, so the model file's
 # coefficients apply to it alone (models_resistors.spice: resbody tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
 # tnom = 25; rs = 2000 - 300 at res low, parameters_res_low.spice)
 test size-divider-current "predicted hot-corner divider current against a hand calculation with the body's temperature coefficient" -body {
@@ -68,7 +68,7 @@ test size-divider-current "predicted hot-corner divider current against a hand c
     list [near $tool $hand 0.01] [expr {$tool > [dict get $sizing predicted ff_hot leakage_ua] * 1.2}]
 } -result {1 1}
 
-# corrected re-arm time by hand: at -40 C with res high (rs = 2300) the body's factor is
+# hand calculation of the corrected re-arm time: at -40 C with res high (rs = 2300) the body's factor is
 # 1 + tc1*(-65) + 2.7e-6*65^2, and the longest resistor carries the largest ratio
 test size-rearm-corrected "the corrected re-arm time is the simulated one times the body's cold ratio" -body {
     set spec [::belstack::spec::read spec/stack_switch.spec]
