@@ -67,10 +67,10 @@ proc ::belstack::confirm::launch {sizing jobs folder} {
 # the fire bench's stress as stress_fire_v and G1's droop below vdd as droop_v
 proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     variable benches
-    if {[llength $only]} { set benches $only }
+    set chosen [expr {[llength $only] ? $only : $benches}]
     set jobs {}
     foreach corner $corners {
-        foreach bench $benches {
+        foreach bench $chosen {
             lappend jobs [list ${bench}_[dict get $corner name] $bench $corner 0]
         }
     }

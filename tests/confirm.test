@@ -222,3 +222,11 @@ test confirm-length-end "a length correction past the longest table length takes
     set lengths [dict get [::belstack::table::load data/gmid/[::belstack::tables::name nfet_01v8 [::belstack::size::typical $spec]].tsv] axes l]
     ::belstack::size::equations $spec data/gmid [list length [llength $lengths]]
 } -returnCodes error -match glob -result {*the budgets conflict: fall_time*}
+
+test confirm-run-only "a run of one bench leaves both benches as the default of the next" -body {
+    set before $::belstack::confirm::benches
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set runs [::belstack::confirm::run $sizing [list [::belstack::size::typical $spec]] [fresh confirm-only] hold]
+    list [dict exists $runs tt held_v] [dict exists $runs tt fall_ps] [expr {$::belstack::confirm::benches eq $before}] $before
+} -result {1 0 1 {hold fire}}
