@@ -12,6 +12,11 @@ namespace eval ::belstack::benches {
     variable lag 1e-9
     # collapse window offset, past the rounding of a time found near 1 ns
     variable offset 1e-12
+    # re-arm window after the long on-time, in re-arm times
+    variable window 1.5
+    # re-arm bands: out against its held level in volts, each drain as a share of hv
+    variable band 0.01
+    variable drain_band 0.01
 }
 
 proc ::belstack::benches::number {value} {
@@ -58,8 +63,9 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
-# CHECKS pairs flag vectors with messages, and a run with any flag set prints its message and no figure
-proc ::belstack::benches::report {figures {checks {}}} {
+# a set flag of CHECKS voids the run: its message is printed and no figure; a set flag of GUARDS
+# voids only its own figure, whose line gives way to an error line that names it
+proc ::belstack::benches::report {figures {checks {}} {guards {}}} {
     set checks [list wrong "an inner node of the block is missing or off its tap at the operating point" {*}$checks]
     set lines {}
     set flags {}
@@ -69,7 +75,17 @@ proc ::belstack::benches::report {figures {checks {}}} {
     }
     lappend lines "if [join $flags +] eq 0"
     foreach figure $figures {
-        lappend lines "  echo \"$figure = \$&$figure\""
+        set depth 0
+        if {[dict exists $guards $figure]} {
+            foreach {flag message} [dict get $guards $figure] {
+                set indent [string repeat "  " [incr depth]]
+                lappend lines "${indent}if $flag > 0" "$indent  echo \"error: $figure: $message\"" "${indent}else"
+            }
+        }
+        lappend lines "[string repeat "  " [incr depth]]echo \"$figure = \$&$figure\""
+        for {set level [expr {$depth - 1}]} {$level > 0} {incr level -1} {
+            lappend lines "[string repeat "  " $level]end"
+        }
     }
     lappend lines "end"
     return $lines
@@ -146,6 +162,9 @@ proc ::belstack::benches::hold {sizing card} {
     variable edge
     variable step
     variable lag
+    variable window
+    variable band
+    variable drain_band
     set depth [dict get $sizing depth]
     set rearm [dict get $sizing rearm simulated]
     set clock [dict get $sizing timing clock]
@@ -155,7 +174,7 @@ proc ::belstack::benches::hold {sizing card} {
     set release1 [expr {$fire1 + $clock}]
     set fire2 [expr {$release1 + $rearm + $gap}]
     set release2 [expr {$fire2 + $long}]
-    set fall [expr {$release2 + 1.5 * $rearm}]
+    set fall [expr {$release2 + $window * $rearm}]
     set rise [expr {$fall + $ramp + $dwell}]
     set stop [expr {$rise + $ramp + $rearm}]
     # the end of the final wait is sampled one step before the stop, which the run may not reach exactly
@@ -180,6 +199,8 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "meas tran current0 find i(vhv) at=0"
     lappend lines "let held_v = out0"
     lappend lines "let leakage_ua = -current0*1e6"
+    lappend lines "meas tran standby0 find i(vdd) at=0"
+    lappend lines "let standby_ua = -standby0*1e6"
     for {set i 1} {$i < $depth} {incr i} {
         lappend lines "meas tran level$i find v(xdut.d$i) at=0"
     }
@@ -236,16 +257,18 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let armed_v = outarmed1"
     lappend lines [fold armed_v outarmed2 min]
 
-    lappend lines "* re-arm after the long on-time: last instant a node is out of its 1 percent"
-    lappend lines "let late = abs(v(out)-supply0) gt 0.01*supply0"
+    lappend lines "* re-arm after the long on-time: last instant out is off its held level or a drain off its own"
+    lappend lines "let late = abs(v(out)-out0) gt [number $band]"
     for {set i 1} {$i < $depth} {incr i} {
-        lappend lines "let late = late + (abs(v(xdut.d$i)-level$i) gt 0.01*supply0)"
+        lappend lines "let late = late + (abs(v(xdut.d$i)-level$i) gt [number $drain_band]*supply0)"
     }
     lappend lines "let lateness = (late gt 0)*time"
     lappend lines "meas tran lastlate max lateness from=open2 to=$t(fall)"
+    # the window's end is sampled a step early, before the supply's fall can pull any node back
+    lappend lines "meas tran lateend find late at=[number [expr {$fall - $step}]]"
     lappend lines "let rearm_us = (lastlate-release2)*1e6"
-    lappend lines "let zero = 0"
-    lappend lines [fold rearm_us zero max]
+    lappend lines "let unsettled = lateend gt 0"
+    lappend lines "let unmoved = lastlate le 0"
 
     lappend lines "* least on-state Vgs of the upper devices at the end of the long on-time"
     for {set i 2} {$i <= $depth} {incr i} {
@@ -263,8 +286,12 @@ proc ::belstack::benches::hold {sizing card} {
     }
     lappend lines {*}[nodes $depth]
     set figures {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}
-    lappend figures stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v {*}$vons
-    lappend lines {*}[report $figures]
+    lappend figures stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v {*}$vons standby_ua
+    set guards [dict create rearm_us {
+        unsettled "out or a drain is still off its held level at the end of the re-arm window"
+        unmoved "neither out nor a drain left its held level after the long on-time"
+    }]
+    lappend lines {*}[report $figures {} $guards]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

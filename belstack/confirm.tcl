@@ -25,21 +25,39 @@ proc ::belstack::confirm::names {text} {
     return $names
 }
 
-# each named figure, once, from a run's log; an error line of the bench voids the run
+# the error lines that a deck prints in place of one of its figures
+proc ::belstack::confirm::guarded {text} {
+    set names [names $text]
+    set lines {}
+    foreach {match line name} [regexp -all -line -inline {^\s*echo "(error: (\w+): [^"]*)"$} $text] {
+        if {$name in $names} { lappend lines $line }
+    }
+    return $lines
+}
+
+# each named figure, once, from a run's log; an error line naming a figure stands in for that
+# figure and is kept under errors, any other error line voids the run
 proc ::belstack::confirm::parse {log names} {
     variable number
     set figures {}
+    set errors {}
     foreach line [split $log \n] {
         set line [string trim $line]
+        if {[regexp {^error: (\w+): (.*)$} $line -> name message] && $name in $names} {
+            if {[dict exists $figures $name] || [dict exists $errors $name]} { error "$name is printed twice" }
+            dict set errors $name $message
+            continue
+        }
         if {[string match error:* $line]} { error "the bench reports $line" }
         if {![regexp {^(\w+) = (.*)$} $line -> name value] || $name ni $names} continue
         if {![regexp "^$number\$" $value]} { error "$name is '$value', not a number" }
-        if {[dict exists $figures $name]} { error "$name is printed twice" }
+        if {[dict exists $figures $name] || [dict exists $errors $name]} { error "$name is printed twice" }
         dict set figures $name $value
     }
     foreach name $names {
-        if {![dict exists $figures $name]} { error "no $name in the log" }
+        if {![dict exists $figures $name] && ![dict exists $errors $name]} { error "no $name in the log" }
     }
+    if {[dict size $errors]} { dict set figures errors $errors }
     return $figures
 }
 
@@ -49,14 +67,16 @@ proc ::belstack::confirm::launch {sizing jobs folder} {
     set card [::belstack::benches::card [dict get $sizing kit]]
     set decks {}
     set expected {}
+    set allowed {}
     foreach job $jobs {
         lassign $job name bench corner seed
         set text [deck $sizing $bench $corner $card $seed]
         lappend decks [::belstack::ngspice::deck [file join $folder $name] $text $init]
         lappend expected [names $text]
+        lappend allowed {*}[guarded $text]
     }
     set results {}
-    foreach deck $decks log [::belstack::ngspice::run $decks] names $expected {
+    foreach deck $decks log [::belstack::ngspice::run $decks "" [lsort -unique $allowed]] names $expected {
         if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
         lappend results $figures
     }
@@ -78,6 +98,10 @@ proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     foreach job $jobs figures [launch $sizing $jobs $folder] {
         lassign $job run bench corner
         dict for {figure value} $figures {
+            if {$figure eq "errors"} {
+                dict for {name message} $value { dict set results [dict get $corner name] errors $name $message }
+                continue
+            }
             if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
             dict set results [dict get $corner name] $figure $value
         }
@@ -101,33 +125,31 @@ proc ::belstack::confirm::leakage_tc {sizing corner leakage_ua} {
     expr {$leakage_ua + $current * (1.0 / $ratio - 1.0)}
 }
 
-# budgets that the simulated figures miss, each as {budget corner value limit}; the worst corner
-# of each figure decides, so a budget is listed once
-proc ::belstack::confirm::unmet {sizing simulated budget leak_corner armed_min} {
+# budgets that the simulated figures miss, each as {budget corner value limit}; the worst of each
+# figure over its budget's corners, SCOPES, decides, so a budget is listed once
+proc ::belstack::confirm::unmet {sizing simulated budget scopes} {
     set hv [dict get $sizing hv]
     set checks [list \
         fall fall_ps max [expr {[dict get $budget fall] * 1e12}] \
         held held_v min [expr {$hv - [dict get $budget held]}] \
+        leakage leakage_tc_ua max [expr {[dict get $budget leakage] * 1e6}] \
         stress stress_v max [dict get $budget stress] \
         spread spread_v max [dict get $budget spread] \
         discharge on_v max [dict get $budget discharge] \
         droop droop_v max [dict get $budget droop] \
-        armed armed_v min $armed_min]
+        armed armed_v min [dict get $budget armed]]
     set missed {}
     foreach {budget_name figure sense limit} $checks {
-        set values [dict map {corner figures} $simulated {
-            if {![dict exists $figures $figure]} { error "no $figure simulated at $corner" }
-            dict get $figures $figure
-        }]
+        set values {}
+        foreach corner [expr {[dict exists $scopes $budget_name] ? [dict get $scopes $budget_name] : [dict keys $simulated]}] {
+            if {![dict exists $simulated $corner $figure]} { error "no $figure simulated at $corner" }
+            dict set values $corner [dict get $simulated $corner $figure]
+        }
         lassign [::belstack::size::worst $sense $values] value corner
         if {$sense eq "max" ? $value > $limit : $value < $limit} {
             lappend missed [list $budget_name $corner $value $limit]
         }
     }
-    if {![dict exists $simulated $leak_corner leakage_tc_ua]} { error "no leakage simulated at $leak_corner" }
-    set leak [dict get $simulated $leak_corner leakage_tc_ua]
-    set limit [expr {[dict get $budget leakage] * 1e6}]
-    if {$leak > $limit} { lappend missed [list leakage $leak_corner $leak $limit] }
     return $missed
 }
 

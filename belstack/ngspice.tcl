@@ -15,6 +15,18 @@ proc ::belstack::ngspice::workers {} {
     return $count
 }
 
+# the time-out of a run in whole seconds, nine digits at most so that the timer stays in range
+proc ::belstack::ngspice::run_limit {} {
+    global env
+    if {[info exists env(BELSTACK_RUN_LIMIT)]} {
+        if {![regexp {^[1-9][0-9]{0,8}$} $env(BELSTACK_RUN_LIMIT)]} {
+            error "BELSTACK_RUN_LIMIT is '$env(BELSTACK_RUN_LIMIT)', not a count of seconds"
+        }
+        return $env(BELSTACK_RUN_LIMIT)
+    }
+    return 1800
+}
+
 # a deck in a run folder of its own, with a start-up file that keeps ngspice on one thread;
 # INIT adds lines to the start-up file
 proc ::belstack::ngspice::deck {folder text {init {}}} {
@@ -31,8 +43,9 @@ proc ::belstack::ngspice::deck {folder text {init {}}} {
 }
 
 # runs the decks, as many at once as there are workers, and returns their logs in order;
-# after each run, PROGRESS is called with the count done and the deck
-proc ::belstack::ngspice::run {decks {progress ""}} {
+# after each run, PROGRESS is called with the count done and the deck; lines in ALLOWED, a
+# bench's own error lines that stand in for one figure, do not void a run
+proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
     variable running
     variable status
     # auto_execok keeps what it found, so a changed PATH is looked at afresh
@@ -43,13 +56,20 @@ proc ::belstack::ngspice::run {decks {progress ""}} {
     set status {}
     set queue $decks
     set limit [workers]
+    set seconds [run_limit]
     set done 0
     while {[llength $queue] || $running} {
         while {[llength $queue] && $running < $limit} {
             set queue [lassign $queue deck]
-            start $deck
+            start $deck $seconds
         }
         vwait ::belstack::ngspice::running
+
+        # no new runs after a stall
+        dict for {deck state} $status {
+            if {[dict get $state stalled]} { set queue {} }
+        }
+
         if {$progress ne ""} {
             foreach deck $decks {
                 if {[dict exists $status $deck] && ![dict exists $status $deck told]} {
@@ -60,13 +80,17 @@ proc ::belstack::ngspice::run {decks {progress ""}} {
             }
         }
     }
+
     set logs {}
     foreach deck $decks {
+        if {[dict get $status $deck stalled]} {
+            error "ngspice failed on $deck: it did not end within $seconds s and was killed"
+        }
         set log [file rootname $deck].log
         set f [open $log]
         set text [read $f]
         close $f
-        set problems [problems $text]
+        set problems [problems $text $allowed]
         if {[dict get $status $deck exit] ne ""} {
             lappend problems [dict get $status $deck exit]
         }
@@ -78,38 +102,60 @@ proc ::belstack::ngspice::run {decks {progress ""}} {
     return $logs
 }
 
-proc ::belstack::ngspice::start {deck} {
+proc ::belstack::ngspice::start {deck seconds} {
     variable running
     set folder [file dirname [file normalize $deck]]
     set name [file tail $deck]
     set log [file rootname $name].log
-    set script {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1}
+    # fd 3 keeps the pipe open until ngspice ends, because a blocking close at an early end of file
+    # would hold up the event loop and its timers
+    set script {cd "$1" && exec ngspice -b "$2" 3>&1 > "$3" 2>&1}
     set command [list env SPICE_USERINIT_DIR=$folder OMP_NUM_THREADS=1 sh -c $script sh $folder $name $log]
     set chan [open |$command r]
     fconfigure $chan -blocking 0
-    fileevent $chan readable [list ::belstack::ngspice::done $chan $deck]
+
+    # a run that prints nothing can only be caught by the clock, so this is the one limit in seconds
+    set timer [after [expr {$seconds * 1000}] [list ::belstack::ngspice::expire $chan $deck]]
+    fileevent $chan readable [list ::belstack::ngspice::done $chan $deck $timer]
     incr running
 }
 
-proc ::belstack::ngspice::done {chan deck} {
+proc ::belstack::ngspice::done {chan deck timer} {
     variable running
     variable status
     read $chan
     if {![eof $chan]} return
+    after cancel $timer
     fconfigure $chan -blocking 1
     set exit ""
     if {[catch {close $chan} message]} {
         set exit "exit: [string range $message 0 200]"
     }
-    dict set status $deck exit $exit
+    dict set status $deck [dict create exit $exit stalled 0]
+    incr running -1
+}
+
+proc ::belstack::ngspice::expire {chan deck} {
+    variable running
+    variable status
+    fileevent $chan readable {}
+
+    # env and sh both exec, so the pid of the channel is ngspice itself. The close waits only after a
+    # kill that went out, to leave no zombie and never hang on a process the kill missed.
+    if {![catch {exec kill -KILL [pid $chan]}]} {
+        fconfigure $chan -blocking 1
+    }
+    catch {close $chan}
+    dict set status $deck [dict create exit "" stalled 1]
     incr running -1
 }
 
 # lines of a log that void a run; the decks that belstack writes print neither errors nor warnings,
 # but for the kit's own diode models, whose ikr of zero ngspice reports on every instance
-proc ::belstack::ngspice::problems {text} {
+proc ::belstack::ngspice::problems {text {allowed {}}} {
     set found {}
     foreach line [split $text \n] {
+        if {[string trim $line] in $allowed} continue
         if {[regexp {^Warning: [^ ]+: IKR too small - model effect disabled!$} [string trim $line]]} continue
         if {[regexp -nocase {error|warning|fatal|abort|timestep too small|singular|no such|unable to|could not|cannot} $line]} {
             lappend found [string trim $line]

@@ -8,6 +8,18 @@ namespace eval ::belstack::size {
         spread 0.1
         discharge 0.5
     }
+    # the row behind each budget
+    variable sources {
+        stress stress_off
+        fall fall_time
+        held hold_level
+        leakage leakage
+        spread vds_spread
+        discharge discharge_level
+        armed armed_level
+    }
+    # the armed instant's room over its row, the held budget less the re-arm band
+    variable armed_margin 0.015
     variable depth_max 8
     # G1 may sag this far below vdd while the collapse pulls charge off it
     variable droop 0.1
@@ -39,6 +51,7 @@ namespace eval ::belstack::size {
     variable step 1.3
     variable fall_room 1.05
     variable clamp_samples 40
+    variable on_sweeps 200
     variable clamp_seed 1
 }
 
@@ -52,7 +65,7 @@ proc ::belstack::size::worst {sense values} {
     if {[dict size $values] == 0} { error "worst: no values" }
     set best ""
     dict for {corner value} $values {
-        if {![string is double -strict $value]} { error "worst: $corner has no number ($value)" }
+        if {![::belstack::units::number $value]} { error "worst: $corner has no finite number ($value)" }
         # equal values go to the first name in order, so the corners' order never matters
         if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)
                 || ($value == $best && [string compare $corner $at] < 0)} {
@@ -72,16 +85,36 @@ proc ::belstack::size::clean {value} {
     expr {double([format %.6f $value])}
 }
 
-# the rows of the limits file, name -> {min .. max ..}
+# a row's value in SI units from its unit, such as mV, ps or nA; a row without a unit is a ratio
+proc ::belstack::size::si {name value unit} {
+    if {![::belstack::units::number $value]} { error "size: the row $name has '$value', not a number" }
+    if {$unit eq ""} { return [expr {double($value)}] }
+    if {![regexp {^([fpnumkMG]?)(V|A|s)$} $unit -> prefix base]} {
+        error "size: the row $name has the unit '$unit', which is not a voltage, current or time"
+    }
+    expr {$value * [dict get $::belstack::units::prefix $prefix]}
+}
+
+# the rows of the limits file, name -> {min .. max .. corners ..} in SI units; corners is empty
+# for a row that holds at every corner
 proc ::belstack::size::rows {spec} {
     set document [::belstack::toml::read [dict get $spec limits]]
     set rows {}
     foreach row [::belstack::toml::tables $document spec] {
-        set limit {}
+        set name [dict get $row name]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        set limit [dict create corners {}]
         foreach bound {min max} {
-            if {[dict exists $row $bound]} { dict set limit $bound [dict get $row $bound] }
+            if {[dict exists $row $bound]} { dict set limit $bound [si $name [dict get $row $bound] $unit] }
         }
-        dict set rows [dict get $row name] $limit
+        if {[dict exists $row corners]} {
+            set known [lmap corner [dict get $spec corners] {dict get $corner name}]
+            foreach corner [dict get $row corners] {
+                if {$corner ni $known} { error "size: the row $name names the corner $corner, which the spec lacks" }
+            }
+            dict set limit corners [dict get $row corners]
+        }
+        dict set rows $name $limit
     }
     return $rows
 }
@@ -93,18 +126,29 @@ proc ::belstack::size::row {rows name bound} {
     dict get $rows $name $bound
 }
 
-# budgets from the rows and the margins
+# budgets from the rows and the margins, and the corners at which each holds
 proc ::belstack::size::budgets {spec rows} {
     variable margins
+    variable armed_margin
     set hv [dict get $spec hv]
     dict create \
         stress [expr {[row $rows stress_off max] - [dict get $margins stress]}] \
-        fall [expr {[row $rows fall_time max] * 1e-12 * [dict get $margins fall]}] \
+        fall [expr {[row $rows fall_time max] * [dict get $margins fall]}] \
         held [expr {($hv - [row $rows hold_level min]) * [dict get $margins held]}] \
-        leakage [expr {[row $rows leakage max] * 1e-6 * [dict get $margins leakage]}] \
+        leakage [expr {[row $rows leakage max] * [dict get $margins leakage]}] \
         spread [expr {[row $rows vds_spread max] - [dict get $margins spread]}] \
         discharge [expr {[row $rows discharge_level max] * [dict get $margins discharge]}] \
+        armed [expr {[row $rows armed_level min] + $armed_margin}] \
         droop $::belstack::size::droop
+}
+
+# the spec's corners at which BUDGET holds, by its row's corners
+proc ::belstack::size::scope {spec rows budget} {
+    variable sources
+    set all [lmap corner [dict get $spec corners] {dict get $corner name}]
+    if {![dict exists $sources $budget]} { return $all }
+    set named [dict get $rows [dict get $sources $budget] corners]
+    expr {[llength $named] ? $named : $all}
 }
 
 proc ::belstack::size::tables {spec folder} {
@@ -193,6 +237,65 @@ proc ::belstack::size::ron {table l wf w vds vgs} {
     expr {$vds / ([::belstack::table::lookup $table id_w [list l $l wf $wf vds $vds vgs $vgs]] * $w)}
 }
 
+# on-resistance of one device of width w near zero Vds, from the current and gds at the table's
+# least Vds; exact for a square-law channel and within a fifth below threshold
+proc ::belstack::size::ron0 {table l wf w vgs} {
+    set point [list l $l wf $wf vds 0.05 vgs $vgs]
+    set id [::belstack::table::lookup $table id_w $point]
+    set gds [expr {$id * [::belstack::table::lookup $table gds_id $point]}]
+    expr {1.0 / ((2.0 * $id / 0.05 - $gds) * $w)}
+}
+
+# current of a diode-connected finger at V, linear in V below the table's least Vds
+proc ::belstack::size::clampcurrent {table l wf v} {
+    if {$v <= 0} { return 0.0 }
+    if {$v < 0.05} {
+        return [expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds 0.05 vgs $v]] * $wf * $v / 0.05}]
+    }
+    expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $v vgs $v]] * $wf}
+}
+
+# the on state with every drain near ground and G1 at vdd: each upper gate where the divider's
+# current meets its clamp and settling resistor, then each device's current and on-resistance;
+# the load's voltage and the least upper Vgs
+proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd} {
+    variable on_sweeps
+    set count [expr {$depth - 1}]
+    set gates [lrepeat $count [expr {$vdd / 2}]]
+    for {set sweep 0} {$sweep < $on_sweeps} {incr sweep} {
+        set moved 0.0
+        for {set k 0} {$k < $count} {incr k} {
+            set below [expr {$k == 0 ? $vdd : [lindex $gates $k-1]}]
+            set above [expr {$k == $count - 1 ? $hv : [lindex $gates $k+1]}]
+            # the tables end at 2 V, far above any clamp voltage
+            set low 0.0
+            set high [expr {min(2.0, max($below, $above))}]
+            for {set i 0} {$i < 50} {incr i} {
+                set v [expr {($low + $high) / 2}]
+                set net [expr {($below - $v) / $rseg + ($above - $v) / $rseg - $v / $rsettle
+                    - [clampcurrent $table [dict get $clamp l] [dict get $clamp w] $v]}]
+                if {$net > 0} { set low $v } else { set high $v }
+            }
+            if {$v > 1.999} { error "onstate: an upper gate sits at the tables' 2 V limit" }
+            set moved [expr {max($moved, abs($v - [lindex $gates $k]))}]
+            lset gates $k $v
+        }
+        if {$moved < 1e-7} break
+    }
+    if {$moved >= 1e-7} { error "onstate: the gates still move by $moved V after $on_sweeps sweeps" }
+
+    # currents down the stack: Rc's into the top drain, each gate's into the drain below it
+    set current [expr {$hv / $rc}]
+    set on [expr {$current * [ron0 $table [dict get $device l] [dict get $device wf] [dict get $device w] [lindex $gates end]]}]
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set v [lindex $gates $k]
+        set current [expr {$current + $v / $rsettle + [clampcurrent $table [dict get $clamp l] [dict get $clamp w] $v]}]
+        set gate [expr {$k == 0 ? $vdd : [lindex $gates $k-1]}]
+        set on [expr {$on + $current * [ron0 $table [dict get $device l] [dict get $device wf] [dict get $device w] $gate]}]
+    }
+    list $on [tcl::mathfunc::min {*}$gates]
+}
+
 # drain-source voltage of a diode-connected device carrying a current
 proc ::belstack::size::clampvoltage {table l wf current} {
     set low 0.0
@@ -210,6 +313,39 @@ proc ::belstack::size::clampvoltage {table l wf current} {
         if {$id < $current} { set low $middle } else { set high $middle }
     }
     expr {($low + $high) / 2}
+}
+
+# inverter stages from the first to the last, whose pfet is WP wide, tapering by the taper factor
+# to a stage near the least width, in an even count so that G1 follows the trigger
+proc ::belstack::size::taper {wp widths block} {
+    variable taper
+    variable grid
+    set stages {}
+    set wn [expr {$wp / 2}]
+    while {$wn > [lindex $widths 0] * $taper || [llength $stages] % 2 == 1 || [llength $stages] == 0} {
+        set fingers_n [expr {max(1, int(ceil($wn / [lindex $widths end])))}]
+        set wf_n [up [expr {max([lindex $widths 0], $wn / $fingers_n)}] $grid]
+        set fingers_p [expr {max(1, int(ceil(2 * $wn / [lindex $widths end])))}]
+        set wf_p [up [expr {max([lindex $widths 0], 2 * $wn / $fingers_p)}] $grid]
+        set stages [linsert $stages 0 [dict create wn $wf_n mn $fingers_n wp $wf_p mp $fingers_p]]
+        set wn [expr {$wn / $taper}]
+        if {[llength $stages] > 12} { error "size $block: the driver taper does not end" }
+    }
+    return $stages
+}
+
+# current from vdd with the trigger low: the nfet of the first stage is off, the pfet of the
+# second, and so on to the last stage's pfet, which holds G1 low
+proc ::belstack::size::standby {tables l stages vdd} {
+    set total 0.0
+    set index 0
+    foreach stage $stages {
+        incr index
+        lassign [expr {$index % 2 ? {nfet_01v8 wn mn} : {pfet_01v8 wp mp}}] device width count
+        set wf [dict get $stage $width]
+        set total [expr {$total + [::belstack::table::lookup [dict get $tables $device] ioff [list l $l wf $wf vds $vdd]] * $wf * [dict get $stage $count]}]
+    }
+    return $total
 }
 
 # predicted fall time at each corner: M1 at vdd and each upper device part of the way from its kick to its peak,
@@ -274,6 +410,41 @@ proc ::belstack::size::collapse {spec gate_values network ratios corner} {
     return $pull
 }
 
+# FIGURE of each corner in CORNERS, corner -> value
+proc ::belstack::size::over {predicted figure corners} {
+    set values {}
+    foreach corner $corners {
+        if {![dict exists $predicted $corner $figure]} { error "no $figure predicted at $corner" }
+        dict set values $corner [dict get $predicted $corner $figure]
+    }
+    return $values
+}
+
+# the budgets that the predicted figures miss, each at the worst of its own corners; the armed
+# instant comes within the re-arm band of the held level, so the least held level less the band
+# must reach the armed budget
+proc ::belstack::size::refusals {predicted budget scopes hv} {
+    set band $::belstack::benches::band
+    set conflicts {}
+    lassign [worst min [over $predicted held_v [dict get $scopes held]]] held at
+    if {$hv - $held > [dict get $budget held]} {
+        lappend conflicts "hold_level: [format %.5g $held] V predicted at $at, more than [dict get $budget held] V below hv"
+    }
+    lassign [worst max [over $predicted leakage_tc_ua [dict get $scopes leakage]]] leak at
+    if {$leak * 1e-6 > [dict get $budget leakage]} {
+        lappend conflicts "leakage: [format %.4g $leak] uA predicted at $at with the resistors' temperature coefficient, against [format %.4g [expr {[dict get $budget leakage] * 1e6}]] uA"
+    }
+    lassign [worst max [over $predicted on_v [dict get $scopes discharge]]] on at
+    if {$on > [dict get $budget discharge]} {
+        lappend conflicts "discharge_level: [format %.3g $on] V predicted at $at with [format %.3g [dict get $predicted $at von_v]] V of least gate drive, against [dict get $budget discharge] V"
+    }
+    lassign [worst min [over $predicted held_v [dict get $scopes armed]]] held at
+    if {$held - $band < [dict get $budget armed]} {
+        lappend conflicts "armed_level: the held level of [format %.5g $held] V at $at, less the re-arm band of $band V, is below the armed budget of [format %.5g [dict get $budget armed]] V"
+    }
+    return $conflicts
+}
+
 # a correction of the sizing from the tool's own runs, or its neutral value
 proc ::belstack::size::adjusted {adjust key neutral} {
     if {[dict exists $adjust $key]} { return [dict get $adjust $key] }
@@ -306,6 +477,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set load [dict get $spec load]
     set rows [rows $spec]
     set budget [budgets $spec $rows]
+    set scopes [dict map {key value} $budget {scope $spec $rows $key}]
     set tables [tables $spec $folder]
     set typical [typical $spec]
     set corners [dict get $spec corners]
@@ -356,12 +528,13 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         dict set pd2nw $name [passive diode $kit sky130_fd_pr__diode_pd2nw_05v5 $corner]
     }
 
-    # divider from the current budget at the hot corner, with the resistors' own temperature coefficient
+    # divider from the current budget at the leakage row's corners, with the resistors' own temperature coefficient
     set divider_current [expr {[dict get $budget leakage] * $divider_share}]
     set rseg_actual [expr {$hv / ($depth * $divider_current)}]
     set factors {}
     foreach corner $corners {
         set name [dict get $corner name]
+        if {$name ni [dict get $scopes leakage]} continue
         set r_corner [passive resistor $kit $corner $resistor_width 100.0]
         set r_typical [passive resistor $kit $typical $resistor_width 100.0]
         set ratio [passive ratio $kit $corner $resistor_width 100.0 [dict get $corner temp]]
@@ -519,44 +692,35 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         if {[dict get $corner temp] == $cold} { lappend clamp_corners [dict get $corner name] }
     }
     set rearm_current [expr {$hv / ($depth * $rseg)}]
-    set clamp ""
-    foreach l [lreverse $lengths] {
+    set worsts {}
+    foreach l $lengths {
         if {$l > [adjusted $adjust clamp $l]} continue
         set voltages {}
         foreach name $clamp_corners {
             dict set voltages $name [clampvoltage [dict get $tables $name nfet_01v8] $l [lindex $widths 0] $rearm_current]
         }
-        lassign [worst max $voltages] voltage clamp_corner
-        if {$voltage <= [dict get $budget stress]} {
-            set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
-            break
-        }
+        dict set worsts $l [worst max $voltages]
     }
-    if {$clamp eq ""} {
+    set l [longest [dict map {l pair} $worsts {lindex $pair 0}] [dict get $budget stress]]
+    if {$l eq ""} {
         refuse $block [list "clamp: no single finger holds [dict get $budget stress] V at [format %.3g $rearm_current] A"]
     }
+    lassign [dict get $worsts $l] voltage clamp_corner
+    set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
     dict set result clamp $clamp
 
-    # on state: the gates sit on the clamps, G3-like gates between their neighbours
+    # on state: each upper gate where the divider's current meets its clamp and settling resistor
     set ons {}
     set vons {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set vdd [dict get $corner vdd]
-        set table [dict get $tables $name nfet_01v8]
-        set top_current [expr {($hv - $vdd) / (($depth - 1) * $rseg)}]
-        set vclamp [clampvoltage $table [dict get $clamp l] [dict get $clamp w] $top_current]
-        set middle [expr {2.0 * $vclamp / (2.0 + $rseg / $rsettle)}]
-        set von [expr {min($vclamp, $middle)}]
-        set resistance [expr {[ron $table $length $finger $w 0.05 $vdd] + ($depth - 1) * [ron $table $length $finger $w 0.05 $von]}]
+        set r_scale [expr {[passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
+        lassign [onstate [dict get $tables $name nfet_01v8] [dict create l $length wf $finger w $w] $clamp $depth \
+            [expr {$rseg * $r_scale}] [expr {$rsettle * $r_scale}] [expr {$rc * $r_scale}] $hv [dict get $corner vdd]] on von
+        dict set ons $name $on
         dict set vons $name $von
-        dict set ons $name [expr {($hv / $rc + $top_current) * $resistance}]
     }
-    lassign [worst max $ons] on on_corner
-    lassign [worst min $vons] von von_corner
-    if {$on > [dict get $budget discharge]} {
-        refuse $block [list "discharge_level: [format %.3g $on] V predicted at $on_corner with $von V of gate drive, against [dict get $budget discharge] V"]
-    }
+    lassign [worst max [dict filter $ons script {name value} {expr {$name in [dict get $scopes discharge]}}]] on on_corner
     dict set result binding discharge $on_corner
 
     # supply diode: the fall of hv through one junction drop
@@ -583,33 +747,44 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     }
     lassign [worst max $gate1s] gate1
     set g1 [expr {$g1 + $gate1}]
-    set drives {}
     set pulls {}
     foreach corner $corners {
         set name [dict get $corner name]
-        set vdd [dict get $corner vdd]
-        set table [dict get $tables $name pfet_01v8]
-        set id [::belstack::table::lookup $table id_w [list l $lmin wf [lindex $widths end] vds [expr {$vdd / 2}] vgs $vdd]]
-        set edge [expr {$g1 * $vdd / 2 / $id / ($edge_share * [dict get $budget fall] / log(9.0))}]
-        set linear [::belstack::table::lookup $table id_w [list l $lmin wf [lindex $widths end] vds [dict get $budget droop] vgs $vdd]]
-        set pull [collapse $spec $gate_values $network $mim_ratios $name]
-        dict set pulls $name $pull
-        dict set drives $name [expr {max($edge, $pull / [dict get $falls $name] / $linear) * [adjusted $adjust driver 1.0]}]
+        dict set pulls $name [collapse $spec $gate_values $network $mim_ratios $name]
     }
-    lassign [worst max $drives] wp driver_corner
-    set stages {}
-    set wn [expr {$wp / 2}]
-    while {$wn > [lindex $widths 0] * $taper || [llength $stages] % 2 == 1 || [llength $stages] == 0} {
-        set fingers_n [expr {max(1, int(ceil($wn / [lindex $widths end])))}]
-        set wf_n [up [expr {max([lindex $widths 0], $wn / $fingers_n)}] $grid]
-        set fingers_p [expr {max(1, int(ceil(2 * $wn / [lindex $widths end])))}]
-        set wf_p [up [expr {max([lindex $widths 0], 2 * $wn / $fingers_p)}] $grid]
-        set stages [linsert $stages 0 [dict create wn $wf_n mn $fingers_n wp $wf_p mp $fingers_p]]
-        set wn [expr {$wn / $taper}]
-        if {[llength $stages] > 12} { error "size $block: the driver taper does not end" }
+
+    # the driver's length is the one with the least standby current at its worst corner, since the
+    # kit's shortest pfet_01v8 leaks about a hundred times more than one at 0.18 um when hot
+    set driver ""
+    set candidates {}
+    foreach l $lengths {
+        set drives {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set vdd [dict get $corner vdd]
+            set table [dict get $tables $name pfet_01v8]
+            set id [::belstack::table::lookup $table id_w [list l $l wf [lindex $widths end] vds [expr {$vdd / 2}] vgs $vdd]]
+            set edge [expr {$g1 * $vdd / 2 / $id / ($edge_share * [dict get $budget fall] / log(9.0))}]
+            set linear [::belstack::table::lookup $table id_w [list l $l wf [lindex $widths end] vds [dict get $budget droop] vgs $vdd]]
+            dict set drives $name [expr {max($edge, [dict get $pulls $name] / [dict get $falls $name] / $linear) * [adjusted $adjust driver 1.0]}]
+        }
+        lassign [worst max $drives] wp driver_corner
+        set stages [taper $wp $widths $block]
+        set standby {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            dict set standby $name [standby [dict get $tables $name] $l $stages [dict get $corner vdd]]
+        }
+        lassign [worst max $standby] most most_corner
+        dict set candidates $l [list $most $most_corner [dict get [lindex $stages end] wp] [dict get [lindex $stages end] mp]]
+        if {$driver eq "" || $most < [dict get $driver most]} {
+            set driver [dict create l $l stages $stages corner $driver_corner standby $standby most $most]
+        }
     }
-    dict set result driver [dict create l $lmin stages $stages load $g1]
-    dict set result binding driver $driver_corner
+    set stages [dict get $driver stages]
+    set standby [dict get $driver standby]
+    dict set result driver [dict create l [dict get $driver l] stages $stages load $g1 candidates $candidates]
+    dict set result binding driver [dict get $driver corner]
 
     # predicted figures at every corner
     set predicted {}
@@ -624,18 +799,14 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set held [expr {$hv - $leak_corner_value * $rc * $r_scale}]
         set diode [dict get $pd2nw $name]
         set c_out [expr {$out_cap + [dict get $diode cj] * [dict get $sizes_diode area] + [dict get $diode cjsw] * [dict get $sizes_diode perim]}]
-        # out must come within 1 percent of hv, less what the held level already lacks
-        set room [expr {0.01 * $hv - ($hv - $held)}]
-        if {$room <= 0} {
-            refuse $block [list "armed_level: the held level at $name, [format %.4g $held] V, leaves no room within 1 percent of hv"]
-        }
-        set t_out [expr {$rearm_margin * log($hv / $room) * $rc * $r_scale * $c_out}]
+        # out back within the band of its held level, each drain within its share of hv of its own
+        set t_out [expr {$rearm_margin * log($held / $::belstack::benches::band) * $rc * $r_scale * $c_out}]
         set vth [::belstack::table::lookup $table vth [list l $length wf $finger vds $share vgs 0]]
         set drain_times {}
         for {set i 1} {$i < $depth} {incr i} {
             set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
             set cd [expr {$cb + [lindex $junctions $i-1] + ([::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] + [::belstack::table::lookup $table cgs_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
-            lappend drain_times [expr {$rearm_margin * $rsettle * $r_scale * $cd * log($vth / (0.01 * $hv))}]
+            lappend drain_times [expr {$rearm_margin * $rsettle * $r_scale * $cd * log($vth / ($::belstack::benches::drain_band * $hv))}]
         }
         set t_gate [expr {log(100.0) * $rseg * $r_scale * $depth / 4.0 * ($node + $cg)}]
         set rearm [expr {max($t_out, $t_gate + [tcl::mathfunc::max {*}$drain_times])}]
@@ -655,7 +826,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         }
         dict set bleeds_at $name [tcl::mathfunc::max {*}$bleeds]
         set last [lindex [dict get $result driver stages] end]
-        set linear [::belstack::table::lookup [dict get $tables $name pfet_01v8] id_w [list l $lmin wf [dict get $last wp] vds [dict get $budget droop] vgs [dict get $corner vdd]]]
+        set linear [::belstack::table::lookup [dict get $tables $name pfet_01v8] id_w [list l [dict get $result driver l] wf [dict get $last wp] vds [dict get $budget droop] vgs [dict get $corner vdd]]]
         set droop [expr {[dict get $pulls $name] / [dict get $falls $name] * [dict get $budget droop] / ($linear * [dict get $last wp] * [dict get $last mp])}]
         dict set predicted $name [dict create \
             fall_ps [expr {[dict get $falls $name] * 1e12}] \
@@ -667,17 +838,12 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             rearm_us [expr {$rearm * 1e6}] \
             kick_v [tcl::mathfunc::min {*}$kicks] \
             stress_fire_v [tcl::mathfunc::max {*}$peaks] \
-            droop_v $droop]
+            droop_v $droop \
+            standby_ua [expr {[dict get $standby $name] * 1e6}]]
     }
     lassign [worst max $rearms] rearm rearm_corner
-    lassign [worst min [dict map {name figures} $predicted {dict get $figures held_v}]] held held_corner
-    if {$hv - $held > [dict get $budget held]} {
-        refuse $block [list "hold_level: [format %.4g $held] V predicted at $held_corner, more than [dict get $budget held] V below hv"]
-    }
-    set hot_leak [dict get $predicted $leak_corner leakage_tc_ua]
-    if {$hot_leak * 1e-6 > [dict get $budget leakage]} {
-        refuse $block [list "leakage: [format %.3g $hot_leak] uA predicted at $leak_corner with the resistors' temperature coefficient, against [expr {[dict get $budget leakage] * 1e6}] uA"]
-    }
+    set conflicts [refusals $predicted $budget $scopes $hv]
+    if {[llength $conflicts]} { refuse $block $conflicts }
 
     # the re-arm time the benches use, and the one the datasheet and sequencer take
     set ratios {}
@@ -700,7 +866,24 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result rating $rating
     dict set result timing [dict create clock $clock long $long_fire recovery $fire_time]
     dict set result adjust $adjust
+    dict set result scopes $scopes
     return $result
+}
+
+# the longest re-arm time of SIMULATED in us and its corner, with the bench's whole re-arm window
+# standing in for a corner whose load or drains had not settled by its end
+proc ::belstack::size::rearmed {simulated rearm} {
+    set times {}
+    dict for {corner figures} $simulated {
+        if {[dict exists $figures rearm_us]} {
+            dict set times $corner [dict get $figures rearm_us]
+        } elseif {[dict exists $figures errors rearm_us]} {
+            dict set times $corner [expr {$::belstack::benches::window * $rearm * 1e6}]
+        } else {
+            error "no rearm_us simulated at $corner"
+        }
+    }
+    worst max $times
 }
 
 # the window of the hold bench where the stress at CORNER peaks
@@ -784,6 +967,18 @@ proc ::belstack::size::correct {adjust sizing simulated missed} {
     list $adjust $stuck
 }
 
+# the longest length whose value, length -> value, is within LIMIT, or none
+proc ::belstack::size::longest {values limit} {
+    set chosen ""
+    dict for {l value} $values {
+        if {![::belstack::units::number $l] || ![::belstack::units::number $value]} {
+            error "longest: '$l' -> '$value' is not a length and a value"
+        }
+        if {$value <= $limit && ($chosen eq "" || $l > $chosen)} { set chosen $l }
+    }
+    return $chosen
+}
+
 # the clamp: the longest length whose mean plus three sigma at its corner holds the stress
 # budget, from the tool's own Monte Carlo
 proc ::belstack::size::clampcheck {spec sizing lengths folder} {
@@ -793,13 +988,7 @@ proc ::belstack::size::clampcheck {spec sizing lengths folder} {
     set corner [corner $spec [dict get $clamp corner]]
     set runs [::belstack::clamp::montecarlo [dict get $sizing kit] $corner $lengths [dict get $clamp w] \
         [dict get $clamp current] $clamp_samples $clamp_seed $folder]
-    set chosen ""
-    foreach l [lsort -real -decreasing $lengths] {
-        if {[dict get $runs $l worst] <= [dict get $sizing budgets stress]} {
-            set chosen $l
-            break
-        }
-    }
+    set chosen [longest [dict map {l run} $runs {dict get $run worst}] [dict get $sizing budgets stress]]
     list $chosen $runs
 }
 
@@ -832,7 +1021,7 @@ proc ::belstack::size::size {spec folder runs} {
             set name [dict get $corner name]
             dict set simulated $name leakage_tc_ua [::belstack::confirm::leakage_tc $sizing $corner [dict get $simulated $name leakage_ua]]
         }
-        set missed [::belstack::confirm::unmet $sizing $simulated $budget [dict get $sizing binding leakage] [row $rows armed_level min]]
+        set missed [::belstack::confirm::unmet $sizing $simulated $budget [dict get $sizing scopes]]
         # the best of each missed figure over the passes
         foreach miss $missed {
             lassign $miss name corner value limit
@@ -842,8 +1031,9 @@ proc ::belstack::size::size {spec folder runs} {
             }
         }
 
-        # the re-arm time the benches use: never below the simulated one with its margin
-        set longest [lindex [worst max [dict map {name figures} $simulated {dict get $figures rearm_us}]] 0]
+        # the re-arm time the benches use: never below the simulated one with its margin; a corner
+        # whose re-arm outlasts the bench's window asks for at least that window
+        set longest [lindex [rearmed $simulated [dict get $sizing rearm simulated]] 0]
         set needed [expr {$rearm_margin * $longest * 1e-6}]
         set short [expr {$needed > [dict get $sizing rearm simulated] * (1.0 + 1e-6)}]
         if {!$short && ![llength $missed]} break
@@ -930,8 +1120,10 @@ Each worst case is taken over every corner of the specification, and the corner 
     lappend lines "Budgets" "-------" ""
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - budget" "     - value"
-    foreach {key unit scale} {stress V 1 fall ps 1e12 held V 1 leakage uA 1e6 spread V 1 discharge V 1 droop V 1} {
-        lappend lines "   * - $key" "     - [fmt [expr {[dict get $budget $key] * $scale}] 4] $unit"
+    foreach {key unit scale} {stress V 1 fall ps 1e12 held V 1 leakage uA 1e6 spread V 1 discharge V 1 armed V 1 droop V 1} {
+        set value [fmt [expr {[dict get $budget $key] * $scale}] [expr {$key eq "armed" ? 5 : 4}]]
+        set where [expr {[llength [dict get $sizing scopes $key]] < [dict size [dict get $sizing predicted]] ? " at [join [dict get $sizing scopes $key] {, }]" : ""}]
+        lappend lines "   * - $key" "     - $value $unit$where"
     }
     lappend lines ""
 
@@ -949,7 +1141,7 @@ Each worst case is taken over every corner of the specification, and the corner 
         "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions (estimated [fmt [dict get $sizing pwell area] 4] um2 each)" \
         "charge resistor Rc" "[fmt [expr {[dict get $sizing rc ohms] / 1e6}] 4] MOhm ([dict get $sizing rc width] x [dict get $sizing rc length] um), bounds [fmt [expr {[dict get $sizing rc min] / 1e6}] 3] to [fmt [expr {[dict get $sizing rc max] / 1e6}] 3] MOhm" "re-arm stress below, hold budget above" \
         "supply diode" "[dict get $sizing diode area] um2" "hv falling 1 us with one junction drop" \
-        "driver" "[llength [dict get $sizing driver stages]] inverters into [fmt [expr {[dict get $sizing driver load] * 1e15}] 4] fF" "G1 edge at [dict get $sizing binding driver]"]
+        "driver" "[llength [dict get $sizing driver stages]] inverters, l = [dict get $sizing driver l] um, into [fmt [expr {[dict get $sizing driver load] * 1e15}] 4] fF" "G1 edge and droop at [dict get $sizing binding driver], length for the least vdd standby current"]
     foreach {part size reason} $rows {
         lappend lines "   * - $part" "     - $size" "     - $reason"
     }
@@ -957,15 +1149,30 @@ Each worst case is taken over every corner of the specification, and the corner 
 
     lappend lines "Re-arm time" "-----------" ""
     set rearm [dict get $sizing rearm]
-    set longest [worst max [dict map {name figures} [dict get $sizing simulated] {dict get $figures rearm_us}]]
-    lappend lines "The equations predict a re-arm time of [fmt [expr {[dict get $rearm predicted] * 1e6}] 4] us at [dict get $rearm corner],\
-and the hold bench measured at most [fmt [lindex $longest 0] 4] us, at [lindex $longest 1].\
+    set longest [rearmed [dict get $sizing simulated] [dict get $rearm simulated]]
+    set measured [expr {[dict exists $sizing simulated [lindex $longest 1] rearm_us] ? "measured at most" : "had not settled by the end of its window of"}]
+    lappend lines "The re-arm time is the time from the release until out is within [fmt $::belstack::benches::band 3] V of its own held level\
+and every drain within [fmt [expr {100 * $::belstack::benches::drain_band}] 3] percent of hv of its own.\
+The equations predict [fmt [expr {[dict get $rearm predicted] * 1e6}] 4] us at [dict get $rearm corner],\
+and the hold bench $measured [fmt [lindex $longest 0] 4] us, at [lindex $longest 1].\
 The re-arm time is the larger of the prediction and the measured time with a margin of [fmt $::belstack::size::rearm_margin 3],\
 [fmt [expr {[dict get $rearm simulated] * 1e6}] 4] us, with the resistors as ngspice simulates them.\
 The high-resistance poly body has no temperature coefficient in the kit's\
 ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's\
 resistance to the simulated one over the temperature range, [fmt [dict get $rearm ratio] 4], giving\
 [fmt [expr {[dict get $rearm corrected] * 1e6}] 4] us. The benches sample the armed instant at the uncorrected time." ""
+
+    lappend lines "Driver length" "-------------" ""
+    lappend lines "The driver's width is sized at each length of the tables for the G1 edge and droop, and the length\
+whose standby current from vdd at its worst corner is least is kept. With the trigger low the first stage's nfet and\
+the last stage's pfet are off, and the last stage's pfet dominates." ""
+    lappend lines ".. list-table:: Predicted standby current by driver length" "   :header-rows: 1" ""
+    lappend lines "   * - length (um)" "     - last stage pfet" "     - standby (uA)" "     - at"
+    dict for {l candidate} [dict get $sizing driver candidates] {
+        lassign $candidate most at wf count
+        lappend lines "   * - $l[expr {$l == [dict get $sizing driver l] ? " (kept)" : ""}]" "     - $count x $wf um" "     - [fmt [expr {$most * 1e6}] 3]" "     - $at"
+    }
+    lappend lines ""
 
     lappend lines "Confirmation by simulation" "--------------------------" ""
     set passes [dict get $confirm passes]
@@ -981,7 +1188,6 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
     lappend lines ".. list-table::" "   :header-rows: 1" ""
     lappend lines "   * - budget" "     - limit" "     - worst simulated" "     - corner" "     - state"
     set simulated [dict get $sizing simulated]
-    set leak_corner [dict get $sizing binding leakage]
     set hv [dict get $sizing hv]
     foreach {key figure sense limit unit digits} [list \
             fall fall_ps max [expr {[dict get $budget fall] * 1e12}] ps 4 \
@@ -990,27 +1196,27 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
             stress stress_v max [dict get $budget stress] V 4 \
             spread spread_v max [dict get $budget spread] V 3 \
             discharge on_v max [dict get $budget discharge] V 3 \
-            droop droop_v max [dict get $budget droop] V 3] {
-        if {$key eq "leakage"} {
-            set value [dict get $simulated $leak_corner $figure]
-            set corner $leak_corner
-        } else {
-            lassign [worst $sense [dict map {name figures} $simulated {dict get $figures $figure}]] value corner
-        }
+            droop droop_v max [dict get $budget droop] V 3 \
+            armed armed_v min [dict get $budget armed] V 5] {
+        set values {}
+        foreach corner [dict get $sizing scopes $key] { dict set values $corner [dict get $simulated $corner $figure] }
+        lassign [worst $sense $values] value corner
         set state [expr {[dict exists $unmet $key] ? "missed" : "met"}]
-        set shown [expr {$key eq "held" ? [format %.4f $value] : [fmt $value $digits]}]
+        set shown [expr {$key in {held armed} ? [format %.4f $value] : [fmt $value $digits]}]
         lappend lines "   * - $key" "     - [fmt $limit 4] $unit" "     - $shown $unit" "     - $corner" "     - $state"
     }
     lappend lines ""
 
     lappend lines ".. list-table:: Predicted and simulated figures" "   :header-rows: 1" ""
-    lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage with TC (uA)" "     - on (V)" "     - least on-state Vgs (V)" "     - re-arm (us)"
+    lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage with TC (uA)" "     - on (V)" "     - least on-state Vgs (V)" "     - re-arm (us)" "     - vdd standby (uA)"
     dict for {corner figures} [dict get $sizing predicted] {
         set run [dict get $simulated $corner]
         lappend lines "   * - $corner"
-        foreach {figure digits} {fall_ps 4 held_v 0 leakage_tc_ua 3 on_v 2 von_v 3 rearm_us 3} {
+        foreach {figure digits} {fall_ps 4 held_v 0 leakage_tc_ua 3 on_v 2 von_v 3 rearm_us 3 standby_ua 3} {
             if {$figure eq "held_v"} {
                 lappend lines "     - [format %.4f [dict get $figures $figure]] / [format %.4f [dict get $run $figure]]"
+            } elseif {$figure eq "rearm_us" && ![dict exists $run rearm_us]} {
+                lappend lines "     - [fmt [dict get $figures $figure] $digits] / not settled"
             } else {
                 lappend lines "     - [fmt [dict get $figures $figure] $digits] / [fmt [dict get $run $figure] $digits]"
             }
@@ -1020,20 +1226,21 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
 
     set depth [dict get $sizing depth]
     lappend lines ".. list-table:: Simulated stress, spread and on-state bias (V)" "   :header-rows: 1" ""
-    set columns {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_fire_v spread_op_v spread_armed_v spread_window_v}
+    set columns {stress_op_v stress_rearm_v stress_fall_v stress_rise_v stress_fire_v spread_op_v spread_armed_v spread_window_v armed_v}
     for {set i 2} {$i <= $depth} {incr i} { lappend columns von${i}_v }
     set header [list "   * - corner"]
     foreach column $columns { lappend header "     - [string map {_v {} _ { }} $column]" }
     lappend lines {*}$header
     dict for {corner run} $simulated {
         lappend lines "   * - $corner"
-        foreach column $columns { lappend lines "     - [fmt [dict get $run $column] 3]" }
+        foreach column $columns { lappend lines "     - [fmt [dict get $run $column] [expr {$column eq "armed_v" ? 5 : 3}]]" }
     }
     lappend lines ""
     lappend lines "The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held state before the first fire,\
 in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge\
 (|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over\
-the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first." ""
+the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first.\
+The armed column is the lower load voltage of the two armed instants." ""
 
     lappend lines "Discharge edge" "--------------" ""
     lappend lines "The fire bench runs [fmt [expr {[dict get $sizing timing recovery] * 1e9}] 3] ns past the trigger edge, long enough for the clamps\

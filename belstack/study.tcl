@@ -34,7 +34,14 @@ proc ::belstack::study::sweep {sizing spec folder} {
         set runs [::belstack::confirm::run $swept [dict get $spec corners] [file join $folder rc$index] hold]
         dict for {corner run} $runs {
             set row [list [dict get $swept rc ohms] $corner]
-            foreach figure $figures { lappend row [dict get $run $figure] }
+            foreach figure $figures {
+                if {$figure eq "rearm_us" && ![dict exists $run rearm_us]} {
+                    if {![dict exists $run errors rearm_us]} { error "study: no rearm_us at $corner" }
+                    lappend row unsettled
+                } else {
+                    lappend row [dict get $run $figure]
+                }
+            }
             lappend rows $row
         }
     }
@@ -73,7 +80,10 @@ proc ::belstack::study::write {sizing rows path command} {
     set f [open $path.new w]
     puts $f "# Rc sweep of [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
     puts $f "# hold bench at every corner on the schematic with the pw2dn junctions, every other size as sized;"
-    puts $f "# rearm_us ends at the close of the bench's re-arm window, 1.5 times the sized re-arm time"
+    set unsettled [llength [lsearch -all -exact [lmap row $rows {lindex $row end}] unsettled]]
+    puts $f "# rearm_us is the time until out is within [format %g $::belstack::benches::band] V of its held level and every drain within\
+[format %g [expr {100 * $::belstack::benches::drain_band}]] percent of hv of its own; unsettled marks the $unsettled rows still off at the end of\
+the bench's re-arm window, [format %g $::belstack::benches::window] times the sized [format %.4g [expr {[dict get $sizing rearm simulated] * 1e6}]] us"
     puts $f [format "# bounds of the equations: %.4g to %.4g MOhm, sized %.4g MOhm" \
         [expr {[dict get $sizing rc min] / 1e6}] [expr {[dict get $sizing rc max] / 1e6}] [expr {[dict get $sizing rc ohms] / 1e6}]]
     foreach {what value limit} [list "re-arm stress within [dict get $budget stress] V at every corner from" $low "least swept" \
@@ -83,7 +93,7 @@ proc ::belstack::study::write {sizing rows path command} {
     puts $f [join [list rc_mohm corner {*}$figures] \t]
     foreach row $rows {
         set fields [list [format %.4g [expr {[lindex $row 0] / 1e6}]] [lindex $row 1]]
-        foreach value [lrange $row 2 end] { lappend fields [format %.5g $value] }
+        foreach value [lrange $row 2 end] { lappend fields [expr {$value eq "unsettled" ? $value : [format %.5g $value]}] }
         puts $f [join $fields \t]
     }
     close $f

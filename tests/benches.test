@@ -106,23 +106,24 @@ namespace eval benchtest {
         expr {[dict exists $points $node] ? [dict get $points $node] : {}}
     }
 
-    proc subcircuit {waves} {
+    proc subcircuit {waves {extra {}}} {
         set lines [list ".subckt stack_switch hv out vdd vss fire"]
         dict for {node points} $waves {
             lappend lines "v$node $node vss pwl([join [lmap value $points {format %.10g $value}]])"
         }
+        lappend lines {*}$extra
         lappend lines ".ends stack_switch"
         join $lines \n
     }
 
     # the hold stand-in: POINTS per node over the held levels, nodes in WITHOUT left out
-    proc standin {points {without {}}} {
+    proc standin {points {without {}} {extra {}}} {
         variable levels
         set waves [dict create g1 [merge [trigger] [overlay $points g1]]]
         dict for {node level} $levels {
             dict set waves $node [wave $level [overlay $points $node]]
         }
-        subcircuit [dict remove $waves {*}$without]
+        subcircuit [dict remove $waves {*}$without] $extra
     }
 
     # the fire stand-in: g1 follows the trigger edge to vdd, every other node falls from its held
@@ -189,7 +190,7 @@ namespace eval benchtest {
         set lines [split $bench \n]
         set text [join [list [lindex $lines 0] $supplies $standin {*}[lrange $lines 1 end]] \n]
         set deck [::belstack::ngspice::deck [fresh $name] $text]
-        figures [lindex [::belstack::ngspice::run [list $deck]] 0]
+        figures [lindex [::belstack::ngspice::run [list $deck] "" [::belstack::confirm::guarded $bench]] 0]
     }
 
     proc figures {log} {
@@ -200,10 +201,10 @@ namespace eval benchtest {
         return $result
     }
 
-    proc hold {name points {without {}}} {
+    proc hold {name points {without {}} {extra {}}} {
         variable sizing
         variable card
-        simulate $name [::belstack::benches::hold $sizing $card] [standin $points $without]
+        simulate $name [::belstack::benches::hold $sizing $card] [standin $points $without $extra]
     }
 
     proc fire {name waves} {
@@ -365,16 +366,58 @@ test benches-spread-window "spread_window_v is the largest spread from the secon
     set result
 } -result {{0.060 0.000} {0.060 0.000}}
 
-# out ramps from 0 V at the second release and passes 4.95 V, 1 percent below hv, 2.5 us later.
+# out ramps from 0 V at the second release and passes 4.99 V, 10 mV below its held 5.0 V, 2.5 us later.
 # The bench takes the last sample out of band, up to one 20 ns step early, so the crossing is
 # placed late enough for that to stay under 1 percent.
-test benches-rearm "rearm_us is the time from the second release to the load back within 1 percent" -body {
+test benches-rearm "rearm_us is the time from the second release to the load back within 10 mV of its held level" -body {
     set release [benchtest::at release2]
     set figures [benchtest::hold rearm [list out [list \
-        [benchtest::at fire2] 5.0 [benchtest::at fire2 1e-9] 0 $release 0 [expr {$release + 2.5e-6 * 5.0 / 4.95}] 5.0]]]
+        [benchtest::at fire2] 5.0 [benchtest::at fire2 1e-9] 0 $release 0 [expr {$release + 2.5e-6 * 5.0 / 4.99}] 5.0]]]
     set value [dict get $figures rearm_us]
     list $value [near $value 2.5 0.01]
 } -match glob -result {* 1}
+
+# out comes back to 9.5 mV and to 10.5 mV below its held level 1 us after the second release and
+# stays there until the supply falls, 3 us after it
+test benches-rearm-band "out just inside its 10 mV band gives a re-arm time, just outside it the error line" -body {
+    set release [benchtest::at release2]
+    set result {}
+    foreach offset {0.0095 0.0105} {
+        set name rearm-band-$offset
+        set figures [benchtest::hold $name [list out [list [benchtest::at fire2] 5.0 [benchtest::at fire2 1e-9] 0 \
+            $release 0 [expr {$release + 1e-6}] [expr {5.0 - $offset}] [expr {[benchtest::at fall] - 1e-9}] [expr {5.0 - $offset}]]]]
+        lappend result [dict exists $figures rearm_us] [regexp -line {^error: rearm_us: out or a drain is still off} [benchtest::log $name]] \
+            [dict exists $figures held_v]
+    }
+    set result
+} -result {1 0 1 0 1 1}
+
+# d3 sits 0.99 and 1.01 percent of hv above its held level from 1 us after the second release to the supply's fall
+test benches-rearm-drain "a drain just inside 1 percent of hv of its held level gives a re-arm time, just outside it the error line" -body {
+    set release [benchtest::at release2]
+    set result {}
+    foreach share {0.0099 0.0101} {
+        set name rearm-drain-$share
+        set level [expr {3.75 + 5.0 * $share}]
+        set figures [benchtest::hold $name [list d3 [list [benchtest::at fire2] 3.75 [benchtest::at fire2 1e-9] 0 \
+            $release 0 [expr {$release + 1e-6}] $level [expr {[benchtest::at fall] - 1e-9}] $level]]]
+        lappend result [dict exists $figures rearm_us] [regexp -line {^error: rearm_us: out or a drain is still off} [benchtest::log $name]]
+    }
+    set result
+} -result {1 0 0 1}
+
+# the stand-in's load and drains stay at their held levels through the long on-time
+test benches-rearm-unmoved "a load that never leaves its band prints the error line for rearm_us and not 0" -body {
+    set figures [benchtest::hold rearm-unmoved {}]
+    list [dict exists $figures rearm_us] [regexp -line {^error: rearm_us: neither out nor a drain left} [benchtest::log rearm-unmoved]] \
+        [dict exists $figures armed_v]
+} -result {0 1 1}
+
+# a 1.8 MOhm resistor from vdd to vss in the stand-in draws 1.8 V / 1.8 MOhm = 1 uA
+test benches-standby "standby_ua is the current drawn from vdd at the operating point" -body {
+    set figures [benchtest::hold standby {} {} {"rstandby vdd vss 1.8meg"}]
+    near [dict get $figures standby_ua] 1.0 1e-3
+} -result 1
 
 test benches-von "von2_v to von4_v are Vgs of each upper device at the second release, von_v the least, in both orders" -body {
     set result {}
@@ -404,8 +447,9 @@ test benches-missing-figures "a stand-in without an inner node prints the error 
 } -result {d1 1 1 {} d2 1 1 {} d3 1 1 {}}
 
 test benches-hold-names "the hold bench prints its figures in order, one upper-device Vgs for each of M2 to M4" -body {
-    dict keys [benchtest::hold names {}]
-} -result {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v von2_v von3_v von4_v}
+    set release [benchtest::at release2]
+    dict keys [benchtest::hold names [list out [list [benchtest::at fire2] 5.0 [benchtest::at fire2 1e-9] 0 $release 0 [expr {$release + 1e-6}] 5.0]]]
+} -result {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v von2_v von3_v von4_v standby_ua}
 
 # the trigger crosses half of vdd at 1.025 ns, and out falls from 1.05 ns to 2.05 ns
 test benches-fire "fall_ps and delay_ps of a linear fall of 1 ns" -body {

@@ -3,7 +3,7 @@
 
 namespace eval confirmtest {
     variable deck "hold bench\n.control\n  echo \"held_v = \$&held_v\"\n  echo \"rearm_us = \$&rearm_us\"\n.endc\n"
-    variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025 droop 0.1}
+    variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025 droop 0.1 armed 4.965}
 
     # simulated figures of two corners that meet every budget, with one figure changed
     proc simulated {args} {
@@ -19,7 +19,7 @@ namespace eval confirmtest {
 
     proc unmet {figures} {
         variable budget
-        ::belstack::confirm::unmet {hv 5.0} $figures $budget ss_hot 4.95
+        ::belstack::confirm::unmet {hv 5.0} $figures $budget {leakage ss_hot}
     }
 
     # a sizing as far as the corrections read it
@@ -50,6 +50,19 @@ test confirm-parse-error "the bench's own error line voids the run" -body {
     ::belstack::confirm::parse "error: an inner node of the block is missing or off its tap at the operating point\n" {held_v}
 } -returnCodes error -match glob -result {the bench reports error: an inner node*}
 
+test confirm-parse-guarded "an error line naming a figure stands in for it, in either order of the lines" -body {
+    list [::belstack::confirm::parse "held_v = 4.9\nerror: rearm_us: still off at the end\n" {held_v rearm_us}] \
+        [::belstack::confirm::parse "error: rearm_us: still off at the end\nheld_v = 4.9\n" {held_v rearm_us}]
+} -result {{held_v 4.9 errors {rearm_us {still off at the end}}} {held_v 4.9 errors {rearm_us {still off at the end}}}}
+
+test confirm-parse-guarded-twice "an error line and a value for one figure fail" -body {
+    ::belstack::confirm::parse "rearm_us = 42\nerror: rearm_us: still off\nheld_v = 4.9\n" {held_v rearm_us}
+} -returnCodes error -result {rearm_us is printed twice}
+
+test confirm-parse-guarded-unknown "an error line naming no figure of the deck voids the run" -body {
+    ::belstack::confirm::parse "held_v = 4.9\nrearm_us = 42\nerror: fall_ps: no fall\n" {held_v rearm_us}
+} -returnCodes error -result {the bench reports error: fall_ps: no fall}
+
 test confirm-unmet-none "figures inside every budget miss nothing" -body {
     confirmtest::unmet [confirmtest::simulated]
 } -result {}
@@ -62,7 +75,7 @@ foreach {budget figure inside outside} {
     spread spread_v 0.149 0.151
     discharge on_v 0.0249 0.0251
     droop droop_v 0.0999 0.1001
-    armed armed_v 4.9501 4.9499
+    armed armed_v 4.9651 4.9649
 } {
     test confirm-unmet-$budget "the $budget budget is missed just past its limit and met just inside it" -body {
         set met [confirmtest::unmet [confirmtest::simulated ss_hot $figure $inside]]
@@ -165,7 +178,7 @@ test confirm-leakage-tc "the held current with TC moves only the divider's share
 set spec [::belstack::spec::read spec/stack_switch.spec]
 set sizing [::belstack::size::equations $spec data/gmid]
 set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $sizing binding hold] [dict get $sizing binding leakage] \
-    [dict get $sizing rearm corner] [dict get $sizing gate corner]]]
+    [dict get $sizing rearm corner] [dict get $sizing gate corner] [dict get $sizing binding discharge]]]
 set corners [lmap name $bound {::belstack::size::corner $spec $name}]
 set simulated [::belstack::confirm::run $sizing $corners [fresh confirm-runs]]
 
@@ -173,6 +186,30 @@ foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] 
         rearm_us tt rearm_us [dict get $sizing rearm corner]] {
     test confirm-predicted-$figure-$where "predicted $figure at $where against the hold and fire benches" -body {
         set ratio [expr {[dict get $sizing predicted $where $figure] / [dict get $simulated $where $figure]}]
+        expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
+    } -result within
+}
+
+# the on state's load voltage and least upper Vgs at tt and at the corner that binds the discharge
+# level; a ratio between 0.7 and 1.4 catches a factor of two, and the least Vgs, which sets the
+# on-resistance below threshold, is held within 5 percent
+foreach {figure low high} {on_v 0.7 1.4 von_v 0.95 1.05} {
+    foreach where [list tt [dict get $sizing binding discharge]] {
+        test confirm-predicted-$figure-$where "predicted $figure at $where against the hold bench" -body {
+            set ratio [expr {[dict get $sizing predicted $where $figure] / [dict get $simulated $where $figure]}]
+            expr {$ratio > $low && $ratio < $high ? "within" : "ratio $ratio"}
+        } -result within
+    }
+}
+
+# the standby current from vdd at the hot corners, where the driver's off-current dominates; at
+# the others the bench's gmin conductances outweigh the tables' picoamperes
+foreach where {ff_hot ss_hot} {
+    test confirm-predicted-standby-$where "predicted vdd standby current at $where against the hold bench" -body {
+        if {![dict exists $simulated $where]} {
+            set simulated [dict merge $simulated [::belstack::confirm::run $sizing [list [::belstack::size::corner $spec $where]] [fresh confirm-standby-$where] hold]]
+        }
+        set ratio [expr {[dict get $sizing predicted $where standby_ua] / [dict get $simulated $where standby_ua]}]
         expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
     } -result within
 }

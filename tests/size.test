@@ -22,7 +22,15 @@ test size-worst-empty "no values is refused" -body {
 
 test size-worst-garbled "a value that is not a number is refused" -body {
     ::belstack::size::worst max {tt 1.0 ss_hot 2,0}
-} -returnCodes error -match glob -result {*ss_hot has no number*}
+} -returnCodes error -match glob -result {*ss_hot has no finite number*}
+
+test size-worst-nan "a value that is not a finite number is refused in either order" -body {
+    set result {}
+    foreach values {{a NaN b 1.0} {b 1.0 a NaN} {a Inf b 1.0} {b 1.0 a -Inf}} {
+        lappend result [catch {::belstack::size::worst max $values}] [catch {::belstack::size::worst min $values}]
+    }
+    set result
+} -result {1 1 1 1 1 1 1 1}
 
 test size-worst-sense "a sense other than max or min is refused" -body {
     ::belstack::size::worst most {tt 1.0}
@@ -103,26 +111,6 @@ test size-small-load "size_small_load's Rc bounds leave room, the re-arm bound u
     expr {[dict get $rc min] < [dict get $rc ohms] && [dict get $rc ohms] < [dict get $rc max]}
 } -result 1
 
-# a spec whose limits file has one row's bound changed, in a folder of its own
-proc tightened {name row old new} {
-    set out [fresh $name]
-    set f [open signoff/stack_switch.limits.toml]
-    set limits [read $f]
-    close $f
-    set at [string first "name = \"$row\"" $limits]
-    set end [string first "\n\n" $limits $at]
-    set block [string range $limits $at $end]
-    if {$at < 0 || [string first $old $block] < 0} { error "tightened: no '$old' in the row $row" }
-    set limits [string replace $limits $at $end [string map [list $old $new] $block]]
-    set f [open [file join $out limits.toml] w]
-    puts -nonewline $f $limits
-    close $f
-    set f [open [file join $out tight.spec] w]
-    puts $f "block stack_switch\nkit sky130\nhv {5.0 V}\nload {1 pF}\nvdd {min {1.62 V} max {1.98 V}}"
-    puts $f "corners {tt ss_hot ss_cold ff_hot ff_cold sf fs}\nlimits [file join $out limits.toml]"
-    close $f
-    return $out
-}
 
 # a hold_level row of 4.999 V leaves a hold budget of half a millivolt, which no Rc above the re-arm bound meets
 test size-refused-hold "a spec whose hold budget cannot be met is refused, naming the hold budget" -body {
@@ -131,8 +119,8 @@ test size-refused-hold "a spec whose hold budget cannot be met is refused, namin
     list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]]
 } -result {1 1 0}
 
-# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first two runs miss at ss_cold
-# (0.086 V and 0.042 V at the armed instants); each correction delays the armed instant, and the third runs meet it
+# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first runs miss at ss_cold
+# (0.046 V at the armed instants); the correction delays the armed instant, and the second runs meet it
 test size-corrected "a spread budget missed in the first runs is met by a longer re-arm time in the second" -body {
     set out [tightened size-corrected vds_spread "max = 0.25" "max = 0.13"]
     lassign [belstack size [file join $out tight.spec] --out $out --report [file join $out report.rst] --runs [file join $out runs]] status
@@ -142,7 +130,7 @@ test size-corrected "a spread budget missed in the first runs is met by a longer
     list $status [dict get $confirm passes] [dict get $confirm unmet] [lindex [dict get $confirm best] 0] \
         [expr {[dict get $corrected rearm simulated] > [dict get $sizing rearm simulated] * 1.2}] \
         [expr {[tcl::mathfunc::max {*}$spreads] <= 0.03}]
-} -result {0 3 {} spread 1 1}
+} -result {0 2 {} spread 1 1}
 
 test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
     set out [fresh size-nokit]

@@ -36,7 +36,7 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 
 ### Sizing
 
-`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
 
 The gate network (`belstack/gate.tcl`) is a turn-on MIM capacitor from each upper gate to G1 and a long-channel nfet_01v8 gate capacitor (l = 2 um) from each upper gate to its source. Charge on the gate gives each upper device's kick when G1 rises and its peak Vgs once the sources have collapsed, with the gate capacitor holding channel charge only above its threshold and the stacked device's Cgd counted. An upper device is taken to conduct through the fall at 0.35 of the way from its kick to its peak, a share fitted to the fire bench. The network is designed at the corner with the least headroom of `vdd` over the gate capacitor's threshold: every upper device gets the same drive, so that the stack collapses evenly, the top gate capacitor takes the top gate's kick 75 percent of the way to its limit and fixes the peak, and each lower gate gets the least gate capacitor that holds it to that peak. The drive is the least, in steps of 10 mV, whose predicted fall meets the budget at every corner, so that the predicted peak is the least that the fall budget allows. The fire-edge stress is a target that the sizing lowers and reports, and it never refuses a spec.
 
@@ -57,9 +57,13 @@ The equations only start the design. The clamp is then run 40 times at its bindi
 
 Stress or spread in the held state has no correction. A budget that is still missed after the last pass, whose corrections pull one size both ways, or whose correction the equations refuse, is written into the report with its best figure and the budgets that conflict, and printed by `belstack size`. The report puts the predicted and simulated figures of every corner side by side and names the runs.
 
-The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
+The on state is predicted with every drain near ground and G1 at `vdd`. Each upper gate sits where the divider's current into it meets its clamp and its settling resistor, solved over the three gates together, and each device carries Rc's current and the gate currents that enter the drains above it, through its on-resistance near zero Vds. That resistance is taken from the tables' current and output conductance at their least Vds, 0.05 V, which is exact for a square-law channel and about a fifth low below threshold.
 
-`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header. Nothing else depends on these files.
+The driver is sized at every length of the tables for the G1 edge and droop, and the length whose standby current from `vdd` with the trigger low is least at its worst corner is kept, because the kit's pfet_01v8 at 0.15 um leaks about a hundred times more when hot than at 0.18 um. The sizing report lists the standby current of each length.
+
+The re-arm time is the time until `out` is within 10 mV of its own held level and every drain within 1 percent of `hv` of its own, and the armed budget is 15 mV above the armed_level row. The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. A corner whose re-arm outlasts the bench's window counts as the whole window. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
+
+`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header. Nothing else depends on these files.
 
 ### Benches
 
@@ -75,10 +79,11 @@ The hold bench starts from the operating point with the trigger low, fires for o
 | spread_window_v | the largest spread over the whole re-arm after the long on-time, printed only |
 | on_v | `out` at the end of the 50 us on-time |
 | armed_v | `out` at each armed instant, the lower |
-| rearm_us | time from the second release until `out` and every inner drain are within 1 percent of `hv` of their held levels |
+| rearm_us | time from the second release until `out` is within 10 mV of its held level and every inner drain within 1 percent of `hv` of its own |
+| standby_ua | the current from `vdd` at the operating point |
 | von_v, von2_v to von4_v | on-state Vgs of the upper devices at the end of the on-time, the least and each |
 
-Every window that opens at a release found by `meas ... when` opens 1 ns after it, because control-mode `meas` keeps seven significant digits of time and near 100 us a found release can lie 45 ps early, on the driver's overshoot of G1.
+The re-arm window after the long on-time lasts 1.5 re-arm times. Where `out` or a drain is still off its band 20 ns before the window ends, or none of them left it after the on-time, the bench prints an error line for `rearm_us` in place of the figure and the other figures as usual. Every window that opens at a release found by `meas ... when` opens 1 ns after it, because control-mode `meas` keeps seven significant digits of time and near 100 us a found release can lie 45 ps early, on the driver's overshoot of G1.
 
 The fire bench fires once from the held state at 1 ns and runs for the sizing's recovery time past that edge: three times the clamps' predicted time to bring each peak back under a tenth below the rating, and at least twenty fall times. Its time step is a tenth of the predicted fall. It prints these figures:
 
@@ -130,7 +135,7 @@ Voltages are magnitudes with source and body at 0 V. The off-current is `id_w` a
 
 Every length and finger width of the grid lies within the kit's model bins, which the tool reads from the model file. The netlist writes a device of N fingers of a width that the tables hold with both `m=N` and `mult=N`, because the kit's current follows `m` and ignores `mult`, while its mismatch divides by the square root of `mult` and ignores `m`.
 
-Inside the tool, `::belstack::table::lookup` interpolates a table at any point of its grid, in log for `id_w` and linearly for the rest, and refuses a point outside the grid with the axis named. Each ngspice run has its own folder and one thread, and as many runs go at once as there are cores (`BELSTACK_WORKERS` sets another count).
+Inside the tool, `::belstack::table::lookup` interpolates a table at any point of its grid, in log for `id_w` and linearly for the rest, and refuses a point outside the grid with the axis named. Each ngspice run has its own folder and one thread, and as many runs go at once as there are cores (`BELSTACK_WORKERS` sets another count). A run that has not ended after 1800 s is killed and fails with its deck named (`BELSTACK_RUN_LIMIT` sets another count of seconds). This is the tool's only limit in seconds, because a stalled ngspice prints nothing that a count could follow.
 
 ## Parts not built yet
 
@@ -138,7 +143,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks and refusals, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage and re-arm time against the benches at tt and at the binding corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, and the Rc sweep's bounds and the attempts' worst figures.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, and the Rc sweep's bounds and the attempts' worst figures.
 
 ## Layout of the repository
 
