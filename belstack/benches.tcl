@@ -1,21 +1,22 @@
 namespace eval ::belstack::benches {
+    # hold bench timing
     variable settle 1e-6
     variable gap 0.5e-6
     variable ramp 1e-6
-    # hv stays at zero only briefly: with every terminal near zero volts the kit's
-    # high-resistance poly model stalls ngspice's time step after a few microseconds
+    # hv rests at zero only briefly, because with every terminal near zero volts the kit's
+    # high-resistance poly model stalls the ngspice time step after a few microseconds
     variable dwell 0.5e-6
     variable edge 1e-9
     variable step 20e-9
-    # a window that starts at a found event opens this long after it, since control-mode meas
-    # keeps seven significant digits of the time found, which near 100 us can be 45 ps early
+    # a window that starts at a found event opens 1 ns after it, or 1 ps after it near 1 ns, because
+    # control-mode meas keeps seven significant digits of the time found, which near 100 us can be 45 ps early
     variable lag 1e-9
-    # collapse window offset, past the rounding of a time found near 1 ns
     variable offset 1e-12
-    # re-arm window after the long on-time, in re-arm times
+    # re-arm window in re-arm times
     variable window 1.5
-    # re-arm bands: out against its held level in volts, each drain as a share of hv
+    # out band in volts
     variable band 0.01
+    # drain band, share of hv
     variable drain_band 0.01
 }
 
@@ -33,13 +34,13 @@ proc ::belstack::benches::positive {sizing args} {
     return $value
 }
 
-# running largest (or least) of VECTOR and TERM, element by element
+# element-wise max or min
 proc ::belstack::benches::fold {vector term {sense max}} {
     set sign [expr {$sense eq "max" ? "+" : "-"}]
     return "let $vector = ($vector+$term${sign}abs($vector-($term)))/2"
 }
 
-# p-well junctions to hv: the well of device i sits on its source
+# p-well junctions to hv
 proc ::belstack::benches::junctions {sizing} {
     set well [dict get $sizing pwell]
     set lines {}
@@ -51,9 +52,8 @@ proc ::belstack::benches::junctions {sizing} {
     return $lines
 }
 
-# a bench reaches into the block by node name, and ngspice makes a new node of a name
-# that the block lacks; such a node floats to hv, so every drain must sit below its tap
-# plus half a share at the operating point, or the run prints no figure
+# a drain above its tap plus half a share at the operating point voids the run, because a node
+# name that the block lacks gives a new node in ngspice, which floats to hv
 proc ::belstack::benches::nodes {depth} {
     set lines [list "meas tran checkhv find v(hv) at=0" "let wrong = 0"]
     for {set i 1} {$i < $depth} {incr i} {
@@ -63,8 +63,7 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
-# a set flag of CHECKS voids the run: its message is printed and no figure; a set flag of GUARDS
-# voids only its own figure, whose line gives way to an error line that names it
+# guarded echo lines
 proc ::belstack::benches::report {figures {checks {}} {guards {}}} {
     set checks [list wrong "an inner node of the block is missing or off its tap at the operating point" {*}$checks]
     set lines {}
@@ -91,7 +90,7 @@ proc ::belstack::benches::report {figures {checks {}} {guards {}}} {
     return $lines
 }
 
-# title, block, supplies, trigger, load and the p-well junctions
+# deck head
 proc ::belstack::benches::head {sizing bench supply trigger card} {
     set block [dict get $sizing block]
     set lines [list "$bench bench of $block: written by belstack benches (belstack/benches.tcl); do not edit"]
@@ -102,7 +101,7 @@ proc ::belstack::benches::head {sizing bench supply trigger card} {
     return $lines
 }
 
-# Vds of every stacked device as vectors vd1..vdN, from node vectors
+# Vds of each device
 proc ::belstack::benches::drains {depth} {
     set lines {}
     for {set i 1} {$i <= $depth} {incr i} {
@@ -113,14 +112,13 @@ proc ::belstack::benches::drains {depth} {
     return $lines
 }
 
-# the terms counted on device INDEX, which is |Vds| alone below device FIRST
+# counted stress terms
 proc ::belstack::benches::counted {index first} {
     if {$index < $first} { return [list vds$index] }
     list vds$index vgs$index vgd$index
 }
 
-# counted terms as vectors vds1, vgs2, vgd2 and so on, the largest of each device's
-# as device1..deviceN, and the largest of all into the vector stress
+# stress vectors by device
 proc ::belstack::benches::stress {depth first} {
     set lines [drains $depth]
     for {set i 1} {$i <= $depth} {incr i} {
@@ -143,7 +141,7 @@ proc ::belstack::benches::stress {depth first} {
     return $lines
 }
 
-# spread: largest less least of vd1..vdN, into VECTOR
+# Vds spread
 proc ::belstack::benches::spread {depth vector} {
     set lines [list "let most = vd1" "let least = vd1"]
     for {set i 2} {$i <= $depth} {incr i} {
@@ -153,7 +151,7 @@ proc ::belstack::benches::spread {depth vector} {
     return $lines
 }
 
-# the hold bench; times in seconds from the sizing
+# hold bench
 proc ::belstack::benches::hold {sizing card} {
     variable settle
     variable gap
@@ -170,6 +168,7 @@ proc ::belstack::benches::hold {sizing card} {
     set clock [dict get $sizing timing clock]
     set long [dict get $sizing timing long]
 
+    # bench instants
     set fire1 $settle
     set release1 [expr {$fire1 + $clock}]
     set fire2 [expr {$release1 + $rearm + $gap}]
@@ -177,12 +176,13 @@ proc ::belstack::benches::hold {sizing card} {
     set fall [expr {$release2 + $window * $rearm}]
     set rise [expr {$fall + $ramp + $dwell}]
     set stop [expr {$rise + $ramp + $rearm}]
-    # the end of the final wait is sampled one step before the stop, which the run may not reach exactly
+    # the final wait is sampled one step before the stop, because the run can end a rounding error short of it
     set end [expr {$stop - $step}]
     foreach name {rearm fire1 release1 fire2 release2 fall rise stop end edge ramp step} {
         set t($name) [number [set $name]]
     }
 
+    # trigger and supply
     set pulses "0 0"
     foreach {on off} [list $fire1 $release1 $fire2 $release2] {
         append pulses " [number $on] 0 [number [expr {$on + $edge}]] {vdd} [number $off] {vdd} [number [expr {$off + $edge}]] 0"
@@ -223,8 +223,8 @@ proc ::belstack::benches::hold {sizing card} {
     lappend lines "let stress_v = stressa"
     lappend lines [fold stress_v stressb] [fold stress_v stressc]
 
-    # each supply edge is measured from one trigger edge before it, since ngspice places the
-    # time point of a breakpoint a few picoseconds early and that point belongs to the edge
+    # each supply window opens 1 ns before its edge, because ngspice places the time point of a
+    # breakpoint a few picoseconds early and that point belongs to the edge
     lappend lines "* stress by phase: operating point, re-arm, supply fall and supply rise"
     lappend lines "meas tran stressrearm max stress from=open2 to=$t(fall)"
     lappend lines "meas tran stressfall max stress from=[number [expr {$fall - $edge}]] to=$t(rise)"
@@ -284,6 +284,7 @@ proc ::belstack::benches::hold {sizing card} {
         lappend lines "let von${i}_v = drive$i-source$i"
         lappend vons von${i}_v
     }
+    # figures and guards
     lappend lines {*}[nodes $depth]
     set figures {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}
     lappend figures stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v {*}$vons standby_ua
@@ -297,12 +298,13 @@ proc ::belstack::benches::hold {sizing card} {
     return [join $lines \n]\n
 }
 
-# the fire bench: one discharge from the held operating point, run until every gate has recovered
+# fire bench
 proc ::belstack::benches::fire {sizing card} {
     variable offset
     set depth [dict get $sizing depth]
     set rating [number [positive $sizing rating]]
     set recovery [positive $sizing timing recovery]
+    # longest predicted fall
     set falls {}
     dict for {corner figures} [dict get $sizing predicted] {
         lappend falls [dict get $figures fall_ps]
@@ -310,7 +312,7 @@ proc ::belstack::benches::fire {sizing card} {
     set fall [expr {1e-12 * [tcl::mathfunc::max {*}$falls]}]
     set start 1e-9
     set stop [number [expr {$start + $recovery}]]
-    # a tenth of the fall keeps a run over the whole recovery to seconds
+    # step and window
     set step [number [expr {$fall / 10}]]
     set window "from=[number $start] to=$stop"
 
@@ -355,13 +357,14 @@ proc ::belstack::benches::fire {sizing card} {
     lappend lines "* every counted term back under the rating at the stop"
     lappend lines "let unrecovered = stress\[length(stress)-1\] gt rating"
 
-    # a g1 that has not finished its edge, or sags, while out falls from 90 to 10 percent starves M1 alike
+    # an unfinished g1 edge counts as droop, because it starves M1 just as a sag does
     lappend lines "* least g1 while out falls from 90 to 10 percent of hv"
     lappend lines "let collapse = falling90+[number $offset]"
     lappend lines "meas tran least min v(xdut.g1) from=collapse to=falling10"
     lappend lines "let g1_least_v = least"
     lappend figures g1_least_v
 
+    # figures and recovery check
     lappend lines {*}[nodes $depth]
     lappend lines {*}[report $figures {unrecovered "a gate has not recovered by the end of the run"}]
     lappend lines ".endc"
@@ -369,7 +372,7 @@ proc ::belstack::benches::fire {sizing card} {
     return [join $lines \n]\n
 }
 
-# the p-well junction's model card, the kit's pw2dn without its series resistance
+# pw2dn card without series resistance
 proc ::belstack::benches::card {kit} {
     ::belstack::passives::card $kit sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction
 }

@@ -1,11 +1,12 @@
 namespace eval ::belstack::confirm {
+    # default benches
     variable benches {hold fire}
-    # as signoff starts ngspice, so that the tool's runs and the sign-off read decks alike
+    # ngspice starts as in the sign-off, so that the tool's runs and the sign-off read decks alike
     variable init {{set norefvalue} {set numdgt=10} {set ngbehavior=hsa}}
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
 }
 
-# a bench of the sizing at one corner: title, corner, block, then the bench
+# deck at one corner
 proc ::belstack::confirm::deck {sizing bench corner card {seed 0}} {
     set text [::belstack::benches::$bench $sizing $card]
     set title [string range $text 0 [string first \n $text]]
@@ -15,7 +16,7 @@ proc ::belstack::confirm::deck {sizing bench corner card {seed 0}} {
     return "$title$header[::belstack::netlist::text $sizing]$body"
 }
 
-# the figures that a deck prints, as named in its echo lines
+# figure names from echo lines
 proc ::belstack::confirm::names {text} {
     set names {}
     foreach {match name} [regexp -all -line -inline {^\s*echo "(\w+) = \$&\w+"$} $text] {
@@ -25,7 +26,7 @@ proc ::belstack::confirm::names {text} {
     return $names
 }
 
-# the error lines that a deck prints in place of one of its figures
+# guarded error lines
 proc ::belstack::confirm::guarded {text} {
     set names [names $text]
     set lines {}
@@ -35,8 +36,7 @@ proc ::belstack::confirm::guarded {text} {
     return $lines
 }
 
-# each named figure, once, from a run's log; an error line naming a figure stands in for that
-# figure and is kept under errors, any other error line voids the run
+# figures from a log
 proc ::belstack::confirm::parse {log names} {
     variable number
     set figures {}
@@ -61,7 +61,7 @@ proc ::belstack::confirm::parse {log names} {
     return $figures
 }
 
-# runs, each {FOLDER BENCH CORNER SEED} with a seed of 0 for none, at once; their figures in order
+# bench runs at once
 proc ::belstack::confirm::launch {sizing jobs folder} {
     variable init
     set card [::belstack::benches::card [dict get $sizing kit]]
@@ -83,8 +83,7 @@ proc ::belstack::confirm::launch {sizing jobs folder} {
     return $results
 }
 
-# the hold and fire benches at each corner, every run in a folder of its own; corner -> figures,
-# the fire bench's stress as stress_fire_v and G1's droop below vdd as droop_v
+# benches at every corner
 proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     variable benches
     set chosen [expr {[llength $only] ? $only : $benches}]
@@ -112,8 +111,8 @@ proc ::belstack::confirm::run {sizing corners folder {only {}}} {
     return $results
 }
 
-# the held current with the divider's share scaled to the model file's temperature coefficient;
-# ngspice keeps the body of the high-resistance poly flat, so only its share of the current moves
+# the divider's share of the held current is scaled to the model file's temperature coefficient,
+# because ngspice keeps the body of the high-resistance poly flat
 proc ::belstack::confirm::leakage_tc {sizing corner leakage_ua} {
     set kit [dict get $sizing kit]
     set divider [dict get $sizing divider]
@@ -125,8 +124,7 @@ proc ::belstack::confirm::leakage_tc {sizing corner leakage_ua} {
     expr {$leakage_ua + $current * (1.0 / $ratio - 1.0)}
 }
 
-# budgets that the simulated figures miss, each as {budget corner value limit}; the worst of each
-# figure over its budget's corners, SCOPES, decides, so a budget is listed once
+# missed budgets at worst corners
 proc ::belstack::confirm::unmet {sizing simulated budget scopes} {
     set hv [dict get $sizing hv]
     set checks [list \
@@ -153,7 +151,7 @@ proc ::belstack::confirm::unmet {sizing simulated budget scopes} {
     return $missed
 }
 
-# one bench at one corner with the kit's mismatch, a run for each seed; seed -> figures
+# mismatch runs by seed
 proc ::belstack::confirm::samples {sizing bench corner seeds folder} {
     if {![llength $seeds]} { error "no seeds" }
     set jobs {}

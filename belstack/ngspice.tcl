@@ -3,6 +3,7 @@ namespace eval ::belstack::ngspice {
     variable status {}
 }
 
+# worker count
 proc ::belstack::ngspice::workers {} {
     global env
     if {[info exists env(BELSTACK_WORKERS)]} {
@@ -15,10 +16,11 @@ proc ::belstack::ngspice::workers {} {
     return $count
 }
 
-# the time-out of a run in whole seconds, nine digits at most so that the timer stays in range
+# run time-out in whole seconds
 proc ::belstack::ngspice::run_limit {} {
     global env
     if {[info exists env(BELSTACK_RUN_LIMIT)]} {
+        # nine digits at most keep the timer's milliseconds in range
         if {![regexp {^[1-9][0-9]{0,8}$} $env(BELSTACK_RUN_LIMIT)]} {
             error "BELSTACK_RUN_LIMIT is '$env(BELSTACK_RUN_LIMIT)', not a count of seconds"
         }
@@ -27,8 +29,7 @@ proc ::belstack::ngspice::run_limit {} {
     return 1800
 }
 
-# a deck in a run folder of its own, with a start-up file that keeps ngspice on one thread;
-# INIT adds lines to the start-up file
+# deck and start-up file
 proc ::belstack::ngspice::deck {folder text {init {}}} {
     file mkdir $folder
     set f [open [file join $folder .spiceinit] w]
@@ -42,13 +43,11 @@ proc ::belstack::ngspice::deck {folder text {init {}}} {
     return $path
 }
 
-# runs the decks, as many at once as there are workers, and returns their logs in order;
-# after each run, PROGRESS is called with the count done and the deck; lines in ALLOWED, a
-# bench's own error lines that stand in for one figure, do not void a run
+# decks over the workers
 proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
     variable running
     variable status
-    # auto_execok keeps what it found, so a changed PATH is looked at afresh
+    # the cached ngspice is dropped, because auto_execok keeps what it found and PATH may have changed
     unset -nocomplain ::auto_execs(ngspice)
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not on PATH"
@@ -59,17 +58,19 @@ proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
     set seconds [run_limit]
     set done 0
     while {[llength $queue] || $running} {
+        # fill free workers
         while {[llength $queue] && $running < $limit} {
             set queue [lassign $queue deck]
             start $deck $seconds
         }
         vwait ::belstack::ngspice::running
 
-        # no new runs after a stall
+        # empty queue after a stall
         dict for {deck state} $status {
             if {[dict get $state stalled]} { set queue {} }
         }
 
+        # progress callbacks
         if {$progress ne ""} {
             foreach deck $decks {
                 if {[dict exists $status $deck] && ![dict exists $status $deck told]} {
@@ -81,6 +82,7 @@ proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
         }
     }
 
+    # logs in deck order
     set logs {}
     foreach deck $decks {
         if {[dict get $status $deck stalled]} {
@@ -90,6 +92,7 @@ proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
         set f [open $log]
         set text [read $f]
         close $f
+        # problems of each log
         set problems [problems $text $allowed]
         if {[dict get $status $deck exit] ne ""} {
             lappend problems [dict get $status $deck exit]
@@ -102,6 +105,7 @@ proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
     return $logs
 }
 
+# one ngspice run
 proc ::belstack::ngspice::start {deck seconds} {
     variable running
     set folder [file dirname [file normalize $deck]]
@@ -120,6 +124,7 @@ proc ::belstack::ngspice::start {deck seconds} {
     incr running
 }
 
+# run finished
 proc ::belstack::ngspice::done {chan deck timer} {
     variable running
     variable status
@@ -127,6 +132,7 @@ proc ::belstack::ngspice::done {chan deck timer} {
     if {![eof $chan]} return
     after cancel $timer
     fconfigure $chan -blocking 1
+    # exit status
     set exit ""
     if {[catch {close $chan} message]} {
         set exit "exit: [string range $message 0 200]"
@@ -135,6 +141,7 @@ proc ::belstack::ngspice::done {chan deck timer} {
     incr running -1
 }
 
+# kill a stalled run
 proc ::belstack::ngspice::expire {chan deck} {
     variable running
     variable status
@@ -150,12 +157,13 @@ proc ::belstack::ngspice::expire {chan deck} {
     incr running -1
 }
 
-# lines of a log that void a run; the decks that belstack writes print neither errors nor warnings,
-# but for the kit's own diode models, whose ikr of zero ngspice reports on every instance
+# lines that void a run
 proc ::belstack::ngspice::problems {text {allowed {}}} {
     set found {}
     foreach line [split $text \n] {
         if {[string trim $line] in $allowed} continue
+        # the IKR notice passes, because ngspice prints it for every instance of the kit's diode models,
+        # whose ikr is zero
         if {[regexp {^Warning: [^ ]+: IKR too small - model effect disabled!$} [string trim $line]]} continue
         if {[regexp -nocase {error|warning|fatal|abort|timestep too small|singular|no such|unable to|could not|cannot} $line]} {
             lappend found [string trim $line]

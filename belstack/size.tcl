@@ -1,5 +1,5 @@
 namespace eval ::belstack::size {
-    # design margins on the specification's rows
+    # design margins
     variable margins {
         stress 0.25
         fall 0.5
@@ -8,7 +8,7 @@ namespace eval ::belstack::size {
         spread 0.1
         discharge 0.5
     }
-    # the row behind each budget
+    # row behind each budget
     variable sources {
         stress stress_off
         fall fall_time
@@ -18,17 +18,17 @@ namespace eval ::belstack::size {
         discharge discharge_level
         armed armed_level
     }
-    # the armed instant's room over its row, the held budget less the re-arm band
+    # the armed budget sits 15 mV over its row, the 25 mV held budget less the 10 mV re-arm band
     variable armed_margin 0.015
     variable depth_max 8
-    # G1 may sag this far below vdd while the collapse pulls charge off it
+    # G1 droop budget
     variable droop 0.1
     variable width_max 1000.0
     variable grid 0.005
     variable resistor_width 0.35
     variable ring 1.2
     variable pitch 0.46
-    # largest turn-on kick as a share of vdd, taus of tap recovery per Rc load time constant
+    # turn-on kick and tap recovery
     variable kick_share 0.8
     variable recovery 3.0
     variable settle_segments 8
@@ -38,15 +38,15 @@ namespace eval ::belstack::size {
     variable clock 100e-9
     variable long_fire 50e-6
     variable rc_room 1.25
-    # fire bench length: room on the clamp's predicted bleed, and the least count of fall times
+    # fire bench length
     variable recovery_room 3.0
     variable recovery_falls 20
-    # the rest of the leakage budget is left to the stack and the junctions
+    # divider share of leakage
     variable divider_share 0.9
-    # Rc's own capacitance to the substrate is not counted in the load node
+    # re-arm time margin
     variable rearm_margin 1.15
     variable cache {}
-    # runs of the benches, and how far each correction reaches past the figure it answers
+    # correction passes and step
     variable passes 4
     variable step 1.3
     variable fall_room 1.05
@@ -59,14 +59,14 @@ proc ::belstack::size::refuse {block conflicts} {
     return -code error -errorcode {BELSTACK SIZE} "size $block: the budgets conflict: [join $conflicts {; }]"
 }
 
-# value and corner of the largest (max) or smallest (min) of a dict corner -> value
+# worst corner pick
 proc ::belstack::size::worst {sense values} {
     if {$sense ni {max min}} { error "worst: sense must be max or min, not $sense" }
     if {[dict size $values] == 0} { error "worst: no values" }
     set best ""
     dict for {corner value} $values {
         if {![::belstack::units::number $value]} { error "worst: $corner has no finite number ($value)" }
-        # equal values go to the first name in order, so the corners' order never matters
+        # a tie goes to the first name in sort order, so that the order of the corners never matters
         if {$best eq "" || ($sense eq "max" ? $value > $best : $value < $best)
                 || ($value == $best && [string compare $corner $at] < 0)} {
             set best $value
@@ -76,7 +76,7 @@ proc ::belstack::size::worst {sense values} {
     list $best $at
 }
 
-# VALUE rounded up to a multiple of STEP, written without floating-point noise
+# round up to the grid
 proc ::belstack::size::up {value step} {
     clean [expr {$step * ceil($value / $step - 1e-9)}]
 }
@@ -85,7 +85,7 @@ proc ::belstack::size::clean {value} {
     expr {double([format %.6f $value])}
 }
 
-# a row's value in SI units from its unit, such as mV, ps or nA; a row without a unit is a ratio
+# row value in SI units
 proc ::belstack::size::si {name value unit} {
     if {![::belstack::units::number $value]} { error "size: the row $name has '$value', not a number" }
     if {$unit eq ""} { return [expr {double($value)}] }
@@ -95,8 +95,7 @@ proc ::belstack::size::si {name value unit} {
     expr {$value * [dict get $::belstack::units::prefix $prefix]}
 }
 
-# the rows of the limits file, name -> {min .. max .. corners ..} in SI units; corners is empty
-# for a row that holds at every corner
+# limits file rows
 proc ::belstack::size::rows {spec} {
     set document [::belstack::toml::read [dict get $spec limits]]
     set rows {}
@@ -126,7 +125,7 @@ proc ::belstack::size::row {rows name bound} {
     dict get $rows $name $bound
 }
 
-# budgets from the rows and the margins, and the corners at which each holds
+# budgets from rows and margins
 proc ::belstack::size::budgets {spec rows} {
     variable margins
     variable armed_margin
@@ -142,7 +141,7 @@ proc ::belstack::size::budgets {spec rows} {
         droop $::belstack::size::droop
 }
 
-# the spec's corners at which BUDGET holds, by its row's corners
+# corners of a budget
 proc ::belstack::size::scope {spec rows budget} {
     variable sources
     set all [lmap corner [dict get $spec corners] {dict get $corner name}]
@@ -151,6 +150,7 @@ proc ::belstack::size::scope {spec rows budget} {
     expr {[llength $named] ? $named : $all}
 }
 
+# device tables by corner
 proc ::belstack::size::tables {spec folder} {
     set loaded {}
     foreach corner [dict get $spec corners] {
@@ -162,7 +162,7 @@ proc ::belstack::size::tables {spec folder} {
     return $loaded
 }
 
-# resistor length for a resistance at the typical corner; R is linear in l
+# resistor length for a resistance
 proc ::belstack::size::length {kit typical resistance} {
     variable resistor_width
     variable grid
@@ -173,7 +173,7 @@ proc ::belstack::size::length {kit typical resistance} {
     expr {max($l, 1.0)}
 }
 
-# square MIM side for a capacitance, whole femtofarads, at the typical corner; the root of C is linear in the side
+# MIM side for a capacitance
 proc ::belstack::size::side {kit typical capacitance} {
     variable grid
     set target [expr {1e-15 * ceil($capacitance / 1e-15 - 1e-9)}]
@@ -187,7 +187,7 @@ proc ::belstack::size::side {kit typical capacitance} {
     return $value
 }
 
-# the kit's passives, each asked once
+# cached kit passives
 proc ::belstack::size::passive {what args} {
     variable cache
     set key [list $what {*}$args]
@@ -197,7 +197,7 @@ proc ::belstack::size::passive {what args} {
     dict get $cache $key
 }
 
-# p-well of one stacked device, an estimate until the layout writer reports the drawn one
+# estimated p-well of one device
 proc ::belstack::size::pwell {fingers wf l} {
     variable ring
     variable pitch
@@ -206,7 +206,7 @@ proc ::belstack::size::pwell {fingers wf l} {
     dict create area [expr {$x * $y}] perim [expr {2 * ($x + $y)}]
 }
 
-# charge-equivalent junction capacitance from zero to a reverse bias
+# charge-equivalent junction capacitance
 proc ::belstack::size::swing {diode area perim bias} {
     set total 0.0
     foreach {c m p scale} [list cj mj pb $area cjsw mjsw php $perim] {
@@ -232,13 +232,13 @@ proc ::belstack::size::typical {spec} {
     error "size: the spec has no typical corner"
 }
 
-# on-resistance of one device of width w, over the discharge
+# on-resistance over the discharge
 proc ::belstack::size::ron {table l wf w vds vgs} {
     expr {$vds / ([::belstack::table::lookup $table id_w [list l $l wf $wf vds $vds vgs $vgs]] * $w)}
 }
 
-# on-resistance of one device of width w near zero Vds, from the current and gds at the table's
-# least Vds; exact for a square-law channel and within a fifth below threshold
+# on-resistance near zero Vds from Id and gds at the tables' least Vds of 0.05 V, exact for a
+# square-law channel and within a fifth below threshold
 proc ::belstack::size::ron0 {table l wf w vgs} {
     set point [list l $l wf $wf vds 0.05 vgs $vgs]
     set id [::belstack::table::lookup $table id_w $point]
@@ -246,7 +246,7 @@ proc ::belstack::size::ron0 {table l wf w vgs} {
     expr {1.0 / ((2.0 * $id / 0.05 - $gds) * $w)}
 }
 
-# current of a diode-connected finger at V, linear in V below the table's least Vds
+# clamp finger current
 proc ::belstack::size::clampcurrent {table l wf v} {
     if {$v <= 0} { return 0.0 }
     if {$v < 0.05} {
@@ -255,9 +255,7 @@ proc ::belstack::size::clampcurrent {table l wf v} {
     expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $v vgs $v]] * $wf}
 }
 
-# the on state with every drain near ground and G1 at vdd: each upper gate where the divider's
-# current meets its clamp and settling resistor, then each device's current and on-resistance;
-# the load's voltage and the least upper Vgs
+# on state of the stack
 proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd} {
     variable on_sweeps
     set count [expr {$depth - 1}]
@@ -267,7 +265,7 @@ proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd}
         for {set k 0} {$k < $count} {incr k} {
             set below [expr {$k == 0 ? $vdd : [lindex $gates $k-1]}]
             set above [expr {$k == $count - 1 ? $hv : [lindex $gates $k+1]}]
-            # the tables end at 2 V, far above any clamp voltage
+            # the bisection stops at the tables' 2 V end, far above any clamp voltage
             set low 0.0
             set high [expr {min(2.0, max($below, $above))}]
             for {set i 0} {$i < 50} {incr i} {
@@ -284,7 +282,7 @@ proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd}
     }
     if {$moved >= 1e-7} { error "onstate: the gates still move by $moved V after $on_sweeps sweeps" }
 
-    # currents down the stack: Rc's into the top drain, each gate's into the drain below it
+    # currents down the stack
     set current [expr {$hv / $rc}]
     set on [expr {$current * [ron0 $table [dict get $device l] [dict get $device wf] [dict get $device w] [lindex $gates end]]}]
     for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
@@ -296,7 +294,7 @@ proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd}
     list $on [tcl::mathfunc::min {*}$gates]
 }
 
-# drain-source voltage of a diode-connected device carrying a current
+# clamp voltage at a current
 proc ::belstack::size::clampvoltage {table l wf current} {
     set low 0.0
     set high 2.0
@@ -315,8 +313,7 @@ proc ::belstack::size::clampvoltage {table l wf current} {
     expr {($low + $high) / 2}
 }
 
-# inverter stages from the first to the last, whose pfet is WP wide, tapering by the taper factor
-# to a stage near the least width, in an even count so that G1 follows the trigger
+# driver taper, even count
 proc ::belstack::size::taper {wp widths block} {
     variable taper
     variable grid
@@ -334,8 +331,7 @@ proc ::belstack::size::taper {wp widths block} {
     return $stages
 }
 
-# current from vdd with the trigger low: the nfet of the first stage is off, the pfet of the
-# second, and so on to the last stage's pfet, which holds G1 low
+# driver standby current
 proc ::belstack::size::standby {tables l stages vdd} {
     set total 0.0
     set index 0
@@ -348,9 +344,7 @@ proc ::belstack::size::standby {tables l stages vdd} {
     return $total
 }
 
-# predicted fall time at each corner: M1 at vdd and each upper device part of the way from its kick to its peak,
-# or at the share DRIVE of vdd, discharging the load, the drain junctions and the balance capacitors with
-# their p-well junctions
+# predicted fall per corner
 proc ::belstack::size::falls {spec tables gate_values network ratios length finger w junctions balance {drive ""}} {
     set kit [dict get $spec kit]
     set hv [dict get $spec hv]
@@ -381,7 +375,7 @@ proc ::belstack::size::falls {spec tables gate_values network ratios length fing
     return $falls
 }
 
-# each upper gate at CORNER as {C CM kick peak}, its turn-on capacitor at that corner
+# upper gate edges
 proc ::belstack::size::edges {spec gate_values network ratios corner} {
     set hv [dict get $spec hv]
     set depth [expr {[llength $network] + 1}]
@@ -396,8 +390,7 @@ proc ::belstack::size::edges {spec gate_values network ratios corner} {
     return $edges
 }
 
-# charge that the turn-on capacitors pull off G1 at CORNER while each gate falls from its tap and
-# kick to its peak above a collapsed source
+# charge pulled off G1
 proc ::belstack::size::collapse {spec gate_values network ratios corner} {
     set share [expr {[dict get $spec hv] / ([llength $network] + 1)}]
     set pull 0.0
@@ -410,7 +403,7 @@ proc ::belstack::size::collapse {spec gate_values network ratios corner} {
     return $pull
 }
 
-# FIGURE of each corner in CORNERS, corner -> value
+# one figure per corner
 proc ::belstack::size::over {predicted figure corners} {
     set values {}
     foreach corner $corners {
@@ -420,9 +413,7 @@ proc ::belstack::size::over {predicted figure corners} {
     return $values
 }
 
-# the budgets that the predicted figures miss, each at the worst of its own corners; the armed
-# instant comes within the re-arm band of the held level, so the least held level less the band
-# must reach the armed budget
+# predicted figures against budgets
 proc ::belstack::size::refusals {predicted budget scopes hv} {
     set band $::belstack::benches::band
     set conflicts {}
@@ -438,6 +429,7 @@ proc ::belstack::size::refusals {predicted budget scopes hv} {
     if {$on > [dict get $budget discharge]} {
         lappend conflicts "discharge_level: [format %.3g $on] V predicted at $at with [format %.3g [dict get $predicted $at von_v]] V of least gate drive, against [dict get $budget discharge] V"
     }
+    # the armed instant comes only within the re-arm band of the held level, so the band is taken off
     lassign [worst min [over $predicted held_v [dict get $scopes armed]]] held at
     if {$held - $band < [dict get $budget armed]} {
         lappend conflicts "armed_level: the held level of [format %.5g $held] V at $at, less the re-arm band of $band V, is below the armed budget of [format %.5g [dict get $budget armed]] V"
@@ -445,13 +437,13 @@ proc ::belstack::size::refusals {predicted budget scopes hv} {
     return $conflicts
 }
 
-# a correction of the sizing from the tool's own runs, or its neutral value
+# correction or neutral value
 proc ::belstack::size::adjusted {adjust key neutral} {
     if {[dict exists $adjust $key]} { return [dict get $adjust $key] }
     return $neutral
 }
 
-# sizes and predicted figures from the equations and the tables, with ADJUST's corrections
+# sizes from the equations
 proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable depth_max
     variable width_max
@@ -497,7 +489,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set share [expr {$hv / $depth}]
     dict set result depth $depth
 
-    # finger width: least off-current per um at the corner where it is worst
+    # finger width by off-current
     set axis [dict get [dict get $tables [dict get $typical name] nfet_01v8] axes]
     set lengths [dict get $axis l]
     set widths [dict get $axis wf]
@@ -528,7 +520,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         dict set pd2nw $name [passive diode $kit sky130_fd_pr__diode_pd2nw_05v5 $corner]
     }
 
-    # divider from the current budget at the leakage row's corners, with the resistors' own temperature coefficient
+    # divider from the leakage budget
     set divider_current [expr {[dict get $budget leakage] * $divider_share}]
     set rseg_actual [expr {$hv / ($depth * $divider_current)}]
     set factors {}
@@ -547,13 +539,13 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result divider [dict create length $segment_length width $resistor_width ohms $rseg]
     dict set result binding leakage $leak_corner
 
-    # MIM capacitance at each corner against the typical one
+    # MIM ratios by corner
     set mim_ratios {}
     foreach corner $corners {
         dict set mim_ratios [dict get $corner name] [expr {[passive mim $kit $corner 20.0 20.0] / [passive mim $kit $typical 20.0 20.0]}]
     }
 
-    # widths, lengths and capacitors, refined until they agree
+    # refine width, length, capacitors
     set length [lindex $lengths [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]]
     set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
     set overflow 0
@@ -561,7 +553,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set w [expr {$fingers * $finger}]
         set well [pwell $fingers $finger $length]
 
-        # balance capacitors against the p-well junctions, in the ratio of the held levels
+        # balance capacitors
         set junctions {}
         set balance {}
         for {set i 1} {$i < $depth} {incr i} {
@@ -576,7 +568,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             lappend balance $cb_side
         }
 
-        # gate network: the least drive whose fall meets the budget, designed at the corner with the
+        # the gate network takes the least drive that meets the fall, designed at the corner with the
         # least headroom of vdd over the gate capacitor's threshold
         set gate_values {}
         foreach corner $corners {
@@ -597,7 +589,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             set drive [clean [expr {min($highest, $drive + $::belstack::gate::drive_step)}]]
         }
 
-        # drawn sizes: whole femtofarads of MIM, and gate capacitors in fingers of the widest table width
+        # drawn network sizes
         set sides {}
         set channels {}
         set drawn {}
@@ -615,15 +607,16 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance]
         lassign [worst max $falls] fall fall_corner
 
-        # the width is the one that meets the fall with the upper gates driven at the largest kick, so
-        # that the gate network has room to trade drive for a lower peak
+        # the width is sized for the fall with the upper gates at the largest kick, so that the gate
+        # network keeps room to trade drive for a lower peak
         set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $kick_share]
         lassign [worst max $references] reference
         set cg [dict get $design cg]
-        # the gate capacitor holds no channel while the taps recover below its threshold
+        # the tap node leaves the gate capacitor out, since it holds no channel while the taps recover
+        # below its threshold
         set node [tcl::mathfunc::max {*}[lmap pair $network {lindex $pair 0}]]
 
-        # Rc between the re-arm stress and the hold budget
+        # Rc bounds
         set tap [expr {$rseg * $depth / 4.0 * ($node + $cg)}]
         set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
             + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
@@ -632,7 +625,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set rc_max [expr {[dict get $budget held] / $leak}]
         if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
 
-        # grow the width for the fall, lengthen the devices for the hold
+        # grow width, lengthen devices
         set changed 0
         if {$reference > $target} {
             set wanted [expr {int(ceil($fingers * $reference / $target))}]
@@ -675,7 +668,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result binding fall $fall_corner
     dict set result binding gate $gate_corner
 
-    # Rc near its lower bound, with room
+    # Rc near its lower bound
     set rc [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max)) * [adjusted $adjust rc 1.0]}]
     set rc_length [length $kit $typical $rc]
     set rc [passive resistor $kit $typical $resistor_width $rc_length]
@@ -686,7 +679,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
     dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
 
-    # clamps: the weakest single finger that holds the budget at the cold corner
+    # clamps at the cold corner
     set clamp_corners {}
     foreach corner $corners {
         if {[dict get $corner temp] == $cold} { lappend clamp_corners [dict get $corner name] }
@@ -709,7 +702,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
     dict set result clamp $clamp
 
-    # on state: each upper gate where the divider's current meets its clamp and settling resistor
+    # on state
     set ons {}
     set vons {}
     foreach corner $corners {
@@ -723,7 +716,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     lassign [worst max [dict filter $ons script {name value} {expr {$name in [dict get $scopes discharge]}}]] on on_corner
     dict set result binding discharge $on_corner
 
-    # supply diode: the fall of hv through one junction drop
+    # supply diode
     set typical_diode [dict get $pd2nw [dict get $typical name]]
     set current [expr {$out_cap * $hv / 1e-6}]
     set thermal [expr {1.380649e-23 * (273.15 + [dict get $typical temp]) / 1.602176634e-19}]
@@ -735,8 +728,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set sizes_diode [dict create area [expr {$side * $side}] perim [expr {4 * $side}]]
     dict set result diode $sizes_diode
 
-    # driver: the last stage charges G1 within a share of the fall budget, and holds it within the droop
-    # budget while the turn-on capacitors pull the gates' charge off it in the collapse; earlier stages taper
+    # driver load and collapse charge
     set g1 [tcl::mathfunc::max {*}[dict values $mim_ratios]]
     set g1 [expr {$g1 * [::tcl::mathop::+ {*}[lmap pair $network {lindex $pair 0}]]}]
     set gate1s {}
@@ -753,7 +745,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         dict set pulls $name [collapse $spec $gate_values $network $mim_ratios $name]
     }
 
-    # the driver's length is the one with the least standby current at its worst corner, since the
+    # the driver's length is the one with the least standby current at its worst corner, because the
     # kit's shortest pfet_01v8 leaks about a hundred times more than one at 0.18 um when hot
     set driver ""
     set candidates {}
@@ -786,7 +778,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result driver [dict create l [dict get $driver l] stages $stages load $g1 candidates $candidates]
     dict set result binding driver [dict get $driver corner]
 
-    # predicted figures at every corner
+    # predicted figures
     set predicted {}
     set rearms {}
     set bleeds_at {}
@@ -799,7 +791,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set held [expr {$hv - $leak_corner_value * $rc * $r_scale}]
         set diode [dict get $pd2nw $name]
         set c_out [expr {$out_cap + [dict get $diode cj] * [dict get $sizes_diode area] + [dict get $diode cjsw] * [dict get $sizes_diode perim]}]
-        # out back within the band of its held level, each drain within its share of hv of its own
+        # re-arm of out and drains
         set t_out [expr {$rearm_margin * log($held / $::belstack::benches::band) * $rc * $r_scale * $c_out}]
         set vth [::belstack::table::lookup $table vth [list l $length wf $finger vds $share vgs 0]]
         set drain_times {}
@@ -813,8 +805,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         dict set rearms $name $rearm
         set divider [expr {$hv / ($depth * $rseg * $r_scale)}]
 
-        # discharge edge: each upper gate's kick and peak, the clamp's time to bring the peak back
-        # under a tenth below the rating, and G1's droop through the last stage in its linear region
+        # discharge edge
         set kicks {}
         set peaks {}
         set bleeds {}
@@ -845,7 +836,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set conflicts [refusals $predicted $budget $scopes $hv]
     if {[llength $conflicts]} { refuse $block $conflicts }
 
-    # the re-arm time the benches use, and the one the datasheet and sequencer take
+    # simulated and corrected re-arm
     set ratios {}
     foreach corner $corners {
         foreach temp [list $cold $hot] {
@@ -859,7 +850,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set rearm [expr {1e-7 * ceil(max($rearm, [adjusted $adjust rearm 0.0]) / 1e-7)}]
     dict set result rearm [dict create simulated $rearm ratio $ratio corrected [expr {$rearm * $ratio}] corner $rearm_corner predicted $predicted_rearm]
     dict set result predicted $predicted
-    # the fire bench runs until every gate is back under the rating, with room, and for no less than a number of falls
+    # fire bench length
     set falls_ps [lmap figures [dict values $predicted] {dict get $figures fall_ps}]
     set fire_time [expr {max($recovery_falls * 1e-12 * [tcl::mathfunc::max {*}$falls_ps], $recovery_room * [tcl::mathfunc::max {*}[dict values $bleeds_at]])}]
     set fire_time [expr {10e-9 * ceil($fire_time / 10e-9)}]
@@ -870,8 +861,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     return $result
 }
 
-# the longest re-arm time of SIMULATED in us and its corner, with the bench's whole re-arm window
-# standing in for a corner whose load or drains had not settled by its end
+# a corner that had not settled by the end of the bench's re-arm window counts as the whole window
 proc ::belstack::size::rearmed {simulated rearm} {
     set times {}
     dict for {corner figures} $simulated {
@@ -886,7 +876,7 @@ proc ::belstack::size::rearmed {simulated rearm} {
     worst max $times
 }
 
-# the window of the hold bench where the stress at CORNER peaks
+# peak stress window
 proc ::belstack::size::window {figures} {
     set values {}
     foreach name {op rearm fall rise} {
@@ -896,8 +886,7 @@ proc ::belstack::size::window {figures} {
     lindex [worst max $values] 1
 }
 
-# corrections for the budgets that the runs miss: the next ADJUST and the budgets that no
-# correction reaches or whose corrections pull one size both ways
+# corrections for missed budgets
 proc ::belstack::size::correct {adjust sizing simulated missed} {
     variable fall_room
     variable step
@@ -967,7 +956,7 @@ proc ::belstack::size::correct {adjust sizing simulated missed} {
     list $adjust $stuck
 }
 
-# the longest length whose value, length -> value, is within LIMIT, or none
+# longest length within a limit
 proc ::belstack::size::longest {values limit} {
     set chosen ""
     dict for {l value} $values {
@@ -979,8 +968,7 @@ proc ::belstack::size::longest {values limit} {
     return $chosen
 }
 
-# the clamp: the longest length whose mean plus three sigma at its corner holds the stress
-# budget, from the tool's own Monte Carlo
+# clamp length by Monte Carlo
 proc ::belstack::size::clampcheck {spec sizing lengths folder} {
     variable clamp_samples
     variable clamp_seed
@@ -992,7 +980,7 @@ proc ::belstack::size::clampcheck {spec sizing lengths folder} {
     list $chosen $runs
 }
 
-# sizes from the equations, confirmed and corrected by the hold and fire benches at every corner
+# sizing with bench corrections
 proc ::belstack::size::size {spec folder runs} {
     variable passes
     variable rearm_margin
@@ -1002,7 +990,7 @@ proc ::belstack::size::size {spec folder runs} {
     set budget [dict get $sizing budgets]
     set rows [rows $spec]
 
-    # clamp length from the Monte Carlo
+    # clamp length
     set lengths [dict get [::belstack::table::load [file join $folder [::belstack::tables::name nfet_01v8 [corner $spec [dict get $sizing clamp corner]]].tsv]] axes l]
     lassign [clampcheck $spec $sizing $lengths [file join $runs clamp]] chosen montecarlo
     if {$chosen eq ""} {
@@ -1022,7 +1010,7 @@ proc ::belstack::size::size {spec folder runs} {
             dict set simulated $name leakage_tc_ua [::belstack::confirm::leakage_tc $sizing $corner [dict get $simulated $name leakage_ua]]
         }
         set missed [::belstack::confirm::unmet $sizing $simulated $budget [dict get $sizing scopes]]
-        # the best of each missed figure over the passes
+        # best missed figures
         foreach miss $missed {
             lassign $miss name corner value limit
             set upper [expr {$name ni {held armed}}]
@@ -1031,8 +1019,8 @@ proc ::belstack::size::size {spec folder runs} {
             }
         }
 
-        # the re-arm time the benches use: never below the simulated one with its margin; a corner
-        # whose re-arm outlasts the bench's window asks for at least that window
+        # the benches never use less than the simulated re-arm time with its margin, and a corner whose
+        # re-arm outlasts the bench's window asks for at least that window
         set longest [lindex [rearmed $simulated [dict get $sizing rearm simulated]] 0]
         set needed [expr {$rearm_margin * $longest * 1e-6}]
         set short [expr {$needed > [dict get $sizing rearm simulated] * (1.0 + 1e-6)}]
@@ -1062,7 +1050,7 @@ proc ::belstack::size::size {spec folder runs} {
     return $sizing
 }
 
-# the sizing into build/size/BLOCK.tcl, one key a line
+# sizing dict file
 proc ::belstack::size::write {sizing folder} {
     ::belstack::dictfile $folder [dict get $sizing block] "written by belstack size (belstack/size.tcl) from the spec and the device tables" $sizing
 }
@@ -1091,7 +1079,7 @@ proc ::belstack::size::range {first last} {
     return $values
 }
 
-# the largest counted stress of the fire bench, of device ONLY or of all, as {value device term}
+# largest fire stress term
 proc ::belstack::size::stressing {run depth {only ""}} {
     set terms {}
     for {set i 1} {$i <= $depth} {incr i} {
@@ -1104,7 +1092,7 @@ proc ::belstack::size::stressing {run depth {only ""}} {
     list $value {*}$key
 }
 
-# the sizing report, reStructuredText
+# sizing report
 proc ::belstack::size::report {sizing path} {
     set budget [dict get $sizing budgets]
     set device [dict get $sizing device]

@@ -1,12 +1,12 @@
 namespace eval ::belstack::study {
     variable figures {held_v stress_rearm_v armed_v rearm_us}
     variable spread_figures {stress_v stress_rearm_v stress_fall_v stress_rise_v spread_v spread_armed_v held_v armed_v von_v}
-    # Rc from well below the re-arm bound to well above the hold bound
+    # Rc factors on both bounds
     variable below {0.0625 0.25 0.5 0.75 1.0}
     variable above {1.0 1.5 2.0 4.0}
 }
 
-# the sizing with Rc drawn for OHMS at the typical corner
+# Rc redrawn for a resistance
 proc ::belstack::study::rc {sizing spec ohms} {
     set kit [dict get $sizing kit]
     set typical [::belstack::size::typical $spec]
@@ -16,8 +16,7 @@ proc ::belstack::study::rc {sizing spec ohms} {
     return $sizing
 }
 
-# the hold bench at every corner over Rc, both bounds of the equations included; the rows and
-# the least and greatest Rc that the runs show within the stress and hold budgets
+# hold bench over Rc
 proc ::belstack::study::sweep {sizing spec folder} {
     variable figures
     variable below
@@ -48,7 +47,7 @@ proc ::belstack::study::sweep {sizing spec folder} {
     return $rows
 }
 
-# the least Rc whose re-arm stress holds at every corner and the greatest whose held level does
+# Rc bounds from the runs
 proc ::belstack::study::bounds {rows stress held} {
     set worst {}
     if {![llength $rows]} { error "study: no rows" }
@@ -101,7 +100,7 @@ the bench's re-arm window, [format %g $::belstack::benches::window] times the si
     return $path
 }
 
-# the hold bench at one corner with the kit's mismatch, seeds 1 to SAMPLES; rows of seed and figures
+# hold bench Monte Carlo
 proc ::belstack::study::montecarlo {sizing corner samples folder} {
     variable spread_figures
     set seeds {}
@@ -147,8 +146,8 @@ written by belstack study (belstack/study.tcl) with $command; do not edit"
     return $path
 }
 
-# attempts at the fire-edge stress: each name, what it changes against the sized design, and how;
-# every attempt keeps the sized stack width and corrections, and is sized again by the equations
+# every attempt at the fire-edge stress keeps the sized stack width and corrections, and is sized
+# again by the equations
 namespace eval ::belstack::study {
     variable attempts {
         sized {} {} "the design as sized"
@@ -166,6 +165,7 @@ proc ::belstack::study::attempt {spec tables sizing gate adjust} {
     if {[dict exists $adjust balance] && [dict exists $sizing adjust balance]} {
         dict set merged balance [expr {[dict get $sizing adjust balance] * [dict get $adjust balance]}]
     }
+    # the gate settings are variables of the gate namespace, so each is set for this sizing and put back after it
     set saved {}
     dict for {name value} $gate {
         dict set saved $name [set ::belstack::gate::$name]
@@ -180,8 +180,7 @@ proc ::belstack::study::attempt {spec tables sizing gate adjust} {
     return $result
 }
 
-# the fire and hold benches at every corner for each attempt; rows of attempt, corner and the fire
-# figures, and per attempt its network and its worst hold figures
+# attempts through both benches
 proc ::belstack::study::fire {sizing spec tables folder} {
     variable attempts
     set rows {}
@@ -211,7 +210,7 @@ proc ::belstack::study::fire {sizing spec tables folder} {
     list $rows $networks
 }
 
-# the worst stress and fall of each attempt over its corners, {attempt {stress corner fall corner}}
+# worst of each attempt
 proc ::belstack::study::attempt_worst {rows} {
     if {![llength $rows]} { error "study: no rows" }
     set stresses {}

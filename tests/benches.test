@@ -11,10 +11,10 @@ namespace eval benchtest {
     variable card ".model pw2dn_junction d is=1e-18 cj=1e-16"
     variable supplies ".param vdd=1.8 vhv=5.0 cload=1e-12"
 
-    # held levels: a quarter of hv across each device and every Vgs at zero
+    # held levels
     variable levels {out 5.0 d1 1.25 d2 2.5 d3 3.75 g2 1.25 g3 2.5 g4 3.75}
 
-    # instants of the hold bench, from the sizing and the bench settings
+    # hold bench instants
     proc times {} {
         variable sizing
         namespace upvar ::belstack::benches settle settle gap gap ramp ramp dwell dwell step step
@@ -35,12 +35,12 @@ namespace eval benchtest {
         expr {[dict get [times] $name] + $offset}
     }
 
-    # a triangle from LEVEL to VALUE at TIME and back
+    # triangle peak
     proc peak {level time value {width 0.1e-6}} {
         list [expr {$time - $width}] $level $time $value [expr {$time + $width}] $level
     }
 
-    # g1 follows the trigger and crosses a tenth of vdd exactly at each release
+    # g1 crosses a tenth of vdd exactly at each release
     proc trigger {} {
         set points {0 0}
         foreach {on off} {fire1 release1 fire2 release2} {
@@ -49,12 +49,12 @@ namespace eval benchtest {
         return $points
     }
 
-    # hv as a fraction of its held value, at its corners
+    # supply corners as fractions
     proc supply {} {
         list 0 1 [at fall] 1 [at fall [at ramp]] 0 [at rise] 0 [at rise [at ramp]] 1
     }
 
-    # hv as a fraction of its held value at TIME
+    # supply fraction at a time
     proc scale {time} {
         set previous {}
         foreach {corner factor} [supply] {
@@ -68,7 +68,7 @@ namespace eval benchtest {
         return [lindex $previous 1]
     }
 
-    # a triangle HEIGHT above the held wave of NODE at TIME, which may lie on a supply ramp
+    # lift over the held wave
     proc lift {node time height {width 0.1e-6}} {
         variable levels
         set level [dict get $levels $node]
@@ -80,7 +80,7 @@ namespace eval benchtest {
         return $points
     }
 
-    # the vertices of BASE with POINTS laid over them, in time order
+    # merged vertices in time order
     proc merge {base points} {
         set vertices {}
         foreach {time value} [concat $base $points] {
@@ -93,7 +93,7 @@ namespace eval benchtest {
         return $sorted
     }
 
-    # a node held at LEVEL that follows hv down and back up, with POINTS laid over it
+    # held node wave
     proc wave {level points} {
         set base {}
         foreach {time factor} [supply] {
@@ -106,6 +106,7 @@ namespace eval benchtest {
         expr {[dict exists $points $node] ? [dict get $points $node] : {}}
     }
 
+    # stand-in subcircuit
     proc subcircuit {waves {extra {}}} {
         set lines [list ".subckt stack_switch hv out vdd vss fire"]
         dict for {node points} $waves {
@@ -116,7 +117,7 @@ namespace eval benchtest {
         join $lines \n
     }
 
-    # the hold stand-in: POINTS per node over the held levels, nodes in WITHOUT left out
+    # hold stand-in
     proc standin {points {without {}} {extra {}}} {
         variable levels
         set waves [dict create g1 [merge [trigger] [overlay $points g1]]]
@@ -126,8 +127,8 @@ namespace eval benchtest {
         subcircuit [dict remove $waves {*}$without] $extra
     }
 
-    # the fire stand-in: g1 follows the trigger edge to vdd, every other node falls from its held
-    # level to zero from 1.05 ns to 2.05 ns, and POINTS per node are laid over that
+    # the fire stand-in takes g1 to vdd at 1.05 ns, and every other node from its held level to zero
+    # between 1.05 ns and 2.05 ns
     proc collapse {{points {}}} {
         variable levels
         set waves [dict create g1 [merge {0 0 1e-9 0 1.05e-9 1.8} [overlay $points g1]]]
@@ -137,9 +138,8 @@ namespace eval benchtest {
         return $waves
     }
 
-    # node values that put HEIGHT on one term (vds, vgs or vgd) of device INDEX and half of it on
-    # the device's other two, with every other term at zero, since the source sits at zero and
-    # every node above the drain follows the drain
+    # node values that put HEIGHT on one term of device INDEX and half of it on its other two, with
+    # every other term at zero because the source sits at zero and every node above the drain follows it
     proc pose {kind index height} {
         variable sizing
         set depth [dict get $sizing depth]
@@ -158,7 +158,7 @@ namespace eval benchtest {
         return $values
     }
 
-    # POSE scaled by PROFILE, pairs of time and factor, as points per node
+    # pose over a time profile
     proc shape {pose profile} {
         set points {}
         dict for {node value} $pose {
@@ -169,11 +169,12 @@ namespace eval benchtest {
         return $points
     }
 
+    # unit triangle
     proc triangle {time {width 0.2e-9}} {
         list [expr {$time - $width}] 0 $time 1 [expr {$time + $width}] 0
     }
 
-    # points per node of every dict given, in one dict
+    # points merged per node
     proc gather {args} {
         set all {}
         foreach points $args {
@@ -184,7 +185,7 @@ namespace eval benchtest {
         return $all
     }
 
-    # the bench with the supplies and the stand-in placed after its title line
+    # bench around a stand-in
     proc simulate {name bench standin} {
         variable supplies
         set lines [split $bench \n]
@@ -193,6 +194,7 @@ namespace eval benchtest {
         figures [lindex [::belstack::ngspice::run [list $deck] "" [::belstack::confirm::guarded $bench]] 0]
     }
 
+    # figures of a log
     proc figures {log} {
         set result {}
         foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
@@ -201,6 +203,7 @@ namespace eval benchtest {
         return $result
     }
 
+    # hold and fire runs
     proc hold {name points {without {}} {extra {}}} {
         variable sizing
         variable card
@@ -217,6 +220,7 @@ namespace eval benchtest {
         format %.3f [dict get $figures $name]
     }
 
+    # log of a run
     proc log {name} {
         set f [open [file join [::tcltest::temporaryDirectory] $name deck.log]]
         set text [read $f]
@@ -250,9 +254,9 @@ test benches-stress-past "a stress just past 1.8 V is printed as it is" -body {
     list $value [expr {abs($value - 1.801) <= 1e-4}]
 } -result {1.801 1}
 
-# one gate lifted above its source in each window, by a height that climbs from window to window
-# (each lift just inside the window's start) and then falls (each lift just inside its end), so
-# a window that reaches into its neighbour or stops short reads another height
+# one gate is lifted in each window, by heights that climb with each lift just inside the window's
+# start and then fall with each lift just inside its end, so that a window reaching into its
+# neighbour or stopping short reads another height
 test benches-stress-windows "stress of each window is the lift placed in it, with stress_v the largest" -body {
     set result {}
     foreach {heights instants} [list \
@@ -268,10 +272,9 @@ test benches-stress-windows "stress of each window is the lift placed in it, wit
     set result
 } -result {{1.400 1.500 1.600 1.700 1.700} {1.700 1.600 1.500 1.400 1.700}}
 
-# Near 100 us control-mode meas rounds a found time to 100 ps. G1 overshoots to 1.86 V at
-# 100.4999 us plus 27 ps, 73 ps before the second release at 100.5 us, and falls to zero in 20 ps,
-# so it crosses a tenth of vdd 45 ps past 100.4999 us. meas keeps 100.4999 us as the release, and
-# the overshoot lies after it.
+# near 100 us control-mode meas rounds a found time to 100 ps. G1 overshoots to 1.86 V 73 ps before
+# the second release at 100.5 us and falls to zero in 20 ps, crossing a tenth of vdd 45 ps past
+# 100.4999 us, which meas keeps as the release, so the overshoot lies after it.
 test benches-stress-overshoot "an overshoot of g1 just before a release near 100 us does not count as stress" -setup {
     set saved $benchtest::sizing
     dict set benchtest::sizing timing long 96.9e-6
@@ -406,7 +409,6 @@ test benches-rearm-drain "a drain just inside 1 percent of hv of its held level 
     set result
 } -result {1 0 0 1}
 
-# the stand-in's load and drains stay at their held levels through the long on-time
 test benches-rearm-unmoved "a load that never leaves its band prints the error line for rearm_us and not 0" -body {
     set figures [benchtest::hold rearm-unmoved {}]
     list [dict exists $figures rearm_us] [regexp -line {^error: rearm_us: neither out nor a drain left} [benchtest::log rearm-unmoved]] \
@@ -591,8 +593,7 @@ test benches-fire-sizing "a sizing without a recovery time or a rating, or with 
     set result
 } -result {1 {the sizing has no timing recovery} 1 {the sizing has no rating} 1 {the sizing's rating is '1.8V', not a positive number} 1 {the sizing's timing recovery is '0', not a positive number} 1 {the sizing's timing recovery is '-20e-9', not a positive number}}
 
-# the run can end a rounding error short of its stop time, as it does with an on-time of 5 us,
-# so the end of the final wait is sampled one step before the stop
+# with an on-time of 5 us the run ends a rounding error short of its stop time
 test benches-end-instant "the spread at the end of the run counts whatever the stop time" -setup {
     set saved $benchtest::sizing
     dict set benchtest::sizing timing long 5e-6

@@ -1,16 +1,15 @@
-# budgets from the limits file, the clamp's length choice and the refusals of the predicted figures
-
 namespace eval budgettest {
     variable spec [::belstack::spec::read spec/stack_switch.spec]
     variable budget {held 0.025 leakage 0.75e-6 discharge 0.025 armed 4.965}
     variable scopes {held {tt ff_hot} leakage {tt ff_hot} discharge {tt ff_hot} armed {tt ff_hot}}
 
+    # rows of a changed spec
     proc rows {name args} {
         set out [tightened $name {*}$args]
         ::belstack::size::rows [::belstack::spec::read [file join $out tight.spec]]
     }
 
-    # predicted figures of two corners inside every budget, with one figure changed
+    # two corners within budget
     proc predicted {args} {
         set figures {
             tt {held_v 4.99998 leakage_tc_ua 0.46 on_v 0.0023 von_v 0.63}
@@ -20,13 +19,14 @@ namespace eval budgettest {
         return $figures
     }
 
+    # refusals on fixed budgets
     proc refusals {predicted {changes {}} {within {}}} {
         variable budget
         variable scopes
         ::belstack::size::refusals $predicted [dict merge $budget $changes] [dict merge $scopes $within] 5.0
     }
 
-    # the equations on a limits file changed as ARGS give; the conflicts, or none
+    # conflicts of a changed spec
     proc conflicts {name args} {
         set out [tightened $name {*}$args]
         if {[catch {::belstack::size::equations [::belstack::spec::read [file join $out tight.spec]] data/gmid} message]} {
@@ -70,7 +70,6 @@ test budgets-armed "the armed budget is 15 mV above its row, and the report list
     format %.4f [dict get $budget armed]
 } -result 4.9650
 
-# two lengths either side of the 1.55 V budget, in both orders
 test budgets-longest "the longest length within the limit is kept, in either order" -body {
     list [::belstack::size::longest {4 1.551 1 1.549} 1.55] [::belstack::size::longest {1 1.549 4 1.551} 1.55] \
         [::belstack::size::longest {4 1.549 1 1.551} 1.55] [::belstack::size::longest {1 1.551 4 1.549} 1.55] \
@@ -85,8 +84,7 @@ test budgets-refusals-none "predicted figures inside every budget refuse nothing
     budgettest::refusals [budgettest::predicted]
 } -result {}
 
-# each budget just inside and just past its limit at one corner, then past it at each corner in turn;
-# the held level is tried under a lower armed budget, which it would otherwise meet at the same level
+# the held case lowers the armed budget, whose refusal would otherwise come at the same level
 foreach {budget figure inside outside changes says} {
     held held_v 4.9751 4.9749 {armed 4.9} hold_level
     leakage leakage_tc_ua 0.7499 0.7501 {} leakage
@@ -116,9 +114,8 @@ test budgets-refusals-missing "a corner of a budget without its predicted figure
     budgettest::refusals $predicted
 } -returnCodes error -result {no on_v predicted at ff_hot}
 
-# the same through the equations, without a simulation: the discharge row at the predicted level over
-# the margin, and the armed row at the least held level less the re-arm band and the armed margin, each
-# a part in a thousand either side
+# hand calculation of the rows: discharge at the worst predicted on_v over its margin of 0.5, and armed
+# at the least predicted held level less the 10 mV re-arm band and the 15 mV armed margin
 set sizing [::belstack::size::equations $budgettest::spec data/gmid]
 set on [lindex [::belstack::size::worst max [dict map {corner figures} [dict get $sizing predicted] {dict get $figures on_v}]] 0]
 set held [lindex [::belstack::size::worst min [dict map {corner figures} [dict get $sizing predicted] {dict get $figures held_v}]] 0]

@@ -1,11 +1,8 @@
-# the tool's own bench runs: reading their logs, the budgets against the runs, the corrections,
-# and the predicted figures against the simulated ones
-
 namespace eval confirmtest {
     variable deck "hold bench\n.control\n  echo \"held_v = \$&held_v\"\n  echo \"rearm_us = \$&rearm_us\"\n.endc\n"
     variable budget {stress 1.55 fall 250e-12 held 0.025 leakage 0.75e-6 spread 0.15 discharge 0.025 droop 0.1 armed 4.965}
 
-    # simulated figures of two corners that meet every budget, with one figure changed
+    # two corners within budget
     proc simulated {args} {
         set figures {
             tt {fall_ps 140 held_v 4.9999 stress_v 1.35 spread_v 0.02 on_v 0.002 armed_v 4.994 leakage_tc_ua 0.46 droop_v 0.05
@@ -22,10 +19,11 @@ namespace eval confirmtest {
         ::belstack::confirm::unmet {hv 5.0} $figures $budget {leakage ss_hot}
     }
 
-    # a sizing as far as the corrections read it
+    # sizing for the corrections
     variable sizing {hv 5.0 device {fingers 15} rc {ohms 6.6e6 min 5.3e6} rearm {simulated 48.7e-6}}
 }
 
+# deck names and logs
 test confirm-names "the figures are named by the deck's echo lines, and a deck without one is refused" -body {
     list [::belstack::confirm::names $confirmtest::deck] [catch {::belstack::confirm::names "x\n.control\nop\n.endc\n"} message] $message
 } -result {{held_v rearm_us} 1 {the deck prints no figure}}
@@ -63,11 +61,12 @@ test confirm-parse-guarded-unknown "an error line naming no figure of the deck v
     ::belstack::confirm::parse "held_v = 4.9\nrearm_us = 42\nerror: fall_ps: no fall\n" {held_v rearm_us}
 } -returnCodes error -result {the bench reports error: fall_ps: no fall}
 
+# budgets against the runs
 test confirm-unmet-none "figures inside every budget miss nothing" -body {
     confirmtest::unmet [confirmtest::simulated]
 } -result {}
 
-# each budget just past its limit at one corner and just inside it, the worse corner named in either order
+# each budget at its limit
 foreach {budget figure inside outside} {
     fall fall_ps 249.9 250.1
     held held_v 4.9751 4.9749
@@ -101,14 +100,14 @@ test confirm-unmet-missing "a corner without a figure fails" -body {
     confirmtest::unmet $figures
 } -returnCodes error -result {no spread_v simulated at ss_hot}
 
-# 250/300/1.05 of the budget, and again on a target already tightened to 0.9
+# 250/300/1.05, then 0.9 of it
 test confirm-correct-fall "a slow fall tightens the equations' fall target by the ratio of the budget to the figure" -body {
     set first [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0]
     set second [lindex [::belstack::size::correct {fall 0.9} $confirmtest::sizing [confirmtest::simulated] {{fall ss_hot 300 250}}] 0]
     list [format %.5f [dict get $first fall]] [format %.5f [dict get $second fall]]
 } -result {0.79365 0.71429}
 
-# 0.14/0.1*1.05 of the driver's width
+# 0.14/0.1 x 1.05
 test confirm-correct-droop "a deep G1 droop widens the driver by the ratio of the figure to the budget" -body {
     set next [lindex [::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{droop ss_hot 0.14 0.1}}] 0]
     format %.3f [dict get $next driver]
@@ -156,9 +155,8 @@ test confirm-correct-unknown "an unknown budget fails" -body {
     ::belstack::size::correct {} $confirmtest::sizing [confirmtest::simulated] {{noise tt 1 0}}
 } -returnCodes error -result {correct: no budget noise}
 
-# hand calculation of the divider share of the held current at ff_hot: the body of res_xhigh_po is simulated flat and
-# the model file's coefficients move it alone (models_resistors.spice: tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
-# tnom 25; rs = 1700 at res low)
+# hand calculation of the divider share at ff_hot, with the coefficients on the flat body of res_xhigh_po
+# alone (models_resistors.spice: tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6, tnom 25, rs = 1700 at res low)
 test confirm-leakage-tc "the held current with TC moves only the divider's share, by the body's coefficient" -body {
     set spec [::belstack::spec::read spec/stack_switch.spec]
     set sizing [::belstack::size::equations $spec data/gmid]
@@ -173,8 +171,7 @@ test confirm-leakage-tc "the held current with TC moves only the divider's share
     list [near $tool $hand 0.002] [expr {$tool > 0.6}]
 } -result {1 1}
 
-# the benches of the equations' sizing at tt and at the corners that bind fall, held level, leakage and
-# re-arm; a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge
+# runs at the binding corners
 set spec [::belstack::spec::read spec/stack_switch.spec]
 set sizing [::belstack::size::equations $spec data/gmid]
 set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $sizing binding hold] [dict get $sizing binding leakage] \
@@ -182,6 +179,7 @@ set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $siz
 set corners [lmap name $bound {::belstack::size::corner $spec $name}]
 set simulated [::belstack::confirm::run $sizing $corners [fresh confirm-runs]]
 
+# a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge
 foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] leakage_ua tt leakage_ua [dict get $sizing binding leakage] \
         rearm_us tt rearm_us [dict get $sizing rearm corner]] {
     test confirm-predicted-$figure-$where "predicted $figure at $where against the hold and fire benches" -body {
@@ -190,9 +188,7 @@ foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] 
     } -result within
 }
 
-# the on state's load voltage and least upper Vgs at tt and at the corner that binds the discharge
-# level; a ratio between 0.7 and 1.4 catches a factor of two, and the least Vgs, which sets the
-# on-resistance below threshold, is held within 5 percent
+# the least Vgs sets the on-resistance below threshold, so it is held within 5 percent
 foreach {figure low high} {on_v 0.7 1.4 von_v 0.95 1.05} {
     foreach where [list tt [dict get $sizing binding discharge]] {
         test confirm-predicted-$figure-$where "predicted $figure at $where against the hold bench" -body {
@@ -202,8 +198,8 @@ foreach {figure low high} {on_v 0.7 1.4 von_v 0.95 1.05} {
     }
 }
 
-# the standby current from vdd at the hot corners, where the driver's off-current dominates; at
-# the others the bench's gmin conductances outweigh the tables' picoamperes
+# the standby current is compared at the hot corners alone, because at the others the bench's gmin
+# conductances outweigh the tables' picoamperes
 foreach where {ff_hot ss_hot} {
     test confirm-predicted-standby-$where "predicted vdd standby current at $where against the hold bench" -body {
         if {![dict exists $simulated $where]} {
@@ -214,9 +210,7 @@ foreach where {ff_hot ss_hot} {
     } -result within
 }
 
-# the peak Vgs by charge on each upper gate against the largest simulated Vgs of M2 to M4, at tt and
-# at the corner the gate network is designed at; the clamps bleed a little during the fall, so the
-# relation reads a few percent high
+# the clamps bleed a little during the fall, so the peak by charge reads a few percent high
 foreach where [list tt [dict get $sizing gate corner]] {
     test confirm-predicted-peak-$where "predicted peak Vgs of the upper devices at $where against the fire bench" -body {
         set run [dict get $simulated $where]
@@ -226,8 +220,7 @@ foreach where [list tt [dict get $sizing gate corner]] {
     } -result within
 }
 
-# G1's droop through the last stage in its linear region, with the whole collapse charge over the fall
-# time, reads high; at tt it lies within 0.7 to 1.6 of the bench
+# the droop relation puts the whole collapse charge over the fall time, so it reads high
 test confirm-predicted-droop-tt "predicted G1 droop at tt against the fire bench" -body {
     set ratio [expr {[dict get $sizing predicted tt droop_v] / [dict get $simulated tt droop_v]}]
     expr {$ratio > 0.7 && $ratio < 1.6 ? "within" : "ratio $ratio"}
@@ -239,10 +232,9 @@ test confirm-predicted-held-binding "the held level's distance below hv at its b
     expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
 } -result within
 
-# at tt the stack leaks picoamperes and the held level sits a fraction of a millivolt below hv,
-# too little to compare as a ratio, so the level itself is compared; the bench's level is 0.12 mV
-# lower than predicted because ngspice's default gmin across each junction of the top device adds
-# about 20 pA (4.99997 V with gmin at 1e-21 S, as predicted)
+# at tt the held level sits a fraction of a millivolt below hv, so the level itself is compared.
+# The bench reads 0.12 mV low because ngspice's default gmin across each junction of the top device
+# adds about 20 pA (4.99997 V with gmin at 1e-21 S, as predicted).
 test confirm-predicted-held-tt "the held level at tt against the hold bench, within a millivolt" -body {
     expr {abs([dict get $sizing predicted tt held_v] - [dict get $simulated tt held_v]) < 1e-3}
 } -result 1

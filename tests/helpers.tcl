@@ -1,9 +1,10 @@
-# shared by the test files: run the tool's entry and keep its exit status and output
+# tool run, status and output
 proc belstack {args} {
     set status [catch {exec -ignorestderr -- tclsh [file join $::root bin belstack] {*}$args 2>@1} output]
     list $status $output
 }
 
+# fresh run folder
 proc fresh {name} {
     set folder [file join [::tcltest::temporaryDirectory] $name]
     file delete -force $folder
@@ -11,11 +12,12 @@ proc fresh {name} {
     return $folder
 }
 
+# relative tolerance
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# a spec whose limits file has a bound of each row named changed, given as ROW OLD NEW ..., in a folder of its own
+# spec with changed limits
 proc tightened {name args} {
     set out [fresh $name]
     set f [open signoff/stack_switch.limits.toml]

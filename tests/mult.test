@@ -5,7 +5,7 @@ namespace eval multtest {
     # instance parameters of each group
     variable units {unit {} m {m=4} mult {m=4 mult=4}}
 
-    # every instance in series with its own 0 V source, whose current is echoed
+    # mismatch deck
     proc deck {corner seed} {
         variable groups
         variable samples
@@ -28,7 +28,7 @@ namespace eval multtest {
         return $text
     }
 
-    # drain currents of a log, group -> list in sample order; each must come exactly once
+    # drain currents from a log
     proc parse {log samples} {
         variable groups
         set found {}
@@ -66,7 +66,7 @@ namespace eval multtest {
         return $currents
     }
 
-    # current ratio of m=4 to the unit, and sigma over mean of each group against the unit's
+    # ratios against the unit
     proc ratios {statistics} {
         lassign [dict get $statistics unit] mean sigma
         set spread [expr {$sigma / $mean}]
@@ -94,6 +94,7 @@ namespace eval multtest {
         return $misses
     }
 
+    # log of two samples
     variable log {
 Circuit: * mult: sky130_fd_pr__nfet_01v8 of l 0.5 um and w 2 um as one unit, m=4 and m=4 mult=4, corner tt
 Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
@@ -121,7 +122,7 @@ test mult-parse-refused "a missing, garbled, repeated, cut or unknown current is
 } -result {{1 {mult: no current for sample 2 of mult}} {1 {mult: sample 2 of unit is '1.2e-0.5', not a number}} {1 {mult: sample 2 of unit is '', not a number}} {1 {mult: sample 1 of m is given twice}} {1 {mult: cannot read 'drain m = 4.5e-05'}} {1 {mult: the log has sample 3 of m, outside 1 to 2}} {1 {mult: the log has group many, which was not run}}}
 
 test mult-ratios "ratios against a hand calculation" -body {
-    # unit 0.1 sigma over mean; m 0.48 / 4.0 = 0.12; mult 0.2 / 4.0 = 0.05
+    # hand calculation of sigma over mean: unit 0.1, m 0.48/4.0 = 0.12, mult 0.2/4.0 = 0.05
     set ratios [multtest::ratios {unit {1.0 0.1} m {4.0 0.48} mult {4.0 0.2}}]
     lmap {key expected} {current 4.0 m 1.2 mult 0.5} { near [dict get $ratios $key] $expected 1e-12 }
 } -result {1 1 1}

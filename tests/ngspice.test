@@ -1,13 +1,13 @@
-# the run of decks: values come back, and a deck that fails or a missing ngspice fails the run
-
 namespace eval runtest {
     variable names {PATH BELSTACK_WORKERS BELSTACK_RUN_LIMIT}
     variable saved {}
 
+    # divider deck
     proc divider {folder extra} {
         ::belstack::ngspice::deck [fresh $folder] "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 3k\n$extra.control\nop\nprint v(b)\n.endc\n.end\n"
     }
 
+    # saved environment
     proc keep {} {
         variable names
         variable saved
@@ -26,8 +26,8 @@ namespace eval runtest {
         }
     }
 
-    # a stand-in ngspice first on PATH: a deck that begins with "* stall" sleeps, and any other
-    # prints a divider's log at once
+    # a stand-in ngspice first on PATH sleeps on a deck titled * stall, and prints a divider's log
+    # at once for any other
     proc stand_in {} {
         set folder [fresh stand-in-ngspice]
         set path [file join $folder ngspice]
@@ -43,11 +43,12 @@ namespace eval runtest {
         set ::env(PATH) $folder:$::env(PATH)
     }
 
+    # stalling deck
     proc stalled {folder} {
         ::belstack::ngspice::deck [fresh $folder] "* stall\n.end\n"
     }
 
-    # the pid that the stalled stand-in wrote, and whether that process is still there
+    # stalled process still there
     proc leftover {deck} {
         set f [open [file join [file dirname $deck] stalled.pid]]
         set pid [string trim [read $f]]
@@ -55,6 +56,7 @@ namespace eval runtest {
         expr {![catch {exec kill -0 $pid}]}
     }
 
+    # stalled and fine decks
     proc stall_pair {first second} {
         set decks [dict create stalled [stalled run-stalled] fine [divider run-fine ""]]
         set failed [catch {::belstack::ngspice::run [list [dict get $decks $first] [dict get $decks $second]]} message]

@@ -1,5 +1,4 @@
-# sizing: worst-corner picks, refusals, and figures against hand calculations
-
+# worst corner pick
 test size-worst-max "the largest value is picked in either order" -body {
     list [::belstack::size::worst max {tt 1.0 ss_hot 2.0}] [::belstack::size::worst max {ss_hot 2.0 tt 1.0}]
 } -result {{2.0 ss_hot} {2.0 ss_hot}}
@@ -36,8 +35,10 @@ test size-worst-sense "a sense other than max or min is refused" -body {
     ::belstack::size::worst most {tt 1.0}
 } -returnCodes error -match glob -result {*sense must be max or min*}
 
+# equations on the spec
 set sizing [::belstack::size::equations [::belstack::spec::read spec/stack_switch.spec] data/gmid]
 
+# corners and bindings
 test size-corner-order "every size and binding corner is the same with the corners listed in reverse" -body {
     set reversed [::belstack::size::equations [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
     set differ {}
@@ -59,9 +60,9 @@ test size-stack "four devices of equal length for a 5.0 V supply" -body {
     list [dict get $sizing depth] [dict get $sizing device l] [expr {[dict get $sizing rc min] < [dict get $sizing rc ohms] && [dict get $sizing rc ohms] < [dict get $sizing rc max]}]
 } -result {4 0.15 1}
 
-# hand calculation of the divider current at ff_hot: the body of res_xhigh_po is simulated flat, so the model file's
-# coefficients apply to it alone (models_resistors.spice: resbody tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
-# tnom = 25; rs = 2000 - 300 at res low, parameters_res_low.spice)
+# hand calculation of the divider current at ff_hot, with the coefficients on the flat body of
+# res_xhigh_po alone (models_resistors.spice: resbody tc1 = -1.47e-3 - 5e-7*rs, tc2 = 2.7e-6,
+# tnom = 25, rs = 2000 - 300 at res low in parameters_res_low.spice)
 test size-divider-current "predicted hot-corner divider current against a hand calculation with the body's temperature coefficient" -body {
     set spec [::belstack::spec::read spec/stack_switch.spec]
     set corner [::belstack::size::corner $spec ff_hot]
@@ -92,6 +93,7 @@ test size-rearm-corrected "the corrected re-arm time is the simulated one times 
     list [near [expr {[dict get $rearm corrected] / [dict get $rearm simulated]}] $hand 0.002] [expr {$hand > 1.1}]
 } -result {1 1}
 
+# refused specs
 foreach {case says} {
     big_load {fall_time: 250 ps needs more than 1000.0 um}
     high_hv {stress_off: 20.0 V needs 13 devices}
@@ -103,8 +105,6 @@ foreach {case says} {
     } -result {1 1 {}}
 }
 
-# a 20 fF load was refused for crossing Rc bounds while the turn-on capacitors were 552 fF; with the gate
-# network's smaller ones the taps recover faster, and its sizing met every budget at every corner
 test size-small-load "size_small_load's Rc bounds leave room, the re-arm bound under the hold bound" -body {
     set small [::belstack::size::equations [::belstack::spec::read tests/cases/size_small_load.spec] data/gmid]
     set rc [dict get $small rc]
@@ -119,8 +119,7 @@ test size-refused-hold "a spec whose hold budget cannot be met is refused, namin
     list $status [string match "*the budgets conflict*hold budget of 0.0005 V*" $output] [file exists [file join $out size]]
 } -result {1 1 0}
 
-# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V, which the first runs miss at ss_cold
-# (0.046 V at the armed instants); the correction delays the armed instant, and the second runs meet it
+# a vds_spread row of 0.13 V leaves a spread budget of 0.03 V
 test size-corrected "a spread budget missed in the first runs is met by a longer re-arm time in the second" -body {
     set out [tightened size-corrected vds_spread "max = 0.25" "max = 0.13"]
     lassign [belstack size [file join $out tight.spec] --out $out --report [file join $out report.rst] --runs [file join $out runs]] status
@@ -132,6 +131,7 @@ test size-corrected "a spread budget missed in the first runs is met by a longer
         [expr {[tcl::mathfunc::max {*}$spreads] <= 0.03}]
 } -result {0 2 {} spread 1 1}
 
+# unknown kit and missing tables
 test size-refused-nokit "a spec of an unknown kit is refused before sizing" -body {
     set out [fresh size-nokit]
     lassign [belstack size tests/cases/spec_nokit.spec --out $out --report [file join $out report.rst]] status output
@@ -144,6 +144,7 @@ test size-missing-tables "a missing table folder fails" -body {
     list $status [string match "*cannot be read*" $output]
 } -result {1 1}
 
+# sizing file
 test size-written "the sizing reads back, and the report names the binding corners" -body {
     set out [fresh size-written]
     lassign [belstack size spec/stack_switch.spec --out $out --report [file join $out report.rst]] status
@@ -166,6 +167,7 @@ test size-read-garbled "a sizing that is not a dict, or lacks a key, is refused"
         [catch {::belstack::size::read [file join $out short.tcl]} two] $two
 } -match glob -result {1 {*not a dict} 1 {*no device}}
 
+# netlist devices
 test size-netlist "the netlist has kit devices only, m with an equal mult on every transistor, and every stack node and gate capacitor" -body {
     set text [::belstack::netlist::text $sizing]
     set bad {}
