@@ -1,8 +1,8 @@
 hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
 xdut hv out vdd 0 fire stack_switch
-vhv hv 0 pwl(0 {vhv} 0.0001461 {vhv} 0.0001471 0 0.0001476 0 0.0001486 {vhv})
+vhv hv 0 pwl(0 {vhv} 0.00015385 {vhv} 0.00015485 0 0.00015535 0 0.00015635 {vhv})
 vdd vdd 0 {vdd}
-vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 3.94e-05 0 3.9401e-05 {vdd} 8.94e-05 {vdd} 8.9401e-05 0)
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 4.25e-05 0 4.2501e-05 {vdd} 9.25e-05 {vdd} 9.2501e-05 0)
 cload out 0 {cload}
 * p-well junctions, which the schematic and the extracted netlist leave out
 dpw1 0 hv pw2dn_junction area=112.894 pj=42.82
@@ -51,13 +51,15 @@ dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
 + xp = 0
 + xw = 0
 .control
-tran 1n 0.0001864 0 2e-08
+tran 1n 0.00019725 0 2e-08
 * operating point with the trigger low
 meas tran supply0 find v(hv) at=0
 meas tran out0 find v(out) at=0
 meas tran current0 find i(vhv) at=0
 let held_v = out0
 let leakage_ua = -current0*1e6
+meas tran standby0 find i(vdd) at=0
+let standby_ua = -standby0*1e6
 meas tran level1 find v(xdut.d1) at=0
 meas tran level2 find v(xdut.d2) at=0
 meas tran level3 find v(xdut.d3) at=0
@@ -66,8 +68,8 @@ meas tran supplyvdd find v(vdd) at=0
 let tenth = 0.1*supplyvdd
 meas tran release1 when v(xdut.g1)=$&tenth fall=1
 meas tran release2 when v(xdut.g1)=$&tenth fall=2
-let armed1 = release1+3.78e-05
-let armed2 = release2+3.78e-05
+let armed1 = release1+4.09e-05
+let armed2 = release2+4.09e-05
 let open1 = release1+1e-09
 let open2 = release2+1e-09
 * stress over every instant with the trigger off
@@ -104,15 +106,15 @@ let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
 meas tran stressa max stress from=0 to=1e-06
-meas tran stressb max stress from=open1 to=3.94e-05
-meas tran stressc max stress from=open2 to=0.0001864
+meas tran stressb max stress from=open1 to=4.25e-05
+meas tran stressc max stress from=open2 to=0.00019725
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
 * stress by phase: operating point, re-arm, supply fall and supply rise
-meas tran stressrearm max stress from=open2 to=0.0001461
-meas tran stressfall max stress from=0.000146099 to=0.0001476
-meas tran stressrise max stress from=0.000147599 to=0.0001864
+meas tran stressrearm max stress from=open2 to=0.00015385
+meas tran stressfall max stress from=0.000153849 to=0.00015535
+meas tran stressrise max stress from=0.000155349 to=0.00019725
 let stress_op_v = stressa
 let stress_rearm_v = stressb
 let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
@@ -131,7 +133,7 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00018638
+meas tran spreadend find spread at=0.00019723
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
@@ -144,29 +146,30 @@ let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/
 meas tran spreadwindow max spread from=open2 to=armed2
 let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
-meas tran outon find v(out) at=8.94e-05
+meas tran outon find v(out) at=9.25e-05
 let on_v = outon
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
 let armed_v = outarmed1
 let armed_v = (armed_v+outarmed2-abs(armed_v-(outarmed2)))/2
-* re-arm after the long on-time: last instant a node is out of its 1 percent
-let late = abs(v(out)-supply0) gt 0.01*supply0
+* re-arm after the long on-time: last instant out is off its held level or a drain off its own
+let late = abs(v(out)-out0) gt 0.01
 let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
-meas tran lastlate max lateness from=open2 to=0.0001461
+meas tran lastlate max lateness from=open2 to=0.00015385
+meas tran lateend find late at=0.00015383
 let rearm_us = (lastlate-release2)*1e6
-let zero = 0
-let rearm_us = (rearm_us+zero+abs(rearm_us-(zero)))/2
+let unsettled = lateend gt 0
+let unmoved = lastlate le 0
 * least on-state Vgs of the upper devices at the end of the long on-time
-meas tran drive2 find v(xdut.g2) at=8.94e-05
-meas tran source2 find v(xdut.d1) at=8.94e-05
-meas tran drive3 find v(xdut.g3) at=8.94e-05
-meas tran source3 find v(xdut.d2) at=8.94e-05
-meas tran drive4 find v(xdut.g4) at=8.94e-05
-meas tran source4 find v(xdut.d3) at=8.94e-05
+meas tran drive2 find v(xdut.g2) at=9.25e-05
+meas tran source2 find v(xdut.d1) at=9.25e-05
+meas tran drive3 find v(xdut.g3) at=9.25e-05
+meas tran source3 find v(xdut.d2) at=9.25e-05
+meas tran drive4 find v(xdut.g4) at=9.25e-05
+meas tran source4 find v(xdut.d3) at=9.25e-05
 let von_v = drive2-source2
 let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2
@@ -193,7 +196,15 @@ if wrong eq 0
   echo "spread_v = $&spread_v"
   echo "on_v = $&on_v"
   echo "armed_v = $&armed_v"
-  echo "rearm_us = $&rearm_us"
+  if unsettled > 0
+    echo "error: rearm_us: out or a drain is still off its held level at the end of the re-arm window"
+  else
+    if unmoved > 0
+      echo "error: rearm_us: neither out nor a drain left its held level after the long on-time"
+    else
+      echo "rearm_us = $&rearm_us"
+    end
+  end
   echo "von_v = $&von_v"
   echo "stress_op_v = $&stress_op_v"
   echo "stress_rearm_v = $&stress_rearm_v"
@@ -205,6 +216,7 @@ if wrong eq 0
   echo "von2_v = $&von2_v"
   echo "von3_v = $&von3_v"
   echo "von4_v = $&von4_v"
+  echo "standby_ua = $&standby_ua"
 end
 .endc
 .end

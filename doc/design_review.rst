@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, and R26 to R35 from its third review, of the sized block on its schematic; the rows below give those of R26 to R35 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. No figure is quoted here, because the figures belong to those runs.
+The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, and R26 to R35 from its third review, of the sized block on its schematic; the rows below give those of R26 to R35 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. Every figure in the failing cases is a probe or an estimate of "Design review of the architecture", taken from its row of the same id, and none of them describes this design. The budgets in the other columns are those of the sizing report (Budgets), and the sizes, counts and times that describe a run are settings of that run. Any other figure names the run or the section that gives it.
 
 .. csv-table::
    :header: "id", "failing case", "fix", "covered by", "state"
@@ -13,10 +13,10 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off/schematic; stress during the fall per corner in the sizing report", "covered"
    "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "The capacitor is mis-sized as drawn after sizing, at a factor taken from a recorded sweep, and a fault that no plausible factor fails is listed as a miss.", "divider-capacitor sweep in tests/cases, faults divider_cap_stress and divider_cap_spread", "not built yet"
    "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
-   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``)", "covered"
+   "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed, the sizing report's Clamp Monte Carlo), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``), which review-r7-recorded in tests/review.test reads (mean plus 3 sigma of stress_v within stress_off and the stress budget, and the summary rows recomputed from the seeds)", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
    "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure leaves M1's gate out, as R26 gives it.", "fire bench, stress_fire/schematic", "covered"
-   "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock.", "minimum pulse width case in tests/cases", "not built yet"
+   "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock (the plan's design review, R10).", "minimum pulse width case in tests/cases", "not built yet"
    "R11", "ngspice keeps the high-resistance poly flat over temperature, so the divider current at ff_hot is under-simulated by about a quarter.", "The tool adds the temperature coefficient from the model file to the current budget and reports both figures.", "tests/passives.test (ratio against a hand calculation) and tests/size.test", "covered"
    "R12", "If the tables depended on the tool's code in the Makefile, every fault copy would rebuild them at up to 10 minutes each.", "No build target depends on ``make tables`` or ``make mismatch``, and CI rebuilds them once against the committed data.", "the Makefile (no target depends on the tables) and CI time on two cores", "covered"
    "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection and the supply diode's cathode, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout.", "signoff's faults check on the layout", "not built yet"
@@ -25,19 +25,20 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report (junction area against the layout not built yet)", "covered"
    "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread/schematic and spread_corners/schematic; spread at the armed instants per corner in the sizing report", "covered"
    "R18", "Read as levels, an ``arm`` held high through an abort recharges the load, and a ``fire`` raised during re-arm fires as soon as ``armed`` rises.", "Both inputs are requests on a rising edge and must go low before they count again.", "Icarus testbench of the sequencer, pending as belstack:sequencer:edge_requests", "not built yet"
-   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``)", "covered"
+   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``), which review-r19-recorded in tests/review.test reads (the sized Rc inside the swept bounds and those of the equations, and the sweep's Rc, bounds and budgets those of the sizing report)", "covered"
    "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage/schematic and hold_level/schematic; predicted against simulated leakage in the sizing report and tests/confirm.test", "covered"
    "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time/schematic", "covered"
    "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic, and the run on the extracted block is not built yet", "not built yet"
-   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of about eight divider segments, checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
+   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of eight divider segments (the sizing report, Sizes), checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
    "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off/schematic", "covered"
    "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
    "R26", "stress_fire counted Vgd of M1, which is the core supply once the stack has collapsed, so the row could not pass at the fast corners.", "The fire bench's ``stress_v`` counts Vds of M1 to M4 and Vgs and Vgd of M2 to M4, as the locked row now words it.", "fire bench, stress_fire/schematic; tests/benches.test (an M1 Vgd above every other term is not counted, its Vds is)", "covered"
    "R27", "Each turn-on capacitor keeps its tap's charge on the gate when the sources collapse, so the upper Vgs peaks near three times the kick and stays above 1.8 V for tens of nanoseconds.", "A long-channel nfet_01v8 gate capacitor from each upper gate to its source, and turn-on capacitors sized with it by charge on the gate (the relation of R33); the fire bench runs until every gate is back under the rating and prints each device's terms and time above it.", "the sizing's fire runs at every corner, the predicted against simulated peak Vgs and the stress of each device in the sizing report, tests/gate.test and tests/confirm.test; stress_fire/schematic stays pending with its best figure", "open"
-   "R28", "Under a gate drive referenced to ground the kick pumps the inner drains, so the Vds peaks of the collapse stay near 1.8 V even with an ideal drive.", "The Vds of every device during the collapse is recorded per corner, and core changes are tried only as recorded attempts; the floating gate level shifter of the plan's step 7 is the way to the rating.", "the sizing report's stress of each device, and the attempts in tests/cases/stress_fire_attempts.tsv (``make study``)", "open"
-   "R29", "A window opened at a release found by ``meas ... when`` can start up to 45 ps early near 100 us and read the driver's on-state overshoot of G1 as off-state stress.", "Every window of the hold bench that opens at a found event opens a fixed 1 ns after it; the fire bench opens its stress window at the trigger's own edge.", "tests/benches.test: an overshoot of G1 to 1.86 V 73 ps before a release near 100 us, which the bench before this fix counted and now does not", "covered"
-   "R30", "After a release at ff_cold the inner drains swing below ground, which forward-biases the drain junction of M1.", "The least inner-node voltage after each release is to be reported and held above -0.3 V, or the injected charge shown harmless.", "not measured by the hold bench yet", "not built yet"
-   "R31", "The kit's mismatch divides by the root of ``mult`` and ignores ``m``, so a device written with ``m`` alone carries one unit's mismatch in every Monte Carlo.", "Every transistor of the netlist is written with ``mult`` equal to ``m``.", "tests/size.test checks the netlist; the comparison of one device written both ways and the Monte Carlo figures before and after are not run yet", "open"
+   "R28", "Under a gate drive referenced to ground the kick pumps the inner drains, so the Vds peaks of the collapse stay near 1.8 V even with an ideal drive.", "The Vds of every device during the collapse is recorded per corner, and core changes are tried only as recorded attempts; the floating gate level shifter of step 7 in the plan's build order is the way to the rating.", "the sizing report's stress of each device, and the attempts in tests/cases/stress_fire_attempts.tsv (``make study``)", "open"
+   "R29", "A window opened at a release found by ``meas ... when`` can start up to 45 ps early, because control-mode ``meas`` keeps seven significant digits of time, and read the driver's on-state overshoot of G1 as off-state stress.", "Every window of the hold bench that opens at a found event opens a fixed 1 ns after it; the fire bench opens its stress window at the trigger's own edge.", "tests/benches.test, benches-stress-overshoot: an overshoot of G1 to 1.86 V 73 ps before a release near 100 us, which the bench before this fix counted and now does not", "covered"
+   "R30", "After a release at ff_cold the inner drains swing below ground, which forward-biases the drain junction of M1.", "The least inner-node voltage after each release is to be reported and held above -0.3 V (the plan's design review, R30), or the injected charge shown harmless.", "not measured by the hold bench yet", "not built yet"
+   "R31", "The kit's mismatch divides by the root of ``mult`` and ignores ``m``, so a device written with ``m`` alone carries one unit's mismatch in every Monte Carlo.", "Every transistor of the netlist is written with ``mult`` equal to ``m``.", "tests/mult.test (mult-mismatch: 200 instances each at tt, seed 1, of one unit, ``m=4`` and ``m=4 mult=4``, whose current's sigma over mean was 0.084, 0.095 and 0.041 in its run, against 1/sqrt(4) for ``mult``); the hold Monte Carlo at ss_cold, seeds 1 to 40, on the sizing of commit 1a63ae6 with this netlist writer and with a copy writing ``m`` alone gave a mean plus 3 sigma of spread_v of 0.0754 V and 0.0751 V and of stress_v of 1.3695 V and 1.3693 V, since the spread is set by the single-unit clamps and gate capacitors", "covered"
+   "R32", "The re-arm time ran until ``out`` came within 1 percent of ``hv``, which is the armed_level row itself, so ``armed_v`` had no margin by construction.", "The re-arm time runs until ``out`` is within 10 mV of its own held level and every drain within 1 percent of ``hv`` of its own, and the armed budget is 15 mV above the row; a load or drain still off its band at the end of the bench's window gives an error line, not a figure.", "tests/benches.test (benches-rearm-band, benches-rearm-drain, benches-rearm-unmoved), tests/budgets.test (budgets-armed, budgets-refusals-armed, budgets-equations-armed), the armed level per corner in the sizing report; the hold bench on the extracted block is not built yet", "open"
    "R33", "A fire-edge budget of 1.8 V would refuse the proof spec, and the peak relation left out the gate capacitor's threshold and Cgd.", "The peak Vgs relation carries the gate capacitor's threshold and Cgd, and the fire-edge stress is a target that the sizing lowers within the fall budget and never refuses on.", "tests/gate.test (kick and peak against hand calculations), tests/confirm.test (predicted against simulated peak Vgs at tt and at the corner that binds it), the sizing report", "covered"
    "R34", "The turn-on capacitors pull charge off G1 while the gates fall with their sources, and a driver sized for the edge alone lets G1 sag while all of D1's charge leaves through M1.", "The driver's last stage is sized for that charge too, the fire bench prints the least V(G1) while ``out`` falls from 90 to 10 percent, and the sizing corrects the driver until G1 stays within 0.1 V of ``vdd`` at every corner.", "fire bench ``g1_least_v``, the sizing's droop budget at every corner and its correction (tests/confirm.test), predicted against simulated droop in the sizing report", "covered"
 
@@ -52,7 +53,7 @@ The Second review of "Design review of the architecture" gave four cases, filed 
    :header: "case", "finding", "answer"
    :widths: 6, 8, 86
 
-   "1", "R15", "``belstack size`` takes the re-arm time as the larger of its prediction and 1.15 times the longest that its hold runs measured, multiplies it by the largest resistance ratio over temperature from the model file for the datasheet and the sequencer, and the hold bench samples ``armed_v`` at the uncorrected time."
+   "1", "R15", "``belstack size`` takes the re-arm time as the larger of its prediction and 1.15 times the longest that its hold runs measured (the sizing report, Re-arm time), multiplies it by the largest resistance ratio over temperature from the model file for the datasheet and the sequencer, and the hold bench samples ``armed_v`` at the uncorrected time."
    "2", "R16", "The sizing places balance capacitors against the p-well junctions, and the hold bench ends with a 1 us rise of ``hv`` to 5.0 V with the trigger low and a pw2dn diode on each p-well."
    "3", "R17", "The sizing places a settling resistor from each upper gate to its source, and the hold bench takes ``spread_v`` at each armed instant and at the end of the final wait."
    "4", "R18", "Edge requests belong to the sequencer, which is not built yet, and stand on the pending list as belstack:sequencer:edge_requests."
@@ -60,10 +61,10 @@ The Second review of "Design review of the architecture" gave four cases, filed 
 Simulation hazards
 ------------------
 
-In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it. It measures 737.4 kOhm at -40, 27 and 125 C. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
+In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it and only the two heads follow temperature. In the ngspice runs of tests/passives.test a resistor of 0.35 by 100 um measures 737.4 kOhm at -40 and 27 C and 737.3 kOhm at 125 C. passives-simulated holds the values at -40 and 125 C within 0.02 percent of the model file's body at its 27 C value plus the heads at their temperature, and passives-resistor-tt holds the value at 27 C within 0.5 percent. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
 
-For areas given in um2, the diode models of the same library give the series resistance as 900e-12 or 600e-12 ohm, which is a conductance near 1e10 to 1e11 S. At a high-impedance node ngspice then rounds away every other conductance. A 4 um2 p+ to n-well diode from ``out`` to ``hv`` left ``out`` at 3.42 V instead of 5.0 V in the operating point. The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs``.
+For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
 
-ngspice places the time point of a source's breakpoint a few picoseconds before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error, and no window of the benches is shorter than a microsecond.
+ngspice places the time point of a source's breakpoint slightly before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error. Every window of the hold bench spans a microsecond or more, and benches-stress-windows in tests/benches.test reads back a lift placed in each of its stress windows. The fire bench limits its time step to a tenth of the longest predicted fall.
 
-The benches run with ngspice's default gmin of 1e-12 S, as the sign-off runs do, and that conductance across each junction of the top device adds about 20 pA to the current through Rc. At tt this sets the held level 0.12 mV below the prediction from the device tables, which were swept with gmin at 1e-21 S. With gmin at 1e-21 S the same hold run gives 4.99997 V, as predicted. At the corners that bind the hold budget the stack's own off-current is more than a hundred times larger (2.6 nA at ss_hot), so the difference is under one percent there.
+The benches run with ngspice's default gmin, as the sign-off runs do, while the device tables were swept with gmin at 1e-21 S (the header of each table in data/gmid). The default conductance across each junction of the top device adds to the current through Rc, which accounts for the hold bench holding ``out`` a fraction of a millivolt below the prediction at tt (5.0000 V predicted, 4.9999 V simulated in the sizing report). No run of the project compares the two gmin settings, and confirm-predicted-held-tt in tests/confirm.test holds the two levels within a millivolt. At ss_hot, which binds the hold budget, ``out`` sits 12.2 mV below ``hv`` in the same report, and confirm-predicted-held-binding keeps that distance within 0.7 to 1.4 times the prediction.

@@ -20,11 +20,13 @@ Budgets
    * - held
      - 0.025 V
    * - leakage
-     - 0.75 uA
+     - 0.75 uA at ff_hot
    * - spread
      - 0.15 V
    * - discharge
      - 0.025 V
+   * - armed
+     - 4.965 V
    * - droop
      - 0.1 V
 
@@ -68,13 +70,58 @@ Sizes
      - 16.0 um2
      - hv falling 1 us with one junction drop
    * - driver
-     - 4 inverters into 955.6 fF
-     - G1 edge at ss_cold
+     - 4 inverters, l = 0.25 um, into 955.6 fF
+     - G1 edge and droop at ss_cold, length for the least vdd standby current
 
 Re-arm time
 -----------
 
-The equations predict a re-arm time of 31.94 us at ss_hot, and the hold bench measured at most 32.85 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 37.8 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 44.67 us. The benches sample the armed instant at the uncorrected time.
+The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 40.3 us at ss_cold, and the hold bench measured at most 35.51 us, at ss_hot. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 40.9 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 48.33 us. The benches sample the armed instant at the uncorrected time.
+
+Driver length
+-------------
+
+The driver's width is sized at each length of the tables for the G1 edge and droop, and the length whose standby current from vdd at its worst corner is least is kept. With the trigger low the first stage's nfet and the last stage's pfet are off, and the last stage's pfet dominates.
+
+.. list-table:: Predicted standby current by driver length
+   :header-rows: 1
+
+   * - length (um)
+     - last stage pfet
+     - standby (uA)
+     - at
+   * - 0.15
+     - 66 x 6.925 um
+     - 89.3
+     - ff_hot
+   * - 0.18
+     - 77 x 6.96 um
+     - 0.752
+     - ff_hot
+   * - 0.25 (kept)
+     - 117 x 6.99 um
+     - 0.0167
+     - ff_hot
+   * - 0.35
+     - 175 x 7.0 um
+     - 0.018
+     - ff_hot
+   * - 0.5
+     - 255 x 7.0 um
+     - 0.0244
+     - ff_hot
+   * - 1
+     - 525 x 6.99 um
+     - 0.0453
+     - ff_hot
+   * - 2
+     - 1112 x 6.995 um
+     - 0.0991
+     - ff_hot
+   * - 4
+     - 2291 x 7.0 um
+     - 0.19
+     - ff_hot
 
 Confirmation by simulation
 --------------------------
@@ -91,7 +138,7 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - state
    * - fall
      - 250 ps
-     - 235.9 ps
+     - 236.5 ps
      - ss_hot
      - met
    * - held
@@ -106,23 +153,28 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - met
    * - stress
      - 1.55 V
-     - 1.358 V
+     - 1.357 V
      - ss_cold
      - met
    * - spread
      - 0.15 V
-     - 0.056 V
+     - 0.0443 V
      - ss_cold
      - met
    * - discharge
      - 0.025 V
-     - 0.00347 V
-     - ss_cold
+     - 0.00344 V
+     - ff_cold
      - met
    * - droop
      - 0.1 V
-     - 0.0783 V
+     - 0.0774 V
      - ff_cold
+     - met
+   * - armed
+     - 4.965 V
+     - 4.9842 V
+     - ss_hot
      - met
 
 .. list-table:: Predicted and simulated figures
@@ -135,55 +187,63 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - on (V)
      - least on-state Vgs (V)
      - re-arm (us)
+     - vdd standby (uA)
    * - tt
-     - 176 / 164.3
+     - 176 / 164.8
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0016 / 0.0021
-     - 0.689 / 0.626
-     - 26 / 22.8
+     - 0.0023 / 0.0021
+     - 0.629 / 0.626
+     - 35 / 30.6
+     - 1.94e-05 / 0.000273
    * - ss_hot
-     - 246.5 / 235.9
+     - 246.5 / 236.5
      - 4.9863 / 4.9878
      - 0.521 / 0.522
-     - 0.00099 / 0.0017
-     - 0.691 / 0.596
-     - 31.9 / 28.5
+     - 0.0018 / 0.0017
+     - 0.597 / 0.596
+     - 40.3 / 35.5
+     - 0.0103 / 0.0107
    * - ss_cold
-     - 179 / 181.1
+     - 179 / 181.7
      - 5.0000 / 4.9999
      - 0.336 / 0.336
-     - 0.0024 / 0.0035
-     - 0.748 / 0.677
-     - 31.1 / 32.8
+     - 0.0041 / 0.0034
+     - 0.681 / 0.678
+     - 40.3 / 35
+     - 1.19e-06 / 0.00023
    * - ff_hot
-     - 203.1 / 179.7
+     - 203.1 / 181
      - 4.9914 / 4.9918
      - 0.677 / 0.678
-     - 0.0014 / 0.0016
-     - 0.619 / 0.571
-     - 22.9 / 19.9
+     - 0.0016 / 0.0016
+     - 0.574 / 0.571
+     - 29.7 / 25.4
+     - 0.0167 / 0.0173
    * - ff_cold
-     - 114 / 108.4
+     - 114 / 109.2
      - 5.0000 / 4.9999
      - 0.462 / 0.462
-     - 0.0035 / 0.0034
-     - 0.683 / 0.645
-     - 22 / 18.9
+     - 0.0039 / 0.0034
+     - 0.65 / 0.645
+     - 29.7 / 25.4
+     - 3.99e-05 / 0.000315
    * - sf
-     - 163.9 / 155.6
+     - 163.9 / 155.9
      - 4.9999 / 4.9998
      - 0.458 / 0.459
-     - 0.0017 / 0.0022
-     - 0.647 / 0.584
-     - 26 / 22.7
+     - 0.0023 / 0.0021
+     - 0.587 / 0.584
+     - 35.1 / 30.4
+     - 3.4e-05 / 0.000288
    * - fs
-     - 189.3 / 173
+     - 189.3 / 173.9
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0016 / 0.002
-     - 0.73 / 0.668
-     - 25.9 / 23.5
+     - 0.0022 / 0.002
+     - 0.671 / 0.668
+     - 35 / 30.7
+     - 1.65e-05 / 0.000269
 
 .. list-table:: Simulated stress, spread and on-state bias (V)
    :header-rows: 1
@@ -197,6 +257,7 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - spread op
      - spread armed
      - spread window
+     - armed
      - von2
      - von3
      - von4
@@ -205,10 +266,11 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.28
      - 1.33
      - 1.25
-     - 2.19
+     - 2.17
      - 0.00275
-     - 0.0142
+     - 0.0109
      - 1.19
+     - 4.9987
      - 0.713
      - 0.626
      - 0.899
@@ -217,10 +279,11 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.26
      - 1.27
      - 1.26
-     - 2.13
+     - 2.12
      - 0.019
-     - 0.027
+     - 0.0239
      - 1.19
+     - 4.9842
      - 0.675
      - 0.596
      - 0.904
@@ -229,22 +292,24 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.3
      - 1.36
      - 1.27
-     - 2.14
+     - 2.11
      - 0.00276
-     - 0.056
+     - 0.0443
      - 1.22
+     - 4.9966
      - 0.745
-     - 0.677
+     - 0.678
      - 0.922
    * - ff_hot
      - 1.25
-     - 1.25
+     - 1.26
      - 1.27
      - 1.25
-     - 2.12
-     - 0.0144
-     - 0.0153
+     - 2.14
+     - 0.0142
+     - 0.016
      - 1.22
+     - 4.9916
      - 0.681
      - 0.571
      - 0.885
@@ -253,10 +318,11 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.3
      - 1.35
      - 1.25
-     - 2.14
+     - 2.13
      - 0.0027
-     - 0.00606
-     - 1.19
+     - 0.00448
+     - 1.2
+     - 4.9997
      - 0.739
      - 0.645
      - 0.892
@@ -265,11 +331,12 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.27
      - 1.31
      - 1.26
-     - 2.19
+     - 2.2
      - 0.0028
-     - 0.00846
+     - 0.00608
      - 1.19
-     - 0.673
+     - 4.9988
+     - 0.674
      - 0.584
      - 0.857
    * - fs
@@ -279,13 +346,14 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.27
      - 2.21
      - 0.00274
-     - 0.0208
+     - 0.0158
      - 1.19
+     - 4.9987
      - 0.752
      - 0.668
      - 0.941
 
-The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held state before the first fire, in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge (|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first.
+The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held state before the first fire, in the two re-arm windows, during the 1 us fall of hv and during its 1 us rise with the final wait, and over the discharge edge (|Vgs| of M1 left out, a stretch row). The spread is taken at the operating point, at the armed instants and the end, and over the whole re-arm window after the long on-time, where the upper devices conduct and the lower ones take the voltage first. The armed column is the lower load voltage of the two armed instants.
 
 Discharge edge
 --------------
@@ -302,47 +370,47 @@ The fire bench runs 160 ns past the trigger edge, long enough for the clamps to 
      - set by
      - G1 droop (V)
    * - tt
-     - 176 / 164.3
+     - 176 / 164.8
      - 2.05 / 2.04
-     - 2.19
+     - 2.17
      - vds of M4
-     - 0.073 / 0.059
+     - 0.059 / 0.058
    * - ss_hot
-     - 246.5 / 235.9
+     - 246.5 / 236.5
      - 2.12 / 2.09
-     - 2.13
-     - vds of M4
-     - 0.071 / 0.041
-   * - ss_cold
-     - 179 / 181.1
-     - 2.14 / 2.11
-     - 2.14
-     - vds of M4
-     - 0.1 / 0.057
-   * - ff_hot
-     - 203.1 / 179.7
-     - 1.96 / 1.95
      - 2.12
      - vds of M4
-     - 0.051 / 0.04
-   * - ff_cold
-     - 114 / 108.4
-     - 1.97 / 1.96
+     - 0.058 / 0.042
+   * - ss_cold
+     - 179 / 181.7
+     - 2.14 / 2.11
+     - 2.11
+     - vds of M4
+     - 0.083 / 0.068
+   * - ff_hot
+     - 203.1 / 181
+     - 1.96 / 1.95
      - 2.14
      - vds of M4
-     - 0.084 / 0.078
-   * - sf
-     - 163.9 / 155.6
-     - 2.04 / 2.03
-     - 2.19
+     - 0.041 / 0.049
+   * - ff_cold
+     - 114 / 109.2
+     - 1.97 / 1.96
+     - 2.13
      - vds of M4
-     - 0.086 / 0.064
+     - 0.066 / 0.077
+   * - sf
+     - 163.9 / 155.9
+     - 2.04 / 2.03
+     - 2.2
+     - vds of M4
+     - 0.069 / 0.062
    * - fs
-     - 189.3 / 173
+     - 189.3 / 173.9
      - 2.06 / 2.05
      - 2.21
      - vds of M4
-     - 0.063 / 0.037
+     - 0.051 / 0.05
 
 .. list-table:: Simulated stress of each device over the discharge edge, the term that sets it, and its time above the rating
    :header-rows: 1
@@ -353,37 +421,37 @@ The fire bench runs 160 ns past the trigger edge, long enough for the clamps to 
      - M3
      - M4
    * - tt
-     - 1.34 V (vds), 0 ns
+     - 1.33 V (vds), 0 ns
      - 1.69 V (vgs), 0 ns
      - 2.04 V (vgs), 6.32 ns
-     - 2.19 V (vds), 13.9 ns
+     - 2.17 V (vds), 13.9 ns
    * - ss_hot
      - 1.36 V (vds), 0 ns
      - 1.68 V (vgs), 0 ns
      - 2.09 V (vgs), 12.6 ns
-     - 2.13 V (vds), 32.3 ns
+     - 2.12 V (vds), 32.3 ns
    * - ss_cold
-     - 1.37 V (vds), 0 ns
+     - 1.32 V (vds), 0 ns
      - 1.69 V (vgs), 0 ns
-     - 2.11 V (vgs), 7.56 ns
-     - 2.14 V (vds), 20.3 ns
+     - 2.11 V (vgs), 7.57 ns
+     - 2.11 V (vds), 20.3 ns
    * - ff_hot
      - 1.37 V (vds), 0 ns
      - 1.68 V (vgs), 0 ns
-     - 1.95 V (vgs), 4.57 ns
-     - 2.12 V (vds), 3.18 ns
+     - 1.95 V (vgs), 4.59 ns
+     - 2.14 V (vds), 3.18 ns
    * - ff_cold
-     - 1.26 V (vds), 0 ns
-     - 1.69 V (vgs), 0 ns
-     - 1.96 V (vgs), 2.83 ns
-     - 2.14 V (vds), 4.05 ns
-   * - sf
      - 1.32 V (vds), 0 ns
+     - 1.69 V (vgs), 0 ns
+     - 1.96 V (vgs), 2.82 ns
+     - 2.13 V (vds), 4.04 ns
+   * - sf
+     - 1.37 V (vds), 0 ns
      - 1.68 V (vgs), 0 ns
-     - 2.03 V (vgs), 5.73 ns
-     - 2.19 V (vds), 12.1 ns
+     - 2.03 V (vgs), 5.77 ns
+     - 2.2 V (vds), 12.1 ns
    * - fs
-     - 1.34 V (vds), 0 ns
+     - 1.37 V (vds), 0 ns
      - 1.7 V (vgs), 0 ns
      - 2.05 V (vgs), 6.99 ns
      - 2.21 V (vds), 16 ns

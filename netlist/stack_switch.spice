@@ -34,12 +34,12 @@ xcb3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.095 l=3.095
 xrc hv out vss sky130_fd_pr__res_xhigh_po w=0.35 l=610.12
 xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=16.0 perim=16.0 rs_int=0
 * driver
-xdn1 drive1 fire vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=3.27 nf=1 ad=0.9483 as=0.9483 pd=7.12 ps=7.12 m=1 mult=1
-xdp1 drive1 fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.54 nf=1 ad=1.897 as=1.897 pd=13.66 ps=13.66 m=1 mult=1
-xdn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.54 nf=1 ad=1.897 as=1.897 pd=13.66 ps=13.66 m=2 mult=2
-xdp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.54 nf=1 ad=1.897 as=1.897 pd=13.66 ps=13.66 m=4 mult=4
-xdn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.54 nf=1 ad=1.897 as=1.897 pd=13.66 ps=13.66 m=8 mult=8
-xdp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.975 nf=1 ad=2.023 as=2.023 pd=14.53 ps=14.53 m=15 mult=15
-xdn4 g1 drive3 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=6.975 nf=1 ad=2.023 as=2.023 pd=14.53 ps=14.53 m=30 mult=30
-xdp4 g1 drive3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=6.975 nf=1 ad=2.023 as=2.023 pd=14.53 ps=14.53 m=60 mult=60
+xdn1 drive1 fire vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=1 mult=1
+xdp1 drive1 fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=2 mult=2
+xdn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=4 mult=4
+xdp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=8 mult=8
+xdn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.815 nf=1 ad=1.976 as=1.976 pd=14.21 ps=14.21 m=15 mult=15
+xdp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.815 nf=1 ad=1.976 as=1.976 pd=14.21 ps=14.21 m=30 mult=30
+xdn4 g1 drive3 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.93 nf=1 ad=2.01 as=2.01 pd=14.44 ps=14.44 m=59 mult=59
+xdp4 g1 drive3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.99 nf=1 ad=2.027 as=2.027 pd=14.56 ps=14.56 m=117 mult=117
 .ends stack_switch
