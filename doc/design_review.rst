@@ -37,7 +37,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R28", "Under a gate drive referenced to ground the kick pumps the inner drains, so the Vds peaks of the collapse stay near 1.8 V even with an ideal drive.", "The Vds of every device during the collapse is recorded per corner, and core changes are tried only as recorded attempts; the floating gate level shifter of step 7 in the plan's build order is the way to the rating.", "the sizing report's stress of each device, and the attempts in tests/cases/stress_fire_attempts.tsv (``make study``)", "open"
    "R29", "A window opened at a release found by ``meas ... when`` can start up to 45 ps early, because control-mode ``meas`` keeps seven significant digits of time, and read the driver's on-state overshoot of G1 as off-state stress.", "Every window of the hold bench that opens at a found event opens a fixed 1 ns after it; the fire bench opens its stress window at the trigger's own edge.", "tests/benches.test, benches-stress-overshoot: an overshoot of G1 to 1.86 V 73 ps before a release near 100 us, which the bench before this fix counted and now does not", "covered"
    "R30", "After a release at ff_cold the inner drains swing below ground, which forward-biases the drain junction of M1.", "The least inner-node voltage after each release is to be reported and held above -0.3 V (the plan's design review, R30), or the injected charge shown harmless.", "not measured by the hold bench yet", "not built yet"
-   "R31", "The kit's mismatch divides by the root of ``mult`` and ignores ``m``, so a device written with ``m`` alone carries one unit's mismatch in every Monte Carlo.", "Every transistor of the netlist is written with ``mult`` equal to ``m``.", "tests/mult.test (mult-mismatch: 200 instances each at tt, seed 1, of one unit, ``m=4`` and ``m=4 mult=4``, whose current's sigma over mean was 0.084, 0.095 and 0.041 in its run, against 1/sqrt(4) for ``mult``); the hold Monte Carlo at ss_cold, seeds 1 to 40, on the sizing of commit 1a63ae6 with this netlist writer and with a copy writing ``m`` alone gave a mean plus 3 sigma of spread_v of 0.0754 V and 0.0751 V and of stress_v of 1.3695 V and 1.3693 V, since the spread is set by the single-unit clamps and gate capacitors", "covered"
+   "R31", "The kit's mismatch divides by the root of ``mult`` and ignores ``m``, so a device written with ``m`` alone carries one unit's mismatch in every Monte Carlo.", "Every transistor of the netlist is written with ``mult`` equal to ``m``.", "tests/mult.test (mult-mismatch: 200 instances each at tt, seed 1, of one unit, ``m=4`` and ``m=4 mult=4``, whose current's sigma over mean was 0.084, 0.095 and 0.041 in its run, against 1/sqrt(4) for ``mult``); the hold Monte Carlo at ss_cold, seeds 1 to 40, on the sizing of commit 1a63ae6 with this netlist writer and with a copy writing ``m`` alone gave a mean plus 3 sigma of spread_v of 0.0754 V and 0.0751 V and of stress_v of 1.3695 V and 1.3693 V; the spread barely moved, which suggests that the single-unit clamps and gate capacitors, which ``mult`` leaves alone, set it, though no run has separated them", "covered"
    "R32", "The re-arm time ran until ``out`` came within 1 percent of ``hv``, which is the armed_level row itself, so ``armed_v`` had no margin by construction.", "The re-arm time runs until ``out`` is within 10 mV of its own held level and every drain within 1 percent of ``hv`` of its own, and the armed budget is 15 mV above the row; a load or drain still off its band at the end of the bench's window gives an error line, not a figure.", "tests/benches.test (benches-rearm-band, benches-rearm-drain, benches-rearm-unmoved), tests/budgets.test (budgets-armed, budgets-refusals-armed, budgets-equations-armed), the armed level per corner in the sizing report; the hold bench on the extracted block is not built yet", "open"
    "R33", "A fire-edge budget of 1.8 V would refuse the proof spec, and the peak relation left out the gate capacitor's threshold and Cgd.", "The peak Vgs relation carries the gate capacitor's threshold and Cgd, and the fire-edge stress is a target that the sizing lowers within the fall budget and never refuses on.", "tests/gate.test (kick and peak against hand calculations), tests/confirm.test (predicted against simulated peak Vgs at tt and at the corner that binds it), the sizing report", "covered"
    "R34", "The turn-on capacitors pull charge off G1 while the gates fall with their sources, and a driver sized for the edge alone lets G1 sag while all of D1's charge leaves through M1.", "The driver's last stage is sized for that charge too, the fire bench prints the least V(G1) while ``out`` falls from 90 to 10 percent, and the sizing corrects the driver until G1 stays within 0.1 V of ``vdd`` at every corner.", "fire bench ``g1_least_v``, the sizing's droop budget at every corner and its correction (tests/confirm.test), predicted against simulated droop in the sizing report", "covered"
