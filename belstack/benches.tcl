@@ -8,9 +8,10 @@ namespace eval ::belstack::benches {
     variable dwell 0.5e-6
     variable edge 1e-9
     variable step 20e-9
-    # a window that starts at a found event opens 1 ns after it, or 1 ps after it near 1 ns, because
-    # control-mode meas keeps seven significant digits of the time found, which near 100 us can be 45 ps early
+    # a window that starts at a found event opens 1 ns after it, because control-mode meas keeps
+    # seven significant digits of the time found, which near 100 us can be 45 ps early
     variable lag 1e-9
+    # collapse window offset, past the rounding of a time found near 1 ns
     variable offset 1e-12
     # re-arm window in re-arm times
     variable window 1.5

@@ -298,17 +298,12 @@ proc ::belstack::size::onstate {table device clamp depth rseg rsettle rc hv vdd}
 proc ::belstack::size::clampvoltage {table l wf current} {
     set low 0.0
     set high 2.0
-    if {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $high vgs $high]] * $wf < $current} {
+    if {[clampcurrent $table $l $wf $high] < $current} {
         return $high
     }
     for {set i 0} {$i < 40} {incr i} {
         set middle [expr {($low + $high) / 2}]
-        if {$middle < 0.05} {
-            set id [expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds 0.05 vgs $middle]] * $wf * $middle / 0.05}]
-        } else {
-            set id [expr {[::belstack::table::lookup $table id_w [list l $l wf $wf vds $middle vgs $middle]] * $wf}]
-        }
-        if {$id < $current} { set low $middle } else { set high $middle }
+        if {[clampcurrent $table $l $wf $middle] < $current} { set low $middle } else { set high $middle }
     }
     expr {($low + $high) / 2}
 }
