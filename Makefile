@@ -4,9 +4,9 @@ BELSTACK := tclsh bin/belstack
 TOOL := $(wildcard belstack/*.tcl) bin/belstack
 TABLES := $(wildcard data/gmid/*.tsv)
 
-.PHONY: all spec size netlist benches tables update-tables update-views study test clean
+.PHONY: all spec size netlist benches layout tables update-tables update-views study test clean
 
-all: spec size netlist benches
+all: spec size netlist benches layout
 
 spec: build/spec/$(BLOCK).tcl
 
@@ -27,6 +27,11 @@ benches: build/bench/hold.sp
 
 build/bench/hold.sp: build/size/$(BLOCK).tcl
 	$(BELSTACK) benches build/size/$(BLOCK).tcl --out build/bench
+
+layout: build/layout/stack_core.gds
+
+build/layout/stack_core.gds: build/size/$(BLOCK).tcl
+	$(BELSTACK) layout build/size/$(BLOCK).tcl --out build/layout
 
 # the tables are rebuilt only on request; nothing else depends on them
 tables:

@@ -9,6 +9,8 @@ namespace eval ::belstack {
                                 nothing is written when refused
   netlist SIZING [--out FOLDER] write the schematic netlist of a sizing into FOLDER (netlist)
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
+  layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and its p-well areas into FOLDER
+                                (build/layout), and have Magic write FOLDER/stack_core.gds
   study rc SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run the hold bench of a sizing at every corner over Rc, across both of its
                                 bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)
@@ -95,6 +97,15 @@ proc ::belstack::main {arguments} {
             if {[llength $positional] != 1} { error $usage }
             set sizing [::belstack::size::read [lindex $positional 0]]
             puts "benches: wrote [::belstack::benches::write $sizing [dict get $options out]]"
+        }
+        layout {
+            lassign [options $arguments {out build/layout}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set sizing [::belstack::size::read [lindex $positional 0]]
+            set folder [dict get $options out]
+            lassign [::belstack::layout::write $sizing $folder] script wells
+            puts "layout: wrote $script and $wells"
+            puts "layout: wrote [::belstack::layout::gds $script]"
         }
         study {
             lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid}] positional options

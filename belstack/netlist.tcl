@@ -20,35 +20,28 @@ proc ::belstack::netlist::mim {name top bottom side} {
     format "%s %s %s sky130_fd_pr__cap_mim_m3_1 w=%s l=%s" $name $top $bottom $side $side
 }
 
-# stacked switch as a subcircuit of kit devices only; inner nodes g1..gN and d1..dN-1
-proc ::belstack::netlist::text {sizing} {
+# port list of the switch core
+proc ::belstack::netlist::core_ports {depth} {
+    set ports {hv out vss}
+    for {set i 1} {$i <= $depth} {incr i} { lappend ports g$i }
+    for {set i 1} {$i < $depth} {incr i} { lappend ports d$i }
+    return $ports
+}
+
+# the switch core: the stack in its wells with the parts that sit beside it
+proc ::belstack::netlist::core {sizing} {
     set depth [dict get $sizing depth]
     set device [dict get $sizing device]
     set l [dict get $device l]
     set wf [dict get $device wf]
     set fingers [dict get $device fingers]
-    set lines {}
-    lappend lines "* [dict get $sizing block]: written by belstack netlist (belstack/netlist.tcl) from the sizing; do not edit"
-    lappend lines ".subckt [dict get $sizing block] hv out vdd vss fire"
+    set lines [list ".subckt stack_core [join [core_ports $depth]]"]
 
     lappend lines "* stack"
     for {set i 1} {$i <= $depth} {incr i} {
         set drain [expr {$i == $depth ? "out" : "d$i"}]
         set source [expr {$i == 1 ? "vss" : "d[expr {$i - 1}]"}]
         lappend lines [mos xm$i $drain g$i $source $source nfet_01v8 $l $wf $fingers]
-    }
-
-    lappend lines "* gate divider"
-    set divider [dict get $sizing divider]
-    for {set i $depth} {$i >= 2} {incr i -1} {
-        set top [expr {$i == $depth ? "hv" : "g[expr {$i + 1}]"}]
-        lappend lines [resistor xrd$i $top g$i [dict get $divider length] [dict get $divider width]]
-    }
-    lappend lines [resistor xrd1 g2 g1 [dict get $divider length] [dict get $divider width]]
-
-    lappend lines "* turn-on capacitors"
-    for {set i 2} {$i <= $depth} {incr i} {
-        lappend lines [mim xct$i g$i g1 [lindex [dict get $sizing turn_on sides] $i-2]]
     }
 
     lappend lines "* gate capacitors"
@@ -77,13 +70,41 @@ proc ::belstack::netlist::text {sizing} {
         lappend lines [mim xcb$i d$i vss [lindex [dict get $sizing balance] $i-1]]
     }
 
-    lappend lines "* charge resistor and supply diode"
-    set rc [dict get $sizing rc]
-    lappend lines [resistor xrc hv out [dict get $rc length] [dict get $rc width]]
+    lappend lines "* supply diode"
     # rs_int=0: the kit's series resistance is scaled for areas in m2 and swamps the node in ngspice
     set diode [dict get $sizing diode]
     lappend lines [format "xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=%s perim=%s rs_int=0" \
         [dict get $diode area] [dict get $diode perim]]
+    lappend lines ".ends stack_core"
+    return $lines
+}
+
+# the block: the core, its gate divider and turn-on capacitors, Rc and the driver; inner nodes
+# g1..gN and d1..dN-1 keep their names at the block's level
+proc ::belstack::netlist::text {sizing} {
+    set depth [dict get $sizing depth]
+    set lines {}
+    lappend lines "* [dict get $sizing block]: written by belstack netlist (belstack/netlist.tcl) from the sizing; do not edit"
+    lappend lines {*}[core $sizing]
+    lappend lines ".subckt [dict get $sizing block] hv out vdd vss fire"
+    lappend lines "xcore [join [core_ports $depth]] stack_core"
+
+    lappend lines "* gate divider"
+    set divider [dict get $sizing divider]
+    for {set i $depth} {$i >= 2} {incr i -1} {
+        set top [expr {$i == $depth ? "hv" : "g[expr {$i + 1}]"}]
+        lappend lines [resistor xrd$i $top g$i [dict get $divider length] [dict get $divider width]]
+    }
+    lappend lines [resistor xrd1 g2 g1 [dict get $divider length] [dict get $divider width]]
+
+    lappend lines "* turn-on capacitors"
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend lines [mim xct$i g$i g1 [lindex [dict get $sizing turn_on sides] $i-2]]
+    }
+
+    lappend lines "* charge resistor"
+    set rc [dict get $sizing rc]
+    lappend lines [resistor xrc hv out [dict get $rc length] [dict get $rc width]]
 
     lappend lines "* driver"
     set driver [dict get $sizing driver]

@@ -1,19 +1,10 @@
 * stack_switch: written by belstack netlist (belstack/netlist.tcl) from the sizing; do not edit
-.subckt stack_switch hv out vdd vss fire
+.subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3
 * stack
 xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
 xm2 d2 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
 xm3 d3 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
 xm4 out g4 d3 d3 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
-* gate divider
-xrd4 hv g4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
-xrd3 g4 g3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
-xrd2 g3 g2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
-xrd1 g2 g1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
-* turn-on capacitors
-xct2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=10.435 l=10.435
-xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
-xct4 g4 g1 sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95
 * gate capacitors
 xcm2 d1 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=2.0 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
 xcm3 d2 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=2.0 w=2.145 nf=1 ad=0.622 as=0.622 pd=4.87 ps=4.87 m=1 mult=1
@@ -30,9 +21,22 @@ xrs4 g4 d3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2972.12
 xcb1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=8.685 l=8.685
 xcb2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=5.19 l=5.19
 xcb3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=3.095 l=3.095
-* charge resistor and supply diode
-xrc hv out vss sky130_fd_pr__res_xhigh_po w=0.35 l=610.12
+* supply diode
 xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=16.0 perim=16.0 rs_int=0
+.ends stack_core
+.subckt stack_switch hv out vdd vss fire
+xcore hv out vss g1 g2 g3 g4 d1 d2 d3 stack_core
+* gate divider
+xrd4 hv g4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd3 g4 g3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd2 g3 g2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd1 g2 g1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+* turn-on capacitors
+xct2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=10.435 l=10.435
+xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=8.77 l=8.77
+xct4 g4 g1 sky130_fd_pr__cap_mim_m3_1 w=12.95 l=12.95
+* charge resistor
+xrc hv out vss sky130_fd_pr__res_xhigh_po w=0.35 l=610.12
 * driver
 xdn1 drive1 fire vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=1 mult=1
 xdp1 drive1 fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.39 nf=1 ad=1.853 as=1.853 pd=13.36 ps=13.36 m=2 mult=2

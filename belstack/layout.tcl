@@ -1,0 +1,545 @@
+namespace eval ::belstack::layout {
+    variable grid 0.005
+
+    # drawn widths and clearances, um
+    variable defaults {
+        well_out 0.4 well_in 1.6 strip 2.0 ring 0.6 ring_gap 0.4 margin 0.8 gap 1.0
+        substrate_gap 2.5 bar 0.4 strap 0.8 trunk 0.6 trunk_pitch 1.6 channel 2.0
+        level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0
+    }
+
+    # the kit generators' own geometry, um: finger pitch beyond the gate, pad rows, resistor segment
+    # pitch and end regions, MIM plate margins, diode boundary
+    variable kit {
+        diffusion 0.29 effl 0.185 interleave 0.26 pad_row 0.44 extension 0.13 stripe_in 0.03 stripe 0.23
+        pad_low 0.05 pad_high 0.28 pad_min 0.29 pad_trim 0.04
+        segment_pitch 0.83 resistor_end 2.68 terminal 0.35 terminal_length 2.16
+        mim_right 1.865 mim_top 0.405 plate_in 0.395 strap_right 1.365 strap_width 0.48
+        diode_in 0.425 diode_out 0.265
+    }
+}
+
+# grid
+proc ::belstack::layout::snap {value} {
+    variable grid
+    expr {round($value / $grid) * $grid}
+}
+
+proc ::belstack::layout::up {value} {
+    variable grid
+    expr {ceil($value / $grid - 1e-6) * $grid}
+}
+
+proc ::belstack::layout::number {value} {
+    format %.3f [snap $value]
+}
+
+# drawing list
+proc ::belstack::layout::emit {args} {
+    variable drawing
+    lappend drawing $args
+}
+
+proc ::belstack::layout::rect {layer x1 y1 x2 y2} {
+    emit rect $layer [number [expr {min($x1, $x2)}]] [number [expr {min($y1, $y2)}]] \
+        [number [expr {max($x1, $x2)}]] [number [expr {max($y1, $y2)}]]
+}
+
+# a contact centred at x y, with the metals around it drawn first
+proc ::belstack::layout::via {kind x y {across 0} {along 0}} {
+    set sizes {mcon {0.17 locali 0.0 metal1 0.12} via1 {0.26 metal1 0.1 metal2 0.1}
+        via2 {0.28 metal2 0.1 metal3 0.1} via3 {0.32 metal3 0.1 metal4 0.1}}
+    lassign [dict get $sizes $kind] cut below below_more above above_more
+    set half_x [expr {max($cut, $across) / 2.0}]
+    set half_y [expr {max($cut, $along) / 2.0}]
+    foreach {layer more} [list $below $below_more $above $above_more] {
+        set grow [expr {$more / 2.0}]
+        rect $layer [expr {$x - $half_x - $grow}] [expr {$y - $half_y - $grow}] [expr {$x + $half_x + $grow}] [expr {$y + $half_y + $grow}]
+    }
+    rect $kind [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+}
+
+# a stack of contacts from one metal to another, offset so that no two cuts sit on each other
+proc ::belstack::layout::stack {from to x y} {
+    set order {metal1 metal2 metal3 metal4}
+    set cuts {via1 via2 via3}
+    set first [lsearch $order $from]
+    set last [lsearch $order $to]
+    for {set index $first} {$index < $last} {incr index} {
+        via [lindex $cuts $index] [expr {$x + 0.45 * ($index - $first)}] $y
+        if {$index + 1 < $last} {
+            rect [lindex $order $index+1] [expr {$x + 0.45 * ($index - $first) - 0.19}] [expr {$y - 0.19}] \
+                [expr {$x + 0.45 * ($index - $first + 1) + 0.19}] [expr {$y + 0.19}]
+        }
+    }
+}
+
+# frame of four sides
+proc ::belstack::layout::frame {layer x1 y1 x2 y2 width} {
+    rect $layer $x1 $y1 $x2 [expr {$y1 + $width}]
+    rect $layer $x1 [expr {$y2 - $width}] $x2 $y2
+    rect $layer $x1 $y1 [expr {$x1 + $width}] $y2
+    rect $layer [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+# tap ring: p+ (body, substrate) or n+ (well), contacted up to metal1 along its whole length
+proc ::belstack::layout::tapring {type x1 y1 x2 y2 width} {
+    set diffusion [dict get {p psubdiff n nsubdiff} $type]
+    set contact [dict get {p psubdiffcont n nsubdiffcont} $type]
+    frame $diffusion $x1 $y1 $x2 $y2 $width
+    frame locali $x1 $y1 $x2 $y2 $width
+    frame metal1 $x1 $y1 $x2 $y2 $width
+    # tap contacts and mcon side by side: neither sits on the other
+    frame $contact [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}] 0.17
+    set inset [expr {$width - 0.27}]
+    frame mcon [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}] 0.17
+}
+
+proc ::belstack::layout::pin {net layer x1 y1 x2 y2} {
+    variable pins
+    lappend pins $net
+    emit pin $net $layer [number $x1] [number $y1] [number $x2] [number $y2]
+}
+
+# kit devices, as the generators draw them from their lower left corner
+proc ::belstack::layout::mos {name x y w l fingers {bottom 1}} {
+    emit device $name nfet_01v8 [number $x] [number $y] [list w [number $w] l [number $l] nf $fingers m 1 guard 0 botc $bottom]
+    shape $x $y $w $l $fingers $bottom
+}
+
+proc ::belstack::layout::shape {x y w l fingers {bottom 1}} {
+    variable kit
+    set half_w [up [expr {$w / 2.0}]]
+    set drawn_w [expr {2 * $half_w}]
+    set effective [expr {$fingers > 1 ? max($l, [dict get $kit effl]) : $l}]
+    set pitch [expr {2 * [up [expr {$effective / 2.0}]] + [dict get $kit diffusion]}]
+    set width [expr {$fingers * $pitch + [dict get $kit diffusion]}]
+    set low [expr {$bottom ? [dict get $kit pad_row] : [dict get $kit extension]}]
+    set height [expr {$low + $drawn_w + [dict get $kit pad_row]}]
+    set interleaved [expr {$fingers > 1 && $l < [dict get $kit interleave]}]
+    set pad [expr {max([dict get $kit pad_min], $l - [dict get $kit pad_trim])}]
+    set stripes {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        set left [expr {$x + $k * $pitch + [dict get $kit stripe_in]}]
+        lappend stripes [list $left [expr {$left + [dict get $kit stripe]}]]
+    }
+    set top_pads {}
+    set bottom_pads {}
+    for {set j 0} {$j < $fingers} {incr j} {
+        set centre [expr {$x + [dict get $kit diffusion] + $j * $pitch + ($pitch - [dict get $kit diffusion]) / 2.0}]
+        set span [list [expr {$centre - $pad / 2.0}] [expr {$centre + $pad / 2.0}]]
+        if {!$interleaved || $j % 2 == 1} { lappend top_pads $span }
+        if {$bottom && (!$interleaved || $j % 2 == 0)} { lappend bottom_pads $span }
+    }
+    dict create x $x y $y width $width height $height top [expr {$y + $height}] \
+        diffusion [list [expr {$y + $low}] [expr {$y + $low + $drawn_w}]] stripes $stripes \
+        top_row [list [expr {$y + $height - [dict get $kit pad_high]}] [expr {$y + $height - [dict get $kit pad_low]}]] \
+        bottom_row [list [expr {$y + [dict get $kit pad_low]}] [expr {$y + [dict get $kit pad_high]}]] \
+        top_pads $top_pads bottom_pads $bottom_pads
+}
+
+proc ::belstack::layout::resistor {name x y width segments segment} {
+    variable kit
+    if {abs($width - 0.35) > 1e-9} { error "layout: no generator for a res_xhigh_po of $width um" }
+    set across [expr {$width + ($segments - 1) * [dict get $kit segment_pitch]}]
+    set height [expr {$segment + 2 * [dict get $kit resistor_end]}]
+    emit device $name res_xhigh_po_0p35 [number $x] [number $y] [list l [number $segment] nx $segments snake 1 guard 0]
+    set half [expr {[dict get $kit terminal] / 2.0}]
+    set reach [dict get $kit terminal_length]
+    dict create x $x y $y width $across height $height \
+        first [list [expr {$x + $half}] [expr {$y + $reach / 2.0}]] \
+        last [list [expr {$x + $across - $half}] [expr {$y + $height - $reach / 2.0}]]
+}
+
+proc ::belstack::layout::mim {name x y side} {
+    variable kit
+    emit device $name cap_mim_m3_1 [number $x] [number $y] [list w [number $side] l [number $side]]
+    dict create x $x y $y width [expr {$side + [dict get $kit mim_right]}] height [expr {$side + [dict get $kit mim_top]}] \
+        plate [expr {$x + [dict get $kit plate_in]}]
+}
+
+proc ::belstack::layout::diode {name x y side} {
+    variable kit
+    emit device $name diode_pd2nw_05v5 [number $x] [number $y] [list w [number $side] l [number $side] guard 0]
+    set in [dict get $kit diode_in]
+    dict create anode [list [expr {$x + $in}] [expr {$y + $in}] [expr {$x + $in + $side}] [expr {$y + $in + $side}]] \
+        top [expr {$y + 2 * $in + $side + [dict get $kit diode_out]}]
+}
+
+# metal2 bars from y1 to y2 spread over x1..x2
+proc ::belstack::layout::bars {x1 x2 y1 y2 width} {
+    set count [expr {max(1, int(($x2 - $x1) / 2.5))}]
+    set step [expr {($x2 - $x1 - $width) / max(1, $count - 1)}]
+    set centres {}
+    for {set i 0} {$i < $count} {incr i} {
+        set left [expr {$count == 1 ? ($x1 + $x2 - $width) / 2.0 : $x1 + $i * $step}]
+        rect metal2 $left $y1 [expr {$left + $width}] $y2
+        lappend centres [expr {$left + $width / 2.0}]
+    }
+    return $centres
+}
+
+# a strap of metal2 over the stripes of a device, with via1 on every other stripe from FIRST
+proc ::belstack::layout::strap {device first y1 y2} {
+    set stripes [dict get $device stripes]
+    rect metal2 [expr {[lindex $stripes 0 0] - 0.2}] $y1 [expr {[lindex $stripes end 1] + 0.2}] $y2
+    for {set k $first} {$k < [llength $stripes]} {incr k 2} {
+        lassign [lindex $stripes $k] left right
+        set centre [expr {($left + $right) / 2.0}]
+        rect metal1 [expr {$centre - 0.13}] $y1 [expr {$centre + 0.13}] $y2
+        rect via1 [expr {$centre - 0.13}] [expr {$y1 + 0.1}] [expr {$centre + 0.13}] [expr {$y2 - 0.1}]
+    }
+}
+
+# settled sizes of the core from a sizing
+proc ::belstack::layout::parts {sizing} {
+    set depth [dict get $sizing depth]
+    set device [dict get $sizing device]
+    set caps [dict get $sizing gate_caps]
+    set clamp [dict get $sizing clamp]
+    set parts [dict create depth $depth stack [dict create w [dict get $device wf] l [dict get $device l] fingers [dict get $device fingers]]]
+    set gates {}
+    for {set i 2} {$i <= $depth} {incr i} {
+        lappend gates [dict create w [lindex [dict get $caps wf] $i-2] l [dict get $caps l] fingers [lindex [dict get $caps fingers] $i-2]]
+    }
+    dict set parts gates $gates
+    dict set parts clamp [dict create w [dict get $clamp w] l [dict get $clamp l]]
+    foreach key {settle balance diode} {
+        if {[dict exists $sizing $key]} { dict set parts $key [dict get $sizing $key] }
+    }
+    return $parts
+}
+
+# the isolated p-well of each stacked device, from the bottom one up: x1 x2 y1 y2 and the
+# devices' places inside it
+proc ::belstack::layout::wells {parts {options {}}} {
+    variable defaults
+    set o [dict merge $defaults $options]
+    set depth [dict get $parts depth]
+    set stack [dict get $parts stack]
+    set clamp [dict get $parts clamp]
+    set inner [expr {[dict get $o ring_gap] + [dict get $o ring] + [dict get $o margin]}]
+    set left [expr {[dict get $o edge] + [dict get $o ring] + [dict get $o substrate_gap] + [dict get $o well_out] + [dict get $o well_in]}]
+    set bottom $left
+
+    set main [shape 0 0 [dict get $stack w] [dict get $stack l] [dict get $stack fingers]]
+    set wells {}
+    set y $bottom
+    for {set i 1} {$i <= $depth} {incr i} {
+        set x [expr {$left + $inner}]
+        set places [dict create bar $x stack [expr {$x + [dict get $o bar] + 0.3}]]
+        set right [expr {[dict get $places stack] + [dict get $main width]}]
+        set height [dict get $main height]
+        if {$i > 1} {
+            set gate [lindex [dict get $parts gates] $i-2]
+            set cm [shape 0 0 [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0]
+            set k [shape 0 0 [dict get $clamp w] [dict get $clamp l] 1 0]
+            dict set places gate [expr {$right + [dict get $o gap]}]
+            set right [expr {[dict get $places gate] + [dict get $cm width]}]
+            dict set places clamp [expr {$right + [dict get $o gap]}]
+            set right [expr {[dict get $places clamp] + [dict get $k width] + 0.5 + 0.36}]
+            set height [expr {max($height, [dict get $cm height], [dict get $k height])}]
+        }
+        set x2 [up [expr {$right + $inner}]]
+        set y2 [up [expr {$y + 2 * $inner + $height}]]
+        dict set places top [expr {$y2 - $inner}]
+        lappend wells [dict create x1 $left y1 $y x2 $x2 y2 $y2 places $places \
+            area [expr {($x2 - $left) * ($y2 - $y)}] perim [expr {2 * ($x2 - $left + $y2 - $y)}]]
+        set y [expr {$y2 + [dict get $o strip]}]
+    }
+    return $wells
+}
+
+# stack_core: the stacked devices in their p-wells inside one deep n-well, with the clamps, gate
+# capacitors, settling resistors, balance capacitors and the supply diode
+proc ::belstack::layout::core {sizing {options {}}} {
+    variable defaults
+    variable drawing {}
+    variable pins {}
+    set o [dict merge $defaults $options]
+    set parts [parts $sizing]
+    set depth [dict get $parts depth]
+    set stack [dict get $parts stack]
+    set clamp [dict get $parts clamp]
+    set wells [wells $parts $options]
+    set ring [dict get $o ring]
+
+    # deep n-well and its n-well ring, opened over each p-well
+    set x0 [expr {[dict get $o edge] + $ring + [dict get $o substrate_gap] + [dict get $o well_out]}]
+    set y0 $x0
+    set x1 [expr {[tcl::mathfunc::max {*}[lmap well $wells {dict get $well x2}]] + [dict get $o well_in]}]
+    set top_well [lindex $wells end]
+    set main [dict get [lindex $wells 0] places stack]
+    set diode_side [up [expr {sqrt([dict get $parts diode area])}]]
+    set diode_x [expr {$main + 0.5}]
+    set diode_y [expr {[dict get $top_well y2] + 0.3}]
+    set diode_top [expr {$diode_y + $diode_side + 1.2}]
+    set y1 [up [expr {$diode_top + 0.4 + [dict get $o well_in]}]]
+    set out [dict get $o well_out]
+    rect dnwell $x0 $y0 $x1 $y1
+    rect nwell [expr {$x0 - $out}] [expr {$y0 - $out}] [expr {$x1 + $out}] [expr {$y1 + $out}]
+    foreach well $wells {
+        emit cut nwell [number [dict get $well x1]] [number [dict get $well y1]] [number [dict get $well x2]] [number [dict get $well y2]]
+    }
+    set tap [expr {([dict get $o well_in] - $out - $ring) / 2.0}]
+    tapring n [expr {$x0 + $tap}] [expr {$y0 + $tap}] [expr {$x1 - $tap}] [expr {$y1 - $tap}] $ring
+
+    # stacked devices, bottom up
+    set exits {}
+    set below {}
+    for {set i 1} {$i <= $depth} {incr i} {
+        set well [lindex $wells $i-1]
+        set places [dict get $well places]
+        set gap [dict get $o ring_gap]
+        set rx1 [expr {[dict get $well x1] + $gap}]
+        set ry1 [expr {[dict get $well y1] + $gap}]
+        set rx2 [expr {[dict get $well x2] - $gap}]
+        set ry2 [expr {[dict get $well y2] - $gap}]
+        tapring p $rx1 $ry1 $rx2 $ry2 $ring
+        set top [dict get $places top]
+        set m_height [dict get [shape 0 0 [dict get $stack w] [dict get $stack l] [dict get $stack fingers]] height]
+        set m [mos xm$i [dict get $places stack] [expr {$top - $m_height}] [dict get $stack w] [dict get $stack l] [dict get $stack fingers]]
+
+        # gate: bar on the left joining the top and bottom pad rows
+        set bar [dict get $places bar]
+        set bar_right [expr {$bar + [dict get $o bar]}]
+        lassign [dict get $m top_row] t1 t2
+        lassign [dict get $m bottom_row] b1 b2
+        rect metal1 $bar $b1 $bar_right $t2
+        set last_bottom [lindex [dict get $m bottom_pads] end 1]
+        rect metal1 $bar $b1 $last_bottom $b2
+        set strap_right [lindex [dict get $m top_pads] end 1]
+
+        # source and drain straps
+        lassign [dict get $m diffusion] d1 d2
+        set strap [dict get $o strap]
+        set source_y [list [expr {$d1 + 0.15}] [expr {$d1 + 0.15 + $strap}]]
+        set drain_y [list [expr {$d2 - 0.15 - $strap}] [expr {$d2 - 0.15}]]
+        strap $m 1 {*}$source_y
+        strap $m 0 {*}$drain_y
+        set sx1 [lindex [dict get $m stripes] 0 0]
+        set sx2 [lindex [dict get $m stripes] end 1]
+
+        # source to the body ring, and to the drain of the device below
+        set ring_mid [expr {$ry1 + $ring / 2.0}]
+        set from [expr {[llength $below] ? [lindex $below 1] : $ring_mid - 0.3}]
+        set centres [bars [expr {$sx1 + 0.3}] [expr {$sx2 - 0.3}] $from [lindex $source_y 1] 0.8]
+        foreach centre $centres {
+            via via1 $centre $ring_mid 0.6
+        }
+
+        # gate capacitor and clamp beside the stacked device
+        if {$i > 1} {
+            set gate [lindex [dict get $parts gates] $i-2]
+            set cm_height [dict get [shape 0 0 [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0] height]
+            set cm [mos xcm$i [dict get $places gate] [expr {$top - $cm_height}] [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0]
+            set k_height [dict get [shape 0 0 [dict get $clamp w] [dict get $clamp l] 1 0] height]
+            set k [mos xk$i [dict get $places clamp] [expr {$top - $k_height}] [dict get $clamp w] [dict get $clamp l] 1 0]
+            set ring_top [expr {$ry1 + $ring}]
+            foreach stripe [dict get $cm stripes] {
+                rect metal1 [lindex $stripe 0] $ring_top [lindex $stripe 1] [expr {[lindex [dict get $cm diffusion] 0] + 0.1}]
+            }
+            lassign [lindex [dict get $k stripes] 1] kx1 kx2
+            rect metal1 $kx1 $ring_top $kx2 [expr {[lindex [dict get $k diffusion] 0] + 0.1}]
+            lassign [lindex [dict get $k stripes] 0] kx1 kx2
+            rect metal1 $kx1 [lindex [dict get $k diffusion] 0] $kx2 $t2
+            set via_x [expr {[dict get $k x] + [dict get $k width] + 0.5 + 0.18}]
+            set strap_right [expr {$via_x + 0.18}]
+            via via1 $via_x [expr {($t1 + $t2) / 2.0}]
+            lappend exits [list g$i [expr {($t1 + $t2) / 2.0}] $via_x]
+        }
+        rect metal1 $bar $t1 $strap_right $t2
+
+        # gate out to the left edge
+        set gate_y [expr {($t1 + $t2) / 2.0 - 1.5}]
+        via via1 [expr {$bar + [dict get $o bar] / 2.0}] $gate_y
+        rect metal2 [dict get $o edge] [expr {$gate_y - 0.25}] [expr {$bar + [dict get $o bar] / 2.0}] [expr {$gate_y + 0.25}]
+        pin g$i metal2 [dict get $o edge] [expr {$gate_y - 0.25}] [expr {[dict get $o edge] + 0.5}] [expr {$gate_y + 0.25}]
+
+        # body ring out to the right, as the source node
+        set body_y [expr {$ry1 + $ring + 1.2}]
+        via via1 [expr {$rx2 - $ring / 2.0}] $body_y
+        set source [expr {$i == 1 ? "vss" : "d[expr {$i - 1}]"}]
+        lappend exits [list $source $body_y [expr {$rx2 - $ring / 2.0}]]
+        set below [list [lindex $drain_y 0] [lindex $drain_y 1] $sx1 $sx2]
+    }
+
+    # supply diode in the n-well above the top p-well, its anode on the top drain
+    set anode [dict get [diode xds $diode_x $diode_y $diode_side] anode]
+    lassign $anode ax1 ay1 ax2 ay2
+    set core_top_guess 0
+    set out_x [expr {($ax1 + $ax2) / 2.0}]
+    bars [expr {[lindex $below 2] + 0.3}] [expr {[lindex $below 3] - 0.3}] [lindex $below 0] [expr {$ay1 + 0.6}] 0.8
+    for {set y [expr {$ay1 + 0.4}]} {$y < $ay2 - 0.4} {set y [expr {$y + 0.6}]} {
+        for {set x [expr {$ax1 + 0.4}]} {$x < $ax2 - 0.4} {set x [expr {$x + 0.6}]} {
+            via via1 $x $y
+        }
+    }
+    rect metal2 $ax1 $ay1 $ax2 $ay2
+
+    # trunks beside the deep n-well: each inner node once, ground last
+    set trunk_x [expr {$x1 + $out + [dict get $o channel]}]
+    set nets {}
+    for {set i 1} {$i < $depth} {incr i} { lappend nets d$i g[expr {$i + 1}] }
+    lappend nets vss
+    set trunks {}
+    set index 0
+    foreach net $nets {
+        dict set trunks $net [expr {$trunk_x + $index * [dict get $o trunk_pitch] + [dict get $o trunk] / 2.0}]
+        incr index
+    }
+    set taps {}
+    foreach exit $exits {
+        lassign $exit net y x
+        set tx [dict get $trunks $net]
+        rect metal2 $x [expr {$y - 0.25}] [expr {$tx + 0.19}] [expr {$y + 0.25}]
+        via via2 $tx $y
+        dict lappend taps $net $y
+    }
+
+    # settling resistors: one snake each, bottom end on the source node, top end on the gate
+    set settle [dict get $parts settle]
+    set level [dict get $o level]
+    set pitch [dict get $o level_pitch]
+    set floor [expr {[dict get $o edge] + $ring + 1.2 + ($depth - 1) * $pitch + $level}]
+    set height [expr {$y1 - $floor}]
+    set total [dict get $settle length]
+    set segment [expr {$height - 2 * [dict get $::belstack::layout::kit resistor_end]}]
+    set segments [expr {int(ceil($total / $segment - 1e-9))}]
+    if {$segments % 2 == 0} { incr segments }
+    set segment [snap [expr {$total / $segments}]]
+    set x [expr {$trunk_x + [llength $nets] * [dict get $o trunk_pitch] + [dict get $o resistor_gap]}]
+    for {set i 2} {$i <= $depth} {incr i} {
+        set r [resistor xrs$i $x $floor [dict get $settle width] $segments $segment]
+        set low_y [expr {$floor - 1.0 - ($i - 2) * $pitch - $level / 2.0}]
+        set high_y [expr {[dict get $r y] + [dict get $r height] + 1.0 + ($i - 2) * $pitch + $level / 2.0}]
+        foreach {end net y} [list first d[expr {$i - 1}] $low_y last g$i $high_y] {
+            lassign [dict get $r $end] tx ty
+            via mcon $tx $ty
+            rect metal1 [expr {$tx - 0.175}] [expr {min($ty, $y) - 0.175}] [expr {$tx + 0.175}] [expr {max($ty, $y) + 0.175}]
+            via via1 $tx $y
+            set trunk [dict get $trunks $net]
+            rect metal2 [expr {$trunk - 0.19}] [expr {$y - $level / 2.0}] [expr {$tx + 0.18}] [expr {$y + $level / 2.0}]
+            via via2 $trunk $y
+            dict lappend taps $net $y
+        }
+        set x [expr {$x + [dict get $r width] + [dict get $o resistor_gap]}]
+        set resistor_top [expr {[dict get $r y] + [dict get $r height]}]
+    }
+
+    # balance capacitors, stacked at the right: top plate on the drain, bottom plate on ground
+    set cap_x [expr {$x + [dict get $o cap_gap] - [dict get $o resistor_gap]}]
+    set cap_y $y0
+    set cap_right $cap_x
+    set balance [dict get $parts balance]
+    for {set i 1} {$i < $depth} {incr i} {
+        set side [lindex $balance $i-1]
+        set c [mim xcb$i $cap_x $cap_y $side]
+        set plate_y [expr {$cap_y + [dict get $c height] / 2.0}]
+        set trunk [dict get $trunks d$i]
+        via via3 $trunk $plate_y
+        rect metal4 [expr {$trunk - 0.21}] [expr {$plate_y - 0.3}] [expr {[dict get $c plate] + 0.6}] [expr {$plate_y + 0.3}]
+        dict lappend taps d$i $plate_y
+        set ground_y [expr {$cap_y + 0.4}]
+        set trunk [dict get $trunks vss]
+        rect metal3 [expr {$trunk - 0.3}] [expr {$ground_y - 0.25}] [expr {$cap_x + 0.5}] [expr {$ground_y + 0.25}]
+        dict lappend taps vss $ground_y
+        set cap_right [expr {max($cap_right, $cap_x + [dict get $c width])}]
+        set cap_y [expr {$cap_y + [dict get $c height] + [dict get $o cap_gap]}]
+    }
+
+    # outline and substrate ring
+    set edge [dict get $o edge]
+    set width [up [expr {$cap_right + [dict get $o substrate_gap] + $ring + $edge}]]
+    set height [up [expr {max($y1 + $out, $resistor_top + 1.0 + ($depth - 1) * $pitch) + [dict get $o substrate_gap] + $ring + $edge}]]
+    tapring p $edge $edge [expr {$width - $edge}] [expr {$height - $edge}] $ring
+    set ground [dict get $trunks vss]
+    stack metal1 metal3 [expr {$ground - 0.9}] [expr {$edge + $ring / 2.0}]
+    dict lappend taps vss [expr {$edge + $ring / 2.0}]
+
+    # trunks
+    dict for {net ys} $taps {
+        set tx [dict get $trunks $net]
+        set half [expr {[dict get $o trunk] / 2.0}]
+        rect metal3 [expr {$tx - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.3}] [expr {$tx + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
+    }
+    rect metal3 [expr {$ground - 1.2}] [expr {$edge + $ring / 2.0 - 0.25}] [expr {$ground + 0.3}] [expr {$edge + $ring / 2.0 + 0.25}]
+
+    # out and hv at the top edge
+    rect metal2 [expr {$out_x - 0.4}] $ay2 [expr {$out_x + 0.4}] [expr {$height - $edge}]
+    pin out metal2 [expr {$out_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$out_x + 0.4}] [expr {$height - $edge}]
+    set hv_x [expr {$x0 + $tap + $ring / 2.0}]
+    set hv_y [expr {$y1 - $tap - $ring / 2.0}]
+    via via1 $hv_x $hv_y
+    rect metal2 [expr {$hv_x - 0.4}] $hv_y [expr {$hv_x + 0.4}] [expr {$height - $edge}]
+    pin hv metal2 [expr {$hv_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$hv_x + 0.4}] [expr {$height - $edge}]
+    pin vss metal1 $edge $edge [expr {$edge + 2.0}] [expr {$edge + $ring}]
+    for {set i 1} {$i < $depth} {incr i} {
+        set tx [dict get $trunks d$i]
+        set ty [lindex [dict get $taps d$i] 0]
+        pin d$i metal3 [expr {$tx - 0.3}] [expr {$ty - 0.25}] [expr {$tx + 0.3}] [expr {$ty + 0.25}]
+    }
+
+    set report {}
+    set index 0
+    foreach well $wells {
+        incr index
+        lappend report [dict create device xm$index body [expr {$index == 1 ? "vss" : "d[expr {$index - 1}]"}] \
+            area [dict get $well area] perim [dict get $well perim]]
+    }
+    dict create drawing $drawing pins $pins wells $report width $width height $height
+}
+
+# Magic Tcl of a drawing
+proc ::belstack::layout::script {cell core} {
+    set lines [list "# $cell: written by belstack layout (belstack/layout.tcl) from the sizing; do not edit"]
+    lappend lines "namespace eval draw {}"
+    lappend lines {proc draw::rect {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }}
+    lappend lines {proc draw::cut {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; erase $layer }}
+    lappend lines {proc draw::device {name generator x y parameters} { box ${x}um ${y}um ${x}um ${y}um; magic::gencell sky130::sky130_fd_pr__$generator $name {*}$parameters }}
+    lappend lines {proc draw::pin {net layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $net c $layer; port make }}
+    lappend lines "drc off" "snap internal" "load $cell -force"
+    foreach item [dict get $core drawing] {
+        lappend lines "draw::$item"
+    }
+    lappend lines "select top cell" "gds write $cell.gds" "quit -noprompt"
+    return [join $lines \n]\n
+}
+
+proc ::belstack::layout::write {sizing folder} {
+    file mkdir $folder
+    set core [core $sizing]
+    set path [file join $folder stack_core.tcl]
+    set f [open $path.new w]
+    puts -nonewline $f [script stack_core $core]
+    close $f
+    file rename -force $path.new $path
+    set wells [file join $folder stack_core_wells.tsv]
+    set f [open $wells.new w]
+    puts $f "# isolated p-wells of stack_core: written by belstack layout (belstack/layout.tcl) from the drawing; um2 and um"
+    puts $f [join {device body area_um2 perim_um} \t]
+    foreach well [dict get $core wells] {
+        puts $f [join [list [dict get $well device] [dict get $well body] [number [dict get $well area]] [number [dict get $well perim]]] \t]
+    }
+    close $f
+    file rename -force $wells.new $wells
+    list $path $wells
+}
+
+# Magic runs the script in its own folder, where the generators leave nothing behind
+proc ::belstack::layout::gds {script} {
+    if {![info exists ::env(PDK_ROOT)]} { error "layout: PDK_ROOT is not set" }
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    if {![file exists $rc]} { error "layout: no Magic start-up file at $rc" }
+    set folder [file dirname $script]
+    set name [file rootname [file tail $script]]
+    file delete -force [file join $folder $name.gds]
+    set log [file join $folder $name.magic.log]
+    set status [catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null > "$4" 2>&1} \
+        sh $folder $rc [file tail $script] [file tail $log]} message]
+    set gds [file join $folder $name.gds]
+    if {$status || ![file exists $gds]} {
+        error "layout: Magic did not write $gds (see $log): $message"
+    }
+    return $gds
+}
