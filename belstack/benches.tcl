@@ -41,16 +41,32 @@ proc ::belstack::benches::fold {vector term {sense max}} {
     return "let $vector = ($vector+$term${sign}abs($vector-($term)))/2"
 }
 
-# p-well junctions to hv
+# p-well junctions to hv, at the layout's areas
 proc ::belstack::benches::junctions {sizing} {
-    set well [dict get $sizing pwell]
+    set wells [dict get $sizing wells]
+    if {[llength $wells] != [dict get $sizing depth]} { error "the sizing has [llength $wells] p-wells for [dict get $sizing depth] devices" }
     set lines {}
     for {set i 1} {$i <= [dict get $sizing depth]} {incr i} {
+        set well [lindex $wells $i-1]
         set node [expr {$i == 1 ? "0" : "xdut.d[expr {$i - 1}]"}]
         lappend lines [format "dpw%d %s hv pw2dn_junction area=%s pj=%s" $i $node \
             [number [dict get $well area]] [number [dict get $well perim]]]
     }
     return $lines
+}
+
+# the divider's taps as the operating point's start: at ss_cold with 18 fingers the solver found
+# g3 near 4 kV without them and the transient then crawled for longer than the run limit
+proc ::belstack::benches::nodesets {sizing} {
+    set depth [dict get $sizing depth]
+    set hv [dict get $sizing hv]
+    set values {}
+    for {set i 1} {$i < $depth} {incr i} {
+        set tap [number [expr {$hv * $i / double($depth)}]]
+        lappend values "v(xdut.d$i)=$tap" "v(xdut.g[expr {$i + 1}])=$tap"
+    }
+    lappend values "v(out)=[number $hv]"
+    return ".nodeset [join $values]"
 }
 
 # a drain above its tap plus half a share at the operating point voids the run, because a node
@@ -98,6 +114,7 @@ proc ::belstack::benches::head {sizing bench supply trigger card} {
     lappend lines "xdut hv out vdd 0 fire $block" "vhv hv 0 $supply" "vdd vdd 0 {vdd}" "vfire fire 0 $trigger" "cload out 0 {cload}"
     lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
     lappend lines {*}[junctions $sizing]
+    lappend lines [nodesets $sizing]
     lappend lines {*}[split [string trimright $card] \n]
     return $lines
 }

@@ -3,7 +3,7 @@ namespace eval ::belstack::layout {
 
     # drawn widths and clearances, um
     variable defaults {
-        well_out 0.4 well_in 1.6 strip 2.0 ring 0.6 ring_gap 0.4 margin 0.8 gap 1.0
+        well_out 0.4 well_in 1.6 strip 2.0 ring 0.6 ring_gap 0.4 margin 0.5 gap 0.6
         substrate_gap 2.5 bar 0.4 strap 0.8 trunk 0.6 trunk_pitch 1.6 channel 2.0
         level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0
     }
@@ -523,7 +523,7 @@ proc ::belstack::layout::write {sizing folder} {
     }
     close $f
     file rename -force $wells.new $wells
-    list $path $wells
+    list $path $wells [dict get $core wells]
 }
 
 # Magic runs the script in its own folder, where the generators leave nothing behind
@@ -542,4 +542,75 @@ proc ::belstack::layout::gds {script} {
         error "layout: Magic did not write $gds (see $log): $message"
     }
     return $gds
+}
+
+# Magic extracts the GDS as signoff reads it, in a folder of its own
+proc ::belstack::layout::extract {gds cell} {
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set folder [file join [file dirname $gds] extract]
+    file delete -force $folder
+    file mkdir $folder
+    set f [open [file join $folder extract.tcl] w]
+    puts $f "gds read [file join .. [file tail $gds]]"
+    puts $f "load $cell"
+    puts $f "extract all"
+    puts $f "quit -noprompt"
+    close $f
+    set status [catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" extract.tcl < /dev/null > extract.out 2>&1} \
+        sh $folder $rc} message]
+    set ext [file join $folder $cell.ext]
+    if {$status || ![file exists $ext]} {
+        error "layout: Magic did not extract $gds (see [file join $folder extract.out]): $message"
+    }
+    return $ext
+}
+
+# area and perimeter of the p-well under each net, from the first resistance class of Magic's
+# extraction, which the kit's extract style gives to the p-well
+proc ::belstack::layout::measure {ext nets} {
+    if {![file exists $ext]} { error "measure: no extraction $ext" }
+    set f [open $ext]
+    set lines [split [read $f] \n]
+    close $f
+    set unit ""
+    set found {}
+    foreach line $lines {
+        if {[regexp {^scale (\S+) (\S+) (\S+)$} $line - - - lscale]} {
+            if {![string is double -strict $lscale] || $lscale <= 0} { error "measure: $ext: garbled scale line '$line'" }
+            set unit [expr {$lscale * 1e-8}]
+        } elseif {[regexp {^(node|substrate) "([^"]*)" (.*)$} $line - - name rest]} {
+            if {$name ni $nets} continue
+            if {$unit eq ""} { error "measure: $ext: a node comes before the scale line" }
+            set fields [split $rest]
+            lassign [lrange $fields 5 6] area perim
+            if {[llength $fields] < 7 || ![string is double -strict $area] || ![string is double -strict $perim]} {
+                error "measure: $ext: garbled node line '$line'"
+            }
+            if {[dict exists $found $name]} { error "measure: $ext: $name is in two nodes" }
+            dict set found $name [dict create area [expr {$area * $unit * $unit}] perim [expr {$perim * $unit}]]
+        }
+    }
+    if {$unit eq ""} { error "measure: $ext: no scale line" }
+    foreach net $nets {
+        if {![dict exists $found $net]} { error "measure: $ext: no node $net" }
+        if {[dict get $found $net area] <= 0} { error "measure: $ext: no p-well under $net" }
+    }
+    dict map {net value} $found {set value}
+}
+
+# the report against the measurement, within a grid square and a grid step
+proc ::belstack::layout::compare {wells measured} {
+    variable grid
+    set misses {}
+    foreach well $wells {
+        set net [dict get $well body]
+        foreach {key tolerance} [list area [expr {$grid * $grid * 4}] perim [expr {$grid * 2}]] {
+            set drawn [dict get $well $key]
+            set seen [dict get $measured $net $key]
+            if {abs($drawn - $seen) > $tolerance} {
+                lappend misses "[dict get $well device] ($net): $key [format %.4f $drawn] reported, [format %.4f $seen] in Magic"
+            }
+        }
+    }
+    return $misses
 }

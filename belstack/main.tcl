@@ -103,9 +103,14 @@ proc ::belstack::main {arguments} {
             if {[llength $positional] != 1} { error $usage }
             set sizing [::belstack::size::read [lindex $positional 0]]
             set folder [dict get $options out]
-            lassign [::belstack::layout::write $sizing $folder] script wells
-            puts "layout: wrote $script and $wells"
-            puts "layout: wrote [::belstack::layout::gds $script]"
+            lassign [::belstack::layout::write $sizing $folder] script report wells
+            puts "layout: wrote $script and $report"
+            set gds [::belstack::layout::gds $script]
+            puts "layout: wrote $gds"
+            set measured [::belstack::layout::measure [::belstack::layout::extract $gds stack_core] [lmap well $wells {dict get $well body}]]
+            set misses [::belstack::layout::compare $wells $measured]
+            if {[llength $misses]} { error "layout: the p-wells in $report differ from Magic's extraction: [join $misses {; }]" }
+            puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
         }
         study {
             lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid}] positional options

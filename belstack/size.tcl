@@ -26,8 +26,6 @@ namespace eval ::belstack::size {
     variable width_max 1000.0
     variable grid 0.005
     variable resistor_width 0.35
-    variable ring 1.2
-    variable pitch 0.46
     # turn-on kick and tap recovery
     variable kick_share 0.8
     variable recovery 3.0
@@ -197,13 +195,14 @@ proc ::belstack::size::passive {what args} {
     dict get $cache $key
 }
 
-# estimated p-well of one device
-proc ::belstack::size::pwell {fingers wf l} {
-    variable ring
-    variable pitch
-    set x [expr {$fingers * ($l + $pitch) + $pitch + 2 * $ring}]
-    set y [expr {$wf + 2 * $ring}]
-    dict create area [expr {$x * $y}] perim [expr {2 * ($x + $y)}]
+# p-wells as the layout writer draws them, from the bottom device up
+proc ::belstack::size::wells {depth length finger fingers channels clamp} {
+    set gates [lmap channel $channels {dict create w [dict get $channel wf] l $::belstack::gate::length fingers [dict get $channel fingers]}]
+    set parts [dict create depth $depth stack [dict create w $finger l $length fingers $fingers] gates $gates \
+        clamp [dict create w [dict get $clamp w] l [dict get $clamp l]]]
+    lmap well [::belstack::layout::wells $parts] {
+        dict create area [::belstack::layout::number [dict get $well area]] perim [::belstack::layout::number [dict get $well perim]]
+    }
 }
 
 # charge-equivalent junction capacitance
@@ -540,18 +539,43 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         dict set mim_ratios [dict get $corner name] [expr {[passive mim $kit $corner 20.0 20.0] / [passive mim $kit $typical 20.0 20.0]}]
     }
 
+    # clamps at the cold corner
+    set clamp_corners {}
+    foreach corner $corners {
+        if {[dict get $corner temp] == $cold} { lappend clamp_corners [dict get $corner name] }
+    }
+    set rearm_current [expr {$hv / ($depth * $rseg)}]
+    set worsts {}
+    foreach l $lengths {
+        if {$l > [adjusted $adjust clamp $l]} continue
+        set voltages {}
+        foreach name $clamp_corners {
+            dict set voltages $name [clampvoltage [dict get $tables $name nfet_01v8] $l [lindex $widths 0] $rearm_current]
+        }
+        dict set worsts $l [worst max $voltages]
+    }
+    set l [longest [dict map {l pair} $worsts {lindex $pair 0}] [dict get $budget stress]]
+    if {$l eq ""} {
+        refuse $block [list "clamp: no single finger holds [dict get $budget stress] V at [format %.3g $rearm_current] A"]
+    }
+    lassign [dict get $worsts $l] voltage clamp_corner
+    set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
+    dict set result clamp $clamp
+
     # refine width, length, capacitors
     set length [lindex $lengths [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]]
     set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
     set overflow 0
+    set channels [lrepeat [expr {$depth - 1}] [dict create wf [lindex $widths 0] fingers 1]]
     for {set pass 0} {$pass < 12} {incr pass} {
         set w [expr {$fingers * $finger}]
-        set well [pwell $fingers $finger $length]
+        set wells [wells $depth $length $finger $fingers $channels $clamp]
 
-        # balance capacitors
+        # balance capacitors on the drawn p-wells
         set junctions {}
         set balance {}
         for {set i 1} {$i < $depth} {incr i} {
+            set well [lindex $wells $i]
             set swings {}
             foreach name $names {
                 dict set swings $name [swing [dict get $pw2dn $name] [dict get $well area] [dict get $well perim] [expr {$hv - $i * $share}]]
@@ -638,6 +662,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             set overflow 1
             break
         }
+        if {[wells $depth $length $finger $fingers $channels $clamp] ne $wells} { set changed 1 }
         if {!$changed} break
     }
     set conflicts {}
@@ -654,7 +679,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     if {[llength $conflicts]} { refuse $block $conflicts }
     set w [expr {$fingers * $finger}]
     dict set result device [dict create l $length wf $finger fingers $fingers w $w]
-    dict set result pwell $well
+    dict set result wells $wells
     dict set result turn_on [dict create sides $sides farads [lmap pair $network {lindex $pair 0}]]
     dict set result gate_caps [dict create l $::belstack::gate::length fingers [lmap channel $channels {dict get $channel fingers}] \
         wf [lmap channel $channels {dict get $channel wf}] farads [lmap pair $network {lindex $pair 1}]]
@@ -674,28 +699,6 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
     dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
 
-    # clamps at the cold corner
-    set clamp_corners {}
-    foreach corner $corners {
-        if {[dict get $corner temp] == $cold} { lappend clamp_corners [dict get $corner name] }
-    }
-    set rearm_current [expr {$hv / ($depth * $rseg)}]
-    set worsts {}
-    foreach l $lengths {
-        if {$l > [adjusted $adjust clamp $l]} continue
-        set voltages {}
-        foreach name $clamp_corners {
-            dict set voltages $name [clampvoltage [dict get $tables $name nfet_01v8] $l [lindex $widths 0] $rearm_current]
-        }
-        dict set worsts $l [worst max $voltages]
-    }
-    set l [longest [dict map {l pair} $worsts {lindex $pair 0}] [dict get $budget stress]]
-    if {$l eq ""} {
-        refuse $block [list "clamp: no single finger holds [dict get $budget stress] V at [format %.3g $rearm_current] A"]
-    }
-    lassign [dict get $worsts $l] voltage clamp_corner
-    set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
-    dict set result clamp $clamp
 
     # on state
     set ons {}
@@ -1058,7 +1061,7 @@ proc ::belstack::size::read {path} {
     }
     close $f
     if {[catch {dict size $text}]} { error "sizing $path: not a dict" }
-    foreach key {block depth device divider settle rc clamp turn_on gate_caps balance diode driver rearm timing rating} {
+    foreach key {block depth device divider settle rc clamp turn_on gate_caps balance wells diode driver rearm timing rating} {
         if {![dict exists $text $key]} { error "sizing $path: no $key" }
     }
     return $text
@@ -1121,7 +1124,7 @@ Each worst case is taken over every corner of the specification, and the corner 
         "turn-on capacitors" "[join [lmap c [dict get $sizing turn_on farads] {fmt [expr {$c * 1e15}] 4}] {, }] fF (MIM sides [join [dict get $sizing turn_on sides] {, }] um)" "a drive of [fmt [dict get $sizing gate drive] 3] V for each upper device at [dict get $sizing gate corner], the least that meets the fall budget" \
         "gate capacitors" "[join [lmap c [dict get $sizing gate_caps farads] {fmt [expr {$c * 1e15}] 4}] {, }] fF (nfet_01v8, l = [dict get $sizing gate_caps l] um, [join [lmap count [dict get $sizing gate_caps fingers] wf [dict get $sizing gate_caps wf] {format "%d x %s" $count $wf}] {, }] um)" "the top gate's kick [fmt [expr {100 * [dict get $sizing gate reach]}] 3] percent of the way to its limit, the others held to its peak" \
         "clamps" "l = [dict get $sizing clamp l] um, w = [dict get $sizing clamp w] um, [fmt [dict get $sizing clamp volts] 3] V at [dict get $sizing clamp corner]" "clamp budget" \
-        "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions (estimated [fmt [dict get $sizing pwell area] 4] um2 each)" \
+        "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions of xm1 to xm[dict get $sizing depth] as drawn, [join [lmap well [dict get $sizing wells] {fmt [dict get $well area] 4}] {, }] um2" \
         "charge resistor Rc" "[fmt [expr {[dict get $sizing rc ohms] / 1e6}] 4] MOhm ([dict get $sizing rc width] x [dict get $sizing rc length] um), bounds [fmt [expr {[dict get $sizing rc min] / 1e6}] 3] to [fmt [expr {[dict get $sizing rc max] / 1e6}] 3] MOhm" "re-arm stress below, hold budget above" \
         "supply diode" "[dict get $sizing diode area] um2" "hv falling 1 us with one junction drop" \
         "driver" "[llength [dict get $sizing driver stages]] inverters, l = [dict get $sizing driver l] um, into [fmt [expr {[dict get $sizing driver load] * 1e15}] 4] fF" "G1 edge and droop at [dict get $sizing binding driver], length for the least vdd standby current"]
@@ -1162,7 +1165,7 @@ the last stage's pfet are off, and the last stage's pfet dominates." ""
     set runs [dict get $confirm runs]
     set last [expr {$passes == 1 ? "its first pass, which needed no correction" : "pass $passes, the last"}]
     lappend lines "The figures below are from the runs of \`\`belstack size\`\` in $last\
-(hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at the estimated area;\
+(hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area;\
 run folders $runs/pass$passes/hold_CORNER and fire_CORNER).\
 Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share\
 scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time." ""

@@ -1,14 +1,15 @@
 hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
 xdut hv out vdd 0 fire stack_switch
-vhv hv 0 pwl(0 {vhv} 0.00015385 {vhv} 0.00015485 0 0.00015535 0 0.00015635 {vhv})
+vhv hv 0 pwl(0 {vhv} 0.00019285 {vhv} 0.00019385 0 0.00019435 0 0.00019535 {vhv})
 vdd vdd 0 {vdd}
-vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 4.25e-05 0 4.2501e-05 {vdd} 9.25e-05 {vdd} 9.2501e-05 0)
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.81e-05 0 5.8101e-05 {vdd} 0.0001081 {vdd} 0.000108101 0)
 cload out 0 {cload}
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction area=112.894 pj=42.82
-dpw2 xdut.d1 hv pw2dn_junction area=112.894 pj=42.82
-dpw3 xdut.d2 hv pw2dn_junction area=112.894 pj=42.82
-dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
+dpw1 0 hv pw2dn_junction area=137.415 pj=47.02
+dpw2 xdut.d1 hv pw2dn_junction area=237.73 pj=65.46
+dpw3 xdut.d2 hv pw2dn_junction area=237.73 pj=65.46
+dpw4 xdut.d3 hv pw2dn_junction area=387.22 pj=92.94
+.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
 .model pw2dn_junction d
 + level = 3
 + tlevc = 1
@@ -51,7 +52,7 @@ dpw4 xdut.d3 hv pw2dn_junction area=112.894 pj=42.82
 + xp = 0
 + xw = 0
 .control
-tran 1n 0.00019725 0 2e-08
+tran 1n 0.00025185 0 2e-08
 * operating point with the trigger low
 meas tran supply0 find v(hv) at=0
 meas tran out0 find v(out) at=0
@@ -68,8 +69,8 @@ meas tran supplyvdd find v(vdd) at=0
 let tenth = 0.1*supplyvdd
 meas tran release1 when v(xdut.g1)=$&tenth fall=1
 meas tran release2 when v(xdut.g1)=$&tenth fall=2
-let armed1 = release1+4.09e-05
-let armed2 = release2+4.09e-05
+let armed1 = release1+5.65e-05
+let armed2 = release2+5.65e-05
 let open1 = release1+1e-09
 let open2 = release2+1e-09
 * stress over every instant with the trigger off
@@ -106,15 +107,15 @@ let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
 meas tran stressa max stress from=0 to=1e-06
-meas tran stressb max stress from=open1 to=4.25e-05
-meas tran stressc max stress from=open2 to=0.00019725
+meas tran stressb max stress from=open1 to=5.81e-05
+meas tran stressc max stress from=open2 to=0.00025185
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
 * stress by phase: operating point, re-arm, supply fall and supply rise
-meas tran stressrearm max stress from=open2 to=0.00015385
-meas tran stressfall max stress from=0.000153849 to=0.00015535
-meas tran stressrise max stress from=0.000155349 to=0.00019725
+meas tran stressrearm max stress from=open2 to=0.00019285
+meas tran stressfall max stress from=0.000192849 to=0.00019435
+meas tran stressrise max stress from=0.000194349 to=0.00025185
 let stress_op_v = stressa
 let stress_rearm_v = stressb
 let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
@@ -133,7 +134,7 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00019723
+meas tran spreadend find spread at=0.00025183
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
@@ -146,7 +147,7 @@ let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/
 meas tran spreadwindow max spread from=open2 to=armed2
 let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
-meas tran outon find v(out) at=9.25e-05
+meas tran outon find v(out) at=0.0001081
 let on_v = outon
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
@@ -158,18 +159,18 @@ let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
-meas tran lastlate max lateness from=open2 to=0.00015385
-meas tran lateend find late at=0.00015383
+meas tran lastlate max lateness from=open2 to=0.00019285
+meas tran lateend find late at=0.00019283
 let rearm_us = (lastlate-release2)*1e6
 let unsettled = lateend gt 0
 let unmoved = lastlate le 0
 * least on-state Vgs of the upper devices at the end of the long on-time
-meas tran drive2 find v(xdut.g2) at=9.25e-05
-meas tran source2 find v(xdut.d1) at=9.25e-05
-meas tran drive3 find v(xdut.g3) at=9.25e-05
-meas tran source3 find v(xdut.d2) at=9.25e-05
-meas tran drive4 find v(xdut.g4) at=9.25e-05
-meas tran source4 find v(xdut.d3) at=9.25e-05
+meas tran drive2 find v(xdut.g2) at=0.0001081
+meas tran source2 find v(xdut.d1) at=0.0001081
+meas tran drive3 find v(xdut.g3) at=0.0001081
+meas tran source3 find v(xdut.d2) at=0.0001081
+meas tran drive4 find v(xdut.g4) at=0.0001081
+meas tran source4 find v(xdut.d3) at=0.0001081
 let von_v = drive2-source2
 let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2

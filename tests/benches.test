@@ -2,7 +2,8 @@ namespace eval benchtest {
     variable sizing {
         block stack_switch
         depth 4
-        pwell {area 100 perim 40}
+        hv 5.0
+        wells {{area 100 perim 40} {area 110 perim 42} {area 120 perim 44} {area 130 perim 46}}
         rearm {simulated 2e-6}
         timing {clock 100e-9 long 8e-6 recovery 20e-9}
         predicted {tt {fall_ps 100} ss_hot {fall_ps 150}}
@@ -604,3 +605,41 @@ test benches-end-instant "the spread at the end of the run counts whatever the s
 } -cleanup {
     set benchtest::sizing $saved
 } -result 0.080
+
+# deck head
+test benches-junctions "each p-well's junction takes that well's own area and perimeter, the bottom one on ground" -body {
+    lmap line [split [::belstack::benches::hold $benchtest::sizing $benchtest::card] \n] {
+        if {![string match dpw* $line]} continue
+        set line
+    }
+} -result {{dpw1 0 hv pw2dn_junction area=100 pj=40} {dpw2 xdut.d1 hv pw2dn_junction area=110 pj=42} {dpw3 xdut.d2 hv pw2dn_junction area=120 pj=44} {dpw4 xdut.d3 hv pw2dn_junction area=130 pj=46}}
+
+test benches-junctions-count "a sizing with fewer p-wells than devices is refused" -body {
+    set sizing $benchtest::sizing
+    dict set sizing wells [lrange [dict get $sizing wells] 0 2]
+    ::belstack::benches::hold $sizing $benchtest::card
+} -returnCodes error -result {the sizing has 3 p-wells for 4 devices}
+
+test benches-nodesets "both benches start the operating point from the divider's taps" -body {
+    lmap bench {hold fire} {
+        lsearch -inline [split [::belstack::benches::$bench $benchtest::sizing $benchtest::card] \n] .nodeset*
+    }
+} -result {{.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5} {.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5}}
+
+# the operating point that stalled a sizing pass, with and without the taps as its start, under the
+# sizing runs' start-up file
+test benches-nodeset-case "the recorded ss_cold block finds g3 far off its tap without the nodeset and on it with the nodeset" -body {
+    set f [open tests/cases/op_ss_cold.sp]
+    set deck [string map [list PDK_ROOT $::env(PDK_ROOT)] [read $f]]
+    close $f
+    set sizing [dict create depth 4 hv 5.0]
+    set result {}
+    foreach {name extra} [list plain "" started [::belstack::benches::nodesets $sizing]] {
+        set folder [fresh nodeset_$name]
+        ::belstack::ngspice::deck $folder [string map [list ".control\n" "$extra\n.control\n"] $deck] $::belstack::confirm::init
+        set output [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
+        if {![regexp {v\(xdut\.g3\) = (\S+)} $output - g3]} { error "no v(xdut.g3) in the run in $folder" }
+        lappend result [expr {abs($g3 - 2.5) < 0.05}]
+    }
+    set result
+} -result {0 1}

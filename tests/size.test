@@ -42,7 +42,7 @@ set sizing [::belstack::size::equations [::belstack::spec::read spec/stack_switc
 test size-corner-order "every size and binding corner is the same with the corners listed in reverse" -body {
     set reversed [::belstack::size::equations [::belstack::spec::read tests/cases/size_reversed.spec] data/gmid]
     set differ {}
-    foreach key {depth finger device divider settle rc clamp turn_on gate_caps gate balance pwell diode driver rearm binding timing rating} {
+    foreach key {depth finger device divider settle rc clamp turn_on gate_caps gate balance wells diode driver rearm binding timing rating} {
         if {[dict get $sizing $key] ne [dict get $reversed $key]} { lappend differ $key }
     }
     dict for {corner figures} [dict get $sizing predicted] {
