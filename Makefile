@@ -47,6 +47,7 @@ update-views: all
 	cp build/netlist/$(BLOCK).spice netlist/
 	cp build/bench/hold.sp build/bench/fire.sp bench/
 	cp build/doc/sizing_$(BLOCK).rst doc/
+	cp build/layout/stack_core_wells.tsv doc/
 
 # the Rc sweep, the ss_cold Monte Carlo and the attempts at the fire-edge stress, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl

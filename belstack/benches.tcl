@@ -80,9 +80,15 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
+# an aborted transient leaves its vectors up to the abort, so the run's last instant is checked
+proc ::belstack::benches::finished {stop} {
+    list "let tend = time\[length(time)-1\]" "let short = tend lt [format %.10g [expr {$stop * (1 - 1e-6)}]]"
+}
+
 # guarded echo lines
 proc ::belstack::benches::report {figures {checks {}} {guards {}}} {
-    set checks [list wrong "an inner node of the block is missing or off its tap at the operating point" {*}$checks]
+    set checks [list short "the transient stopped before its end" \
+        wrong "an inner node of the block is missing or off its tap at the operating point" {*}$checks]
     set lines {}
     set flags {}
     foreach {flag message} $checks {
@@ -112,6 +118,9 @@ proc ::belstack::benches::head {sizing bench supply trigger card} {
     set block [dict get $sizing block]
     set lines [list "$bench bench of $block: written by belstack benches (belstack/benches.tcl); do not edit"]
     lappend lines "xdut hv out vdd 0 fire $block" "vhv hv 0 $supply" "vdd vdd 0 {vdd}" "vfire fire 0 $trigger" "cload out 0 {cload}"
+    # gear: with the trapezoidal rule the hold bench of the Rc sweep's lowest row at ss_cold stopped at
+    # the corner of the supply's rise with a timestep too small (trouble with node vfire#branch)
+    lappend lines ".option method=gear"
     lappend lines "* p-well junctions, which the schematic and the extracted netlist leave out"
     lappend lines {*}[junctions $sizing]
     lappend lines [nodesets $sizing]
@@ -210,6 +219,7 @@ proc ::belstack::benches::hold {sizing card} {
 
     lappend lines ".control"
     lappend lines "tran 1n $t(stop) 0 $t(step)"
+    lappend lines {*}[finished $t(stop)]
 
     lappend lines "* operating point with the trigger low"
     lappend lines "meas tran supply0 find v(hv) at=0"
@@ -338,6 +348,7 @@ proc ::belstack::benches::fire {sizing card} {
 
     lappend lines ".control"
     lappend lines "tran $step $stop 0 $step"
+    lappend lines {*}[finished $stop]
     lappend lines "meas tran supply0 find v(hv) at=0"
     lappend lines "meas tran supplyvdd find v(vdd) at=0"
     lappend lines "let high = 0.9*supply0"

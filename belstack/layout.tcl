@@ -34,6 +34,11 @@ proc ::belstack::layout::number {value} {
     format %.3f [snap $value]
 }
 
+# an area or perimeter, which lies on no grid
+proc ::belstack::layout::measure_text {value} {
+    format %.4f $value
+}
+
 # drawing list
 proc ::belstack::layout::emit {args} {
     variable drawing
@@ -138,6 +143,28 @@ proc ::belstack::layout::shape {x y w l fingers {bottom 1}} {
         top_pads $top_pads bottom_pads $bottom_pads
 }
 
+# a single-finger device turned a quarter clockwise about its lower left corner, as Magic's rotate 90
+# leaves it: the first stripe on top, the second below, the pad row as a column on the right
+proc ::belstack::layout::turned {x y w l} {
+    set flat [shape 0 0 $w $l 1 0]
+    set across [dict get $flat width]
+    lassign [dict get $flat diffusion] d1 d2
+    lassign [dict get $flat top_row] r1 r2
+    lassign [lindex [dict get $flat top_pads] 0] p1 p2
+    set bars {}
+    foreach stripe [dict get $flat stripes] {
+        lassign $stripe s1 s2
+        lappend bars [list [expr {$x + $d1}] [expr {$y + $across - $s2}] [expr {$x + $d2}] [expr {$y + $across - $s1}]]
+    }
+    dict create x $x y $y width [dict get $flat height] height $across top [lindex $bars 0] bottom [lindex $bars 1] \
+        pad [list [expr {$x + $r1}] [expr {$y + $across - $p2}] [expr {$x + $r2}] [expr {$y + $across - $p1}]]
+}
+
+proc ::belstack::layout::clamp {name x y w l} {
+    emit device $name nfet_01v8 [number $x] [number $y] [list w [number $w] l [number $l] nf 1 m 1 guard 0 botc 0] turn
+    turned $x $y $w $l
+}
+
 proc ::belstack::layout::resistor {name x y width segments segment} {
     variable kit
     if {abs($width - 0.35) > 1e-9} { error "layout: no generator for a res_xhigh_po of $width um" }
@@ -233,7 +260,7 @@ proc ::belstack::layout::wells {parts {options {}}} {
         if {$i > 1} {
             set gate [lindex [dict get $parts gates] $i-2]
             set cm [shape 0 0 [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0]
-            set k [shape 0 0 [dict get $clamp w] [dict get $clamp l] 1 0]
+            set k [turned 0 0 [dict get $clamp w] [dict get $clamp l]]
             dict set places gate [expr {$right + [dict get $o gap]}]
             set right [expr {[dict get $places gate] + [dict get $cm width]}]
             dict set places clamp [expr {$right + [dict get $o gap]}]
@@ -313,6 +340,9 @@ proc ::belstack::layout::core {sizing {options {}}} {
         # source and drain straps
         lassign [dict get $m diffusion] d1 d2
         set strap [dict get $o strap]
+        if {$d2 - $d1 < 2 * (0.15 + $strap) + 0.2 - 1e-9} {
+            error "layout: fingers of [dict get $stack w] um leave no room for both a source and a drain strap of $strap um"
+        }
         set source_y [list [expr {$d1 + 0.15}] [expr {$d1 + 0.15 + $strap}]]
         set drain_y [list [expr {$d2 - 0.15 - $strap}] [expr {$d2 - 0.15}]]
         strap $m 1 {*}$source_y
@@ -333,16 +363,17 @@ proc ::belstack::layout::core {sizing {options {}}} {
             set gate [lindex [dict get $parts gates] $i-2]
             set cm_height [dict get [shape 0 0 [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0] height]
             set cm [mos xcm$i [dict get $places gate] [expr {$top - $cm_height}] [dict get $gate w] [dict get $gate l] [dict get $gate fingers] 0]
-            set k_height [dict get [shape 0 0 [dict get $clamp w] [dict get $clamp l] 1 0] height]
-            set k [mos xk$i [dict get $places clamp] [expr {$top - $k_height}] [dict get $clamp w] [dict get $clamp l] 1 0]
+            set k_height [dict get [turned 0 0 [dict get $clamp w] [dict get $clamp l]] height]
+            set k [clamp xk$i [dict get $places clamp] [expr {$top - $k_height}] [dict get $clamp w] [dict get $clamp l]]
             set ring_top [expr {$ry1 + $ring}]
             foreach stripe [dict get $cm stripes] {
                 rect metal1 [lindex $stripe 0] $ring_top [lindex $stripe 1] [expr {[lindex [dict get $cm diffusion] 0] + 0.1}]
             }
-            lassign [lindex [dict get $k stripes] 1] kx1 kx2
-            rect metal1 $kx1 $ring_top $kx2 [expr {[lindex [dict get $k diffusion] 0] + 0.1}]
-            lassign [lindex [dict get $k stripes] 0] kx1 kx2
-            rect metal1 $kx1 [lindex [dict get $k diffusion] 0] $kx2 $t2
+            # clamp: lower stripe to the body ring, upper stripe and gate column to the gate strap
+            lassign [dict get $k bottom] kx1 ky1 kx2 ky2
+            rect metal1 $kx1 $ring_top $kx2 $ky2
+            lassign [dict get $k pad] kx1 ky1 kx2 ky2
+            rect metal1 $kx1 $ky1 $kx2 $t2
             set via_x [expr {[dict get $k x] + [dict get $k width] + 0.5 + 0.18}]
             set strap_right [expr {$via_x + 0.18}]
             via via1 $via_x [expr {($t1 + $t2) / 2.0}]
@@ -367,7 +398,6 @@ proc ::belstack::layout::core {sizing {options {}}} {
     # supply diode in the n-well above the top p-well, its anode on the top drain
     set anode [dict get [diode xds $diode_x $diode_y $diode_side] anode]
     lassign $anode ax1 ay1 ax2 ay2
-    set core_top_guess 0
     set out_x [expr {($ax1 + $ax2) / 2.0}]
     bars [expr {[lindex $below 2] + 0.3}] [expr {[lindex $below 3] - 0.3}] [lindex $below 0] [expr {$ay1 + 0.6}] 0.8
     for {set y [expr {$ay1 + 0.4}]} {$y < $ay2 - 0.4} {set y [expr {$y + 0.6}]} {
@@ -496,7 +526,12 @@ proc ::belstack::layout::script {cell core} {
     lappend lines "namespace eval draw {}"
     lappend lines {proc draw::rect {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }}
     lappend lines {proc draw::cut {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; erase $layer }}
-    lappend lines {proc draw::device {name generator x y parameters} { box ${x}um ${y}um ${x}um ${y}um; magic::gencell sky130::sky130_fd_pr__$generator $name {*}$parameters }}
+    lappend lines {proc draw::device {name generator x y parameters {turn ""}} {
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__$generator $name {*}$parameters
+    # rotate keeps the lower left corner on the box
+    if {$turn ne ""} { select cell $name; rotate 90; select clear }
+}}
     lappend lines {proc draw::pin {net layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $net c $layer; port make }}
     lappend lines "drc off" "snap internal" "load $cell -force"
     foreach item [dict get $core drawing] {
@@ -519,7 +554,7 @@ proc ::belstack::layout::write {sizing folder} {
     puts $f "# isolated p-wells of stack_core: written by belstack layout (belstack/layout.tcl) from the drawing; um2 and um"
     puts $f [join {device body area_um2 perim_um} \t]
     foreach well [dict get $core wells] {
-        puts $f [join [list [dict get $well device] [dict get $well body] [number [dict get $well area]] [number [dict get $well perim]]] \t]
+        puts $f [join [list [dict get $well device] [dict get $well body] [measure_text [dict get $well area]] [measure_text [dict get $well perim]]] \t]
     }
     close $f
     file rename -force $wells.new $wells

@@ -201,7 +201,7 @@ proc ::belstack::size::wells {depth length finger fingers channels clamp} {
     set parts [dict create depth $depth stack [dict create w $finger l $length fingers $fingers] gates $gates \
         clamp [dict create w [dict get $clamp w] l [dict get $clamp l]]]
     lmap well [::belstack::layout::wells $parts] {
-        dict create area [::belstack::layout::number [dict get $well area]] perim [::belstack::layout::number [dict get $well perim]]
+        dict create area [::belstack::layout::measure_text [dict get $well area]] perim [::belstack::layout::measure_text [dict get $well perim]]
     }
 }
 

@@ -22,7 +22,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection and the supply diode's cathode, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout.", "signoff's faults check on the layout", "not built yet"
    "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners/schematic", "covered"
    "R15", "At ss_cold a re-arm time that ignores the resistors' temperature coefficient leaves ``out`` at 4.938 V when ``armed`` rises, and a simulation with the same error passes.", "The re-arm time for the datasheet and ARM_CYCLES is the simulated one times the largest resistance ratio over temperature from the model file.", "tests/passives.test and tests/size.test, with ARM_CYCLES to follow with the sequencer", "covered"
-   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report (junction area against the layout not built yet)", "covered"
+   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report, with each p-well's junction at the area and perimeter that the layout writer draws, which layout-magic-wells in tests/layout.test holds equal to Magic's extraction of the GDS", "covered"
    "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread/schematic and spread_corners/schematic; spread at the armed instants per corner in the sizing report", "covered"
    "R18", "Read as levels, an ``arm`` held high through an abort recharges the load, and a ``fire`` raised during re-arm fires as soon as ``armed`` rises.", "Both inputs are requests on a rising edge and must go low before they count again.", "Icarus testbench of the sequencer, pending as belstack:sequencer:edge_requests", "not built yet"
    "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``), which review-r19-recorded in tests/review.test reads (the sized Rc inside the swept bounds and those of the equations, and the sweep's Rc, bounds and budgets those of the sizing report)", "covered"
@@ -67,4 +67,4 @@ For areas given in um2, the diode models of the same library give the series res
 
 ngspice places the time point of a source's breakpoint slightly before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error. Every window of the hold bench spans a microsecond or more, and benches-stress-windows in tests/benches.test reads back a lift placed in each of its stress windows. The fire bench limits its time step to a tenth of the longest predicted fall.
 
-The benches run with ngspice's default gmin, as the sign-off runs do, while the device tables were swept with gmin at 1e-21 S (the header of each table in data/gmid). The default conductance across each junction of the top device adds to the current through Rc, which accounts for the hold bench holding ``out`` a fraction of a millivolt below the prediction at tt (5.0000 V predicted, 4.9999 V simulated in the sizing report). No run of the project compares the two gmin settings, and confirm-predicted-held-tt in tests/confirm.test holds the two levels within a millivolt. At ss_hot, which binds the hold budget, ``out`` sits 12.2 mV below ``hv`` in the same report, and confirm-predicted-held-binding keeps that distance within 0.7 to 1.4 times the prediction.
+The benches run with ngspice's default gmin, as the sign-off runs do, while the device tables were swept with gmin at 1e-21 S (the header of each table in data/gmid). The default conductance across each junction of the top device adds to the current through Rc, which accounts for the hold bench holding ``out`` a fraction of a millivolt below the prediction at tt (5.0000 V predicted, 4.9999 V simulated in the sizing report). No run of the project compares the two gmin settings, and confirm-predicted-held-tt in tests/confirm.test holds the two levels within a millivolt. At ss_hot, which binds the hold budget, ``out`` sits 16.2 mV below ``hv`` in the same report (4.9838 V simulated against 4.9806 V predicted), and confirm-predicted-held-binding keeps that distance within 0.7 to 1.4 times the prediction.

@@ -643,3 +643,35 @@ test benches-nodeset-case "the recorded ss_cold block finds g3 far off its tap w
     }
     set result
 } -result {0 1}
+
+# a transient cut short, as an aborted one leaves it: the deck's own run is stopped early in a copy
+test benches-short "a hold or fire run that stops before its end prints the error line and no figure" -body {
+    set result {}
+    foreach bench {hold fire} standin [list [benchtest::standin {}] [benchtest::subcircuit [benchtest::collapse]]] {
+        set text [::belstack::benches::$bench $benchtest::sizing $benchtest::card]
+        if {![regexp -line {^tran (\S+) (\S+) (.*)$} $text line step stop rest]} { error "no tran line in the $bench bench" }
+        set text [string map [list $line "tran $step [expr {$stop * 0.999}] $rest"] $text]
+        set lines [split $text \n]
+        set deck [::belstack::ngspice::deck [fresh short-$bench] [join [list [lindex $lines 0] $benchtest::supplies $standin {*}[lrange $lines 1 end]] \n]]
+        catch {::belstack::ngspice::run [list $deck]}
+        set log [benchtest::log short-$bench]
+        lappend result $bench [regexp -line {^error: the transient stopped before its end} $log] [benchtest::figures $log]
+    }
+    set result
+} -result {hold 1 {} fire 1 {}}
+
+# the Rc sweep's lowest row at ss_cold, recorded before the benches took the gear method
+test benches-gear-case "the recorded ss_cold hold deck stops short with the trapezoidal rule and runs to its end with gear" -body {
+    set f [open tests/cases/hold_rc_low_ss_cold.sp]
+    set deck [string map [list PDK_ROOT $::env(PDK_ROOT)] [read $f]]
+    close $f
+    set result {}
+    foreach {name option} {trap "" gear " method=gear"} {
+        set folder [fresh gear_case_$name]
+        ::belstack::ngspice::deck $folder [string map [list ".option seed=1\n" ".option seed=1$option\n"] $deck] $::belstack::confirm::init
+        # ngspice exits with an error where the transient aborts
+        catch {exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder} output
+        lappend result $name [regexp {Timestep too small} $output]
+    }
+    set result
+} -result {trap 1 gear 0}

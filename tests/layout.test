@@ -42,17 +42,17 @@ test layout-labels "every port of stack_core is labelled once on metal" -body {
 # p-well of the bottom device by hand: 15 fingers at the generator's 0.48 um pitch for l = 0.15 um and
 # 0.29 um of end diffusion give 7.49 um, the gate bar and its gap 0.7 um and 1.5 um to the well's edge
 # on each side make 11.19 um; the 7 um fingers with their 0.44 um pad rows above and below give
-# 7.88 um and 10.88 um with the edges, so 121.747 um2 and 44.14 um
+# 7.88 um and 10.88 um with the edges, so 121.7472 um2 and 44.14 um
 test layout-well-hand "the bottom p-well's area and perimeter agree with a hand calculation" -body {
     set parts [::belstack::layout::parts $sizing]
     dict set parts stack {w 7 l 0.15 fingers 15}
     set well [lindex [::belstack::layout::wells $parts] 0]
-    list [::belstack::layout::number [dict get $well area]] [::belstack::layout::number [dict get $well perim]]
-} -result {121.747 44.140}
+    list [::belstack::layout::measure_text [dict get $well area]] [::belstack::layout::measure_text [dict get $well perim]]
+} -result {121.7472 44.1400}
 
 test layout-well-sizing "the sizing's p-wells are those that the writer draws for its sizes" -body {
     set drawn [lmap well [dict get [::belstack::layout::core $sizing] wells] {
-        list [::belstack::layout::number [dict get $well area]] [::belstack::layout::number [dict get $well perim]]
+        list [::belstack::layout::measure_text [dict get $well area]] [::belstack::layout::measure_text [dict get $well perim]]
     }]
     set sized [lmap well [dict get $sizing wells] {list [dict get $well area] [dict get $well perim]}]
     list [expr {$drawn eq $sized}] [llength $sized]
@@ -109,5 +109,15 @@ test layout-resistor-width "a settling resistor wider than the generator's 0.35 
     dict set wide settle width 0.69
     ::belstack::layout::core $wide
 } -returnCodes error -result {layout: no generator for a res_xhigh_po of 0.69 um}
+
+test layout-narrow-fingers "stacked fingers of 2.1 um take both straps, and 2.09 um is refused" -body {
+    set result {}
+    foreach w {2.1 2.09} {
+        set narrow $sizing
+        dict set narrow device wf $w
+        lappend result [catch {::belstack::layout::core $narrow} message] [string match "layout: fingers of $w um leave no room*" $message]
+    }
+    set result
+} -result {0 0 1 1}
 
 unset sizing

@@ -304,7 +304,7 @@ namespace eval reviewtest {
         set corner {name tt process tt vdd 1.8 temp 27 res typical cap typical}
         set lines [list "* supply diode of 4 um2, $name" [::belstack::kit::header sky130 $corner] $block \
             "xdut hv out vdd 0 fire stack_switch" "vhv hv 0 5.0" "vdd vdd 0 {vdd}" "vfire fire 0 0" "cload out 0 1p" \
-            .control op {print v(out)} .endc .end]
+            [::belstack::benches::nodesets {depth 4 hv 5.0}] .control op {print v(out)} .endc .end]
         ::belstack::ngspice::deck [fresh review-diode-$name] [join $lines \n]\n
     }
 

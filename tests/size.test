@@ -170,6 +170,8 @@ test size-read-garbled "a sizing that is not a dict, or lacks a key, is refused"
 # netlist devices
 test size-netlist "the netlist has kit devices only besides the one core instance, m with an equal mult on every transistor, and every stack node and gate capacitor" -body {
     set text [::belstack::netlist::text $sizing]
+    # four stacked devices, three gate capacitors, three clamps and two devices a driver stage
+    set transistors [expr {4 + 3 + 3 + 2 * [llength [dict get $sizing driver stages]]}]
     set bad {}
     foreach line [split $text \n] {
         if {$line eq "" || [string index $line 0] in {* .}} continue
@@ -180,8 +182,8 @@ test size-netlist "the netlist has kit devices only besides the one core instanc
     }
     list $bad [regexp {xm4 out g4 d3 d3 } $text] [regexp {xds out hv sky130_fd_pr__diode_pd2nw_05v5 .* rs_int=0} $text] \
         [regexp {xk2 g2 g2 d1 d1 } $text] [regexp {xrs3 g3 d2 } $text] [regexp {xcm4 d3 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=2.0 } $text] \
-        [regexp -all {m=(\d+) mult=\1\M} $text] [regexp -all {sky130_fd_pr__[np]fet_01v8 } $text] \
+        [expr {[regexp -all {m=(\d+) mult=\1\M} $text] == $transistors}] [expr {[regexp -all {sky130_fd_pr__[np]fet_01v8 } $text] == $transistors}] \
         [regexp -all -line {^xcore } $text] [regexp -all -line {^\.subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3$} $text]
-} -result {{} 1 1 1 1 1 18 18 1 1}
+} -result {{} 1 1 1 1 1 1 1 1 1}
 
 unset sizing

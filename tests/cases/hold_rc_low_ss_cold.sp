@@ -1,0 +1,296 @@
+hold bench of stack_switch at ss_cold with Rc at a sixteenth of its re-arm bound, a row of belstack study rc, written by belstack benches before the benches took the gear method; PDK_ROOT stands for the kit's folder
+* corner ss_cold: ss, 1.62 V, -40 C, res high, cap high
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_high.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_high.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/corners/ss.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/corners/ss/specialized_cells.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_high__cap_high__lin.spice
+.option seed=1
+.temp -40
+.param vdd=1.62
+.param cload=1e-12
+.param vhv=5.0
+* stack_switch: written by belstack netlist (belstack/netlist.tcl) from the sizing; do not edit
+.subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3
+* stack
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=17 mult=17
+xm2 d2 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=17 mult=17
+xm3 d3 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=17 mult=17
+xm4 out g4 d3 d3 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=17 mult=17
+* gate capacitors
+xcm2 d1 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=2.0 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xcm3 d2 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=2.0 w=2.195 nf=1 ad=0.6365 as=0.6365 pd=4.97 ps=4.97 m=1 mult=1
+xcm4 d3 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=2.0 w=6.395 nf=1 ad=1.855 as=1.855 pd=13.37 ps=13.37 m=7 mult=7
+* clamps
+xk2 g2 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xk3 g3 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xk4 g4 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+* settling resistors
+xrs2 g2 d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2972.12
+xrs3 g3 d2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2972.12
+xrs4 g4 d3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2972.12
+* balance capacitors
+xcb1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=11.035 l=11.035
+xcb2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
+xcb3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
+* supply diode
+xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=16.0 perim=16.0 rs_int=0
+.ends stack_core
+.subckt stack_switch hv out vdd vss fire
+xcore hv out vss g1 g2 g3 g4 d1 d2 d3 stack_core
+* gate divider
+xrd4 hv g4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd3 g4 g3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd2 g3 g2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+xrd1 g2 g1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=371.54
+* turn-on capacitors
+xct2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=11.21 l=11.21
+xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=9.365 l=9.365
+xct4 g4 g1 sky130_fd_pr__cap_mim_m3_1 w=13.925 l=13.925
+* charge resistor
+xrc hv out vss sky130_fd_pr__res_xhigh_po w=0.35 l=34.745
+* driver
+xdn1 drive1 fire vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.715 nf=1 ad=1.947 as=1.947 pd=14.01 ps=14.01 m=1 mult=1
+xdp1 drive1 fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.715 nf=1 ad=1.947 as=1.947 pd=14.01 ps=14.01 m=2 mult=2
+xdn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.715 nf=1 ad=1.947 as=1.947 pd=14.01 ps=14.01 m=4 mult=4
+xdp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.715 nf=1 ad=1.947 as=1.947 pd=14.01 ps=14.01 m=8 mult=8
+xdn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.715 nf=1 ad=1.947 as=1.947 pd=14.01 ps=14.01 m=16 mult=16
+xdp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.93 nf=1 ad=2.01 as=2.01 pd=14.44 ps=14.44 m=31 mult=31
+xdn4 g1 drive3 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.93 nf=1 ad=2.01 as=2.01 pd=14.44 ps=14.44 m=62 mult=62
+xdp4 g1 drive3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.99 nf=1 ad=2.027 as=2.027 pd=14.56 ps=14.56 m=123 mult=123
+.ends stack_switch
+xdut hv out vdd 0 fire stack_switch
+vhv hv 0 pwl(0 {vhv} 0.00017685 {vhv} 0.00017785 0 0.00017835 0 0.00017935 {vhv})
+vdd vdd 0 {vdd}
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.17e-05 0 5.1701e-05 {vdd} 0.0001017 {vdd} 0.000101701 0)
+cload out 0 {cload}
+* p-well junctions, which the schematic and the extracted netlist leave out
+dpw1 0 hv pw2dn_junction area=132.192 pj=46.06
+dpw2 xdut.d1 hv pw2dn_junction area=193.446 pj=57.32
+dpw3 xdut.d2 hv pw2dn_junction area=193.446 pj=57.32
+dpw4 xdut.d3 hv pw2dn_junction area=342.938 pj=84.8
+.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
+.model pw2dn_junction d
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+.control
+tran 1n 0.00022945 0 2e-08
+* operating point with the trigger low
+meas tran supply0 find v(hv) at=0
+meas tran out0 find v(out) at=0
+meas tran current0 find i(vhv) at=0
+let held_v = out0
+let leakage_ua = -current0*1e6
+meas tran standby0 find i(vdd) at=0
+let standby_ua = -standby0*1e6
+meas tran level1 find v(xdut.d1) at=0
+meas tran level2 find v(xdut.d2) at=0
+meas tran level3 find v(xdut.d3) at=0
+* releases: g1 through a tenth of vdd, falling
+meas tran supplyvdd find v(vdd) at=0
+let tenth = 0.1*supplyvdd
+meas tran release1 when v(xdut.g1)=$&tenth fall=1
+meas tran release2 when v(xdut.g1)=$&tenth fall=2
+let armed1 = release1+5.01e-05
+let armed2 = release2+5.01e-05
+let open1 = release1+1e-09
+let open2 = release2+1e-09
+* stress over every instant with the trigger off
+let vd1 = v(xdut.d1)
+let vd2 = v(xdut.d2)-v(xdut.d1)
+let vd3 = v(xdut.d3)-v(xdut.d2)
+let vd4 = v(out)-v(xdut.d3)
+let vds1 = abs(vd1)
+let vgs1 = abs(v(xdut.g1)-0)
+let vgd1 = abs(v(xdut.g1)-v(xdut.d1))
+let device1 = vds1
+let device1 = (device1+vgs1+abs(device1-(vgs1)))/2
+let device1 = (device1+vgd1+abs(device1-(vgd1)))/2
+let vds2 = abs(vd2)
+let vgs2 = abs(v(xdut.g2)-v(xdut.d1))
+let vgd2 = abs(v(xdut.g2)-v(xdut.d2))
+let device2 = vds2
+let device2 = (device2+vgs2+abs(device2-(vgs2)))/2
+let device2 = (device2+vgd2+abs(device2-(vgd2)))/2
+let vds3 = abs(vd3)
+let vgs3 = abs(v(xdut.g3)-v(xdut.d2))
+let vgd3 = abs(v(xdut.g3)-v(xdut.d3))
+let device3 = vds3
+let device3 = (device3+vgs3+abs(device3-(vgs3)))/2
+let device3 = (device3+vgd3+abs(device3-(vgd3)))/2
+let vds4 = abs(vd4)
+let vgs4 = abs(v(xdut.g4)-v(xdut.d3))
+let vgd4 = abs(v(xdut.g4)-v(out))
+let device4 = vds4
+let device4 = (device4+vgs4+abs(device4-(vgs4)))/2
+let device4 = (device4+vgd4+abs(device4-(vgd4)))/2
+let stress = device1
+let stress = (stress+device2+abs(stress-(device2)))/2
+let stress = (stress+device3+abs(stress-(device3)))/2
+let stress = (stress+device4+abs(stress-(device4)))/2
+meas tran stressa max stress from=0 to=1e-06
+meas tran stressb max stress from=open1 to=5.17e-05
+meas tran stressc max stress from=open2 to=0.00022945
+let stress_v = stressa
+let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
+let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
+* stress by phase: operating point, re-arm, supply fall and supply rise
+meas tran stressrearm max stress from=open2 to=0.00017685
+meas tran stressfall max stress from=0.000176849 to=0.00017835
+meas tran stressrise max stress from=0.000178349 to=0.00022945
+let stress_op_v = stressa
+let stress_rearm_v = stressb
+let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
+let stress_fall_v = stressfall
+let stress_rise_v = stressrise
+* spread at the operating point, each armed instant and the end
+let most = vd1
+let least = vd1
+let most = (most+vd2+abs(most-(vd2)))/2
+let least = (least+vd2-abs(least-(vd2)))/2
+let most = (most+vd3+abs(most-(vd3)))/2
+let least = (least+vd3-abs(least-(vd3)))/2
+let most = (most+vd4+abs(most-(vd4)))/2
+let least = (least+vd4-abs(least-(vd4)))/2
+let spread = most-least
+meas tran spreadop find spread at=0
+meas tran spread1 find spread at=armed1
+meas tran spread2 find spread at=armed2
+meas tran spreadend find spread at=0.00022943
+let spread_v = spreadop
+let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
+let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
+let spread_v = (spread_v+spreadend+abs(spread_v-(spreadend)))/2
+let spread_op_v = spreadop
+let spread_armed_v = spread1
+let spread_armed_v = (spread_armed_v+spread2+abs(spread_armed_v-(spread2)))/2
+let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/2
+* spread over the re-arm after the long on-time, printed only
+meas tran spreadwindow max spread from=open2 to=armed2
+let spread_window_v = spreadwindow
+* load at the end of the long on-time and at the armed instants
+meas tran outon find v(out) at=0.0001017
+let on_v = outon
+meas tran outarmed1 find v(out) at=armed1
+meas tran outarmed2 find v(out) at=armed2
+let armed_v = outarmed1
+let armed_v = (armed_v+outarmed2-abs(armed_v-(outarmed2)))/2
+* re-arm after the long on-time: last instant out is off its held level or a drain off its own
+let late = abs(v(out)-out0) gt 0.01
+let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
+let lateness = (late gt 0)*time
+meas tran lastlate max lateness from=open2 to=0.00017685
+meas tran lateend find late at=0.00017683
+let rearm_us = (lastlate-release2)*1e6
+let unsettled = lateend gt 0
+let unmoved = lastlate le 0
+* least on-state Vgs of the upper devices at the end of the long on-time
+meas tran drive2 find v(xdut.g2) at=0.0001017
+meas tran source2 find v(xdut.d1) at=0.0001017
+meas tran drive3 find v(xdut.g3) at=0.0001017
+meas tran source3 find v(xdut.d2) at=0.0001017
+meas tran drive4 find v(xdut.g4) at=0.0001017
+meas tran source4 find v(xdut.d3) at=0.0001017
+let von_v = drive2-source2
+let term = drive3-source3
+let von_v = (von_v+term-abs(von_v-(term)))/2
+let term = drive4-source4
+let von_v = (von_v+term-abs(von_v-(term)))/2
+let von2_v = drive2-source2
+let von3_v = drive3-source3
+let von4_v = drive4-source4
+meas tran checkhv find v(hv) at=0
+let wrong = 0
+meas tran check1 find v(xdut.d1) at=0
+let wrong = wrong + (check1 gt checkhv*0.375)
+meas tran check2 find v(xdut.d2) at=0
+let wrong = wrong + (check2 gt checkhv*0.625)
+meas tran check3 find v(xdut.d3) at=0
+let wrong = wrong + (check3 gt checkhv*0.875)
+if wrong > 0
+  echo "error: an inner node of the block is missing or off its tap at the operating point"
+end
+if wrong eq 0
+  echo "held_v = $&held_v"
+  echo "leakage_ua = $&leakage_ua"
+  echo "stress_v = $&stress_v"
+  echo "spread_v = $&spread_v"
+  echo "on_v = $&on_v"
+  echo "armed_v = $&armed_v"
+  if unsettled > 0
+    echo "error: rearm_us: out or a drain is still off its held level at the end of the re-arm window"
+  else
+    if unmoved > 0
+      echo "error: rearm_us: neither out nor a drain left its held level after the long on-time"
+    else
+      echo "rearm_us = $&rearm_us"
+    end
+  end
+  echo "von_v = $&von_v"
+  echo "stress_op_v = $&stress_op_v"
+  echo "stress_rearm_v = $&stress_rearm_v"
+  echo "stress_fall_v = $&stress_fall_v"
+  echo "stress_rise_v = $&stress_rise_v"
+  echo "spread_op_v = $&spread_op_v"
+  echo "spread_armed_v = $&spread_armed_v"
+  echo "spread_window_v = $&spread_window_v"
+  echo "von2_v = $&von2_v"
+  echo "von3_v = $&von3_v"
+  echo "von4_v = $&von4_v"
+  echo "standby_ua = $&standby_ua"
+end
+.endc
+.end

@@ -2,13 +2,13 @@
 
 belstack is a Tcl sizing tool for stacked thin-oxide switches on SKY130, together with the blocks that it sizes. A stack of nfet_01v8 devices, each in its own isolated p-well inside a deep n-well, holds a supply above the 1.8 V rating of one device, and a gate network, a level-shifting driver and an MCML trigger fire it from the 1.8 V core. The first block, `stack_switch`, holds 5.0 V on a 1 pF load with four devices and discharges it on command. The circuit follows the stacked-MOSFET switch of the dissertation "High frequency devices and circuit modules for biochemical microsystems" (Sections 3.2.2 and 3.4.2).
 
-The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, confirms and corrects the sizes with its own runs of the hold and fire benches at every corner, and writes its schematic netlist and its benches. The layout, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run judges the schematic and ends open.
+The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, confirms and corrects the sizes with its own runs of the hold and fire benches at every corner, and writes its schematic netlist, its benches and the layout of the switch core, `stack_core`. The layout of the whole block, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run checks `stack_core` in DRC and LVS, judges the block's rows on its schematic and ends open.
 
 ## Use
 
 On a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Tcl 8.6, make and the sign-off command `signoff`:
 
-    make          # sizes stack_switch and writes its netlist and benches under build/
+    make          # sizes stack_switch and writes its netlist, benches and the layout of stack_core under build/
     make test     # runs the tests; the last line reads "N passed, N failed"
 
 `.ci/run` installs the Debian packages that the project uses, runs `make test`, rebuilds the device tables once with `make tables`, runs `make` and the whole sign-off, and prints the open items. It fails with the name of any tool that is missing.
@@ -28,15 +28,16 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` |
 | netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
+| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_core_wells.tsv` and, through Magic, `build/layout/stack_core.gds` |
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
 | study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
 
-`make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches and sizing report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
+`make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
 ### Sizing
 
-`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree, the settling resistors at eight divider segments, the clamps, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, the clamps, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree and the p-wells that the layout writer draws for those sizes no longer change, the settling resistors at eight divider segments, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
 
 The gate network (`belstack/gate.tcl`) is a turn-on MIM capacitor from each upper gate to G1 and a long-channel nfet_01v8 gate capacitor (l = 2 um) from each upper gate to its source. Charge on the gate gives each upper device's kick when G1 rises and its peak Vgs once the sources have collapsed, with the gate capacitor holding channel charge only above its threshold and the stacked device's Cgd counted. An upper device is taken to conduct through the fall at 0.35 of the way from its kick to its peak, a share fitted to the fire bench. The network is designed at the corner with the least headroom of `vdd` over the gate capacitor's threshold: every upper device gets the same drive, so that the stack collapses evenly, the top gate capacitor takes the top gate's kick 75 percent of the way to its limit and fixes the peak, and each lower gate gets the least gate capacitor that holds it to that peak. The drive is the least, in steps of 10 mV, whose predicted fall meets the budget at every corner, so that the predicted peak is the least that the fall budget allows. The fire-edge stress is a target that the sizing lowers and reports, and it never refuses a spec.
 
@@ -95,7 +96,22 @@ The fire bench fires once from the held state at 1 ns and runs for the sizing's 
 | over1_ns to over4_ns | the time each device spends with a counted term above the rating |
 | g1_least_v | the least V(G1) while `out` falls from 90 to 10 percent of `hv`, from 1 ps after the first crossing |
 
-A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction diode from each p-well to `hv` at the estimated p-well area, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice.
+A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction diode from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test).
+
+### Layout
+
+`belstack layout` writes `stack_core` as Magic Tcl, runs Magic on it to write the GDS, and has Magic extract that GDS again to check the p-well areas it reports. The transistors, the settling resistors, the MIM capacitors and the supply diode come from the kit's device generators inside Magic (`magic::gencell`), and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
+
+The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and metal2 bars carry each drain up through the strip to the body ring and source strap of the device above. The supply diode sits in the n-well above M4's p-well, its anode on M4's drain. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
+
+| port | layer | place |
+|---|---|---|
+| hv, out | metal2 | top edge |
+| g1 to g4 | metal2 | left edge, at the height of each device |
+| vss | metal1 | the outer p+ ring |
+| d1 to d3 | metal3 | the trunks |
+
+The p-well of each device is its opening in the n-well, from the p+ ring's outer edge 0.4 um in from the n-well and 0.5 um of room inside the ring around the devices. `build/layout/stack_core_wells.tsv` gives the area and perimeter of each, and `belstack layout` fails if Magic's extraction of the GDS gives another area or perimeter for any body net (area within four grid squares, perimeter within two grid steps). The sizing takes the same p-wells from the layout writer for the sizes it is trying, so the balance capacitors, the fall-time relation and the benches' junction diodes all use the drawn areas.
 
 ### Spec
 
@@ -143,7 +159,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, and the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, and the operating point of a recorded ss_cold block with and without the taps as its start.
 
 ## Layout of the repository
 
@@ -153,6 +169,6 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 | spec/ | specs of the blocks |
 | data/gmid/ | device tables, generated by `belstack tables` and committed |
 | netlist/, bench/ | schematic netlist and benches, generated and committed |
-| doc/ | sizing report and design review table |
+| doc/ | sizing report, p-well report of the layout and design review table |
 | signoff/ | sign-off configuration, locked limits, open items |
 | tests/ | tcltest suites and `cases/`, the tests' own inputs |
