@@ -4,11 +4,12 @@ vhv hv 0 {vhv}
 vdd vdd 0 {vdd}
 vfire fire 0 pwl(0 0 1e-09 0 1.05e-09 {vdd})
 cload out 0 {cload}
+.option method=gear
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction area=137.415 pj=47.02
-dpw2 xdut.d1 hv pw2dn_junction area=237.73 pj=65.46
-dpw3 xdut.d2 hv pw2dn_junction area=237.73 pj=65.46
-dpw4 xdut.d3 hv pw2dn_junction area=387.22 pj=92.94
+dpw1 0 hv pw2dn_junction area=132.192 pj=46.06
+dpw2 xdut.d1 hv pw2dn_junction area=193.446 pj=57.32
+dpw3 xdut.d2 hv pw2dn_junction area=193.446 pj=57.32
+dpw4 xdut.d3 hv pw2dn_junction area=342.938 pj=84.8
 .nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
 .model pw2dn_junction d
 + level = 3
@@ -52,7 +53,9 @@ dpw4 xdut.d3 hv pw2dn_junction area=387.22 pj=92.94
 + xp = 0
 + xw = 0
 .control
-tran 2.47905e-11 1.91e-07 0 2.47905e-11
+tran 2.47497e-11 2.01e-07 0 2.47497e-11
+let tend = time[length(time)-1]
+let short = tend lt 2.00999799e-07
 meas tran supply0 find v(hv) at=0
 meas tran supplyvdd find v(vdd) at=0
 let high = 0.9*supply0
@@ -94,41 +97,41 @@ let stress = device1
 let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
-meas tran stressfire max stress from=1e-09 to=1.91e-07
+meas tran stressfire max stress from=1e-09 to=2.01e-07
 let stress_v = stressfire
 * each term, and the time each device spends above the rating
-meas tran mostvds1 max vds1 from=1e-09 to=1.91e-07
+meas tran mostvds1 max vds1 from=1e-09 to=2.01e-07
 let vds1_v = mostvds1
-meas tran mostvds2 max vds2 from=1e-09 to=1.91e-07
+meas tran mostvds2 max vds2 from=1e-09 to=2.01e-07
 let vds2_v = mostvds2
-meas tran mostvds3 max vds3 from=1e-09 to=1.91e-07
+meas tran mostvds3 max vds3 from=1e-09 to=2.01e-07
 let vds3_v = mostvds3
-meas tran mostvds4 max vds4 from=1e-09 to=1.91e-07
+meas tran mostvds4 max vds4 from=1e-09 to=2.01e-07
 let vds4_v = mostvds4
-meas tran mostvgs2 max vgs2 from=1e-09 to=1.91e-07
+meas tran mostvgs2 max vgs2 from=1e-09 to=2.01e-07
 let vgs2_v = mostvgs2
-meas tran mostvgs3 max vgs3 from=1e-09 to=1.91e-07
+meas tran mostvgs3 max vgs3 from=1e-09 to=2.01e-07
 let vgs3_v = mostvgs3
-meas tran mostvgs4 max vgs4 from=1e-09 to=1.91e-07
+meas tran mostvgs4 max vgs4 from=1e-09 to=2.01e-07
 let vgs4_v = mostvgs4
-meas tran mostvgd2 max vgd2 from=1e-09 to=1.91e-07
+meas tran mostvgd2 max vgd2 from=1e-09 to=2.01e-07
 let vgd2_v = mostvgd2
-meas tran mostvgd3 max vgd3 from=1e-09 to=1.91e-07
+meas tran mostvgd3 max vgd3 from=1e-09 to=2.01e-07
 let vgd3_v = mostvgd3
-meas tran mostvgd4 max vgd4 from=1e-09 to=1.91e-07
+meas tran mostvgd4 max vgd4 from=1e-09 to=2.01e-07
 let vgd4_v = mostvgd4
 let rating = 1.8
 let above1 = device1 gt rating
-meas tran spent1 integ above1 from=1e-09 to=1.91e-07
+meas tran spent1 integ above1 from=1e-09 to=2.01e-07
 let over1_ns = spent1*1e9
 let above2 = device2 gt rating
-meas tran spent2 integ above2 from=1e-09 to=1.91e-07
+meas tran spent2 integ above2 from=1e-09 to=2.01e-07
 let over2_ns = spent2*1e9
 let above3 = device3 gt rating
-meas tran spent3 integ above3 from=1e-09 to=1.91e-07
+meas tran spent3 integ above3 from=1e-09 to=2.01e-07
 let over3_ns = spent3*1e9
 let above4 = device4 gt rating
-meas tran spent4 integ above4 from=1e-09 to=1.91e-07
+meas tran spent4 integ above4 from=1e-09 to=2.01e-07
 let over4_ns = spent4*1e9
 * every counted term back under the rating at the stop
 let unrecovered = stress[length(stress)-1] gt rating
@@ -144,13 +147,16 @@ meas tran check2 find v(xdut.d2) at=0
 let wrong = wrong + (check2 gt checkhv*0.625)
 meas tran check3 find v(xdut.d3) at=0
 let wrong = wrong + (check3 gt checkhv*0.875)
+if short > 0
+  echo "error: the transient stopped before its end"
+end
 if wrong > 0
   echo "error: an inner node of the block is missing or off its tap at the operating point"
 end
 if unrecovered > 0
   echo "error: a gate has not recovered by the end of the run"
 end
-if wrong+unrecovered eq 0
+if short+wrong+unrecovered eq 0
   echo "fall_ps = $&fall_ps"
   echo "delay_ps = $&delay_ps"
   echo "stress_v = $&stress_v"

@@ -1,14 +1,15 @@
 hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
 xdut hv out vdd 0 fire stack_switch
-vhv hv 0 pwl(0 {vhv} 0.00019285 {vhv} 0.00019385 0 0.00019435 0 0.00019535 {vhv})
+vhv hv 0 pwl(0 {vhv} 0.00017685 {vhv} 0.00017785 0 0.00017835 0 0.00017935 {vhv})
 vdd vdd 0 {vdd}
-vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.81e-05 0 5.8101e-05 {vdd} 0.0001081 {vdd} 0.000108101 0)
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.17e-05 0 5.1701e-05 {vdd} 0.0001017 {vdd} 0.000101701 0)
 cload out 0 {cload}
+.option method=gear
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction area=137.415 pj=47.02
-dpw2 xdut.d1 hv pw2dn_junction area=237.73 pj=65.46
-dpw3 xdut.d2 hv pw2dn_junction area=237.73 pj=65.46
-dpw4 xdut.d3 hv pw2dn_junction area=387.22 pj=92.94
+dpw1 0 hv pw2dn_junction area=132.192 pj=46.06
+dpw2 xdut.d1 hv pw2dn_junction area=193.446 pj=57.32
+dpw3 xdut.d2 hv pw2dn_junction area=193.446 pj=57.32
+dpw4 xdut.d3 hv pw2dn_junction area=342.938 pj=84.8
 .nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
 .model pw2dn_junction d
 + level = 3
@@ -52,7 +53,9 @@ dpw4 xdut.d3 hv pw2dn_junction area=387.22 pj=92.94
 + xp = 0
 + xw = 0
 .control
-tran 1n 0.00025185 0 2e-08
+tran 1n 0.00022945 0 2e-08
+let tend = time[length(time)-1]
+let short = tend lt 0.0002294497705
 * operating point with the trigger low
 meas tran supply0 find v(hv) at=0
 meas tran out0 find v(out) at=0
@@ -69,8 +72,8 @@ meas tran supplyvdd find v(vdd) at=0
 let tenth = 0.1*supplyvdd
 meas tran release1 when v(xdut.g1)=$&tenth fall=1
 meas tran release2 when v(xdut.g1)=$&tenth fall=2
-let armed1 = release1+5.65e-05
-let armed2 = release2+5.65e-05
+let armed1 = release1+5.01e-05
+let armed2 = release2+5.01e-05
 let open1 = release1+1e-09
 let open2 = release2+1e-09
 * stress over every instant with the trigger off
@@ -107,15 +110,15 @@ let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
 meas tran stressa max stress from=0 to=1e-06
-meas tran stressb max stress from=open1 to=5.81e-05
-meas tran stressc max stress from=open2 to=0.00025185
+meas tran stressb max stress from=open1 to=5.17e-05
+meas tran stressc max stress from=open2 to=0.00022945
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
 * stress by phase: operating point, re-arm, supply fall and supply rise
-meas tran stressrearm max stress from=open2 to=0.00019285
-meas tran stressfall max stress from=0.000192849 to=0.00019435
-meas tran stressrise max stress from=0.000194349 to=0.00025185
+meas tran stressrearm max stress from=open2 to=0.00017685
+meas tran stressfall max stress from=0.000176849 to=0.00017835
+meas tran stressrise max stress from=0.000178349 to=0.00022945
 let stress_op_v = stressa
 let stress_rearm_v = stressb
 let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
@@ -134,7 +137,7 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00025183
+meas tran spreadend find spread at=0.00022943
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
@@ -147,7 +150,7 @@ let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/
 meas tran spreadwindow max spread from=open2 to=armed2
 let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
-meas tran outon find v(out) at=0.0001081
+meas tran outon find v(out) at=0.0001017
 let on_v = outon
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
@@ -159,18 +162,18 @@ let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
-meas tran lastlate max lateness from=open2 to=0.00019285
-meas tran lateend find late at=0.00019283
+meas tran lastlate max lateness from=open2 to=0.00017685
+meas tran lateend find late at=0.00017683
 let rearm_us = (lastlate-release2)*1e6
 let unsettled = lateend gt 0
 let unmoved = lastlate le 0
 * least on-state Vgs of the upper devices at the end of the long on-time
-meas tran drive2 find v(xdut.g2) at=0.0001081
-meas tran source2 find v(xdut.d1) at=0.0001081
-meas tran drive3 find v(xdut.g3) at=0.0001081
-meas tran source3 find v(xdut.d2) at=0.0001081
-meas tran drive4 find v(xdut.g4) at=0.0001081
-meas tran source4 find v(xdut.d3) at=0.0001081
+meas tran drive2 find v(xdut.g2) at=0.0001017
+meas tran source2 find v(xdut.d1) at=0.0001017
+meas tran drive3 find v(xdut.g3) at=0.0001017
+meas tran source3 find v(xdut.d2) at=0.0001017
+meas tran drive4 find v(xdut.g4) at=0.0001017
+meas tran source4 find v(xdut.d3) at=0.0001017
 let von_v = drive2-source2
 let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2
@@ -187,10 +190,13 @@ meas tran check2 find v(xdut.d2) at=0
 let wrong = wrong + (check2 gt checkhv*0.625)
 meas tran check3 find v(xdut.d3) at=0
 let wrong = wrong + (check3 gt checkhv*0.875)
+if short > 0
+  echo "error: the transient stopped before its end"
+end
 if wrong > 0
   echo "error: an inner node of the block is missing or off its tap at the operating point"
 end
-if wrong eq 0
+if short+wrong eq 0
   echo "held_v = $&held_v"
   echo "leakage_ua = $&leakage_ua"
   echo "stress_v = $&stress_v"

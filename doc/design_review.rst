@@ -63,7 +63,7 @@ Simulation hazards
 
 In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it and only the two heads follow temperature. In the ngspice runs of tests/passives.test a resistor of 0.35 by 100 um measures 737.4 kOhm at -40 and 27 C and 737.3 kOhm at 125 C. passives-simulated holds the values at -40 and 125 C within 0.02 percent of the model file's body at its 27 C value plus the heads at their temperature, and passives-resistor-tt holds the value at 27 C within 0.5 percent. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
 
-For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
+For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block as sized at commit c9e3b2c (tests/cases/stack_switch_c9e3b2c.spice) at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. On the block as now sized, ngspice finds no operating point at all with the kit's series resistance, and ``out`` again sits within a millivolt of 5.0 V with ``rs_int=0`` (review-supply-diode-now). The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
 
 ngspice places the time point of a source's breakpoint slightly before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error. Every window of the hold bench spans a microsecond or more, and benches-stress-windows in tests/benches.test reads back a lift placed in each of its stress windows. The fire bench limits its time step to a tenth of the longest predicted fall.
 

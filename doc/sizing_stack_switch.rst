@@ -43,7 +43,7 @@ Sizes
      - 4 devices
      - stress budget
    * - stacked devices
-     - 18 fingers of 7 um, l = 0.15 um (126 um)
+     - 17 fingers of 7 um, l = 0.15 um (119 um)
      - fall budget at ss_hot, hold budget at ss_hot
    * - divider segment
      - 2.74 MOhm (res_xhigh_po, 0.35 x 371.54 um)
@@ -52,31 +52,31 @@ Sizes
      - 21.92 MOhm (0.35 x 2972.12 um)
      - eight divider segments
    * - turn-on capacitors
-     - 268.2, 190.1, 411.3 fF (MIM sides 11.43, 9.6, 14.19 um)
-     - a drive of 1.27 V for each upper device at ss_cold, the least that meets the fall budget
+     - 258.1, 181.1, 396.2 fF (MIM sides 11.21, 9.365, 13.925 um)
+     - a drive of 1.28 V for each upper device at ss_cold, the least that meets the fall budget
    * - gate capacitors
-     - 6.712, 41.07, 757.3 fF (nfet_01v8, l = 2.0 um, 1 x 0.42, 1 x 2.57, 7 x 6.77 um)
+     - 6.712, 35.08, 715.3 fF (nfet_01v8, l = 2.0 um, 1 x 0.42, 1 x 2.195, 7 x 6.395 um)
      - the top gate's kick 75 percent of the way to its limit, the others held to its peak
    * - clamps
      - l = 4 um, w = 0.42 um, 0.804 V at ss_cold
      - clamp budget
    * - balance capacitors
-     - MIM sides 12.14, 7.235, 5.555 um
-     - p-well junctions of xm1 to xm4 as drawn, 137.4, 237.7, 237.7, 387.2 um2
+     - MIM sides 11.035, 6.6, 5.24 um
+     - p-well junctions of xm1 to xm4 as drawn, 132.2, 193.4, 193.4, 342.9 um2
    * - charge resistor Rc
-     - 5.32 MOhm (0.35 x 721.24 um), bounds 4.26 to 7.88 MOhm
+     - 5.121 MOhm (0.35 x 694.33 um), bounds 4.1 to 8.34 MOhm
      - re-arm stress below, hold budget above
    * - supply diode
      - 16.0 um2
      - hv falling 1 us with one junction drop
    * - driver
-     - 6 inverters, l = 0.25 um, into 1144 fF
+     - 4 inverters, l = 0.25 um, into 1097 fF
      - G1 edge and droop at ss_cold, length for the least vdd standby current
 
 Re-arm time
 -----------
 
-The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 50.65 us at ss_cold, and the hold bench measured at most 48.96 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 56.5 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 66.77 us. The benches sample the armed instant at the uncorrected time.
+The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 46.29 us at ss_cold, and the hold bench measured at most 43.51 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 50.1 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 59.2 us. The benches sample the armed instant at the uncorrected time.
 
 Driver length
 -------------
@@ -91,36 +91,36 @@ The driver's width is sized at each length of the tables for the G1 edge and dro
      - standby (uA)
      - at
    * - 0.15
-     - 79 x 6.97 um
-     - 110
+     - 69 x 6.91 um
+     - 93.1
      - ff_hot
    * - 0.18
-     - 93 x 6.945 um
-     - 0.907
+     - 80 x 6.985 um
+     - 0.782
      - ff_hot
    * - 0.25 (kept)
-     - 142 x 6.98 um
-     - 0.0203
+     - 123 x 6.99 um
+     - 0.0176
      - ff_hot
    * - 0.35
-     - 212 x 7.0 um
-     - 0.0218
+     - 184 x 6.995 um
+     - 0.0189
      - ff_hot
    * - 0.5
-     - 309 x 7.0 um
-     - 0.0295
+     - 268 x 7.0 um
+     - 0.0256
      - ff_hot
    * - 1
-     - 636 x 6.995 um
-     - 0.0549
+     - 551 x 7.0 um
+     - 0.0476
      - ff_hot
    * - 2
-     - 1347 x 7.0 um
-     - 0.12
+     - 1168 x 7.0 um
+     - 0.104
      - ff_hot
    * - 4
-     - 2776 x 7.0 um
-     - 0.23
+     - 2407 x 7.0 um
+     - 0.2
      - ff_hot
 
 Confirmation by simulation
@@ -138,12 +138,12 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - state
    * - fall
      - 250 ps
-     - 217.6 ps
+     - 227.4 ps
      - ss_hot
      - met
    * - held
      - 4.975 V
-     - 4.9838 V
+     - 4.9851 V
      - ss_hot
      - met
    * - leakage
@@ -153,27 +153,27 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - met
    * - stress
      - 1.55 V
-     - 1.457 V
+     - 1.447 V
      - ss_cold
      - met
    * - spread
      - 0.15 V
-     - 0.0579 V
+     - 0.0578 V
      - ss_cold
      - met
    * - discharge
      - 0.025 V
-     - 0.00269 V
+     - 0.00286 V
      - ss_cold
      - met
    * - droop
      - 0.1 V
-     - 0.098 V
+     - 0.0927 V
      - ff_cold
      - met
    * - armed
      - 4.965 V
-     - 4.9819 V
+     - 4.9822 V
      - ss_hot
      - met
 
@@ -189,61 +189,61 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - re-arm (us)
      - vdd standby (uA)
    * - tt
-     - 175.9 / 148.5
+     - 175.5 / 154.2
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0018 / 0.0015
+     - 0.0019 / 0.0017
      - 0.629 / 0.626
-     - 42 / 37.2
-     - 2.37e-05 / 0.000335
+     - 40.2 / 35.6
+     - 2.05e-05 / 0.000287
    * - ss_hot
-     - 247.9 / 217.6
-     - 4.9806 / 4.9838
+     - 247.5 / 227.4
+     - 4.9824 / 4.9851
      - 0.522 / 0.522
-     - 0.0014 / 0.0014
-     - 0.597 / 0.597
-     - 48.3 / 44.6
-     - 0.0126 / 0.013
+     - 0.0015 / 0.0014
+     - 0.597 / 0.596
+     - 46.3 / 42.2
+     - 0.0109 / 0.0112
    * - ss_cold
-     - 180.1 / 167.3
+     - 179.6 / 173.8
      - 5.0000 / 4.9999
      - 0.336 / 0.336
-     - 0.0032 / 0.0027
-     - 0.681 / 0.678
-     - 50.6 / 49
-     - 1.45e-06 / 0.000282
+     - 0.0034 / 0.0029
+     - 0.681 / 0.677
+     - 46.3 / 43.5
+     - 1.25e-06 / 0.000241
    * - ff_hot
-     - 201.7 / 161.1
-     - 4.9878 / 4.9890
+     - 201.4 / 168.7
+     - 4.9889 / 4.9899
      - 0.678 / 0.679
-     - 0.0013 / 0.0012
+     - 0.0014 / 0.0013
      - 0.574 / 0.571
-     - 35.6 / 31.3
-     - 0.0203 / 0.0211
+     - 34.1 / 29.8
+     - 0.0176 / 0.0182
    * - ff_cold
-     - 113.2 / 98.4
+     - 112.9 / 100.1
      - 5.0000 / 4.9999
      - 0.462 / 0.462
-     - 0.003 / 0.0026
+     - 0.0032 / 0.0028
      - 0.65 / 0.645
-     - 35.6 / 30.7
-     - 4.88e-05 / 0.000386
+     - 34.2 / 29.4
+     - 4.23e-05 / 0.000331
    * - sf
-     - 163.8 / 139.7
+     - 163.6 / 146.6
      - 4.9999 / 4.9998
      - 0.458 / 0.459
-     - 0.0018 / 0.0016
+     - 0.0019 / 0.0018
      - 0.587 / 0.584
-     - 42 / 37
-     - 4.27e-05 / 0.000355
+     - 40.3 / 35.3
+     - 3.59e-05 / 0.000303
    * - fs
-     - 189.2 / 158.6
+     - 188.5 / 164.4
      - 5.0000 / 4.9999
      - 0.458 / 0.459
-     - 0.0017 / 0.0016
+     - 0.0018 / 0.0017
      - 0.671 / 0.668
-     - 41.9 / 37.5
-     - 2e-05 / 0.000329
+     - 40.2 / 35.8
+     - 1.74e-05 / 0.000282
 
 .. list-table:: Simulated stress, spread and on-state bias (V)
    :header-rows: 1
@@ -264,14 +264,14 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
    * - tt
      - 1.25
      - 1.28
-     - 1.4
+     - 1.39
      - 1.25
-     - 2.08
-     - 0.0028
+     - 2.05
+     - 0.00278
      - 0.0146
-     - 1.2
-     - 4.9996
-     - 0.712
+     - 1.19
+     - 4.9992
+     - 0.713
      - 0.626
      - 0.899
    * - ss_hot
@@ -279,76 +279,76 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.25
      - 1.3
      - 1.25
-     - 2.08
-     - 0.0281
-     - 0.0293
+     - 2.11
+     - 0.0256
+     - 0.0285
      - 1.2
-     - 4.9819
+     - 4.9822
      - 0.675
-     - 0.597
-     - 0.903
+     - 0.596
+     - 0.904
    * - ss_cold
      - 1.25
      - 1.31
-     - 1.46
-     - 1.28
-     - 2.1
-     - 0.0028
-     - 0.0579
+     - 1.45
+     - 1.27
+     - 2.12
+     - 0.00279
+     - 0.0578
      - 1.21
-     - 4.999
+     - 4.998
      - 0.745
-     - 0.678
+     - 0.677
      - 0.922
    * - ff_hot
      - 1.25
      - 1.25
-     - 1.3
+     - 1.29
      - 1.25
-     - 2.02
-     - 0.0213
-     - 0.0217
+     - 2.01
+     - 0.0195
+     - 0.0199
      - 1.22
-     - 4.9887
+     - 4.9897
      - 0.681
      - 0.571
      - 0.885
    * - ff_cold
      - 1.25
      - 1.3
-     - 1.43
+     - 1.42
      - 1.26
-     - 2.04
-     - 0.00273
-     - 0.0069
+     - 2.03
+     - 0.00272
+     - 0.00722
      - 1.2
-     - 4.9998
+     - 4.9999
      - 0.739
      - 0.645
      - 0.892
    * - sf
      - 1.25
      - 1.27
-     - 1.37
+     - 1.36
      - 1.26
-     - 2.09
-     - 0.00287
-     - 0.00867
+     - 2.05
+     - 0.00285
+     - 0.00861
      - 1.2
-     - 4.9995
-     - 0.674
+     - 4.9992
+     - 0.673
      - 0.584
      - 0.857
    * - fs
      - 1.25
      - 1.29
-     - 1.43
-     - 1.29
+     - 1.42
+     - 1.27
      - 2.06
-     - 0.00278
-     - 0.0221
-     - 1.2
-     - 4.9997
+     - 0.00276
+     - 0.0215
+     - 1.19
+     - 4.9993
      - 0.752
      - 0.668
      - 0.941
@@ -358,7 +358,7 @@ The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held s
 Discharge edge
 --------------
 
-The fire bench runs 190 ns past the trigger edge, long enough for the clamps to bring every gate back under the 1.8 V rating. Its stress counts |Vds| of every stacked device and |Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage.
+The fire bench runs 200 ns past the trigger edge, long enough for the clamps to bring every gate back under the 1.8 V rating. Its stress counts |Vds| of every stacked device and |Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage.
 
 .. list-table:: Predicted and simulated discharge edge
    :header-rows: 1
@@ -370,47 +370,47 @@ The fire bench runs 190 ns past the trigger edge, long enough for the clamps to 
      - set by
      - G1 droop (V)
    * - tt
-     - 175.9 / 148.5
-     - 2.05 / 2.03
-     - 2.08
-     - vds of M4
-     - 0.059 / 0.049
+     - 175.5 / 154.2
+     - 2.07 / 2.05
+     - 2.05
+     - vgs of M3
+     - 0.065 / 0.055
    * - ss_hot
-     - 247.9 / 217.6
-     - 2.12 / 2.08
-     - 2.08
+     - 247.5 / 227.4
+     - 2.15 / 2.11
+     - 2.11
      - vgs of M3
-     - 0.057 / 0.065
+     - 0.062 / 0.057
    * - ss_cold
-     - 180.1 / 167.3
-     - 2.13 / 2.1
-     - 2.1
+     - 179.6 / 173.8
+     - 2.15 / 2.12
+     - 2.12
      - vgs of M3
-     - 0.081 / 0.058
+     - 0.09 / 0.051
    * - ff_hot
-     - 201.7 / 161.1
-     - 1.96 / 1.94
-     - 2.02
+     - 201.4 / 168.7
+     - 1.98 / 1.96
+     - 2.01
      - vds of M4
-     - 0.041 / 0.064
+     - 0.045 / 0.071
    * - ff_cold
-     - 113.2 / 98.4
-     - 1.97 / 1.96
-     - 2.04
+     - 112.9 / 100.1
+     - 1.99 / 1.98
+     - 2.03
      - vds of M4
-     - 0.066 / 0.098
+     - 0.073 / 0.093
    * - sf
-     - 163.8 / 139.7
-     - 2.04 / 2.02
-     - 2.09
-     - vds of M4
-     - 0.068 / 0.054
+     - 163.6 / 146.6
+     - 2.06 / 2.05
+     - 2.05
+     - vgs of M3
+     - 0.075 / 0.087
    * - fs
-     - 189.2 / 158.6
-     - 2.06 / 2.04
+     - 188.5 / 164.4
+     - 2.08 / 2.06
      - 2.06
-     - vds of M4
-     - 0.051 / 0.055
+     - vgs of M3
+     - 0.056 / 0.049
 
 .. list-table:: Simulated stress of each device over the discharge edge, the term that sets it, and its time above the rating
    :header-rows: 1
@@ -422,39 +422,39 @@ The fire bench runs 190 ns past the trigger edge, long enough for the clamps to 
      - M4
    * - tt
      - 1.32 V (vds), 0 ns
-     - 1.71 V (vgs), 0 ns
-     - 2.03 V (vgs), 7.17 ns
-     - 2.08 V (vds), 15.4 ns
+     - 1.72 V (vgs), 0 ns
+     - 2.05 V (vgs), 7.33 ns
+     - 2.05 V (vds), 16.6 ns
    * - ss_hot
      - 1.34 V (vds), 0 ns
-     - 1.69 V (vgs), 0 ns
-     - 2.08 V (vgs), 14.2 ns
-     - 2.03 V (vgs), 36 ns
+     - 1.7 V (vgs), 0 ns
+     - 2.11 V (vgs), 14.3 ns
+     - 2.05 V (vgs), 37.5 ns
    * - ss_cold
-     - 1.32 V (vds), 0 ns
-     - 1.7 V (vgs), 0 ns
-     - 2.1 V (vgs), 8.6 ns
-     - 2.06 V (vgs), 23 ns
+     - 1.31 V (vds), 0 ns
+     - 1.71 V (vgs), 0 ns
+     - 2.12 V (vgs), 8.6 ns
+     - 2.09 V (vgs), 23.6 ns
    * - ff_hot
-     - 1.28 V (vds), 0 ns
-     - 1.69 V (vgs), 0 ns
-     - 1.94 V (vgs), 5.1 ns
-     - 2.02 V (vds), 2.32 ns
+     - 1.31 V (vds), 0 ns
+     - 1.7 V (vgs), 0 ns
+     - 1.96 V (vgs), 5.53 ns
+     - 2.01 V (vds), 5.01 ns
    * - ff_cold
-     - 1.26 V (vds), 0 ns
-     - 1.7 V (vgs), 0 ns
-     - 1.96 V (vgs), 3.15 ns
-     - 2.04 V (vds), 4.17 ns
+     - 1.3 V (vds), 0 ns
+     - 1.71 V (vgs), 0 ns
+     - 1.98 V (vgs), 3.38 ns
+     - 2.03 V (vds), 5.33 ns
    * - sf
-     - 1.33 V (vds), 0 ns
-     - 1.7 V (vgs), 0 ns
-     - 2.02 V (vgs), 6.49 ns
-     - 2.09 V (vds), 13.2 ns
+     - 1.3 V (vds), 0 ns
+     - 1.71 V (vgs), 0 ns
+     - 2.05 V (vgs), 6.65 ns
+     - 2.03 V (vds), 14.4 ns
    * - fs
-     - 1.28 V (vds), 0 ns
+     - 1.35 V (vds), 0 ns
      - 1.72 V (vgs), 0 ns
-     - 2.04 V (vgs), 7.92 ns
-     - 2.06 V (vds), 17.8 ns
+     - 2.06 V (vgs), 8.1 ns
+     - 2.05 V (vds), 19.1 ns
 
 Clamp Monte Carlo
 -----------------

@@ -505,12 +505,20 @@ FILE: no sigma row
 1FILE: 0 rows stress_off, where one is needed}
 
 # simulation hazards
-test review-supply-diode "a 4 um2 supply diode with the kit's series resistance holds out near 2.94 V at tt, with rs_int=0 within a millivolt of 5.0 V" -body {
-    lassign [::belstack::ngspice::run [list [reviewtest::diode_deck kit ""] [reviewtest::diode_deck zero rs_int=0]]] kit zero
+test review-supply-diode "on the block as sized at c9e3b2c a 4 um2 supply diode with the kit's series resistance holds out near 2.94 V at tt, with rs_int=0 within a millivolt of 5.0 V" -body {
+    set recorded tests/cases/stack_switch_c9e3b2c.spice
+    lassign [::belstack::ngspice::run [list [reviewtest::diode_deck kit "" $recorded] [reviewtest::diode_deck zero rs_int=0 $recorded]]] kit zero
     set kit [reviewtest::out $kit]
     set zero [reviewtest::out $zero]
     list [expr {[near $kit 2.94 0.25] ? "near 2.94" : "out at $kit"}] [expr {abs($zero - 5.0) < 1e-3 ? "within" : "out at $zero"}]
 } -result {{near 2.94} within}
+
+test review-supply-diode-now "on the block as now sized the kit's series resistance leaves no operating point, and rs_int=0 holds out within a millivolt of 5.0 V" -body {
+    set failed [catch {::belstack::ngspice::run [list [reviewtest::diode_deck kit_now ""]]} message]
+    lassign [::belstack::ngspice::run [list [reviewtest::diode_deck zero_now rs_int=0]]] zero
+    set zero [reviewtest::out $zero]
+    list $failed [string match "*gmin stepping failed*" $message] [expr {abs($zero - 5.0) < 1e-3 ? "within" : "out at $zero"}]
+} -result {1 1 within}
 
 test review-supply-diode-garbled "a block without its supply diode and a log without a number for out are refused" -body {
     set folder [fresh review-supply-diode-garbled]

@@ -88,13 +88,15 @@ test study-attempt-worst-garbled "an empty or garbled row of attempts fails" -bo
         [catch {::belstack::study::attempt_worst {{sized tt 2,1 M4 vds 160}}} two] $two
 } -result {1 {study: no rows} 1 {study: 'sized tt 2,1 M4 vds 160' is not a row of figures}}
 
-test study-attempt-sized "the attempt with no change gives the sized gate network and width again" -body {
+# with the drawn p-wells the equations refuse the top gate capacitor at 85 percent reach, whose fall
+# needs more than 1000 um of stack
+test study-attempt-sized "the attempt with no change gives the sized gate network and width again, and the equations refuse the top gate capacitor at 85 percent reach" -body {
     set spec [::belstack::spec::read spec/stack_switch.spec]
     set sizing [::belstack::size::equations $spec data/gmid]
     set again [::belstack::study::attempt $spec data/gmid $sizing {} {}]
-    set changed [::belstack::study::attempt $spec data/gmid $sizing {reach 0.85} {}]
+    set refused [catch {::belstack::study::attempt $spec data/gmid $sizing {reach 0.85} {}} message]
     list [expr {[dict get $again turn_on] eq [dict get $sizing turn_on]}] [expr {[dict get $again gate_caps] eq [dict get $sizing gate_caps]}] \
         [expr {[dict get $again device] eq [dict get $sizing device]}] \
-        [expr {[lindex [dict get $changed gate_caps farads] end] > [lindex [dict get $sizing gate_caps farads] end]}] \
+        $refused [string match "*fall_time: 250 ps needs more than * um of stack*" $message] \
         $::belstack::gate::reach
-} -result {1 1 1 1 0.75}
+} -result {1 1 1 1 1 0.75}
