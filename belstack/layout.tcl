@@ -9,13 +9,12 @@ namespace eval ::belstack::layout {
     }
 
     # the kit generators' own geometry, um: finger pitch beyond the gate, pad rows, resistor segment
-    # pitch and end regions, MIM plate margins, diode boundary
+    # pitch and end regions, MIM plate margins, diode anode inset
     variable kit {
         diffusion 0.29 effl 0.185 interleave 0.26 pad_row 0.44 extension 0.13 stripe_in 0.03 stripe 0.23
         pad_low 0.05 pad_high 0.28 pad_min 0.29 pad_trim 0.04
         segment_pitch 0.83 resistor_end 2.68 terminal 0.35 terminal_length 2.16
-        mim_right 1.865 mim_top 0.405 plate_in 0.395 strap_right 1.365 strap_width 0.48
-        diode_in 0.425 diode_out 0.265
+        mim_right 1.865 mim_top 0.405 plate_in 0.395 diode_in 0.425
     }
 }
 
@@ -189,8 +188,7 @@ proc ::belstack::layout::diode {name x y side} {
     variable kit
     emit device $name diode_pd2nw_05v5 [number $x] [number $y] [list w [number $side] l [number $side] guard 0]
     set in [dict get $kit diode_in]
-    dict create anode [list [expr {$x + $in}] [expr {$y + $in}] [expr {$x + $in + $side}] [expr {$y + $in + $side}]] \
-        top [expr {$y + 2 * $in + $side + [dict get $kit diode_out]}]
+    dict create anode [list [expr {$x + $in}] [expr {$y + $in}] [expr {$x + $in + $side}] [expr {$y + $in + $side}]]
 }
 
 # metal2 bars from y1 to y2 spread over x1..x2
@@ -561,27 +559,31 @@ proc ::belstack::layout::write {sizing folder} {
     list $path $wells [dict get $core wells]
 }
 
-# Magic runs the script in its own folder, where the generators leave nothing behind
-proc ::belstack::layout::gds {script} {
+# Magic in batch on SCRIPT in FOLDER, its output in LOG there
+proc ::belstack::layout::magic {folder script log} {
     if {![info exists ::env(PDK_ROOT)]} { error "layout: PDK_ROOT is not set" }
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     if {![file exists $rc]} { error "layout: no Magic start-up file at $rc" }
+    catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null > "$4" 2>&1} \
+        sh $folder $rc $script $log} message
+    return $message
+}
+
+# Magic runs the script in its own folder, where the generators leave nothing behind
+proc ::belstack::layout::gds {script} {
     set folder [file dirname $script]
     set name [file rootname [file tail $script]]
-    file delete -force [file join $folder $name.gds]
-    set log [file join $folder $name.magic.log]
-    set status [catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" "$3" < /dev/null > "$4" 2>&1} \
-        sh $folder $rc [file tail $script] [file tail $log]} message]
     set gds [file join $folder $name.gds]
-    if {$status || ![file exists $gds]} {
-        error "layout: Magic did not write $gds (see $log): $message"
+    file delete -force $gds
+    set message [magic $folder [file tail $script] $name.magic.log]
+    if {![file exists $gds]} {
+        error "layout: Magic did not write $gds (see [file join $folder $name.magic.log]): $message"
     }
     return $gds
 }
 
 # Magic extracts the GDS as signoff reads it, in a folder of its own
 proc ::belstack::layout::extract {gds cell} {
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     set folder [file join [file dirname $gds] extract]
     file delete -force $folder
     file mkdir $folder
@@ -591,10 +593,9 @@ proc ::belstack::layout::extract {gds cell} {
     puts $f "extract all"
     puts $f "quit -noprompt"
     close $f
-    set status [catch {exec sh -c {cd "$1" && exec magic -dnull -noconsole -rcfile "$2" extract.tcl < /dev/null > extract.out 2>&1} \
-        sh $folder $rc} message]
+    set message [magic $folder extract.tcl extract.out]
     set ext [file join $folder $cell.ext]
-    if {$status || ![file exists $ext]} {
+    if {![file exists $ext]} {
         error "layout: Magic did not extract $gds (see [file join $folder extract.out]): $message"
     }
     return $ext
@@ -630,7 +631,7 @@ proc ::belstack::layout::measure {ext nets} {
         if {![dict exists $found $net]} { error "measure: $ext: no node $net" }
         if {[dict get $found $net area] <= 0} { error "measure: $ext: no p-well under $net" }
     }
-    dict map {net value} $found {set value}
+    return $found
 }
 
 # the report against the measurement, within a grid square and a grid step
@@ -648,4 +649,11 @@ proc ::belstack::layout::compare {wells measured} {
         }
     }
     return $misses
+}
+
+# GDS of a written script, and Magic's p-wells against the reported ones
+proc ::belstack::layout::check {script wells} {
+    set gds [gds $script]
+    set measured [measure [extract $gds stack_core] [lmap well $wells {dict get $well body}]]
+    list $gds $measured [compare $wells $measured]
 }

@@ -105,10 +105,8 @@ proc ::belstack::main {arguments} {
             set folder [dict get $options out]
             lassign [::belstack::layout::write $sizing $folder] script report wells
             puts "layout: wrote $script and $report"
-            set gds [::belstack::layout::gds $script]
+            lassign [::belstack::layout::check $script $wells] gds measured misses
             puts "layout: wrote $gds"
-            set measured [::belstack::layout::measure [::belstack::layout::extract $gds stack_core] [lmap well $wells {dict get $well body}]]
-            set misses [::belstack::layout::compare $wells $measured]
             if {[llength $misses]} { error "layout: the p-wells in $report differ from Magic's extraction: [join $misses {; }]" }
             puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
         }

@@ -39,7 +39,7 @@ test layout-labels "every port of stack_core is labelled once on metal" -body {
     lsort [dict get $core pins]
 } -result {d1 d2 d3 g1 g2 g3 g4 hv out vss}
 
-# p-well of the bottom device by hand: 15 fingers at the generator's 0.48 um pitch for l = 0.15 um and
+# hand calculation of the bottom p-well: 15 fingers at the generator's 0.48 um pitch for l = 0.15 um and
 # 0.29 um of end diffusion give 7.49 um, the gate bar and its gap 0.7 um and 1.5 um to the well's edge
 # on each side make 11.19 um; the 7 um fingers with their 0.44 um pad rows above and below give
 # 7.88 um and 10.88 um with the edges, so 121.7472 um2 and 44.14 um
@@ -60,9 +60,8 @@ test layout-well-sizing "the sizing's p-wells are those that the writer draws fo
 
 test layout-magic-wells "the p-wells that the writer reports are those that Magic extracts from its GDS" -body {
     lassign [::belstack::layout::write $sizing [fresh layout_magic]] script report wells
-    set gds [::belstack::layout::gds $script]
-    set measured [::belstack::layout::measure [::belstack::layout::extract $gds stack_core] [lmap well $wells {dict get $well body}]]
-    list [::belstack::layout::compare $wells $measured] [lsort [dict keys $measured]]
+    lassign [::belstack::layout::check $script $wells] gds measured misses
+    list $misses [lsort [dict keys $measured]]
 } -result {{} {d1 d2 d3 vss}}
 
 # reading Magic's extraction
@@ -119,5 +118,13 @@ test layout-narrow-fingers "stacked fingers of 2.1 um take both straps, and 2.09
     }
     set result
 } -result {0 0 1 1}
+
+test layout-no-kit "Magic without PDK_ROOT fails with the variable named" -body {
+    set saved $::env(PDK_ROOT)
+    unset ::env(PDK_ROOT)
+    set failed [catch {::belstack::layout::extract [file join [fresh layout_no_kit] stack_core.gds] stack_core} message]
+    set ::env(PDK_ROOT) $saved
+    list $failed $message
+} -result {1 {layout: PDK_ROOT is not set}}
 
 unset sizing
