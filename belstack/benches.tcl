@@ -49,8 +49,10 @@ proc ::belstack::benches::junctions {sizing} {
     for {set i 1} {$i <= [dict get $sizing depth]} {incr i} {
         set well [lindex $wells $i-1]
         set node [expr {$i == 1 ? "0" : "xdut.d[expr {$i - 1}]"}]
-        lappend lines [format "dpw%d %s hv pw2dn_junction area=%s pj=%s" $i $node \
-            [number [dict get $well area]] [number [dict get $well perim]]]
+        foreach {name wall} {dpw bottom dsw sidewall} {
+            lappend lines [format "%s%d %s hv pw2dn_junction_%s area=%s pj=%s" $name $i $node $wall \
+                [number [dict get $well area]] [number [dict get $well perim]]]
+        }
     }
     return $lines
 }
@@ -401,9 +403,9 @@ proc ::belstack::benches::fire {sizing card} {
     return [join $lines \n]\n
 }
 
-# pw2dn card without series resistance
+# pw2dn cards without series resistance, bottom wall and sidewall apart
 proc ::belstack::benches::card {kit} {
-    ::belstack::passives::card $kit sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction
+    ::belstack::passives::cards $kit sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction
 }
 
 proc ::belstack::benches::write {sizing folder} {

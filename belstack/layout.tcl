@@ -5,16 +5,19 @@ namespace eval ::belstack::layout {
     variable defaults {
         well_out 0.4 well_in 1.6 strip 2.0 ring 0.6 ring_gap 0.4 margin 0.5 gap 0.6
         substrate_gap 2.5 bar 0.4 strap 0.8 trunk 0.6 trunk_pitch 1.6 channel 2.0
-        level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0
+        level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0 pnp_space 4.5
     }
 
     # the kit generators' own geometry, um: finger pitch beyond the gate, pad rows, resistor segment
-    # pitch and end regions, MIM plate margins, diode anode inset
+    # pitch and end regions, MIM plate margins, the pnp cell's side, array pitch, base inset, emitter metal
+    # and the first gap between tap contacts with its height on the base and collector rings
     variable kit {
         diffusion 0.29 effl 0.185 interleave 0.26 pad_row 0.44 extension 0.13 stripe_in 0.03 stripe 0.23
         pad_low 0.05 pad_high 0.28 pad_min 0.29 pad_trim 0.04
         segment_pitch 0.83 resistor_end 2.68 terminal 0.35 terminal_length 2.16
-        mim_right 1.865 mim_top 0.405 plate_in 0.395 diode_in 0.425
+        mim_right 1.865 mim_top 0.405 plate_in 0.395
+        pnp_device pnp_05v5_W3p40L3p40 pnp_side 6.7 pnp_pitch 6.44 pnp_base_in 0.765 pnp_emitter {1.825 4.875}
+        pnp_base {1.91 5.575} pnp_collector {0.865 6.31} pnp_contact_pitch 0.45
     }
 }
 
@@ -184,11 +187,38 @@ proc ::belstack::layout::mim {name x y side} {
         plate [expr {$x + [dict get $kit plate_in]}]
 }
 
-proc ::belstack::layout::diode {name x y side} {
+# vertical pnp units in a row, the kit's fixed cell: emitter metal1 in the middle, base and collector
+# rings in local interconnect only, so mcon and metal1 strips are drawn on their top sides
+proc ::belstack::layout::pnp {name x y units} {
     variable kit
-    emit device $name diode_pd2nw_05v5 [number $x] [number $y] [list w [number $side] l [number $side] guard 0]
-    set in [dict get $kit diode_in]
-    dict create anode [list [expr {$x + $in}] [expr {$y + $in}] [expr {$x + $in + $side}] [expr {$y + $in + $side}]]
+    emit device $name [dict get $kit pnp_device] [number $x] [number $y] [list nx $units]
+    set pitch [dict get $kit pnp_pitch]
+    set side [dict get $kit pnp_side]
+    lassign [dict get $kit pnp_emitter] e1 e2
+    set emitters {}
+    for {set k 0} {$k < $units} {incr k} {
+        set left [expr {$x + $k * $pitch}]
+        lappend emitters [list [expr {$left + $e1}] [expr {$y + $e1}] [expr {$left + $e2}] [expr {$y + $e2}]]
+    }
+    set right [expr {$x + ($units - 1) * $pitch + $side}]
+    set strips {}
+    foreach ring {base collector} {
+        lassign [dict get $kit pnp_$ring] first centre
+        set cy [expr {$y + $centre}]
+        set xs {}
+        for {set k 0} {$k < $units} {incr k} {
+            set left [expr {$x + $k * $pitch}]
+            for {set cx [expr {$left + $first}]} {$cx < $left + $side - $first + 1e-9} {set cx [expr {$cx + [dict get $kit pnp_contact_pitch]}]} {
+                via mcon $cx $cy
+                lappend xs $cx
+            }
+        }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.145}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.145}]
+        rect metal1 $x1 [expr {$cy - 0.145}] $x2 [expr {$cy + 0.145}]
+        dict set strips $ring [list $x1 $cy $x2]
+    }
+    dict create x $x y $y width [expr {$right - $x}] height $side emitters $emitters strips $strips
 }
 
 # metal2 bars from y1 to y2 spread over x1..x2
@@ -279,6 +309,7 @@ proc ::belstack::layout::wells {parts {options {}}} {
 # capacitors, settling resistors, balance capacitors and the supply diode
 proc ::belstack::layout::core {sizing {options {}}} {
     variable defaults
+    variable kit
     variable drawing {}
     variable pins {}
     set o [dict merge $defaults $options]
@@ -294,12 +325,7 @@ proc ::belstack::layout::core {sizing {options {}}} {
     set y0 $x0
     set x1 [expr {[tcl::mathfunc::max {*}[lmap well $wells {dict get $well x2}]] + [dict get $o well_in]}]
     set top_well [lindex $wells end]
-    set main [dict get [lindex $wells 0] places stack]
-    set diode_side [up [expr {sqrt([dict get $parts diode area])}]]
-    set diode_x [expr {$main + 0.5}]
-    set diode_y [expr {[dict get $top_well y2] + 0.3}]
-    set diode_top [expr {$diode_y + $diode_side + 1.2}]
-    set y1 [up [expr {$diode_top + 0.4 + [dict get $o well_in]}]]
+    set y1 [up [expr {[dict get $top_well y2] + [dict get $o well_in]}]]
     set out [dict get $o well_out]
     rect dnwell $x0 $y0 $x1 $y1
     rect nwell [expr {$x0 - $out}] [expr {$y0 - $out}] [expr {$x1 + $out}] [expr {$y1 + $out}]
@@ -393,17 +419,32 @@ proc ::belstack::layout::core {sizing {options {}}} {
         set below [list [lindex $drain_y 0] [lindex $drain_y 1] $sx1 $sx2]
     }
 
-    # supply diode in the n-well above the top p-well, its anode on the top drain
-    set anode [dict get [diode xds $diode_x $diode_y $diode_side] anode]
-    lassign $anode ax1 ay1 ax2 ay2
-    set out_x [expr {($ax1 + $ax2) / 2.0}]
-    bars [expr {[lindex $below 2] + 0.3}] [expr {[lindex $below 3] - 0.3}] [lindex $below 0] [expr {$ay1 + 0.6}] 0.8
-    for {set y [expr {$ay1 + 0.4}]} {$y < $ay2 - 0.4} {set y [expr {$y + 0.6}]} {
-        for {set x [expr {$ax1 + 0.4}]} {$x < $ax2 - 0.4} {set x [expr {$x + 0.6}]} {
-            via via1 $x $y
+    # supply diode: pnp units above the deep n-well, their base wells the dnwell.3 spacing away from it;
+    # the top drain rises to a metal2 bus under them and on to each emitter
+    set units [dict get $parts diode units]
+    set bus_y [expr {$y1 + $out + 1.1}]
+    set pnp_y [up [expr {$y1 + [dict get $o pnp_space] - [dict get $kit pnp_base_in]}]]
+    set pnp_x [snap [lindex $below 2]]
+    set q [pnp xds $pnp_x $pnp_y $units]
+    set tops [bars [expr {[lindex $below 2] + 0.3}] [expr {[lindex $below 3] - 0.3}] [lindex $below 0] [expr {$bus_y + 0.3}] 0.8]
+    set out_xs {}
+    foreach emitter [dict get $q emitters] {
+        lassign $emitter ex1 ey1 ex2 ey2
+        for {set y [expr {$ey1 + 0.4}]} {$y < $ey2 - 0.3} {set y [expr {$y + 0.6}]} {
+            for {set x [expr {$ex1 + 0.4}]} {$x < $ex2 - 0.3} {set x [expr {$x + 0.6}]} {
+                via via1 $x $y
+            }
         }
+        rect metal2 $ex1 $ey1 $ex2 $ey2
+        set cx [expr {($ex1 + $ex2) / 2.0}]
+        rect metal2 [expr {$cx - 0.4}] [expr {$bus_y - 0.3}] [expr {$cx + 0.4}] $ey1
+        lappend out_xs $cx
     }
-    rect metal2 $ax1 $ay1 $ax2 $ay2
+    set bus_x1 [expr {min([tcl::mathfunc::min {*}$tops], [tcl::mathfunc::min {*}$out_xs]) - 0.4}]
+    set bus_x2 [expr {max([tcl::mathfunc::max {*}$tops], [tcl::mathfunc::max {*}$out_xs]) + 0.4}]
+    rect metal2 $bus_x1 [expr {$bus_y - 0.3}] $bus_x2 [expr {$bus_y + 0.3}]
+    set out_x [lindex $out_xs 0]
+    set out_y [lindex [dict get $q emitters] 0 3]
 
     # trunks beside the deep n-well: each inner node once, ground last
     set trunk_x [expr {$x1 + $out + [dict get $o channel]}]
@@ -479,8 +520,14 @@ proc ::belstack::layout::core {sizing {options {}}} {
     # outline and substrate ring
     set edge [dict get $o edge]
     set width [up [expr {$cap_right + [dict get $o substrate_gap] + $ring + $edge}]]
-    set height [up [expr {max($y1 + $out, $resistor_top + 1.0 + ($depth - 1) * $pitch) + [dict get $o substrate_gap] + $ring + $edge}]]
+    set pnp_top [expr {$pnp_y + [dict get $q height]}]
+    set height [up [expr {max($pnp_top, $resistor_top + 1.0 + ($depth - 1) * $pitch) + [dict get $o substrate_gap] + $ring + $edge}]]
     tapring p $edge $edge [expr {$width - $edge}] [expr {$height - $edge}] $ring
+
+    # pnp collectors up to the substrate ring, bases across to hv below
+    lassign [dict get $q strips collector] cx1 cy cx2
+    rect metal1 $cx1 $cy [expr {$cx1 + 0.6}] [expr {$height - $edge - $ring / 2.0}]
+    lassign [dict get $q strips base] bx1 by bx2
     set ground [dict get $trunks vss]
     stack metal1 metal3 [expr {$ground - 0.9}] [expr {$edge + $ring / 2.0}]
     dict lappend taps vss [expr {$edge + $ring / 2.0}]
@@ -494,12 +541,14 @@ proc ::belstack::layout::core {sizing {options {}}} {
     rect metal3 [expr {$ground - 1.2}] [expr {$edge + $ring / 2.0 - 0.25}] [expr {$ground + 0.3}] [expr {$edge + $ring / 2.0 + 0.25}]
 
     # out and hv at the top edge
-    rect metal2 [expr {$out_x - 0.4}] $ay2 [expr {$out_x + 0.4}] [expr {$height - $edge}]
+    rect metal2 [expr {$out_x - 0.4}] $out_y [expr {$out_x + 0.4}] [expr {$height - $edge}]
     pin out metal2 [expr {$out_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$out_x + 0.4}] [expr {$height - $edge}]
     set hv_x [expr {$x0 + $tap + $ring / 2.0}]
     set hv_y [expr {$y1 - $tap - $ring / 2.0}]
     via via1 $hv_x $hv_y
     rect metal2 [expr {$hv_x - 0.4}] $hv_y [expr {$hv_x + 0.4}] [expr {$height - $edge}]
+    via via1 [expr {$bx1 + 0.2}] $by
+    rect metal2 [expr {$hv_x - 0.4}] [expr {$by - 0.25}] [expr {$bx1 + 0.4}] [expr {$by + 0.25}]
     pin hv metal2 [expr {$hv_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$hv_x + 0.4}] [expr {$height - $edge}]
     pin vss metal1 $edge $edge [expr {$edge + 2.0}] [expr {$edge + $ring}]
     for {set i 1} {$i < $depth} {incr i} {

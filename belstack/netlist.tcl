@@ -70,11 +70,10 @@ proc ::belstack::netlist::core {sizing} {
         lappend lines [mim xcb$i d$i vss [lindex [dict get $sizing balance] $i-1]]
     }
 
-    lappend lines "* supply diode"
-    # rs_int=0: the kit's series resistance is scaled for areas in m2 and swamps the node in ngspice
+    lappend lines "* supply diode: emitter-base junctions of vertical pnp units, collector on the substrate"
     set diode [dict get $sizing diode]
-    lappend lines [format "xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=%s perim=%s rs_int=0" \
-        [dict get $diode area] [dict get $diode perim]]
+    set units [dict get $diode units]
+    lappend lines [format "xds vss hv out sky130_fd_pr__%s m=%d mult=%d" [dict get $diode device] $units $units]
     lappend lines ".ends stack_core"
     return $lines
 }

@@ -552,6 +552,12 @@ proc ::belstack::passives::diode {kit subckt corner} {
     dict get $cell models [junctionmodel $cell]
 }
 
+# a bipolar device's model, evaluated at a corner
+proc ::belstack::passives::bipolar {kit subckt corner} {
+    set cell [device $kit $corner models_bjt.spice $subckt {}]
+    dict get $cell models [junctionmodel $cell]
+}
+
 proc ::belstack::passives::junction {params area perim v} {
     foreach key {cj mj pb cjsw mjsw php} {
         if {![dict exists $params $key]} { error "junction: the diode has no $key" }
@@ -588,4 +594,28 @@ proc ::belstack::passives::card {kit subckt name} {
         lappend lines "+ $key = $value"
     }
     join $lines \n
+}
+
+# the junction as two cards, its bottom wall and its sidewall, because above fcs times php ngspice's
+# diode takes the sidewall charge from the bottom wall's pb and mj (deplchargeSW uses DIOtF1), so the
+# charge of one card steps at that voltage and a node crossing it on nanoamperes stops the time step;
+# the sidewall card carries php, mjsw and tphp also as its pb, mj and tpb, and each card zeroes the other wall
+proc ::belstack::passives::cards {kit subckt name} {
+    set lines [split [card $kit $subckt $name] \n]
+    set pairs {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^\+ (\w+) = (.*)$} $line -> key value]} { error "cards: garbled line '$line' in the card of $subckt" }
+        dict set pairs $key $value
+    }
+    foreach key {cj js pb mj tpb cjsw jsw php mjsw tphp} {
+        if {![dict exists $pairs $key]} { error "cards: the card of $subckt has no $key" }
+    }
+    set bottom [dict merge $pairs {cjsw 0 jsw 0}]
+    set sidewall [dict merge $pairs [list cj 0 js 0 pb [dict get $pairs php] mj [dict get $pairs mjsw] tpb [dict get $pairs tphp]]]
+    set text {}
+    foreach {suffix values} [list bottom $bottom sidewall $sidewall] {
+        lappend text ".model ${name}_$suffix d"
+        dict for {key value} $values { lappend text "+ $key = $value" }
+    }
+    join $text \n
 }

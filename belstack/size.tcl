@@ -31,6 +31,9 @@ namespace eval ::belstack::size {
     variable recovery 3.0
     variable settle_segments 8
     variable diode_drop 0.7
+    # the kit's diodes carry a series resistance scaled for areas in m2 (about 40 pOhm in ngspice), which
+    # loses out's operating point once extracted without rs_int=0, so the supply diode is a pnp's emitter junction
+    variable supply_device pnp_05v5_W3p40L3p40
     variable taper 4.0
     variable edge_share 0.2
     variable clock 100e-9
@@ -203,6 +206,20 @@ proc ::belstack::size::wells {depth length finger fingers channels clamp} {
     lmap well [::belstack::layout::wells $parts] {
         dict create area [::belstack::layout::measure_text [dict get $well area]] perim [::belstack::layout::measure_text [dict get $well perim]]
     }
+}
+
+# emitter current of one pnp unit at a forward drop, with the saturation current moved from the
+# model's tref to TEMP by its xti and eg
+proc ::belstack::size::emitter {model temp drop} {
+    foreach key {is bf nf xti eg tref} {
+        if {![dict exists $model $key]} { error "emitter: the pnp model has no $key" }
+    }
+    set kelvin [expr {273.15 + $temp}]
+    set reference [expr {273.15 + [dict get $model tref]}]
+    set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
+    set ratio [expr {$kelvin / $reference}]
+    set saturation [expr {[dict get $model is] * $ratio ** [dict get $model xti] * exp([dict get $model eg] * ($ratio - 1) / $thermal)}]
+    expr {$saturation * (1 + 1.0 / [dict get $model bf]) * exp($drop / ([dict get $model nf] * $thermal))}
 }
 
 # charge-equivalent junction capacitance
@@ -447,6 +464,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable recovery
     variable settle_segments
     variable diode_drop
+    variable supply_device
     variable taper
     variable edge_share
     variable clock
@@ -507,11 +525,11 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
 
     # passives at every corner
     set pw2dn {}
-    set pd2nw {}
+    set supply {}
     foreach corner $corners {
         set name [dict get $corner name]
         dict set pw2dn $name [passive diode $kit sky130_fd_pr__model__parasitic__diode_pw2dn $corner]
-        dict set pd2nw $name [passive diode $kit sky130_fd_pr__diode_pd2nw_05v5 $corner]
+        dict set supply $name [passive bipolar $kit [::belstack::kit::cell $kit $supply_device] $corner]
     }
 
     # divider from the leakage budget
@@ -714,16 +732,11 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     lassign [worst max [dict filter $ons script {name value} {expr {$name in [dict get $scopes discharge]}}]] on on_corner
     dict set result binding discharge $on_corner
 
-    # supply diode
-    set typical_diode [dict get $pd2nw [dict get $typical name]]
+    # supply diode: emitter-base junctions of vertical pnp units, which carry out down with hv
+    set unit [emitter [dict get $supply [dict get $typical name]] [dict get $typical temp] $diode_drop]
     set current [expr {$out_cap * $hv / 1e-6}]
-    set thermal [expr {1.380649e-23 * (273.15 + [dict get $typical temp]) / 1.602176634e-19}]
-    set saturation [expr {$current / exp($diode_drop / ([dict get $typical_diode n] * $thermal))}]
-    set side 1.0
-    while {[dict get $typical_diode js] * $side * $side + [dict get $typical_diode jsw] * 4 * $side < $saturation} {
-        set side [expr {$side + 0.5}]
-    }
-    set sizes_diode [dict create area [expr {$side * $side}] perim [expr {4 * $side}]]
+    set units [expr {max(1, int(ceil($current / $unit - 1e-9)))}]
+    set sizes_diode [dict create device $supply_device units $units current $current unit $unit]
     dict set result diode $sizes_diode
 
     # driver load and collapse charge
@@ -787,8 +800,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set r_scale [expr {[passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
         set leak_corner_value [expr {[::belstack::table::lookup $table ioff [list l $length wf $finger vds $share]] * $w}]
         set held [expr {$hv - $leak_corner_value * $rc * $r_scale}]
-        set diode [dict get $pd2nw $name]
-        set c_out [expr {$out_cap + [dict get $diode cj] * [dict get $sizes_diode area] + [dict get $diode cjsw] * [dict get $sizes_diode perim]}]
+        set c_out [expr {$out_cap + [dict get $supply $name cje] * [dict get $sizes_diode units]}]
         # re-arm of out and drains
         set t_out [expr {$rearm_margin * log($held / $::belstack::benches::band) * $rc * $r_scale * $c_out}]
         set vth [::belstack::table::lookup $table vth [list l $length wf $finger vds $share vgs 0]]
@@ -1126,7 +1138,7 @@ Each worst case is taken over every corner of the specification, and the corner 
         "clamps" "l = [dict get $sizing clamp l] um, w = [dict get $sizing clamp w] um, [fmt [dict get $sizing clamp volts] 3] V at [dict get $sizing clamp corner]" "clamp budget" \
         "balance capacitors" "MIM sides [join [dict get $sizing balance] {, }] um" "p-well junctions of xm1 to xm[dict get $sizing depth] as drawn, [join [lmap well [dict get $sizing wells] {fmt [dict get $well area] 4}] {, }] um2" \
         "charge resistor Rc" "[fmt [expr {[dict get $sizing rc ohms] / 1e6}] 4] MOhm ([dict get $sizing rc width] x [dict get $sizing rc length] um), bounds [fmt [expr {[dict get $sizing rc min] / 1e6}] 3] to [fmt [expr {[dict get $sizing rc max] / 1e6}] 3] MOhm" "re-arm stress below, hold budget above" \
-        "supply diode" "[dict get $sizing diode area] um2" "hv falling 1 us with one junction drop" \
+        "supply diode" "emitter-base junctions of [dict get $sizing diode units] [dict get $sizing diode device]" "hv falling 1 us with one junction drop" \
         "driver" "[llength [dict get $sizing driver stages]] inverters, l = [dict get $sizing driver l] um, into [fmt [expr {[dict get $sizing driver load] * 1e15}] 4] fF" "G1 edge and droop at [dict get $sizing binding driver], length for the least vdd standby current"]
     foreach {part size reason} $rows {
         lappend lines "   * - $part" "     - $size" "     - $reason"

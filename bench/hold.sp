@@ -6,19 +6,23 @@ vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.17e-05 
 cload out 0 {cload}
 .option method=gear
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction area=132.192 pj=46.06
-dpw2 xdut.d1 hv pw2dn_junction area=193.446 pj=57.32
-dpw3 xdut.d2 hv pw2dn_junction area=193.446 pj=57.32
-dpw4 xdut.d3 hv pw2dn_junction area=342.938 pj=84.8
+dpw1 0 hv pw2dn_junction_bottom area=132.192 pj=46.06
+dsw1 0 hv pw2dn_junction_sidewall area=132.192 pj=46.06
+dpw2 xdut.d1 hv pw2dn_junction_bottom area=193.446 pj=57.32
+dsw2 xdut.d1 hv pw2dn_junction_sidewall area=193.446 pj=57.32
+dpw3 xdut.d2 hv pw2dn_junction_bottom area=193.446 pj=57.32
+dsw3 xdut.d2 hv pw2dn_junction_sidewall area=193.446 pj=57.32
+dpw4 xdut.d3 hv pw2dn_junction_bottom area=342.938 pj=84.8
+dsw4 xdut.d3 hv pw2dn_junction_sidewall area=342.938 pj=84.8
 .nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
-.model pw2dn_junction d
+.model pw2dn_junction_bottom d
 + level = 3
 + tlevc = 1
 + area = 1e12
 + cj = {sw_pw_dnw_cj*1e-12}
 + mj = 0.33982
 + pb = 0.58758
-+ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ cjsw = 0
 + mjsw = 0.23357
 + php = 0.5348
 + cta = 0.0016157
@@ -26,6 +30,47 @@ dpw4 xdut.d3 hv pw2dn_junction area=342.938 pj=84.8
 + tpb = 0.0025003
 + tphp = 0.001675
 + js = 1.4693e-017
++ jsw = 0
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+.model pw2dn_junction_sidewall d
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = 0
++ mj = 0.23357
++ pb = 0.5348
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.001675
++ tphp = 0.001675
++ js = 0
 + jsw = 7.41e-018
 + n = 1.0791
 + ik = {2.08e-009/1e-12}

@@ -67,7 +67,7 @@ Sizes
      - 5.121 MOhm (0.35 x 694.33 um), bounds 4.1 to 8.34 MOhm
      - re-arm stress below, hold budget above
    * - supply diode
-     - 16.0 um2
+     - emitter-base junctions of 3 pnp_05v5_W3p40L3p40
      - hv falling 1 us with one junction drop
    * - driver
      - 4 inverters, l = 0.25 um, into 1097 fF
@@ -76,7 +76,7 @@ Sizes
 Re-arm time
 -----------
 
-The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 46.29 us at ss_cold, and the hold bench measured at most 43.51 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 50.1 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 59.2 us. The benches sample the armed instant at the uncorrected time.
+The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 47.02 us at ss_cold, and the hold bench measured at most 43.52 us, at ss_hot. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 50.1 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 59.2 us. The benches sample the armed instant at the uncorrected time.
 
 Driver length
 -------------
@@ -138,12 +138,12 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - state
    * - fall
      - 250 ps
-     - 227.4 ps
+     - 229 ps
      - ss_hot
      - met
    * - held
      - 4.975 V
-     - 4.9851 V
+     - 4.9836 V
      - ss_hot
      - met
    * - leakage
@@ -153,12 +153,12 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - met
    * - stress
      - 1.55 V
-     - 1.447 V
+     - 1.426 V
      - ss_cold
      - met
    * - spread
      - 0.15 V
-     - 0.0578 V
+     - 0.0577 V
      - ss_cold
      - met
    * - discharge
@@ -168,12 +168,12 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - met
    * - droop
      - 0.1 V
-     - 0.0927 V
+     - 0.0926 V
      - ff_cold
      - met
    * - armed
      - 4.965 V
-     - 4.9822 V
+     - 4.9799 V
      - ss_hot
      - met
 
@@ -189,60 +189,60 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - re-arm (us)
      - vdd standby (uA)
    * - tt
-     - 175.5 / 154.2
+     - 175.5 / 155.5
      - 5.0000 / 4.9999
      - 0.458 / 0.459
      - 0.0019 / 0.0017
      - 0.629 / 0.626
-     - 40.2 / 35.6
+     - 40.8 / 36
      - 2.05e-05 / 0.000287
    * - ss_hot
-     - 247.5 / 227.4
-     - 4.9824 / 4.9851
-     - 0.522 / 0.522
+     - 247.5 / 229
+     - 4.9824 / 4.9836
+     - 0.522 / 0.523
      - 0.0015 / 0.0014
      - 0.597 / 0.596
-     - 46.3 / 42.2
+     - 47 / 43.5
      - 0.0109 / 0.0112
    * - ss_cold
-     - 179.6 / 173.8
+     - 179.6 / 175.2
      - 5.0000 / 4.9999
      - 0.336 / 0.336
      - 0.0034 / 0.0029
      - 0.681 / 0.677
-     - 46.3 / 43.5
+     - 47 / 43.5
      - 1.25e-06 / 0.000241
    * - ff_hot
-     - 201.4 / 168.7
-     - 4.9889 / 4.9899
+     - 201.4 / 170
+     - 4.9889 / 4.9891
      - 0.678 / 0.679
      - 0.0014 / 0.0013
      - 0.574 / 0.571
-     - 34.1 / 29.8
+     - 34.6 / 30.6
      - 0.0176 / 0.0182
    * - ff_cold
-     - 112.9 / 100.1
+     - 112.9 / 100.8
      - 5.0000 / 4.9999
      - 0.462 / 0.462
      - 0.0032 / 0.0028
      - 0.65 / 0.645
-     - 34.2 / 29.4
+     - 34.6 / 29.7
      - 4.23e-05 / 0.000331
    * - sf
-     - 163.6 / 146.6
+     - 163.6 / 147.9
      - 4.9999 / 4.9998
      - 0.458 / 0.459
      - 0.0019 / 0.0018
      - 0.587 / 0.584
-     - 40.3 / 35.3
+     - 40.9 / 35.8
      - 3.59e-05 / 0.000303
    * - fs
-     - 188.5 / 164.4
+     - 188.5 / 165.6
      - 5.0000 / 4.9999
      - 0.458 / 0.459
      - 0.0018 / 0.0017
      - 0.671 / 0.668
-     - 40.2 / 35.8
+     - 40.7 / 36.2
      - 1.74e-05 / 0.000282
 
 .. list-table:: Simulated stress, spread and on-state bias (V)
@@ -264,91 +264,91 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
    * - tt
      - 1.25
      - 1.28
-     - 1.39
+     - 1.38
      - 1.25
      - 2.05
-     - 0.00278
-     - 0.0146
-     - 1.19
-     - 4.9992
+     - 0.00291
+     - 0.0145
+     - 1.2
+     - 4.9991
      - 0.713
      - 0.626
      - 0.899
    * - ss_hot
      - 1.25
      - 1.25
-     - 1.3
+     - 1.32
      - 1.25
      - 2.11
-     - 0.0256
-     - 0.0285
+     - 0.0272
+     - 0.0309
      - 1.2
-     - 4.9822
+     - 4.9799
      - 0.675
      - 0.596
      - 0.904
    * - ss_cold
      - 1.25
      - 1.31
-     - 1.45
+     - 1.43
      - 1.27
      - 2.12
-     - 0.00279
-     - 0.0578
+     - 0.00294
+     - 0.0577
      - 1.21
-     - 4.998
+     - 4.9977
      - 0.745
      - 0.677
      - 0.922
    * - ff_hot
      - 1.25
      - 1.25
-     - 1.29
+     - 1.31
      - 1.25
      - 2.01
-     - 0.0195
-     - 0.0199
+     - 0.0203
+     - 0.0207
      - 1.22
-     - 4.9897
+     - 4.989
      - 0.681
      - 0.571
      - 0.885
    * - ff_cold
      - 1.25
      - 1.3
-     - 1.42
+     - 1.39
      - 1.26
      - 2.03
-     - 0.00272
-     - 0.00722
+     - 0.00283
+     - 0.0072
      - 1.2
-     - 4.9999
+     - 4.9998
      - 0.739
      - 0.645
      - 0.892
    * - sf
      - 1.25
      - 1.27
-     - 1.36
+     - 1.35
      - 1.26
-     - 2.05
-     - 0.00285
-     - 0.00861
+     - 2.04
+     - 0.00298
+     - 0.00851
      - 1.2
-     - 4.9992
+     - 4.9991
      - 0.673
      - 0.584
      - 0.857
    * - fs
      - 1.25
      - 1.29
-     - 1.42
+     - 1.41
      - 1.27
      - 2.06
-     - 0.00276
+     - 0.00289
      - 0.0215
      - 1.19
-     - 4.9993
+     - 4.9992
      - 0.752
      - 0.668
      - 0.941
@@ -370,43 +370,43 @@ The fire bench runs 200 ns past the trigger edge, long enough for the clamps to 
      - set by
      - G1 droop (V)
    * - tt
-     - 175.5 / 154.2
+     - 175.5 / 155.5
      - 2.07 / 2.05
      - 2.05
      - vgs of M3
      - 0.065 / 0.055
    * - ss_hot
-     - 247.5 / 227.4
+     - 247.5 / 229
      - 2.15 / 2.11
      - 2.11
      - vgs of M3
      - 0.062 / 0.057
    * - ss_cold
-     - 179.6 / 173.8
+     - 179.6 / 175.2
      - 2.15 / 2.12
      - 2.12
      - vgs of M3
      - 0.09 / 0.051
    * - ff_hot
-     - 201.4 / 168.7
+     - 201.4 / 170
      - 1.98 / 1.96
      - 2.01
      - vds of M4
      - 0.045 / 0.071
    * - ff_cold
-     - 112.9 / 100.1
+     - 112.9 / 100.8
      - 1.99 / 1.98
      - 2.03
      - vds of M4
      - 0.073 / 0.093
    * - sf
-     - 163.6 / 146.6
-     - 2.06 / 2.05
-     - 2.05
+     - 163.6 / 147.9
+     - 2.06 / 2.04
+     - 2.04
      - vgs of M3
-     - 0.075 / 0.087
+     - 0.075 / 0.088
    * - fs
-     - 188.5 / 164.4
+     - 188.5 / 165.6
      - 2.08 / 2.06
      - 2.06
      - vgs of M3
@@ -423,7 +423,7 @@ The fire bench runs 200 ns past the trigger edge, long enough for the clamps to 
    * - tt
      - 1.32 V (vds), 0 ns
      - 1.72 V (vgs), 0 ns
-     - 2.05 V (vgs), 7.33 ns
+     - 2.05 V (vgs), 7.34 ns
      - 2.05 V (vds), 16.6 ns
    * - ss_hot
      - 1.34 V (vds), 0 ns
@@ -443,13 +443,13 @@ The fire bench runs 200 ns past the trigger edge, long enough for the clamps to 
    * - ff_cold
      - 1.3 V (vds), 0 ns
      - 1.71 V (vgs), 0 ns
-     - 1.98 V (vgs), 3.38 ns
+     - 1.98 V (vgs), 3.37 ns
      - 2.03 V (vds), 5.33 ns
    * - sf
      - 1.3 V (vds), 0 ns
      - 1.71 V (vgs), 0 ns
-     - 2.05 V (vgs), 6.65 ns
-     - 2.03 V (vds), 14.4 ns
+     - 2.04 V (vgs), 6.65 ns
+     - 2.04 V (vds), 14.5 ns
    * - fs
      - 1.35 V (vds), 0 ns
      - 1.72 V (vgs), 0 ns

@@ -21,8 +21,8 @@ xrs4 g4 d3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=2972.12
 xcb1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=11.035 l=11.035
 xcb2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 xcb3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=5.24 l=5.24
-* supply diode
-xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=16.0 perim=16.0 rs_int=0
+* supply diode: emitter-base junctions of vertical pnp units, collector on the substrate
+xds vss hv out sky130_fd_pr__pnp_05v5_W3p40L3p40 m=3 mult=3
 .ends stack_core
 .subckt stack_switch hv out vdd vss fire
 xcore hv out vss g1 g2 g3 g4 d1 d2 d3 stack_core
