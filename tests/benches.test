@@ -9,7 +9,7 @@ namespace eval benchtest {
         predicted {tt {fall_ps 100} ss_hot {fall_ps 150}}
         rating 1.8
     }
-    variable card ".model pw2dn_junction d is=1e-18 cj=1e-16"
+    variable card ".model pw2dn_junction_bottom d is=1e-18 cj=1e-16\n.model pw2dn_junction_sidewall d is=1e-18 cj=1e-16"
     variable supplies ".param vdd=1.8 vhv=5.0 cload=1e-12"
 
     # held levels
@@ -607,12 +607,12 @@ test benches-end-instant "the spread at the end of the run counts whatever the s
 } -result 0.080
 
 # deck head
-test benches-junctions "each p-well's junction takes that well's own area and perimeter, the bottom one on ground" -body {
+test benches-junctions "each p-well's bottom wall and sidewall take that well's own area and perimeter, the bottom one on ground" -body {
     lmap line [split [::belstack::benches::hold $benchtest::sizing $benchtest::card] \n] {
-        if {![string match dpw* $line]} continue
+        if {![string match d\[ps\]\[wp\]* $line]} continue
         set line
     }
-} -result {{dpw1 0 hv pw2dn_junction area=100 pj=40} {dpw2 xdut.d1 hv pw2dn_junction area=110 pj=42} {dpw3 xdut.d2 hv pw2dn_junction area=120 pj=44} {dpw4 xdut.d3 hv pw2dn_junction area=130 pj=46}}
+} -result {{dpw1 0 hv pw2dn_junction_bottom area=100 pj=40} {dsw1 0 hv pw2dn_junction_sidewall area=100 pj=40} {dpw2 xdut.d1 hv pw2dn_junction_bottom area=110 pj=42} {dsw2 xdut.d1 hv pw2dn_junction_sidewall area=110 pj=42} {dpw3 xdut.d2 hv pw2dn_junction_bottom area=120 pj=44} {dsw3 xdut.d2 hv pw2dn_junction_sidewall area=120 pj=44} {dpw4 xdut.d3 hv pw2dn_junction_bottom area=130 pj=46} {dsw4 xdut.d3 hv pw2dn_junction_sidewall area=130 pj=46}}
 
 test benches-junctions-count "a sizing with fewer p-wells than devices is refused" -body {
     set sizing $benchtest::sizing

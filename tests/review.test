@@ -293,16 +293,17 @@ namespace eval reviewtest {
         write $folder limits.toml "\[\[spec\]\]\nname = \"stress_off\"\nfigure = \"hold.stress_v\"\nmax = $max\nunit = \"V\"\n"
     }
 
-    # 4 um2 supply diode deck
-    proc diode_deck {name extra {netlist netlist/stack_switch.spice}} {
+    # operating point with the supply diode replaced by a 4 um2 pd2nw diode, or as drawn
+    proc diode_deck {name extra {netlist netlist/stack_switch.spice} {replace 1}} {
         set block [join [lines $netlist] \n]
-        set count [regsub -all -line {^xds out hv .*$} $block \
-            "xds out hv [::belstack::kit::cell sky130 diode_pd2nw_05v5] area=4 perim=8 $extra" block]
+        set count [regsub -all -line {^xds .*$} $block \
+            "xds out hv [::belstack::kit::cell sky130 diode_pd2nw_05v5] area=4 perim=8 $extra" replaced]
         if {$count != 1} {
             error "$netlist: $count supply diodes, where one is needed"
         }
+        if {$replace} { set block $replaced }
         set corner {name tt process tt vdd 1.8 temp 27 res typical cap typical}
-        set lines [list "* supply diode of 4 um2, $name" [::belstack::kit::header sky130 $corner] $block \
+        set lines [list "* supply diode, $name" [::belstack::kit::header sky130 $corner] $block \
             "xdut hv out vdd 0 fire stack_switch" "vhv hv 0 5.0" "vdd vdd 0 {vdd}" "vfire fire 0 0" "cload out 0 1p" \
             [::belstack::benches::nodesets {depth 4 hv 5.0}] .control op {print v(out)} .endc .end]
         ::belstack::ngspice::deck [fresh review-diode-$name] [join $lines \n]\n
@@ -513,12 +514,17 @@ test review-supply-diode "on the block as sized at c9e3b2c a 4 um2 supply diode 
     list [expr {[near $kit 2.94 0.25] ? "near 2.94" : "out at $kit"}] [expr {abs($zero - 5.0) < 1e-3 ? "within" : "out at $zero"}]
 } -result {{near 2.94} within}
 
-test review-supply-diode-now "on the block as now sized the kit's series resistance leaves no operating point, and rs_int=0 holds out within a millivolt of 5.0 V" -body {
+test review-supply-diode-now "on the block as now sized a pd2nw supply diode with the kit's series resistance leaves no operating point, with rs_int=0 and as drawn with pnp units out is within a millivolt of 5.0 V" -body {
     set failed [catch {::belstack::ngspice::run [list [reviewtest::diode_deck kit_now ""]]} message]
-    lassign [::belstack::ngspice::run [list [reviewtest::diode_deck zero_now rs_int=0]]] zero
-    set zero [reviewtest::out $zero]
-    list $failed [string match "*gmin stepping failed*" $message] [expr {abs($zero - 5.0) < 1e-3 ? "within" : "out at $zero"}]
-} -result {1 1 within}
+    lassign [::belstack::ngspice::run [list [reviewtest::diode_deck zero_now rs_int=0] \
+        [reviewtest::diode_deck drawn_now "" netlist/stack_switch.spice 0]]] zero drawn
+    set result [list $failed [string match "*gmin stepping failed*" $message]]
+    foreach log [list $zero $drawn] {
+        set out [reviewtest::out $log]
+        lappend result [expr {abs($out - 5.0) < 1e-3 ? "within" : "out at $out"}]
+    }
+    set result
+} -result {1 1 within within}
 
 test review-supply-diode-garbled "a block without its supply diode and a log without a number for out are refused" -body {
     set folder [fresh review-supply-diode-garbled]

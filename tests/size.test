@@ -172,19 +172,19 @@ test size-read-garbled "a sizing that is not a dict, or lacks a key, is refused"
 # netlist devices
 test size-netlist "the netlist has kit devices only besides the one core instance, m with an equal mult on every transistor, and every stack node and gate capacitor" -body {
     set text [::belstack::netlist::text $sizing]
-    # four stacked devices, three gate capacitors, three clamps and two devices a driver stage
-    set transistors [expr {4 + 3 + 3 + 2 * [llength [dict get $sizing driver stages]]}]
+    # four stacked devices, three gate capacitors, three clamps, two devices a driver stage and the pnp units
+    set transistors [expr {4 + 3 + 3 + 2 * [llength [dict get $sizing driver stages]] + 1}]
     set bad {}
     foreach line [split $text \n] {
         if {$line eq "" || [string index $line 0] in {* .}} continue
         if {$line eq "xcore hv out vss g1 g2 g3 g4 d1 d2 d3 stack_core"} continue
-        if {![regexp {^x\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|res_xhigh_po|cap_mim_m3_1|diode_pd2nw_05v5) } "$line "]} {
+        if {![regexp {^x\S+ .* sky130_fd_pr__(nfet_01v8|pfet_01v8|res_xhigh_po|cap_mim_m3_1|pnp_05v5_W3p40L3p40) } "$line "]} {
             lappend bad $line
         }
     }
-    list $bad [regexp {xm4 out g4 d3 d3 } $text] [regexp {xds out hv sky130_fd_pr__diode_pd2nw_05v5 .* rs_int=0} $text] \
+    list $bad [regexp {xm4 out g4 d3 d3 } $text] [regexp {xds vss hv out sky130_fd_pr__pnp_05v5_W3p40L3p40 m=(\d+) mult=\1\M} $text] \
         [regexp {xk2 g2 g2 d1 d1 } $text] [regexp {xrs3 g3 d2 } $text] [regexp {xcm4 d3 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=2.0 } $text] \
-        [expr {[regexp -all {m=(\d+) mult=\1\M} $text] == $transistors}] [expr {[regexp -all {sky130_fd_pr__[np]fet_01v8 } $text] == $transistors}] \
+        [expr {[regexp -all {m=(\d+) mult=\1\M} $text] == $transistors}] [expr {[regexp -all {sky130_fd_pr__[np]fet_01v8 } $text] == $transistors - 1}] \
         [regexp -all -line {^xcore } $text] [regexp -all -line {^\.subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3$} $text]
 } -result {{} 1 1 1 1 1 1 1 1 1}
 
