@@ -269,3 +269,91 @@ test passives-unknown-name-in-file "a parameter file that uses an unknown name i
 test passives-unknown-res "a corner whose res is not typical, high or low is refused" -body {
     list [catch {::belstack::passives::params sky130 {name odd process tt res medium cap typical}} message] $message
 } -result {1 {corner odd has res medium, not one of typical high low}}
+
+# bottom-wall and sidewall cards
+namespace eval passivestest {
+    # a 100 fF node on one pw2dn junction of 183 um2 and 55.4 um, driven down from 0.3 V by 5 nA
+    # (FALL), or the junction alone under a 0.2 to 0.35 V ramp for its charge (RAMP)
+    proc junction_deck {name kind cards temp} {
+        set corner [dict create name tt process tt vdd 1.8 temp $temp res typical cap typical]
+        set lines [list "* pw2dn junction, $name" [::belstack::kit::header sky130 $corner]]
+        if {$cards eq "one"} {
+            set elements [list "d1 n 0 pw2dn_one area=183 pj=55.4"]
+            set card [::belstack::passives::card sky130 sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_one]
+        } else {
+            set elements [list "d1 n 0 pw2dn_two_bottom area=183 pj=55.4" "d2 n 0 pw2dn_two_sidewall area=183 pj=55.4"]
+            set card [::belstack::passives::cards sky130 sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_two]
+        }
+        # the IKR notice of ikr = 0 is taken out, since the runner voids a run with any other warning
+        lappend lines {*}$elements [regsub -all -line {^\+ ikr = \{0/1e-12\}\n} $card\n ""] ".option method=gear"
+        if {$kind eq "fall"} {
+            lappend lines "i1 n 0 5n" "c1 n 0 100f" ".ic v(n)=0.3" .control "tran 1n 20u 0 20n uic" \
+                {let last = v(n)[length(time)-1]} {echo "last $&last"}
+        } else {
+            lappend lines "v1 n 0 pwl(0 0.2 1u 0.35)" .control "tran 0.1n 1u 0 0.1n" "let q = integ(-i(v1))"
+            foreach {index at} {1 0.25 2 0.26 3 0.275 4 0.3} {
+                lappend lines "meas tran q$index find q when v(n)=$at"
+            }
+            lappend lines {echo "charge $&q1 $&q2 $&q3 $&q4"}
+        }
+        lappend lines .endc .end
+        ::belstack::ngspice::deck [fresh passives-$name] [join $lines \n]\n
+    }
+
+    proc figures {log word} {
+        if {![regexp -line "^$word (.*)\$" $log -> values]} { error "no $word line in the log" }
+        foreach value $values {
+            if {![::belstack::units::number $value]} { error "$word line '$values' holds a value that is not a number" }
+        }
+        return $values
+    }
+}
+
+test passives-cards "the bottom card drops the sidewall, the sidewall card drops the bottom wall and takes php, mjsw and tphp as its pb, mj and tpb" -body {
+    set text [::belstack::passives::cards sky130 sky130_fd_pr__model__parasitic__diode_pw2dn pw2dn_junction]
+    set cards {}
+    foreach line [split $text \n] {
+        if {[regexp {^\.model (\S+) d$} $line -> name]} continue
+        regexp {^\+ (\w+) = (.*)$} $line -> key value
+        dict set cards $name $key $value
+    }
+    set bottom [dict get $cards pw2dn_junction_bottom]
+    set side [dict get $cards pw2dn_junction_sidewall]
+    list [lsort [dict keys $cards]] [dict get $bottom cjsw] [dict get $bottom jsw] [dict get $bottom cj] \
+        [dict get $side cj] [dict get $side js] [expr {[dict get $side pb] eq [dict get $side php]}] \
+        [expr {[dict get $side mj] eq [dict get $side mjsw]}] [expr {[dict get $side tpb] eq [dict get $side tphp]}] \
+        [dict exists $bottom rs] [dict exists $side rs]
+} -result {{pw2dn_junction_bottom pw2dn_junction_sidewall} 0 0 {{sw_pw_dnw_cj*1e-12}} 0 0 1 1 1 0 0}
+
+test passives-cards-garbled "a card without a sidewall potential or a diode subcircuit without one model is refused" -body {
+    set tree [passivestest::kit passives-cards-garbled]
+    passivestest::rewrite $tree models_diodes.spice "+ php = {0.2500*1.0204e+00}" "+ phq = {0.2500*1.0204e+00}"
+    lassign [passivestest::refused $tree {::belstack::passives::cards sky130 sky130_fd_pr__model__parasitic__diode_pw2dn_defet x}] failed message
+    list $failed $message [catch {::belstack::passives::cards sky130 sky130_fd_pr__res_xhigh_po x}]
+} -result {1 {cards: the card of sky130_fd_pr__model__parasitic__diode_pw2dn_defet has no php} 1}
+
+test passives-cards-sidewall "at 27 C a node on one pw2dn card stops at fc times php on 5 nA while the two cards let it through, and the two carry the one card's charge away from that voltage" -body {
+    set logs [::belstack::ngspice::run [list [passivestest::junction_deck fall-one fall one 27] [passivestest::junction_deck fall-two fall two 27] \
+        [passivestest::junction_deck ramp-one ramp one 27] [passivestest::junction_deck ramp-two ramp two 27]]]
+    lassign $logs fall_one fall_two ramp_one ramp_two
+    set stuck [passivestest::figures $fall_one last]
+    set through [passivestest::figures $fall_two last]
+    lassign [passivestest::figures $ramp_one charge] a1 a2 a3 a4
+    lassign [passivestest::figures $ramp_two charge] b1 b2 b3 b4
+    # 0.2674 V is fc times the card's php, 0.5 x 0.5348 V
+    list [expr {abs($stuck - 0.2674) < 1e-3}] [expr {$through < 0.2}] \
+        [near [expr {$b2 - $b1}] [expr {$a2 - $a1}] 1e-3] [near [expr {$b4 - $b3}] [expr {$a4 - $a3}] 1e-3] \
+        [expr {($a3 - $a2) - ($b3 - $b2) > 5e-16}]
+} -result {1 1 1 1 1}
+
+test passives-cards-step "at 27 C, ngspice's nominal temperature, the one card's charge steps at fc times php by cjsw times pj times the difference of the bottom and side F1, a hand calculation, and the two cards do not step" -body {
+    lassign [::belstack::ngspice::run [list [passivestest::junction_deck step-one ramp one 27] [passivestest::junction_deck step-two ramp two 27]]] one two
+    lassign [passivestest::figures $one charge] a1 a2 a3 a4
+    lassign [passivestest::figures $two charge] b1 b2 b3 b4
+    # F1 = p (1 - (1 - fc)^(1 - m)) / (1 - m), fc = 0.5: bottom pb 0.58758, mj 0.33982; side php 0.5348, mjsw 0.23357;
+    # cjsw 3.743e-16 F/um at tt over 55.4 um
+    set bottom [expr {0.58758 * (1 - 0.5 ** (1 - 0.33982)) / (1 - 0.33982)}]
+    set side [expr {0.5348 * (1 - 0.5 ** (1 - 0.23357)) / (1 - 0.23357)}]
+    set step [expr {3.743e-16 * 55.4 * ($bottom - $side)}]
+    list [near [expr {($a3 - $a2) - ($b3 - $b2)}] $step 0.01] [format %.3g $step]
+} -result {1 8.14e-16}
