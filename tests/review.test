@@ -533,3 +533,58 @@ test review-supply-diode-garbled "a block without its supply diode and a log wit
     list [string map [list $netlist FILE] $message] \
         [catch {reviewtest::out "v(out) = nan\n"} message] $message [catch {reviewtest::out "op done\n"}]
 } -result {{FILE: 0 supply diodes, where one is needed} 1 {no v(out) in the log} 1}
+
+# R37 and R36 on the recorded decks
+namespace eval reviewtest {
+    proc recorded {path} {
+        set f [open $path]
+        set text [string map [list PDK_ROOT $::env(PDK_ROOT)] [read $f]]
+        close $f
+        return $text
+    }
+
+    proc last {log name} {
+        if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![::belstack::units::number $value]} {
+            error "no $name in the log"
+        }
+        return $value
+    }
+}
+
+test review-extracted-diode-rounding "on the core as extracted at a3a471b the supply diode's series conductance of 16/600e-12 S rounds away out's own conductances, so out sits near 1.12 V at tt, and the same diode with a series resistance a billion times larger, still far below a milliohm, holds out within a millivolt of 5.0 V" -body {
+    set text [reviewtest::recorded tests/cases/op_tt_extracted_a3a471b.sp]
+    set line {X28 out hv sky130_fd_pr__diode_pd2nw_05v5 perim=16 area=16}
+    if {[string first $line $text] < 0} { error "the recorded deck has no supply diode X28" }
+    set decks {}
+    foreach {name extra} {kit "" larger " rs_int=600e-3"} {
+        lappend decks [::belstack::ngspice::deck [fresh review-rounding-$name] [string map [list $line $line$extra] $text] $::belstack::confirm::init]
+    }
+    lassign [::belstack::ngspice::run $decks] kit larger
+    set kit [reviewtest::out $kit]
+    set larger [reviewtest::out $larger]
+    list [expr {abs($kit - 1.12) < 0.05 ? "near 1.12" : "out at $kit"}] [expr {abs($larger - 5.0) < 1e-3 ? "within" : "out at $larger"}]
+} -result {{near 1.12} within}
+
+test review-sidewall-stop "the recorded hold bench at fs stops about 0.19 us after hv reaches zero with d1 on fc times php of one pw2dn card, 0.2674 V, and runs to its end with the bottom-wall and sidewall cards" -body {
+    set text [reviewtest::recorded tests/cases/hold_fs_5v35_a3a471b.sp]
+    if {![regexp -line {^tran \S+ \S+ .*$} $text tran]} { error "the recorded deck has no tran line" }
+    set probe "$tran\nlet stop = time\[length(time)-1\]\nlet d1 = v(xdut.d1)\[length(time)-1\]\necho \"stop = \$&stop\"\necho \"d1 = \$&d1\""
+    set one [string map [list $tran $probe] $text]
+    set count [regsub -all -line {^dpw(\d) (\S+) hv pw2dn_junction (.*)$} $one \
+        "dpw\\1 \\2 hv pw2dn_junction_bottom \\3\ndsw\\1 \\2 hv pw2dn_junction_sidewall \\3" two]
+    set start [string first ".model pw2dn_junction d" $two]
+    set end [string first ".control" $two]
+    if {$count != 4 || $start < 0} { error "the recorded deck has $count p-well junctions and [expr {$start < 0 ? "no" : "a"}] card" }
+    set two "[string range $two 0 $start-1][::belstack::benches::card sky130]\n[string range $two $end end]"
+    set first [::belstack::ngspice::deck [fresh review-sidewall-one] $one $::belstack::confirm::init]
+    set failed [catch {::belstack::ngspice::run [list $first]} message]
+    set log [file rootname $first].log
+    set f [open $log]
+    set log [read $f]
+    close $f
+    lassign [::belstack::ngspice::run [list [::belstack::ngspice::deck [fresh review-sidewall-two] $two $::belstack::confirm::init]]] split
+    list $failed [string match "*Timestep too small*" $message] \
+        [expr {abs([reviewtest::last $log stop] - 110.04e-6) < 0.02e-6}] [expr {abs([reviewtest::last $log d1] - 0.2674) < 1e-3}] \
+        [regexp -line {^error: the transient stopped before its end} $log] [regexp -all -line {^error:} $split] \
+        [expr {[reviewtest::last $split stress_v] < 1.8}]
+} -result {1 1 1 1 1 0 1}

@@ -1,0 +1,302 @@
+hold bench at fs of pass 2 of belstack size at a3a471b on a spec of 5.35 V and 2.09 pF (fall row 1045 ps, leakage 2 uA, hold and armed rows 5.2965 V), one pw2dn card a p-well; PDK_ROOT stands for the kit's folder
+* corner fs: fs, 1.80 V, 27 C, res typical, cap typical
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.param corner_factor=1
+.param process_mc_factor=1
+.param mismatch_factor=1
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_fet_fs.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_bjt.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_diodes.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/corners/fs.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/corners/fs/specialized_cells.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
+.include PDK_ROOT/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.option seed=1
+.temp 27
+.param vdd=1.80
+.param cload=2.0899999999999998e-12
+.param vhv=5.35
+* stack_switch: written by belstack netlist (belstack/netlist.tcl) from the sizing; do not edit
+.subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3
+* stack
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
+xm2 d2 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
+xm3 d3 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
+xm4 out g4 d3 d3 sky130_fd_pr__nfet_01v8 l=0.15 w=7 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=15 mult=15
+* gate capacitors
+xcm2 d1 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=2.0 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xcm3 d2 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=2.0 w=3.145 nf=1 ad=0.912 as=0.912 pd=6.87 ps=6.87 m=1 mult=1
+xcm4 d3 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=2.0 w=6.58 nf=1 ad=1.908 as=1.908 pd=13.74 ps=13.74 m=6 mult=6
+* clamps
+xk2 g2 g2 d1 d1 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xk3 g3 g3 d2 d2 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+xk4 g4 g4 d3 d3 sky130_fd_pr__nfet_01v8 l=4 w=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 mult=1
+* settling resistors
+xrs2 g2 d1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1590.12
+xrs3 g3 d2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1590.12
+xrs4 g4 d3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=1590.12
+* balance capacitors
+xcb1 d1 vss sky130_fd_pr__cap_mim_m3_1 w=9.365 l=9.365
+xcb2 d2 vss sky130_fd_pr__cap_mim_m3_1 w=5.595 l=5.595
+xcb3 d3 vss sky130_fd_pr__cap_mim_m3_1 w=4.325 l=4.325
+* supply diode
+xds out hv sky130_fd_pr__diode_pd2nw_05v5 area=72.25 perim=34.0 rs_int=0
+.ends stack_core
+.subckt stack_switch hv out vdd vss fire
+xcore hv out vss g1 g2 g3 g4 d1 d2 d3 stack_core
+* gate divider
+xrd4 hv g4 vss sky130_fd_pr__res_xhigh_po w=0.35 l=198.79
+xrd3 g4 g3 vss sky130_fd_pr__res_xhigh_po w=0.35 l=198.79
+xrd2 g3 g2 vss sky130_fd_pr__res_xhigh_po w=0.35 l=198.79
+xrd1 g2 g1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=198.79
+* turn-on capacitors
+xct2 g2 g1 sky130_fd_pr__cap_mim_m3_1 w=10.05 l=10.05
+xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=8.625 l=8.625
+xct4 g4 g1 sky130_fd_pr__cap_mim_m3_1 w=12.36 l=12.36
+* charge resistor
+xrc hv out vss sky130_fd_pr__res_xhigh_po w=0.35 l=151.795
+* driver
+xdn1 drive1 fire vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=2.63 nf=1 ad=0.7627 as=0.7627 pd=5.84 ps=5.84 m=1 mult=1
+xdp1 drive1 fire vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=5.26 nf=1 ad=1.525 as=1.525 pd=11.1 ps=11.1 m=1 mult=1
+xdn2 drive2 drive1 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=5.26 nf=1 ad=1.525 as=1.525 pd=11.1 ps=11.1 m=2 mult=2
+xdp2 drive2 drive1 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=5.26 nf=1 ad=1.525 as=1.525 pd=11.1 ps=11.1 m=4 mult=4
+xdn3 drive3 drive2 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.015 nf=1 ad=1.744 as=1.744 pd=12.61 ps=12.61 m=7 mult=7
+xdp3 drive3 drive2 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.475 nf=1 ad=1.878 as=1.878 pd=13.53 ps=13.53 m=13 mult=13
+xdn4 g1 drive3 vss vss sky130_fd_pr__nfet_01v8 l=0.25 w=6.735 nf=1 ad=1.953 as=1.953 pd=14.05 ps=14.05 m=25 mult=25
+xdp4 g1 drive3 vdd vdd sky130_fd_pr__pfet_01v8 l=0.25 w=6.87 nf=1 ad=1.992 as=1.992 pd=14.32 ps=14.32 m=49 mult=49
+.ends stack_switch
+xdut hv out vdd 0 fire stack_switch
+vhv hv 0 pwl(0 {vhv} 0.00010885 {vhv} 0.00010985 0 0.00011035 0 0.00011135 {vhv})
+vdd vdd 0 {vdd}
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 2.45e-05 0 2.4501e-05 {vdd} 7.45e-05 {vdd} 7.4501e-05 0)
+cload out 0 {cload}
+.option method=gear
+* p-well junctions, which the schematic and the extracted netlist leave out
+dpw1 0 hv pw2dn_junction area=121.747 pj=44.14
+dpw2 xdut.d1 hv pw2dn_junction area=183.002 pj=55.4
+dpw3 xdut.d2 hv pw2dn_junction area=183.002 pj=55.4
+dpw4 xdut.d3 hv pw2dn_junction area=307.578 pj=78.3
+.nodeset v(xdut.d1)=1.3375 v(xdut.g2)=1.3375 v(xdut.d2)=2.675 v(xdut.g3)=2.675 v(xdut.d3)=4.0125 v(xdut.g4)=4.0125 v(out)=5.35
+.model pw2dn_junction d
++ level = 3
++ tlevc = 1
++ area = 1e12
++ cj = {sw_pw_dnw_cj*1e-12}
++ mj = 0.33982
++ pb = 0.58758
++ cjsw = {3.743e-010*1e-6*sw_func_pw_dnw_cj}
++ mjsw = 0.23357
++ php = 0.5348
++ cta = 0.0016157
++ ctp = 0.0008
++ tpb = 0.0025003
++ tphp = 0.001675
++ js = 1.4693e-017
++ jsw = 7.41e-018
++ n = 1.0791
++ ik = {2.08e-009/1e-12}
++ ikr = {0/1e-12}
++ bv = {16.38/(1+0.3*(sw_func_pw_dnw_cj-1))}
++ ibv = 0.00106
++ trs = 0
++ eg = 1.17
++ xti = 3.0
++ tref = 30
++ tcv = 0
++ gap1 = 0.000473
++ gap2 = 1110
++ ttt1 = 0
++ ttt2 = 0
++ tm1 = 0
++ tm2 = 0
++ lm = 0
++ lp = 0
++ wm = 0
++ wp = 0
++ xm = 0
++ xoi = 10000
++ xom = 10000
++ xp = 0
++ xw = 0
+.control
+tran 1n 0.00013425 0 2e-08
+let tend = time[length(time)-1]
+let short = tend lt 0.0001342498658
+* operating point with the trigger low
+meas tran supply0 find v(hv) at=0
+meas tran out0 find v(out) at=0
+meas tran current0 find i(vhv) at=0
+let held_v = out0
+let leakage_ua = -current0*1e6
+meas tran standby0 find i(vdd) at=0
+let standby_ua = -standby0*1e6
+meas tran level1 find v(xdut.d1) at=0
+meas tran level2 find v(xdut.d2) at=0
+meas tran level3 find v(xdut.d3) at=0
+* releases: g1 through a tenth of vdd, falling
+meas tran supplyvdd find v(vdd) at=0
+let tenth = 0.1*supplyvdd
+meas tran release1 when v(xdut.g1)=$&tenth fall=1
+meas tran release2 when v(xdut.g1)=$&tenth fall=2
+let armed1 = release1+2.29e-05
+let armed2 = release2+2.29e-05
+let open1 = release1+1e-09
+let open2 = release2+1e-09
+* stress over every instant with the trigger off
+let vd1 = v(xdut.d1)
+let vd2 = v(xdut.d2)-v(xdut.d1)
+let vd3 = v(xdut.d3)-v(xdut.d2)
+let vd4 = v(out)-v(xdut.d3)
+let vds1 = abs(vd1)
+let vgs1 = abs(v(xdut.g1)-0)
+let vgd1 = abs(v(xdut.g1)-v(xdut.d1))
+let device1 = vds1
+let device1 = (device1+vgs1+abs(device1-(vgs1)))/2
+let device1 = (device1+vgd1+abs(device1-(vgd1)))/2
+let vds2 = abs(vd2)
+let vgs2 = abs(v(xdut.g2)-v(xdut.d1))
+let vgd2 = abs(v(xdut.g2)-v(xdut.d2))
+let device2 = vds2
+let device2 = (device2+vgs2+abs(device2-(vgs2)))/2
+let device2 = (device2+vgd2+abs(device2-(vgd2)))/2
+let vds3 = abs(vd3)
+let vgs3 = abs(v(xdut.g3)-v(xdut.d2))
+let vgd3 = abs(v(xdut.g3)-v(xdut.d3))
+let device3 = vds3
+let device3 = (device3+vgs3+abs(device3-(vgs3)))/2
+let device3 = (device3+vgd3+abs(device3-(vgd3)))/2
+let vds4 = abs(vd4)
+let vgs4 = abs(v(xdut.g4)-v(xdut.d3))
+let vgd4 = abs(v(xdut.g4)-v(out))
+let device4 = vds4
+let device4 = (device4+vgs4+abs(device4-(vgs4)))/2
+let device4 = (device4+vgd4+abs(device4-(vgd4)))/2
+let stress = device1
+let stress = (stress+device2+abs(stress-(device2)))/2
+let stress = (stress+device3+abs(stress-(device3)))/2
+let stress = (stress+device4+abs(stress-(device4)))/2
+meas tran stressa max stress from=0 to=1e-06
+meas tran stressb max stress from=open1 to=2.45e-05
+meas tran stressc max stress from=open2 to=0.00013425
+let stress_v = stressa
+let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
+let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
+* stress by phase: operating point, re-arm, supply fall and supply rise
+meas tran stressrearm max stress from=open2 to=0.00010885
+meas tran stressfall max stress from=0.000108849 to=0.00011035
+meas tran stressrise max stress from=0.000110349 to=0.00013425
+let stress_op_v = stressa
+let stress_rearm_v = stressb
+let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
+let stress_fall_v = stressfall
+let stress_rise_v = stressrise
+* spread at the operating point, each armed instant and the end
+let most = vd1
+let least = vd1
+let most = (most+vd2+abs(most-(vd2)))/2
+let least = (least+vd2-abs(least-(vd2)))/2
+let most = (most+vd3+abs(most-(vd3)))/2
+let least = (least+vd3-abs(least-(vd3)))/2
+let most = (most+vd4+abs(most-(vd4)))/2
+let least = (least+vd4-abs(least-(vd4)))/2
+let spread = most-least
+meas tran spreadop find spread at=0
+meas tran spread1 find spread at=armed1
+meas tran spread2 find spread at=armed2
+meas tran spreadend find spread at=0.00013423
+let spread_v = spreadop
+let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
+let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
+let spread_v = (spread_v+spreadend+abs(spread_v-(spreadend)))/2
+let spread_op_v = spreadop
+let spread_armed_v = spread1
+let spread_armed_v = (spread_armed_v+spread2+abs(spread_armed_v-(spread2)))/2
+let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/2
+* spread over the re-arm after the long on-time, printed only
+meas tran spreadwindow max spread from=open2 to=armed2
+let spread_window_v = spreadwindow
+* load at the end of the long on-time and at the armed instants
+meas tran outon find v(out) at=7.45e-05
+let on_v = outon
+meas tran outarmed1 find v(out) at=armed1
+meas tran outarmed2 find v(out) at=armed2
+let armed_v = outarmed1
+let armed_v = (armed_v+outarmed2-abs(armed_v-(outarmed2)))/2
+* re-arm after the long on-time: last instant out is off its held level or a drain off its own
+let late = abs(v(out)-out0) gt 0.01
+let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
+let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
+let lateness = (late gt 0)*time
+meas tran lastlate max lateness from=open2 to=0.00010885
+meas tran lateend find late at=0.00010883
+let rearm_us = (lastlate-release2)*1e6
+let unsettled = lateend gt 0
+let unmoved = lastlate le 0
+* least on-state Vgs of the upper devices at the end of the long on-time
+meas tran drive2 find v(xdut.g2) at=7.45e-05
+meas tran source2 find v(xdut.d1) at=7.45e-05
+meas tran drive3 find v(xdut.g3) at=7.45e-05
+meas tran source3 find v(xdut.d2) at=7.45e-05
+meas tran drive4 find v(xdut.g4) at=7.45e-05
+meas tran source4 find v(xdut.d3) at=7.45e-05
+let von_v = drive2-source2
+let term = drive3-source3
+let von_v = (von_v+term-abs(von_v-(term)))/2
+let term = drive4-source4
+let von_v = (von_v+term-abs(von_v-(term)))/2
+let von2_v = drive2-source2
+let von3_v = drive3-source3
+let von4_v = drive4-source4
+meas tran checkhv find v(hv) at=0
+let wrong = 0
+meas tran check1 find v(xdut.d1) at=0
+let wrong = wrong + (check1 gt checkhv*0.375)
+meas tran check2 find v(xdut.d2) at=0
+let wrong = wrong + (check2 gt checkhv*0.625)
+meas tran check3 find v(xdut.d3) at=0
+let wrong = wrong + (check3 gt checkhv*0.875)
+if short > 0
+  echo "error: the transient stopped before its end"
+end
+if wrong > 0
+  echo "error: an inner node of the block is missing or off its tap at the operating point"
+end
+if short+wrong eq 0
+  echo "held_v = $&held_v"
+  echo "leakage_ua = $&leakage_ua"
+  echo "stress_v = $&stress_v"
+  echo "spread_v = $&spread_v"
+  echo "on_v = $&on_v"
+  echo "armed_v = $&armed_v"
+  if unsettled > 0
+    echo "error: rearm_us: out or a drain is still off its held level at the end of the re-arm window"
+  else
+    if unmoved > 0
+      echo "error: rearm_us: neither out nor a drain left its held level after the long on-time"
+    else
+      echo "rearm_us = $&rearm_us"
+    end
+  end
+  echo "von_v = $&von_v"
+  echo "stress_op_v = $&stress_op_v"
+  echo "stress_rearm_v = $&stress_rearm_v"
+  echo "stress_fall_v = $&stress_fall_v"
+  echo "stress_rise_v = $&stress_rise_v"
+  echo "spread_op_v = $&spread_op_v"
+  echo "spread_armed_v = $&spread_armed_v"
+  echo "spread_window_v = $&spread_window_v"
+  echo "von2_v = $&von2_v"
+  echo "von3_v = $&von3_v"
+  echo "von4_v = $&von4_v"
+  echo "standby_ua = $&standby_ua"
+end
+.endc
+.end
