@@ -208,18 +208,23 @@ proc ::belstack::size::wells {depth length finger fingers channels clamp} {
     }
 }
 
-# emitter current of one pnp unit at a forward drop, with the saturation current moved from the
-# model's tref to TEMP by its xti and eg
+# emitter current of one pnp unit at a forward drop with its base on its collector, the currents
+# moved from the model's tref to TEMP as ngspice's Gummel-Poon moves them (xti, eg, xtb); the reverse
+# Early voltage var takes about a fifth off the collector current at 0.7 V, and at -40 C the base
+# leakage ise adds about a twentieth
 proc ::belstack::size::emitter {model temp drop} {
-    foreach key {is bf nf xti eg tref} {
+    foreach key {is bf nf ise ne xti xtb eg tref var} {
         if {![dict exists $model $key]} { error "emitter: the pnp model has no $key" }
     }
     set kelvin [expr {273.15 + $temp}]
-    set reference [expr {273.15 + [dict get $model tref]}]
     set thermal [expr {1.380649e-23 * $kelvin / 1.602176634e-19}]
-    set ratio [expr {$kelvin / $reference}]
-    set saturation [expr {[dict get $model is] * $ratio ** [dict get $model xti] * exp([dict get $model eg] * ($ratio - 1) / $thermal)}]
-    expr {$saturation * (1 + 1.0 / [dict get $model bf]) * exp($drop / ([dict get $model nf] * $thermal))}
+    set ratio [expr {$kelvin / (273.15 + [dict get $model tref])}]
+    set factor [expr {[dict get $model eg] * ($ratio - 1) / $thermal + [dict get $model xti] * log($ratio)}]
+    set beta [expr {[dict get $model bf] * $ratio ** [dict get $model xtb]}]
+    set junction [expr {[dict get $model is] * exp($factor) * exp($drop / ([dict get $model nf] * $thermal))}]
+    set leakage [expr {[dict get $model ise] * exp($factor / [dict get $model ne]) / $ratio ** [dict get $model xtb] \
+        * exp($drop / ([dict get $model ne] * $thermal))}]
+    expr {$junction * (1 - $drop / [dict get $model var] + 1.0 / $beta) + $leakage}
 }
 
 # charge-equivalent junction capacitance

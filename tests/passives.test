@@ -357,3 +357,22 @@ test passives-cards-step "at 27 C, ngspice's nominal temperature, the one card's
     set step [expr {3.743e-16 * 55.4 * ($bottom - $side)}]
     list [near [expr {($a3 - $a2) - ($b3 - $b2)}] $step 0.01] [format %.3g $step]
 } -result {1 8.14e-16}
+
+# supply pnp
+test passives-pnp-emitter "one pnp unit's emitter current at a 0.7 V drop, from its model at tt and at ss_cold, against ngspice's operating point of the kit's device" -body {
+    set result {}
+    foreach corner [list [passivestest::corner tt] {name ss_cold process ss vdd 1.62 temp -40 res high cap high}] {
+        set model [::belstack::passives::bipolar sky130 sky130_fd_pr__pnp_05v5_W3p40L3p40 $corner]
+        set predicted [::belstack::size::emitter $model [dict get $corner temp] 0.7]
+        set lines [list "* pnp unit at [dict get $corner name]" [::belstack::kit::header sky130 $corner] \
+            "ve e 0 0.7" "xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40" .control op {let ie = -i(ve)} {echo "emitter $&ie"} .endc .end]
+        lassign [::belstack::ngspice::run [list [::belstack::ngspice::deck [fresh pnp-[dict get $corner name]] [join $lines \n]\n]]] log
+        lappend result [near $predicted [lindex [passivestest::figures $log emitter] 0] 0.05]
+    }
+    set result
+} -result {1 1}
+
+test passives-pnp-garbled "a pnp model without its saturation current, or of a diode subcircuit, is refused" -body {
+    list [catch {::belstack::size::emitter {bf 18 nf 1 xti 5 eg 1.1 tref 30} 27 0.7} message] $message \
+        [catch {::belstack::passives::bipolar sky130 sky130_fd_pr__model__parasitic__diode_pw2dn [passivestest::corner tt]}]
+} -result {1 {emitter: the pnp model has no is} 1}
