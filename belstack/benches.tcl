@@ -3,8 +3,6 @@ namespace eval ::belstack::benches {
     variable settle 1e-6
     variable gap 0.5e-6
     variable ramp 1e-6
-    # hv rests at zero only briefly, because with every terminal near zero volts the kit's
-    # high-resistance poly model stalls the ngspice time step after a few microseconds
     variable dwell 0.5e-6
     variable edge 1e-9
     variable step 20e-9

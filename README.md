@@ -39,6 +39,8 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 
 `belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, the clamps, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree and the p-wells that the layout writer draws for those sizes no longer change, the settling resistors at eight divider segments, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
 
+The supply diode is the emitter-base junction of vertical pnp units (sky130_fd_pr__pnp_05v5_W3p40L3p40), emitter on `out`, base on `hv` and collector on the substrate. Enough units are placed to carry the load and `out`'s other capacitance down with a 1 us fall of `hv` at a 0.7 V drop at the typical corner, each unit's emitter current taken from its model as ngspice moves it to temperature. None of the kit's diode devices can take this place, because each carries a series resistance scaled for areas in m2, about 40 pOhm in ngspice: Magic's extraction writes it as the kit sets it, and that conductance rounds away every other conductance at `out`, which then settled near 1.12 V at tt (review-extracted-diode-rounding in tests/review.test).
+
 The gate network (`belstack/gate.tcl`) is a turn-on MIM capacitor from each upper gate to G1 and a long-channel nfet_01v8 gate capacitor (l = 2 um) from each upper gate to its source. Charge on the gate gives each upper device's kick when G1 rises and its peak Vgs once the sources have collapsed, with the gate capacitor holding channel charge only above its threshold and the stacked device's Cgd counted. An upper device is taken to conduct through the fall at 0.35 of the way from its kick to its peak, a share fitted to the fire bench. The network is designed at the corner with the least headroom of `vdd` over the gate capacitor's threshold: every upper device gets the same drive, so that the stack collapses evenly, the top gate capacitor takes the top gate's kick 75 percent of the way to its limit and fixes the peak, and each lower gate gets the least gate capacitor that holds it to that peak. The drive is the least, in steps of 10 mV, whose predicted fall meets the budget at every corner, so that the predicted peak is the least that the fall budget allows. The fire-edge stress is a target that the sizing lowers and reports, and it never refuses a spec.
 
 The driver's last stage charges G1 within a fifth of the fall budget, and also carries the charge that the turn-on capacitors pull off G1 while the gates fall with their sources, in its linear region at the droop budget of 0.1 V, over the predicted fall.
@@ -96,13 +98,13 @@ The fire bench fires once from the held state at 1 ns and runs for the sizing's 
 | over1_ns to over4_ns | the time each device spends with a counted term above the rating |
 | g1_least_v | the least V(G1) while `out` falls from 90 to 10 percent of `hv`, from 1 ps after the first crossing |
 
-A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction diode from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, with a model card copied from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test).
+A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, written as two diodes on model cards taken from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. One card carries the bottom wall and the other the sidewall, with the sidewall's php, mjsw and tphp also as its pb, mj and tpb, because ngspice's diode computes the forward sidewall charge above fc times php from the bottom wall's potential and grading. With one card that charge steps at that voltage (0.2674 V at 27 C), and a drain that crosses it on nanoamperes while `hv` rests at zero stops the time step (passives-cards-sidewall and passives-cards-step in tests/passives.test, review-sidewall-stop in tests/review.test). Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test).
 
 ### Layout
 
-`belstack layout` writes `stack_core` as Magic Tcl, runs Magic on it to write the GDS, and has Magic extract that GDS again to check the p-well areas it reports. The transistors, the settling resistors, the MIM capacitors and the supply diode come from the kit's device generators inside Magic (`magic::gencell`), and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
+`belstack layout` writes `stack_core` as Magic Tcl, runs Magic on it to write the GDS, and has Magic extract that GDS again to check the p-well areas it reports. The transistors, the settling resistors and the MIM capacitors come from the kit's device generators inside Magic (`magic::gencell`), the supply's pnp units from the same command's fixed cell, and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
 
-The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and metal2 bars carry each drain up through the strip to the body ring and source strap of the device above. The supply diode sits in the n-well above M4's p-well, its anode on M4's drain. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
+The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and metal2 bars carry each drain up through the strip to the body ring and source strap of the device above. The supply's pnp units sit in a row above the deep n-well, their base wells 4.5 um from it (dnwell.3). M4's drain rises through the ring to a metal2 bus under them that joins every emitter, and metal1 strips over the top sides of their base and collector rings carry the bases to `hv` and the collectors to the substrate ring. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
 
 | port | layer | place |
 |---|---|---|
