@@ -189,3 +189,98 @@ test size-netlist "the netlist has kit devices only besides the one core instanc
 } -result {{} 1 1 1 1 1 1 1 1 1}
 
 unset sizing
+
+# random specs of issue 23, each scaled from the locked limits file by tests/cases/scaled_spec.tcl
+set locked [::belstack::toml::tables [::belstack::toml::read signoff/stack_switch.limits.toml] spec]
+foreach {name hv load fall leakage level} {
+    size_random_3v07_0p71 3.07 0.71 500 1.0 3.0393
+    size_random_6v17_2p29 6.17 2.29 1145 2.0 6.1083
+    size_random_5v35_2p09 5.35 2.09 1045 2.0 5.2965
+    size_random_5v50_3p43 5.50 3.43 1715 2.0 5.445
+} {
+    test size-scaled-$name "$name is what the generator writes, its rows at $hv V and $load pF, and the spec reader takes it" -body {
+        set out [fresh size-scaled-$name]
+        exec tclsh tests/cases/scaled_spec.tcl $hv $load $name $out
+        set same {}
+        foreach {ext skip} {limits.toml 1 spec 0} {
+            set texts {}
+            foreach folder [list $out tests/cases] {
+                set f [open [file join $folder $name.$ext]]
+                set lines [split [read $f] \n]
+                close $f
+                lappend texts [lmap line [lrange $lines $skip end] {if {[string match limits* $line]} continue else {set line}}]
+            }
+            lappend same [expr {[lindex $texts 0] eq [lindex $texts 1]}]
+        }
+
+        # every stack_switch row at the spec's point, the four scaled bounds, all else as locked
+        set rows [::belstack::toml::tables [::belstack::toml::read tests/cases/$name.limits.toml] spec]
+        set wrong {}
+        foreach row $rows original $locked {
+            set row_name [dict get $row name]
+            if {[dict get $row cell] eq "stack_switch"} {
+                if {![near [dict get $row at vhv] $hv 1e-9] || ![near [dict get $row at cload] [expr {$load * 1e-12}] 1e-9]} {
+                    lappend wrong $row_name
+                }
+                dict unset row at
+                dict unset original at
+            }
+            foreach {scaled bound value} [list fall_time max $fall leakage max $leakage hold_level min $level armed_level min $level] {
+                if {$row_name eq $scaled} {
+                    if {![near [dict get $row $bound] $value 1e-9]} { lappend wrong $row_name }
+                    dict unset row $bound
+                    dict unset original $bound
+                }
+            }
+            if {$row ne $original} { lappend wrong $row_name }
+        }
+
+        set spec [::belstack::spec::read tests/cases/$name.spec]
+        set budgets [::belstack::size::rows $spec]
+        list $same $wrong [near [dict get $spec hv] $hv 1e-9] [near [dict get $spec load] [expr {$load * 1e-12}] 1e-9] \
+            [near [dict get $budgets fall_time max] [expr {$fall * 1e-12}] 1e-9] [llength [dict get $spec corners]]
+    } -result {{1 1} {} 1 1 1 7}
+}
+unset locked
+
+test size-scaled-refused "the generator refuses a garbled supply, a zero load and a missing name, and writes nothing" -body {
+    set out [fresh size-scaled-refused]
+    set result {}
+    foreach arguments {{3,07 0.71 garbled} {3.07 0 zero} {3.07 0.71}} {
+        lappend result [catch {exec tclsh tests/cases/scaled_spec.tcl {*}$arguments $out 2>@1} output] [string match *usage* $output]
+    }
+    lappend result [glob -nocomplain -directory $out *]
+} -result {1 1 1 1 1 1 {}}
+
+test size-scaled-unscaled "a locked row that lost its bound fails the generator, naming the row" -body {
+    set out [fresh size-scaled-unscaled]
+    file mkdir [file join $out signoff]
+    set f [open signoff/stack_switch.limits.toml]
+    set text [string map {"max = 500\n" ""} [read $f]]
+    close $f
+    set f [open [file join $out signoff stack_switch.limits.toml] w]
+    puts -nonewline $f $text
+    close $f
+    set script [file join $::root tests cases scaled_spec.tcl]
+    set here [pwd]
+    cd $out
+    set status [catch {exec tclsh $script 3.07 0.71 unscaled cases 2>@1} output]
+    cd $here
+    list $status [string match "*row fall_time*not scaled*" $output] [file exists [file join $out cases]]
+} -result {1 1 0}
+
+test size-scaled-limits-missing "a generated spec whose limits file is missing or damaged is refused, naming limits" -body {
+    set out [fresh size-scaled-limits-missing]
+    exec tclsh tests/cases/scaled_spec.tcl 3.07 0.71 broken $out
+    set limits [file join $out broken.limits.toml]
+    set f [open $limits]
+    set text [string map {"max = 1.8\n" "max = 1,8\n"} [read $f]]
+    close $f
+    set f [open $limits w]
+    puts -nonewline $f $text
+    close $f
+    set damaged [catch {::belstack::spec::read [file join $out broken.spec]} one]
+    file delete $limits
+    set missing [catch {::belstack::spec::read [file join $out broken.spec]} two]
+    list $damaged [regexp {: limits: .*unreadable value} $one] $missing [regexp {: limits: cannot read} $two]
+} -result {1 1 1 1}
