@@ -49,11 +49,16 @@ update-views: all
 	cp build/doc/sizing_$(BLOCK).rst doc/
 	cp build/layout/stack_core_wells.tsv doc/
 
-# the Rc sweep, the ss_cold Monte Carlo and the attempts at the fire-edge stress, recorded in tests/cases; nothing depends on them
-study: build/size/$(BLOCK).tcl
+# the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core, its power-up and the
+# crossings of the ranges, recorded in tests/cases; nothing depends on them
+study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
 	$(BELSTACK) study fire $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/stress_fire_attempts.tsv
+	signoff extract signoff/$(BLOCK).toml stack_core
+	$(BELSTACK) study extracted $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --samples 40 --out tests/cases/extracted_core.tsv
+	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --out tests/cases/powerup.tsv
+	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/crossings.tsv
 
 test:
 	tclsh tests/all.tcl

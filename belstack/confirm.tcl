@@ -13,7 +13,13 @@ proc ::belstack::confirm::deck {sizing bench corner card {seed 0}} {
     set body [string range $text [string length $title] end]
     set parameters [dict create cload [dict get $sizing load] vhv [dict get $sizing hv]]
     set header [::belstack::kit::header [dict get $sizing kit] $corner $parameters [expr {$seed > 0}] [expr {max(1, $seed)}]]
-    return "$title$header[::belstack::netlist::text $sizing]$body"
+    return "$title$header[block $sizing]$body"
+}
+
+# the block's netlist, or the one that a sizing carries, as a study of another core gives it
+proc ::belstack::confirm::block {sizing} {
+    if {[dict exists $sizing netlist]} { return [dict get $sizing netlist] }
+    ::belstack::netlist::text $sizing
 }
 
 # figure names from echo lines

@@ -19,7 +19,18 @@ namespace eval ::belstack {
                                 (ss_cold), into PATH (tests/cases/hold_montecarlo_CORNER.tsv; runs in build/study)
   study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]
                                 run the fire bench at every corner on the sized design and on each attempt at a
-                                lower fire-edge stress, into PATH (tests/cases/stress_fire_attempts.tsv; runs in build/study)}
+                                lower fire-edge stress, into PATH (tests/cases/stress_fire_attempts.tsv; runs in build/study)
+  study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]
+                                run both benches at every corner on the schematic, on the extracted core PATH and on
+                                that core with its p-well capacitors to hv less the p-wells' overlap, and the hold bench
+                                at tt with mismatch, seeds 1 to N (40), on each, into PATH (tests/cases/extracted_core.tsv;
+                                runs in build/study/extracted)
+  study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]
+                                ramp hv from 0 V on the extracted core at every corner and find its operating points
+                                from either side, into PATH (tests/cases/powerup.tsv; runs in build/study/powerup)
+  study crossings SPEC SIZING [--out PATH] [--runs FOLDER]
+                                run both benches on the schematic at every crossing of the spec's ranges, into PATH
+                                (tests/cases/crossings.tsv; runs in build/study/crossings)}
 }
 
 # a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
@@ -111,13 +122,36 @@ proc ::belstack::main {arguments} {
             puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
         }
         study {
-            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid}] positional options
-            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire}} { error $usage }
+            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core ""}] positional options
+            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire extracted powerup crossings}} { error $usage }
             lassign $positional what specpath sizingpath
             set spec [::belstack::spec::read $specpath]
             set sizing [::belstack::size::read $sizingpath]
             set out [dict get $options out]
-            if {$what eq "fire"} {
+            set core [dict get $options core]
+            set samples [dict get $options samples]
+            if {$what in {extracted powerup} && $core eq ""} { error "study: $what needs --core PATH" }
+            if {![string is integer -strict $samples] || $samples < 2} { error "study: --samples $samples is not a count of at least 2" }
+            if {$what eq "extracted"} {
+                if {$out eq ""} { set out tests/cases/extracted_core.tsv }
+                lassign [::belstack::study::extracted $sizing $spec $core $samples [file join [dict get $options runs] extracted]] results caps typical
+                set command "belstack study extracted $specpath $sizingpath --core $core --samples $samples"
+                puts "study: wrote [::belstack::study::write_extracted $sizing $spec $results $caps $typical $samples $core $out $command]"
+            } elseif {$what eq "powerup"} {
+                if {$out eq ""} { set out tests/cases/powerup.tsv }
+                lassign [::belstack::study::powerup $sizing $spec $core [file join [dict get $options runs] powerup]] results settle
+                set command "belstack study powerup $specpath $sizingpath --core $core"
+                lassign [::belstack::study::write_powerup $sizing $spec $results $settle $core $out $command] path away
+                puts "study: runs that end away from the operating point from the taps: [expr {[llength $away] ? [join $away {, }] : "none"}]"
+                puts "study: wrote $path"
+            } elseif {$what eq "crossings"} {
+                if {$out eq ""} { set out tests/cases/crossings.tsv }
+                lassign [::belstack::study::cross $sizing $spec [file join [dict get $options runs] crossings]] crossings results
+                set command "belstack study crossings $specpath $sizingpath"
+                lassign [::belstack::study::write_crossings $sizing $spec $crossings $results $out $command] path summary notes
+                foreach line [concat $summary $notes] { puts "study: $line" }
+                puts "study: wrote $path"
+            } elseif {$what eq "fire"} {
                 if {$out eq ""} { set out tests/cases/stress_fire_attempts.tsv }
                 lassign [::belstack::study::fire $sizing $spec [dict get $options tables] [file join [dict get $options runs] fire]] rows networks
                 set command "belstack study fire $specpath $sizingpath"
@@ -129,8 +163,6 @@ proc ::belstack::main {arguments} {
                 puts "study: wrote [::belstack::study::write $sizing $rows $out $command]"
             } else {
                 set corner [::belstack::size::corner $spec [dict get $options corner]]
-                set samples [dict get $options samples]
-                if {![string is integer -strict $samples] || $samples < 2} { error "study: --samples $samples is not a count of at least 2" }
                 if {$out eq ""} { set out tests/cases/hold_montecarlo_[dict get $corner name].tsv }
                 set rows [::belstack::study::montecarlo $sizing $corner $samples [file join [dict get $options runs] montecarlo]]
                 set command "belstack study montecarlo $specpath $sizingpath --corner [dict get $corner name] --samples $samples"

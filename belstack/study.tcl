@@ -266,3 +266,746 @@ proc ::belstack::study::write_fire {sizing rows networks path command} {
     file rename -force $path.new $path
     return $path
 }
+
+namespace eval ::belstack::study {
+    variable extracted_figures {held_v leakage_ua stress_v stress_rearm_v stress_fall_v stress_rise_v spread_v spread_armed_v
+        on_v armed_v rearm_us von_v standby_ua fall_ps delay_ps stress_fire_v g1_least_v}
+    variable variants {schematic extracted once}
+}
+
+# extracted core in the schematic's ports
+proc ::belstack::study::core {path depth} {
+    if {[catch {open $path} f]} { error "study: the core $path cannot be read" }
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} { error "study: $path begins with a continuation line" }
+            lset lines end "[lindex $lines end] [string trim [string range $line 1 end]]"
+            continue
+        }
+        lappend lines $line
+    }
+    set heads [lsearch -all -regexp $lines {(?i)^\.subckt\s}]
+    if {[llength $heads] != 1} { error "study: $path holds [llength $heads] subcircuits, not the one stack_core" }
+    set head [lindex $lines [lindex $heads 0]]
+    if {[lindex $head 1] ne "stack_core"} { error "study: the subcircuit in $path is [lindex $head 1], not stack_core" }
+    set ports [::belstack::netlist::core_ports $depth]
+    if {[lrange $head 2 end] ne $ports} { error "study: the core in $path has the ports '[lrange $head 2 end]', not '$ports'" }
+    set first [lindex $heads 0]
+    set last [lsearch -regexp $lines {(?i)^\.ends(\s|$)}]
+    if {$last < $first} { error "study: the core in $path has no .ends" }
+    foreach line [concat [lrange $lines 0 $first-1] [lrange $lines $last+1 end]] {
+        if {[string tolower $line] ne ".end"} { error "study: $path has '$line' outside its subcircuit" }
+    }
+    set body [lrange $lines $first+1 $last-1]
+    if {![llength $body]} { error "study: the core in $path is empty" }
+    foreach line $body {
+        if {![regexp {^[XxCcRrDdMm]\S*\s} $line]} { error "study: the core in $path has the unreadable line '$line'" }
+        if {[string match -nocase c* $line] && ([llength $line] != 4 || ![::belstack::units::number [lindex $line 3]])} {
+            error "study: the core in $path has the capacitor '$line', not NAME NET NET FARADS"
+        }
+    }
+    join [list $head {*}$body ".ends stack_core"] \n
+}
+
+# core subcircuit replaced
+proc ::belstack::study::swap {netlist core} {
+    set lines [split [string trimright $netlist \n] \n]
+    set first [lsearch -all -regexp $lines {^\.subckt stack_core\s}]
+    set last [lsearch -all -exact $lines ".ends stack_core"]
+    if {[llength $first] != 1 || [llength $last] != 1 || $last < $first} {
+        error "study: the netlist has no single stack_core subcircuit to replace"
+    }
+    return [join [lreplace $lines $first $last {*}[split $core \n]] \n]\n
+}
+
+# p-well overlap of the deep n-well, F/um2
+proc ::belstack::study::overlap {path} {
+    if {[catch {open $path} f]} { error "study: $path cannot be read" }
+    set text [read $f]
+    close $f
+    set values [lsort -unique [lmap {match value} [regexp -all -line -inline {^\s*defaultoverlap\s+pwell\s+well\s+dnwell\s+dwell\s+(\S+)\s*$} $text] {set value}]]
+    if {![llength $values]} { error "study: $path gives no overlap of pwell on dnwell" }
+    if {[llength $values] > 1 || ![::belstack::units::number [lindex $values 0]] || [lindex $values 0] <= 0} {
+        error "study: $path gives the overlap of pwell on dnwell as '[join $values {, }]', not one positive number"
+    }
+    # aF/um2
+    expr {[lindex $values 0] * 1e-18}
+}
+
+proc ::belstack::study::techfile {kit} {
+    set folder [::belstack::kit::folder $kit]
+    file join $folder libs.tech magic [file tail $folder].tech
+}
+
+# p-well capacitors to hv, by the nfets' body nets
+proc ::belstack::study::wellcaps {core sizing overlap} {
+    set depth [dict get $sizing depth]
+    set wells {}
+    for {set i 1} {$i <= $depth} {incr i} {
+        dict set wells [expr {$i == 1 ? "vss" : "d[expr {$i - 1}]"}] [lindex [dict get $sizing wells] $i-1]
+    }
+    set bodies {}
+    foreach line [split $core \n] {
+        if {[string match -nocase x* $line] && [string match *nfet_01v8 [lindex $line 5]]} { lappend bodies [lindex $line 4] }
+    }
+    set bodies [lsort -unique $bodies]
+    if {$bodies ne [lsort [dict keys $wells]]} {
+        error "study: the core's nfets sit on the bodies '$bodies', not on the p-wells '[lsort [dict keys $wells]]'"
+    }
+    set found {}
+    foreach line [split $core \n] {
+        if {![string match -nocase c* $line]} continue
+        lassign $line name one two farads
+        set nets [lsort [list $one $two]]
+        if {[lindex $nets 0] ne "hv" && [lindex $nets 1] ne "hv"} continue
+        set net [lindex [lsearch -all -inline -not -exact $nets hv] 0]
+        if {![dict exists $wells $net]} continue
+        if {[dict exists $found $net]} { error "study: the core has two capacitors from the p-well $net to hv" }
+        set share [expr {[dict get $wells $net area] * $overlap}]
+        if {$farads < $share * (1 - 1e-3)} {
+            error [format "study: %s from %s to hv is %.4g F, less than the p-well's overlap of %.4g F" $name $net $farads $share]
+        }
+        dict set found $net [list $name $farads [expr {min($share, $farads)}]]
+    }
+    foreach net [dict keys $wells] {
+        if {![dict exists $found $net]} { error "study: the core has no capacitor from the p-well $net to hv" }
+    }
+    return $found
+}
+
+# each p-well's overlap taken out of its capacitor, since the benches' pw2dn diodes carry the junction
+proc ::belstack::study::once {core caps} {
+    set names {}
+    dict for {net cap} $caps {
+        lassign $cap name farads share
+        dict set names $name [format %.6g [expr {$farads - $share}]]
+    }
+    set lines {}
+    foreach line [split $core \n] {
+        if {[string match -nocase c* $line] && [dict exists $names [lindex $line 0]]} {
+            set line [join [lreplace $line 3 3 [dict get $names [lindex $line 0]]]]
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# runs that may stop, as {ran FIGURES} or {stopped REASON}
+proc ::belstack::study::launch {jobs folder} {
+    set decks {}
+    set expected {}
+    set allowed {}
+    foreach job $jobs {
+        lassign $job name text
+        set deck [::belstack::ngspice::deck [file join $folder $name] $text $::belstack::confirm::init]
+        file delete [file rootname $deck].log
+        lappend decks $deck
+        lappend expected [::belstack::confirm::names $text]
+        lappend allowed {*}[::belstack::confirm::guarded $text]
+    }
+    set allowed [lsort -unique $allowed]
+    # cleared first, because a launch that fails before any run leaves the last one's state
+    set ::belstack::ngspice::status {}
+    set failure ""
+    catch {::belstack::ngspice::run $decks "" $allowed} failure
+    set status $::belstack::ngspice::status
+    set made 0
+    foreach deck $decks {
+        if {[dict exists $status $deck]} { incr made }
+    }
+    if {!$made} { error "study: no run was made: $failure" }
+    set results {}
+    foreach deck $decks names $expected {
+        lappend results [outcome $deck $names $allowed $status $failure]
+    }
+    return $results
+}
+
+proc ::belstack::study::outcome {deck names allowed status failure} {
+    if {![dict exists $status $deck]} { return [list stopped "not run: $failure"] }
+    if {[dict get $status $deck stalled]} {
+        return [list stopped "did not end within [::belstack::ngspice::run_limit] s and was killed"]
+    }
+    if {[catch {open [file rootname $deck].log} f]} { return [list stopped "no log"] }
+    set log [read $f]
+    close $f
+    set problems [::belstack::ngspice::problems $log $allowed]
+    if {[dict get $status $deck exit] ne ""} { lappend problems [dict get $status $deck exit] }
+    if {[llength $problems]} { return [list stopped [join [lrange $problems 0 2] {; }]] }
+    if {[catch {::belstack::confirm::parse $log $names} figures]} { return [list stopped $figures] }
+    list ran $figures
+}
+
+# figures of one case by bench, with error for a guarded figure and stopped for a stopped run
+proc ::belstack::study::cells {outcomes label} {
+    set values {}
+    set notes {}
+    dict for {bench outcome} $outcomes {
+        lassign $outcome state result
+        if {$state eq "stopped"} {
+            dict set values stopped $bench $result
+            lappend notes "stopped: $label $bench: $result"
+            continue
+        }
+        dict for {name value} $result {
+            if {$name eq "errors"} {
+                dict for {figure message} $value {
+                    dict set values $figure error
+                    lappend notes "error: $label $bench $figure: $message"
+                }
+                continue
+            }
+            if {$bench eq "fire" && $name eq "stress_v"} { set name stress_fire_v }
+            dict set values $name $value
+        }
+    }
+    list $values $notes
+}
+
+# one cell
+proc ::belstack::study::cell {values name bench} {
+    if {[dict exists $values $name]} {
+        set value [dict get $values $name]
+        return [expr {[string is double -strict $value] ? [format %.5g $value] : $value}]
+    }
+    if {[dict exists $values stopped $bench]} { return stopped }
+    error "study: no $name from the $bench bench"
+}
+
+proc ::belstack::study::bench_of {figure} {
+    expr {$figure in {fall_ps delay_ps stress_fire_v g1_least_v} || [regexp {^(vds|vgs|vgd)\d+_v$|^over\d+_ns$} $figure] ? "fire" : "hold"}
+}
+
+# three cores through both benches, and with mismatch at the typical corner
+proc ::belstack::study::extracted {sizing spec corepath samples folder} {
+    variable variants
+    set core [core $corepath [dict get $sizing depth]]
+    set caps [wellcaps $core $sizing [overlap [techfile [dict get $sizing kit]]]]
+    set schematic [::belstack::netlist::text $sizing]
+    set sized [dict create schematic $sizing \
+        extracted [dict replace $sizing netlist [swap $schematic $core]] \
+        once [dict replace $sizing netlist [swap $schematic [once $core $caps]]]]
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set typical [::belstack::size::typical $spec]
+    set jobs {}
+    set keys {}
+    foreach variant $variants {
+        foreach corner [dict get $spec corners] {
+            foreach bench {hold fire} {
+                lappend jobs [list $variant/${bench}_[dict get $corner name] \
+                    [::belstack::confirm::deck [dict get $sized $variant] $bench $corner $card]]
+                lappend keys [list $variant [dict get $corner name] $bench]
+            }
+        }
+        for {set seed 1} {$seed <= $samples} {incr seed} {
+            lappend jobs [list $variant/montecarlo/hold_[dict get $typical name]_$seed \
+                [::belstack::confirm::deck [dict get $sized $variant] hold $typical $card $seed]]
+            lappend keys [list $variant [dict get $typical name]_seed$seed hold]
+        }
+    }
+    set results {}
+    foreach key $keys outcome [launch $jobs $folder] {
+        dict set results {*}$key $outcome
+    }
+    list $results $caps [dict get $typical name]
+}
+
+proc ::belstack::study::write_extracted {sizing spec results caps typical samples corepath path command} {
+    variable variants
+    variable extracted_figures
+    set lines {}
+    set notes {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        set columns {}
+        foreach variant $variants {
+            lassign [cells [dict get $results $variant $name] "$variant $name"] values more
+            lappend columns $values
+            lappend notes {*}$more
+        }
+        foreach figure $extracted_figures {
+            lappend lines [join [list $name $figure {*}[lmap values $columns {cell $values $figure [bench_of $figure]}]] \t]
+        }
+    }
+    set spreads {}
+    for {set seed 1} {$seed <= $samples} {incr seed} {
+        set row [list ${typical}_seed$seed spread_v]
+        foreach variant $variants {
+            lassign [cells [dict get $results $variant ${typical}_seed$seed] "$variant $typical seed $seed"] values more
+            lappend notes {*}$more
+            set value [cell $values spread_v hold]
+            lappend row $value
+            dict lappend spreads $variant $value
+        }
+        lappend lines [join $row \t]
+    }
+    set summary {}
+    foreach variant $variants {
+        set values [dict get $spreads $variant]
+        set ran [lsearch -all -inline -not -exact $values stopped]
+        if {[llength $ran] < [llength $values]} {
+            foreach key {mean sigma mean_plus_3sigma} { dict lappend summary $key "stopped_[expr {[llength $values] - [llength $ran]}]_of_$samples" }
+            continue
+        }
+        lassign [::belstack::clamp::statistics $ran] mean sigma
+        dict lappend summary mean [format %.5g $mean]
+        dict lappend summary sigma [format %.5g $sigma]
+        dict lappend summary mean_plus_3sigma [format %.5g [expr {$mean + 3 * $sigma}]]
+    }
+    dict for {key values} $summary {
+        lappend lines [join [list ${typical}_${samples}_seeds spread_v_$key {*}$values] \t]
+    }
+
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# extracted core of [dict get $sizing block] beside its schematic: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# hold and fire benches at every corner with the pw2dn junctions; schematic is the block as netlisted, extracted the same block"
+    puts $f "# with its stack_core subcircuit taken from $corepath, once that core with each p-well's overlap of the deep n-well"
+    puts $f "# taken out of its capacitor to hv, so that the pw2dn diodes count the junction once"
+    puts $f "# p-well capacitors: those between hv and a body net of the core's nfets; the overlap is the drawn p-well area times"
+    puts $f "# Magic's pwell-on-dnwell overlap, and the rest of each capacitor is wiring over the n-well, kept in once"
+    dict for {net cap} $caps {
+        lassign $cap name farads share
+        puts $f [format "#   %s from %s to hv: %.4g fF, of which %.4g fF p-well overlap" $name $net [expr {$farads * 1e15}] [expr {$share * 1e15}]]
+    }
+    puts $f "# ${typical}_seed rows: the hold bench at $typical with the kit's mismatch, one run a seed; the last rows give the mean, the"
+    puts $f "# sample sigma and the mean plus three sigma of spread_v over the $samples seeds"
+    foreach note $notes { puts $f "# $note" }
+    puts $f [join [list case figure {*}$variants] \t]
+    foreach line $lines { puts $f $line }
+    close $f
+    file rename -force $path.new $path
+    return $path
+}
+
+namespace eval ::belstack::study {
+    # supply ramps from 0 V, and the settling after each in re-arm times
+    variable ramps {1e-6 1e-5 1e-3}
+    variable settle_rearms 3
+    # the state that the extracted core reached with the old supply diode
+    variable low_out 1.1
+}
+
+# error lines and figures
+proc ::belstack::study::echoes {figures checks} {
+    set lines {}
+    set flags {}
+    foreach {flag message} $checks {
+        lappend lines "if $flag > 0" "  echo \"error: $message\"" "end"
+        lappend flags $flag
+    }
+    if {[llength $flags]} { lappend lines "if [join $flags +] eq 0" }
+    foreach figure $figures { lappend lines "echo \"$figure = \$&$figure\"" }
+    if {[llength $flags]} { lappend lines "end" }
+    return $lines
+}
+
+# block with the trigger low
+proc ::belstack::study::powerup_head {sizing corner card title supply start} {
+    set parameters [dict create cload [dict get $sizing load] vhv [dict get $sizing hv]]
+    set lines [list "$title: written by belstack study (belstack/study.tcl); do not edit"]
+    lappend lines {*}[split [string trimright [::belstack::kit::header [dict get $sizing kit] $corner $parameters] \n] \n]
+    lappend lines {*}[split [string trimright [::belstack::confirm::block $sizing] \n] \n]
+    set block [dict get $sizing block]
+    lappend lines "xdut hv out vdd 0 fire $block" "vhv hv 0 $supply" "vdd vdd 0 {vdd}" "vfire fire 0 0" "cload out 0 {cload}"
+    lappend lines ".option method=gear"
+    lappend lines {*}[::belstack::benches::junctions $sizing]
+    if {$start ne ""} { lappend lines $start }
+    lappend lines {*}[split [string trimright $card] \n]
+    return $lines
+}
+
+# inner nodes by column
+proc ::belstack::study::inner {depth} {
+    set nodes [list out v(out)]
+    for {set i 1} {$i < $depth} {incr i} { lappend nodes d$i v(xdut.d$i) }
+    for {set i 2} {$i <= $depth} {incr i} { lappend nodes g$i v(xdut.g$i) }
+    return $nodes
+}
+
+# operating point starts
+proc ::belstack::study::start {sizing which kind} {
+    variable low_out
+    if {$which eq "taps"} {
+        set line [::belstack::benches::nodesets $sizing]
+        return [expr {$kind eq "ic" ? [string map {.nodeset .ic} $line] : $line}]
+    }
+    set values [list "v(out)=$low_out"]
+    for {set i 1} {$i < [dict get $sizing depth]} {incr i} { lappend values "v(xdut.d$i)=0" }
+    return ".$kind [join $values]"
+}
+
+# supply ramp from 0 V
+proc ::belstack::study::ramp_deck {sizing corner card ramp settle} {
+    set depth [dict get $sizing depth]
+    set step $::belstack::benches::step
+    set stop [expr {$ramp + $settle}]
+    set at(ramp) [::belstack::benches::number $ramp]
+    # the end is sampled a step early, because the run can end a rounding error short of it
+    set at(end) [::belstack::benches::number [expr {$stop - $step}]]
+    set lines [powerup_head $sizing $corner $card "power-up bench of [dict get $sizing block], hv from 0 V in [format %g $ramp] s" \
+        "pwl(0 0 $at(ramp) {vhv})" ""]
+    lappend lines ".control" "tran 1n [::belstack::benches::number $stop] 0 [::belstack::benches::number $step]"
+    lappend lines {*}[::belstack::benches::finished $stop]
+    lappend lines {*}[::belstack::benches::stress $depth 1]
+    lappend lines "meas tran stressramp max stress from=0 to=$at(ramp)" "let stress_ramp_v = stressramp"
+    lappend lines "meas tran stresssettle max stress from=$at(ramp) to=$at(end)" "let stress_settle_v = stresssettle"
+    set figures {}
+    foreach {when suffix} {ramp _ramp end ""} {
+        foreach {name node} [inner $depth] {
+            lappend lines "meas tran level_$name$suffix find $node at=$at($when)" "let $name${suffix}_v = level_$name$suffix"
+            lappend figures $name${suffix}_v
+        }
+    }
+    lappend figures stress_ramp_v stress_settle_v
+    lappend lines {*}[echoes $figures {short "the transient stopped before its end"}]
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# operating point at the full supply
+proc ::belstack::study::op_deck {sizing corner card which} {
+    set depth [dict get $sizing depth]
+    set lines [powerup_head $sizing $corner $card "operating point of [dict get $sizing block] from the $which start" \
+        "{vhv}" [start $sizing $which nodeset]]
+    lappend lines ".control" "op"
+    lappend lines {*}[::belstack::benches::stress $depth 1]
+    set figures {}
+    foreach {name node} [inner $depth] {
+        lappend lines "let ${name}_v = $node"
+        lappend figures ${name}_v
+    }
+    lappend lines "let stress_v = stress" "let leakage_ua = -i(vhv)*1e6"
+    lappend figures stress_v leakage_ua
+    lappend lines {*}[echoes $figures {}]
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# release from the low state
+proc ::belstack::study::low_deck {sizing corner card settle} {
+    set depth [dict get $sizing depth]
+    set step $::belstack::benches::step
+    set at(end) [::belstack::benches::number [expr {$settle - $step}]]
+    set lines [powerup_head $sizing $corner $card "[dict get $sizing block] released from out at $::belstack::study::low_out V with the drains low" \
+        "{vhv}" [start $sizing low ic]]
+    lappend lines ".control" "tran 1n [::belstack::benches::number $settle] 0 [::belstack::benches::number $step] uic"
+    lappend lines {*}[::belstack::benches::finished $settle]
+    lappend lines {*}[::belstack::benches::stress $depth 1]
+    lappend lines "meas tran stresssettle max stress from=0 to=$at(end)" "let stress_v = stresssettle"
+    set figures {}
+    foreach {name node} [inner $depth] {
+        lappend lines "meas tran level_$name find $node at=$at(end)" "let ${name}_v = level_$name"
+        lappend figures ${name}_v
+    }
+    lappend figures stress_v
+    lappend lines {*}[echoes $figures {short "the transient stopped before its end"}]
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# power-up runs on the extracted core
+proc ::belstack::study::powerup {sizing spec corepath folder} {
+    variable ramps
+    variable settle_rearms
+    set core [core $corepath [dict get $sizing depth]]
+    set extracted [dict replace $sizing netlist [swap [::belstack::netlist::text $sizing] $core]]
+    set settle [expr {$settle_rearms * [dict get $sizing rearm simulated]}]
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set jobs {}
+    set keys {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        foreach ramp $ramps {
+            set run ramp_[format %g [expr {$ramp * 1e6}]]us
+            lappend jobs [list ${run}_$name [ramp_deck $extracted $corner $card $ramp $settle]]
+            lappend keys [list $name $run]
+        }
+        foreach which {taps low} {
+            lappend jobs [list op_${which}_$name [op_deck $extracted $corner $card $which]]
+            lappend keys [list $name op_$which]
+        }
+        lappend jobs [list release_low_$name [low_deck $extracted $corner $card $settle]]
+        lappend keys [list $name release_low]
+    }
+    set results {}
+    foreach key $keys outcome [launch $jobs $folder] {
+        dict set results {*}$key $outcome
+    }
+    list $results $settle
+}
+
+# within the re-arm bands of a reference
+proc ::belstack::study::settled {levels reference depth hv} {
+    foreach {name node} [inner $depth] {
+        if {![string match {[od]*} $name]} continue
+        foreach value [list [dict get $levels $name] [dict get $reference $name]] {
+            if {![string is double -strict $value]} { error "study: $name is '$value', not a level" }
+        }
+        set band [expr {$name eq "out" ? $::belstack::benches::band : $::belstack::benches::drain_band * $hv}]
+        if {abs([dict get $levels $name] - [dict get $reference $name]) > $band} { return no }
+    }
+    return yes
+}
+
+proc ::belstack::study::write_powerup {sizing spec results settle corepath path command} {
+    variable ramps
+    set depth [dict get $sizing depth]
+    set hv [dict get $sizing hv]
+    set names [dict keys [inner $depth]]
+    set lines {}
+    set notes {}
+    set away {}
+    set least {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        set runs [dict get $results $name]
+        set reference {}
+        lassign [dict get $runs op_taps] state figures
+        if {$state eq "ran"} {
+            foreach level $names { dict set reference $level [dict get $figures ${level}_v] }
+        }
+        dict for {run outcome} $runs {
+            lassign $outcome state figures
+            set at [expr {[string match ramp_* $run] ? {ramp_end settled} : [string match op_* $run] ? "op" : "settled"}]
+            if {$state eq "stopped"} {
+                lappend notes "stopped: $name $run: $figures"
+                foreach when $at { lappend lines [join [list $name $run $when {*}[lrepeat [expr {[llength $names] + 3}] stopped]] \t] }
+                if {$run ne "op_taps"} { lappend away "$name $run stopped" }
+                continue
+            }
+            foreach when $at {
+                set suffix [expr {$when eq "ramp_end" ? "_ramp" : ""}]
+                set levels {}
+                foreach level $names { dict set levels $level [dict get $figures ${level}${suffix}_v] }
+                set stress [dict get $figures [expr {$when eq "ramp_end" ? "stress_ramp_v" : [string match ramp_* $run] ? "stress_settle_v" : "stress_v"}]]
+                set leakage [expr {[dict exists $figures leakage_ua] ? [format %.5g [dict get $figures leakage_ua]] : "-"}]
+                set match [expr {[dict size $reference] ? [settled $levels $reference $depth $hv] : "-"}]
+                if {$when ne "ramp_end" && $run ne "op_taps"} {
+                    dict set least "$name $run" [dict get $levels out]
+                    if {$match ne "yes"} { lappend away "$name $run ($match)" }
+                }
+                lappend lines [join [list $name $run $when {*}[lmap level $names {format %.5g [dict get $levels $level]}] \
+                    [format %.5g $stress] $leakage $match] \t]
+            }
+        }
+    }
+
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# power-up of [dict get $sizing block] on its extracted core: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# the block with stack_core from $corepath and the pw2dn junctions, the trigger low and vdd on from the start"
+    puts $f "# ramp_N rows: hv from 0 V to [format %g $hv] V in N, levels at the ramp's end (stress over the ramp) and after a further\
+[format %.4g [expr {$settle * 1e6}]] us, [format %g $::belstack::study::settle_rearms] sized re-arm times (stress over that wait)"
+    puts $f "# op_taps and op_low: operating points at [format %g $hv] V from the divider's taps (out at hv) and from out at\
+$::belstack::study::low_out V with every drain at 0 V"
+    puts $f "# release_low: from out at $::belstack::study::low_out V with every drain and gate at 0 V as the initial state, hv at [format %g $hv] V, after\
+[format %.4g [expr {$settle * 1e6}]] us (stress over the run)"
+    puts $f "# stress counts |Vds|, |Vgs| and |Vgd| of every stacked device as the hold bench does; op_match is yes where out is within\
+[format %g $::belstack::benches::band] V and every drain within [format %g [expr {100 * $::belstack::benches::drain_band}]] percent of hv of the operating point from the taps"
+    if {[dict size $least]} {
+        lassign [::belstack::size::worst min $least] value where
+        puts $f [format "# least out after settling or at an operating point: %.5g V (%s)" $value $where]
+    }
+    puts $f "# runs that end away from the operating point from the taps: [expr {[llength $away] ? [join $away {, }] : "none"}]"
+    foreach note $notes { puts $f "# $note" }
+    puts $f [join [list corner run at {*}[lmap level $names {string cat $level _v}] stress_v leakage_ua op_match] \t]
+    foreach line $lines { puts $f $line }
+    close $f
+    file rename -force $path.new $path
+    return [list $path $away]
+}
+
+namespace eval ::belstack::study {
+    variable processes {tt ss ff sf fs}
+}
+
+# crossings of the spec's ranges
+proc ::belstack::study::crossings {spec} {
+    variable processes
+    set corners [dict get $spec corners]
+    set temps [lmap corner $corners {dict get $corner temp}]
+    set pairs {}
+    foreach corner $corners {
+        set pair [list [dict get $corner res] [dict get $corner cap]]
+        if {$pair ne {typical typical} && $pair ni $pairs} { lappend pairs $pair }
+    }
+    if {![llength $pairs]} { error "study: no corner of the spec sets its passives off typical" }
+    set crossings {}
+    foreach process $processes {
+        foreach pair $pairs {
+            lassign $pair res cap
+            foreach vdd [list [dict get $spec vdd min] [dict get $spec vdd max]] {
+                foreach temp [list [tcl::mathfunc::min {*}$temps] [tcl::mathfunc::max {*}$temps]] {
+                    set passives [expr {$res eq $cap ? $res : "res_${res}_cap_$cap"}]
+                    set name [format %s_%gV_%gC_%s $process $vdd $temp $passives]
+                    lappend crossings [dict create name $name process $process vdd [format %g $vdd] temp [format %g $temp] res $res cap $cap]
+                }
+            }
+        }
+    }
+    return $crossings
+}
+
+# limits rows on the hold and fire figures
+proc ::belstack::study::limits {spec} {
+    set document [::belstack::toml::read [dict get $spec limits]]
+    set rows {}
+    foreach row [::belstack::toml::tables $document spec] {
+        foreach key {name figure cell} {
+            if {![dict exists $row $key]} { error "study: a row of [dict get $spec limits] has no $key" }
+        }
+        set name [dict get $row name]
+        # a row over mismatch samples is a statistic of many runs
+        if {[dict get $row cell] ne [dict get $spec block] || [dict exists $row samples]} continue
+        if {![regexp {^(hold|fire)\.(\w+)$} [dict get $row figure] -> bench figure]} {
+            error "study: the row $name reads [dict get $row figure], not a figure of the hold or fire bench"
+        }
+        if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        if {[string tolower $unit] ne [lindex [split $figure _] end]} {
+            error "study: the row $name is in '$unit', which $figure is not"
+        }
+        set temps {}
+        if {[dict exists $row corners]} {
+            foreach named [dict get $row corners] {
+                lappend temps [format %g [dict get [::belstack::size::corner $spec $named] temp]]
+            }
+        }
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+        set found 0
+        foreach sense {max min} {
+            if {![dict exists $row $sense]} continue
+            set limit [dict get $row $sense]
+            if {![::belstack::units::number $limit]} { error "study: the row $name has the $sense '$limit', not a number" }
+            lappend rows [list $name $figure $sense $limit [lsort -unique $temps] $stretch]
+            incr found
+        }
+        if {!$found} { error "study: the row $name has no limit" }
+    }
+    if {![llength $rows]} { error "study: [dict get $spec limits] has no row on the hold or fire bench of [dict get $spec block]" }
+    return $rows
+}
+
+# rows missed at one crossing
+proc ::belstack::study::missed {rows crossing values} {
+    set gating {}
+    set stretched {}
+    foreach row $rows {
+        lassign $row name figure sense limit temps stretch
+        if {[llength $temps] && [format %g [dict get $crossing temp]] ni $temps} continue
+        if {![dict exists $values $figure]} {
+            if {[dict exists $values stopped [bench_of $figure]]} continue
+            error "study: [dict get $crossing name] has no $figure"
+        }
+        set value [dict get $values $figure]
+        if {![::belstack::units::number $value]} { error "study: $figure at [dict get $crossing name] is '$value', not a number" }
+        if {$sense eq "max" ? $value > $limit : $value < $limit} {
+            if {$stretch} { lappend stretched $name } else { lappend gating $name }
+        }
+    }
+    list $gating $stretched
+}
+
+# worst crossing of each row
+proc ::belstack::study::worst_rows {rows crossings results} {
+    set worst {}
+    foreach row $rows {
+        lassign $row name figure sense limit temps stretch
+        set values {}
+        foreach crossing $crossings {
+            if {[llength $temps] && [format %g [dict get $crossing temp]] ni $temps} continue
+            set values_at [dict get $results [dict get $crossing name]]
+            if {![dict exists $values_at $figure]} continue
+            dict set values [dict get $crossing name] [dict get $values_at $figure]
+        }
+        if {![dict size $values]} {
+            lappend worst [list $name $figure $sense $limit "" "" 0]
+            continue
+        }
+        lassign [::belstack::size::worst $sense $values] value at
+        set count 0
+        dict for {where figure_value} $values {
+            if {$sense eq "max" ? $figure_value > $limit : $figure_value < $limit} { incr count }
+        }
+        lappend worst [list $name $figure $sense $limit $value $at $count]
+    }
+    return $worst
+}
+
+# both benches at every crossing
+proc ::belstack::study::cross {sizing spec folder} {
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set crossings [crossings $spec]
+    set jobs {}
+    set keys {}
+    foreach crossing $crossings {
+        foreach bench {hold fire} {
+            lappend jobs [list ${bench}_[dict get $crossing name] [::belstack::confirm::deck $sizing $bench $crossing $card]]
+            lappend keys [list [dict get $crossing name] $bench]
+        }
+    }
+    set results {}
+    foreach key $keys outcome [launch $jobs $folder] {
+        dict set results {*}$key $outcome
+    }
+    list $crossings $results
+}
+
+proc ::belstack::study::write_crossings {sizing spec crossings results path command} {
+    set rows [limits $spec]
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set names {}
+    foreach bench {hold fire} {
+        foreach name [::belstack::confirm::names [::belstack::benches::$bench $sizing $card]] {
+            lappend names [expr {$bench eq "fire" && $name eq "stress_v" ? "stress_fire_v" : $name}]
+        }
+    }
+    set lines {}
+    set notes {}
+    set values {}
+    foreach crossing $crossings {
+        set name [dict get $crossing name]
+        lassign [cells [dict get $results $name] $name] figures more
+        lappend notes {*}$more
+        dict set values $name [dict filter $figures script {key value} {string is double -strict $value}]
+        lassign [missed $rows $crossing $figures] gating stretched
+        if {[dict exists $figures stopped]} { lappend gating {*}[lmap bench [dict keys [dict get $figures stopped]] {string cat stopped_ $bench}] }
+        set fields [list $name [dict get $crossing process] [dict get $crossing vdd] [dict get $crossing temp] [dict get $crossing res]]
+        lappend fields [expr {[llength $gating] ? [join $gating ,] : "-"}] [expr {[llength $stretched] ? [join $stretched ,] : "-"}]
+        foreach figure $names { lappend fields [cell $figures $figure [bench_of $figure]] }
+        lappend lines [join $fields \t]
+    }
+    set worst [worst_rows $rows $crossings $values]
+    set summary {}
+    foreach entry $worst {
+        lassign $entry row figure sense limit value at count
+        set bound [expr {$sense eq "max" ? "at most" : "at least"}]
+        set kind [expr {[lindex [lsearch -inline -index 0 $rows $row] 5] ? "stretch row" : "row"}]
+        if {$value eq ""} {
+            lappend summary "$kind $row ($figure $bound $limit): no crossing ran"
+        } else {
+            lappend summary [format "%s %s (%s %s %s): worst %.5g at %s, missed at %d crossings" $kind $row $figure $bound $limit $value $at $count]
+        }
+    }
+
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# crossings of the ranges of [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# hold and fire benches on the schematic with the pw2dn junctions at every crossing of process, the passives' pairs of the"
+    puts $f "# corners, vdd [dict get $spec vdd min] and [dict get $spec vdd max] V and the corners' coldest and hottest temperatures"
+    puts $f "# misses names the rows of [dict get $spec limits] that a crossing misses, or a bench that stopped, and stretch the stretch rows;"
+    puts $f "# a row given at named corners is judged at their temperatures"
+    foreach line $summary { puts $f "# $line" }
+    foreach note $notes { puts $f "# $note" }
+    puts $f [join [list crossing process vdd temp passives misses stretch {*}$names] \t]
+    foreach line $lines { puts $f $line }
+    close $f
+    file rename -force $path.new $path
+    return [list $path $summary $notes]
+}

@@ -100,3 +100,233 @@ test study-attempt-sized "the attempt with no change gives the sized gate networ
         $refused [string match "*fall_time: 250 ps needs more than * um of stack*" $message] \
         $::belstack::gate::reach
 } -result {1 1 1 1 1 0.75}
+
+namespace eval studytest {
+    variable ports "hv out vss g1 g2 g3 g4 d1 d2 d3"
+    variable core [join [list "* stand-in core" ".subckt stack_core hv out vss g1 g2 g3 g4 d1 d2 d3" \
+        "X0 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15" "X1 d2 g2 d1 d1 sky130_fd_pr__nfet_01v8 w=7 l=0.15" \
+        "X2 d3 g3 d2 d2 sky130_fd_pr__nfet_01v8 w=7 l=0.15" "X3 out g4 d3 d3 sky130_fd_pr__nfet_01v8 w=7" "+ l=0.15" \
+        "X4 vss hv out sky130_fd_pr__pnp_05v5_W3p40L3p40" \
+        "Cw0 d1 hv 3e-14" "Cw1 hv d2 2.5e-14" "Cw2 d3 hv 5e-14" "Cw3 hv vss 3e-13" "Cw4 d1 d2 1e-14" "Cw5 g2 hv 2e-15" \
+        ".ends stack_core"] \n]
+    variable wells {depth 4 wells {{area 100 perim 40} {area 200 perim 60} {area 150 perim 50} {area 300 perim 70}}}
+
+    proc file {name text} {
+        set path [::file join [fresh study-$name] core.spice]
+        set f [open $path w]
+        puts -nonewline $f $text
+        close $f
+        return $path
+    }
+
+    # the lines of a netlist outside its stack_core subcircuit, and the subcircuit
+    proc apart {text} {
+        set lines [split $text \n]
+        set first [lsearch -regexp $lines {^\.subckt stack_core }]
+        set last [lsearch -exact $lines ".ends stack_core"]
+        list [concat [lrange $lines 0 $first-1] [lrange $lines $last+1 end]] [join [lrange $lines $first $last] \n]
+    }
+
+    # tiny decks for the launcher
+    proc tiny {title lines} {
+        join [list "* $title" "v1 a 0 2" "r1 a 0 1k" .control op "let x = v(a)" {*}$lines .endc .end] \n
+    }
+
+    # figures of the limits file's rows, every one inside
+    variable inside {stress_v 1.79 fall_ps 499 leakage_ua 0.99 stress_fire_v 1.79 held_v 4.951 on_v 0.049 armed_v 4.951 spread_v 0.249}
+}
+
+# extracted core
+test study-core-swap "the extracted core takes the place of the schematic's stack_core and every other line of the deck stays" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set core [::belstack::study::core [studytest::file swap $studytest::core] 4]
+    set corner [::belstack::size::corner $spec tt]
+    set plain [::belstack::confirm::deck $sizing hold $corner "* card"]
+    set swapped [::belstack::confirm::deck [dict replace $sizing netlist [::belstack::study::swap [::belstack::netlist::text $sizing] $core]] hold $corner "* card"]
+    lassign [studytest::apart $plain] outside
+    lassign [studytest::apart $swapped] outside_swapped inside
+    list [expr {$outside eq $outside_swapped}] [llength [regexp -all -inline {\.subckt stack_core} $swapped]] \
+        [lindex [split $inside \n] 4] [lindex [split $inside \n] end-1]
+} -result {1 1 {X3 out g4 d3 d3 sky130_fd_pr__nfet_01v8 w=7 l=0.15} {Cw5 g2 hv 2e-15}}
+
+test study-core-swap-none "a netlist without a stack_core subcircuit cannot take a core" -body {
+    ::belstack::study::swap ".subckt other a b\nr1 a b 1k\n.ends other\n" ".subckt stack_core hv\n.ends stack_core"
+} -returnCodes error -result {study: the netlist has no single stack_core subcircuit to replace}
+
+test study-core-garbled "a missing, empty, truncated or garbled core file fails" -body {
+    set core $studytest::core
+    set result [list [catch {::belstack::study::core [::file join [fresh study-nocore] none.spice] 4} message] [string match *cannot* $message]]
+    foreach {name text} [list \
+        empty "" \
+        truncated [string range $core 0 [string first "Cw3" $core]-1] \
+        ports [string map {"g4 d1 d2 d3" "g4 d2 d1 d3"} $core] \
+        other [string map {"subckt stack_core" "subckt core"} $core] \
+        twice "$core\n.subckt extra a b\nR1 a b 1k\n.ends extra\n" \
+        hollow ".subckt stack_core $studytest::ports\n.ends stack_core\n" \
+        line [string map {"Cw4 d1 d2 1e-14" "Cw4 d1 d2 1e-14 3"} $core] \
+        garbage [string map {"X4 vss" "?4 vss"} $core] \
+        outside "$core\nR9 a b 1k\n"] {
+        set path [studytest::file $name $text]
+        lappend result $name [catch {::belstack::study::core $path 4} message] [string map [list $path PATH] $message]
+    }
+    set result
+} -result {1 1 empty 1 {study: PATH holds 0 subcircuits, not the one stack_core} truncated 1 {study: the core in PATH has no .ends} ports 1 {study: the core in PATH has the ports 'hv out vss g1 g2 g3 g4 d2 d1 d3', not 'hv out vss g1 g2 g3 g4 d1 d2 d3'} other 1 {study: the subcircuit in PATH is core, not stack_core} twice 1 {study: PATH holds 2 subcircuits, not the one stack_core} hollow 1 {study: the core in PATH is empty} line 1 {study: the core in PATH has the capacitor 'Cw4 d1 d2 1e-14 3', not NAME NET NET FARADS} garbage 1 {study: the core in PATH has the unreadable line '?4 vss hv out sky130_fd_pr__pnp_05v5_W3p40L3p40'} outside 1 {study: PATH has 'R9 a b 1k' outside its subcircuit}}
+
+# p-well capacitors
+test study-overlap "the p-well's overlap of the deep n-well is read from every extraction style, which must agree" -body {
+    set one " style ngspice(si)\n defaultoverlap     pwell well dnwell dwell 120\n style ngspice()\n defaultoverlap pwell well dnwell dwell 120\n"
+    set two [string map {"dwell 120\n style" "dwell 130\n style"} $one]
+    list [::belstack::study::overlap [::belstack::study::techfile sky130]] [::belstack::study::overlap [studytest::file tech $one]] \
+        [catch {::belstack::study::overlap [studytest::file tech $two]} message] [regsub {^study: \S+ } $message {}] \
+        [catch {::belstack::study::overlap [studytest::file tech " defaultoverlap pwell well nwell well 120\n"]} message] [string match "*no overlap*" $message]
+} -result {1.2e-16 1.2e-16 1 {gives the overlap of pwell on dnwell as '120, 130', not one positive number} 1 1}
+
+# shares at 1.2e-16 F/um2: vss 100 um2 12 fF, d1 200 um2 24 fF, d2 150 um2 18 fF, d3 300 um2 36 fF
+test study-wellcaps "the capacitors from each p-well to hv are found by their nets in either order, and lose the p-well's overlap" -body {
+    set caps [::belstack::study::wellcaps $studytest::core $studytest::wells 1.2e-16]
+    set once [split [::belstack::study::once $studytest::core $caps] \n]
+    list [lsort [dict keys $caps]] [dict map {net cap} $caps {lindex $cap 0}] [lsearch -all -inline -glob $once Cw*]
+} -result {{d1 d2 d3 vss} {d1 Cw0 d2 Cw1 d3 Cw2 vss Cw3} {{Cw0 d1 hv 6e-15} {Cw1 hv d2 7e-15} {Cw2 d3 hv 1.4e-14} {Cw3 hv vss 2.88e-13} {Cw4 d1 d2 1e-14} {Cw5 g2 hv 2e-15}}}
+
+test study-wellcaps-limit "a capacitor a little under its p-well's overlap counts as all overlap, and one further under fails" -body {
+    set near [string map {"Cw0 d1 hv 3e-14" "Cw0 d1 hv 2.3988e-14"} $studytest::core]
+    set under [string map {"Cw0 d1 hv 3e-14" "Cw0 d1 hv 2.3952e-14"} $studytest::core]
+    set caps [::belstack::study::wellcaps $near $studytest::wells 1.2e-16]
+    list [lsearch -inline -glob [split [::belstack::study::once $near $caps] \n] "Cw0 *"] \
+        [catch {::belstack::study::wellcaps $under $studytest::wells 1.2e-16} message] $message
+} -result {{Cw0 d1 hv 0} 1 {study: Cw0 from d1 to hv is 2.395e-14 F, less than the p-well's overlap of 2.4e-14 F}}
+
+test study-wellcaps-missing "a core without a p-well's capacitor, with two, or whose nfets sit on other bodies fails" -body {
+    set none [string map {"Cw1 hv d2 2.5e-14\n" ""} $studytest::core]
+    set two [string map {"Cw4 d1 d2 1e-14" "Cw4 hv d1 1e-14"} $studytest::core]
+    set bodies [string map {"X1 d2 g2 d1 d1" "X1 d2 g2 d1 g1"} $studytest::core]
+    lmap text [list $none $two $bodies] {
+        list [catch {::belstack::study::wellcaps $text $studytest::wells 1.2e-16} message] $message
+    }
+} -result {{1 {study: the core has no capacitor from the p-well d2 to hv}} {1 {study: the core has two capacitors from the p-well d1 to hv}} {1 {study: the core's nfets sit on the bodies 'd2 d3 g1 vss', not on the p-wells 'd1 d2 d3 vss'}}}
+
+# launcher
+test study-launch "each run gives its figures, a figure's guarded error line or the reason it stopped" -body {
+    set decks [list \
+        [list good [studytest::tiny good {{echo "x = $&x"}}]] \
+        [list guarded [studytest::tiny guarded {{echo "x = $&x"} "let bad = 1" "if bad > 0" {  echo "error: y: not found"} else {  echo "y = $&x"} end}]] \
+        [list short [studytest::tiny short [list "let short = 1" {*}[::belstack::study::echoes x {short "the transient stopped before its end"}]]]]]
+    ::belstack::study::launch $decks [fresh study-launch]
+} -result {{ran {x 2}} {ran {x 2 errors {y {not found}}}} {stopped {error: the transient stopped before its end}}}
+
+test study-launch-none "a launch in which no run is made fails" -body {
+    set saved $::env(PATH)
+    set ::env(PATH) [fresh study-nopath]
+    try {
+        ::belstack::study::launch [list [list good [studytest::tiny good {{echo "x = $&x"}}]]] [fresh study-launch-none]
+    } finally {
+        set ::env(PATH) $saved
+    }
+} -returnCodes error -result {study: no run was made: ngspice is not on PATH}
+
+test study-cells "a case's cells: numbers, fire's stress_v as stress_fire_v, error for a guarded figure and stopped for a stopped run" -body {
+    set outcomes {hold {ran {held_v 4.99991 spread_v 0.0123456 errors {rearm_us {still off}}}} fire {stopped {error: the transient stopped before its end}}}
+    lassign [::belstack::study::cells $outcomes "once tt"] values notes
+    list [lmap {figure bench} {held_v hold spread_v hold rearm_us hold fall_ps fire stress_fire_v fire} {::belstack::study::cell $values $figure $bench}] $notes \
+        [catch {::belstack::study::cell $values on_v hold} message] $message \
+        [lindex [::belstack::study::cells {fire {ran {stress_v 2.1}}} tt] 0]
+} -result {{4.9999 0.012346 error stopped stopped} {{error: once tt hold rearm_us: still off} {stopped: once tt fire: error: the transient stopped before its end}} 1 {study: no on_v from the hold bench} {stress_fire_v 2.1}}
+
+# the Monte Carlo rows: schematic spread 0.01 and 0.03, mean 0.02, sigma sqrt(2 * 0.01^2 / 1) = 0.014142
+test study-extracted-summary "the spread's statistics of each core, and a core whose sample stopped reads stopped" -body {
+    set hold {held_v 4.9 leakage_ua 0.4 stress_v 1.4 stress_rearm_v 1.3 stress_fall_v 1.4 stress_rise_v 1.3 spread_v 0.02
+        spread_armed_v 0.02 on_v 0.002 armed_v 4.99 rearm_us 36 von_v 0.6 standby_ua 0.0003}
+    set fire {fall_ps 160 delay_ps 600 stress_v 2.1 g1_least_v 1.7}
+    set results {}
+    foreach variant $::belstack::study::variants spreads {{0.01 0.03} {0.02 0.06} {0.02 stopped}} {
+        dict set results $variant tt [dict create hold [list ran $hold] fire [list ran $fire]]
+        foreach seed {1 2} spread $spreads {
+            dict set results $variant tt_seed$seed hold [expr {$spread eq "stopped" ? {stopped {error: short}} : [list ran [dict replace $hold spread_v $spread]]}]
+        }
+    }
+    set path [::belstack::study::write_extracted {block stack_switch} {corners {{name tt}}} $results {} tt 2 core.spice \
+        [::file join [fresh study-extracted] x.tsv] "a test"]
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    list [lrange $lines end-2 end] [lsearch -all -inline -glob $lines "# stopped*"] [lsearch -inline -glob $lines "tt\tfall_ps*"]
+} -result {{{tt_2_seeds	spread_v_mean	0.02	0.04	stopped_1_of_2} {tt_2_seeds	spread_v_sigma	0.014142	0.028284	stopped_1_of_2} {tt_2_seeds	spread_v_mean_plus_3sigma	0.062426	0.12485	stopped_1_of_2}} {{# stopped: once tt seed 2 hold: error: short}} {tt	fall_ps	160	160	160}}
+
+# power-up
+test study-powerup-starts "the operating point starts from the taps, or from out at 1.1 V with every drain at 0 V" -body {
+    set sizing {depth 4 hv 5.0}
+    list [::belstack::study::start $sizing low nodeset] [::belstack::study::start $sizing low ic] [::belstack::study::start $sizing taps ic]
+} -result {{.nodeset v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {.ic v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {.ic v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5}}
+
+# bands at 5 V: out 10 mV, each drain 50 mV
+test study-powerup-settled "a run matches the operating point from the taps within 10 mV on out and 1 percent of hv on each drain" -body {
+    set reference {out 4.9999 d1 1.25 d2 2.5 d3 3.75 g2 1.25 g3 2.5 g4 3.75}
+    set result {}
+    foreach {name offset} {out 0.0099 out 0.0101 out -0.0101 d2 0.0499 d2 -0.0501 g3 1.0} {
+        lappend result [::belstack::study::settled [dict replace $reference $name [expr {[dict get $reference $name] + $offset}]] $reference 4 5.0]
+    }
+    lappend result [catch {::belstack::study::settled [dict replace $reference d1 stopped] $reference 4 5.0} message] $message
+} -result {yes no no yes no yes 1 {study: d1 is 'stopped', not a level}}
+
+# crossings
+test study-crossings "every crossing of process, the passives' pairs, the supply range and the coldest and hottest corner" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set crossings [::belstack::study::crossings $spec]
+    set names [lmap crossing $crossings {dict get $crossing name}]
+    list [llength $crossings] [llength [lsort -unique $names]] [lindex $names 0] [lindex $names end] \
+        [lsort -unique [lmap crossing $crossings {list [dict get $crossing res] [dict get $crossing cap]}]] \
+        [lsort -unique -real [lmap crossing $crossings {dict get $crossing temp}]] [lsort -unique [lmap crossing $crossings {dict get $crossing vdd}]] \
+        [catch {::belstack::study::crossings {vdd {min 1.62 max 1.98} corners {{name tt process tt vdd 1.8 temp 27 res typical cap typical}}}} message] $message
+} -result {40 40 tt_1.62V_-40C_high fs_1.98V_125C_low {{high high} {low low}} {-40 125} {1.62 1.98} 1 {study: no corner of the spec sets its passives off typical}}
+
+test study-limits "the rows on the hold and fire benches, the leakage row at the hot corner's temperature and the stretch rows marked" -body {
+    set rows [::belstack::study::limits [::belstack::spec::read spec/stack_switch.spec]]
+    lmap row $rows {lassign $row name figure sense limit temps stretch; list $name $figure $sense $temps $stretch}
+} -result {{stress_off stress_v max {} 0} {fall_time fall_ps max {} 0} {leakage leakage_ua max 125 0} {stress_fire stress_fire_v max {} 1} {hold_level held_v min {} 0} {discharge_level on_v max {} 0} {armed_level armed_v min {} 0} {spread_corners spread_v max {} 1}}
+
+test study-limits-garbled "a row in another unit than its figure, or on another bench, fails" -body {
+    set unit [tightened study-limits-unit fall_time {unit = "ps"} {unit = "ns"}]
+    set bench [tightened study-limits-bench fall_time {figure = "fire.fall_ps"} {figure = "cycle.fall_ps"}]
+    lmap folder [list $unit $bench] {
+        list [catch {::belstack::study::limits [::belstack::spec::read [::file join $folder tight.spec]]} message] $message
+    }
+} -result {{1 {study: the row fall_time is in 'ns', which fall_ps is not}} {1 {study: the row fall_time reads cycle.fall_ps, not a figure of the hold or fire bench}}}
+
+test study-missed "each row is missed just past its limit, the leakage row only when hot, and a stopped bench's figures are not judged" -body {
+    set rows [::belstack::study::limits [::belstack::spec::read spec/stack_switch.spec]]
+    set hot {name ff_1.98V_125C_low temp 125}
+    set result [list [::belstack::study::missed $rows $hot $studytest::inside]]
+    foreach {figure outside} {stress_v 1.801 fall_ps 500.1 leakage_ua 1.001 stress_fire_v 1.801 held_v 4.949 on_v 0.0501 armed_v 4.949 spread_v 0.2501} {
+        lappend result [::belstack::study::missed $rows $hot [dict replace $studytest::inside $figure $outside]]
+    }
+    lappend result [::belstack::study::missed $rows {name ff_1.98V_-40C_low temp -40} [dict replace $studytest::inside leakage_ua 1.001]]
+    set stopped [dict remove $studytest::inside fall_ps stress_fire_v]
+    lappend result [::belstack::study::missed $rows $hot [dict replace $stopped stopped {fire {error: short}}]]
+    lappend result [catch {::belstack::study::missed $rows $hot $stopped} message] $message
+} -result {{{} {}} {stress_off {}} {fall_time {}} {leakage {}} {{} stress_fire} {hold_level {}} {discharge_level {}} {armed_level {}} {{} spread_corners} {{} {}} {{} {}} 1 {study: ff_1.98V_125C_low has no fall_ps}}
+
+test study-worst-rows "each row's worst crossing within its temperatures, in both orders, and the crossings that miss it" -body {
+    set rows {{stress_off stress_v max 1.8 {} 0} {hold_level held_v min 4.95 {} 0} {leakage leakage_ua max 1.0 125 0} {fall_time fall_ps max 500 {} 0}}
+    set crossings {{name a temp -40} {name b temp 125} {name c temp 125}}
+    set results {a {stress_v 1.5 held_v 4.96 leakage_ua 2.0} b {stress_v 1.9 held_v 4.99 leakage_ua 0.5} c {stress_v 1.6 held_v 4.94 leakage_ua 0.7}}
+    set reversed {}
+    foreach name [lreverse [dict keys $results]] { dict set reversed $name [dict get $results $name] }
+    list [::belstack::study::worst_rows $rows $crossings $results] [::belstack::study::worst_rows $rows [lreverse $crossings] $reversed] \
+        [catch {::belstack::study::worst_rows $rows $crossings [dict replace $results a {stress_v x}]} message] $message
+} -result {{{stress_off stress_v max 1.8 1.9 b 1} {hold_level held_v min 4.95 4.94 c 1} {leakage leakage_ua max 1.0 0.7 c 0} {fall_time fall_ps max 500 {} {} 0}} {{stress_off stress_v max 1.8 1.9 b 1} {hold_level held_v min 4.95 4.94 c 1} {leakage leakage_ua max 1.0 0.7 c 0} {fall_time fall_ps max 500 {} {} 0}} 1 {worst: a has no finite number (x)}}
+
+# the commands refuse a missing or garbled core before any run
+test study-command-core "the extracted and power-up studies need a readable core" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set folder [fresh study-command]
+    set sizing [::belstack::size::write [::belstack::size::equations $spec data/gmid] $folder]
+    set garbled [studytest::file garbled-command [string map {".ends stack_core" ""} $studytest::core]]
+    set none [::file join $folder none.spice]
+    set result {}
+    foreach arguments [list {} [list --core $none] [list --core $garbled --runs $folder]] what {extracted powerup extracted} {
+        lassign [belstack study $what spec/stack_switch.spec $sizing {*}$arguments] status output
+        lappend result [list $status [string map [list $none NONE $garbled GARBLED] [lindex [split $output \n] 0]]]
+    }
+    set result
+} -result {{1 {belstack: study: extracted needs --core PATH}} {1 {belstack: study: the core NONE cannot be read}} {1 {belstack: study: the core in GARBLED has no .ends}}}
