@@ -694,7 +694,9 @@ proc ::belstack::study::low_deck {sizing corner card settle} {
     set at(end) [::belstack::benches::number [expr {$settle - $step}]]
     set lines [powerup_head $sizing $corner $card "[dict get $sizing block] released from out at $::belstack::study::low_out V with the drains low" \
         "{vhv}" [start $sizing low ic]]
-    lappend lines ".control" "tran 1n [::belstack::benches::number $settle] 0 [::belstack::benches::number $step] uic"
+    # the initial operating point holds the .ic nodes and solves the rest around them; uic instead
+    # starts every other node at 0 V, and the inconsistent charge threw out above 5.9 V in a probe
+    lappend lines ".control" "tran 1n [::belstack::benches::number $settle] 0 [::belstack::benches::number $step]"
     lappend lines {*}[::belstack::benches::finished $settle]
     lappend lines {*}[::belstack::benches::stress $depth 1]
     lappend lines "meas tran stresssettle max stress from=0 to=$at(end)" "let stress_v = stresssettle"
@@ -804,8 +806,8 @@ proc ::belstack::study::write_powerup {sizing spec results settle corepath path 
 [format %.4g [expr {$settle * 1e6}]] us, [format %g $::belstack::study::settle_rearms] sized re-arm times (stress over that wait)"
     puts $f "# op_taps and op_low: operating points at [format %g $hv] V from the divider's taps (out at hv) and from out at\
 $::belstack::study::low_out V with every drain at 0 V"
-    puts $f "# release_low: from out at $::belstack::study::low_out V with every drain and gate at 0 V as the initial state, hv at [format %g $hv] V, after\
-[format %.4g [expr {$settle * 1e6}]] us (stress over the run)"
+    puts $f "# release_low: hv at [format %g $hv] V, out held at $::belstack::study::low_out V and every drain at 0 V for the initial operating point, then released;\
+levels after [format %.4g [expr {$settle * 1e6}]] us (stress over the run)"
     puts $f "# stress counts |Vds|, |Vgs| and |Vgd| of every stacked device as the hold bench does; op_match is yes where out is within\
 [format %g $::belstack::benches::band] V and every drain within [format %g [expr {100 * $::belstack::benches::drain_band}]] percent of hv of the operating point from the taps"
     if {[dict size $least]} {

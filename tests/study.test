@@ -259,6 +259,16 @@ test study-powerup-starts "the operating point starts from the taps, or from out
     list [::belstack::study::start $sizing low nodeset] [::belstack::study::start $sizing low ic] [::belstack::study::start $sizing taps ic]
 } -result {{.nodeset v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {.ic v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {.ic v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5}}
 
+test study-powerup-decks "the ramp deck starts hv at 0 V with the trigger low and prints each level twice and both stresses; the release deck holds the low state only for its start" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set corner [::belstack::size::corner $spec tt]
+    set ramp [split [::belstack::study::ramp_deck $sizing $corner "* card" 1e-5 2e-5] \n]
+    set release [split [::belstack::study::low_deck $sizing $corner "* card" 2e-5] \n]
+    list [lsearch -inline -glob $ramp "vhv *"] [lsearch -inline -glob $ramp "vfire *"] [lsearch -inline -glob $ramp "tran *"] \
+        [::belstack::confirm::names [join $ramp \n]] [lsearch -inline -glob $release ".ic *"] [lsearch -inline -glob $release "tran *"]
+} -result {{vhv hv 0 pwl(0 0 1e-05 {vhv})} {vfire fire 0 0} {tran 1n 3e-05 0 2e-08} {out_ramp_v d1_ramp_v d2_ramp_v d3_ramp_v g2_ramp_v g3_ramp_v g4_ramp_v out_v d1_v d2_v d3_v g2_v g3_v g4_v stress_ramp_v stress_settle_v} {.ic v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {tran 1n 2e-05 0 2e-08}}
+
 # bands at 5 V: out 10 mV, each drain 50 mV
 test study-powerup-settled "a run matches the operating point from the taps within 10 mV on out and 1 percent of hv on each drain" -body {
     set reference {out 4.9999 d1 1.25 d2 2.5 d3 3.75 g2 1.25 g3 2.5 g4 3.75}
