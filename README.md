@@ -32,6 +32,9 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
 | study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
+| study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv`, runs in `build/study/extracted/` |
+| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv`, runs in `build/study/powerup/` |
+| study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
@@ -66,7 +69,9 @@ The driver is sized at every length of the tables for the G1 edge and droop, and
 
 The re-arm time is the time until `out` is within 10 mV of its own held level and every drain within 1 percent of `hv` of its own, and the armed budget is 15 mV above the armed_level row. The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. A corner whose re-arm outlasts the bench's window counts as the whole window. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
 
-`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header. Nothing else depends on these files.
+`make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
+
+`make study` then has signoff extract `stack_core` from its GDS (`signoff extract signoff/stack_switch.toml stack_core`) and runs three studies on that extraction and the schematic. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Nothing else depends on these files.
 
 ### Benches
 
@@ -161,7 +166,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, and the operating point of a recorded ss_cold block with and without the taps as its start.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, and the extracted-core, power-up and crossings studies on stand-ins and damaged cores.
 
 ## Layout of the repository
 
