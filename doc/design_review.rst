@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, and R26 to R35 from its third review, of the sized block on its schematic; the rows below give those of R26 to R35 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. Every figure in the failing cases is a probe or an estimate of "Design review of the architecture", taken from its row of the same id, and none of them describes this design. The budgets in the other columns are those of the sizing report (Budgets), and the sizes, counts and times that describe a run are settings of that run. Any other figure names the run or the section that gives it.
+The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, R26 to R35 from its third review, of the sized block on its schematic, and R36 to R41 from its fourth review, of the laid-out core and the tool across specs; the rows below give those of R26 to R41 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. Every figure in the failing cases is a probe or an estimate of "Design review of the architecture", taken from its row of the same id, and none of them describes this design. The budgets in the other columns are those of the sizing report (Budgets), and the sizes, counts and times that describe a run are settings of that run. Any other figure names the run or the section that gives it.
 
 .. csv-table::
    :header: "id", "failing case", "fix", "covered by", "state"
@@ -19,7 +19,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock (the plan's design review, R10).", "minimum pulse width case in tests/cases", "not built yet"
    "R11", "ngspice keeps the high-resistance poly flat over temperature, so the divider current at ff_hot is under-simulated by about a quarter.", "The tool adds the temperature coefficient from the model file to the current budget and reports both figures.", "tests/passives.test (ratio against a hand calculation) and tests/size.test", "covered"
    "R12", "If the tables depended on the tool's code in the Makefile, every fault copy would rebuild them at up to 10 minutes each.", "No build target depends on ``make tables`` or ``make mismatch``, and CI rebuilds them once against the committed data.", "the Makefile (no target depends on the tables) and CI time on two cores", "covered"
-   "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection and the supply diode's cathode, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout.", "signoff's faults check on the layout", "not built yet"
+   "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout. The supply's pnp units sit outside the deep n-well, their bases tied to ``hv`` by metal.", "signoff's faults check on the layout", "not built yet"
    "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners/schematic", "covered"
    "R15", "At ss_cold a re-arm time that ignores the resistors' temperature coefficient leaves ``out`` at 4.938 V when ``armed`` rises, and a simulation with the same error passes.", "The re-arm time for the datasheet and ARM_CYCLES is the simulated one times the largest resistance ratio over temperature from the model file.", "tests/passives.test and tests/size.test, with ARM_CYCLES to follow with the sequencer", "covered"
    "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report, with each p-well's junction at the area and perimeter that the layout writer draws, which layout-magic-wells in tests/layout.test holds equal to Magic's extraction of the GDS", "covered"
@@ -28,7 +28,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``), which review-r19-recorded in tests/review.test reads (the sized Rc inside the swept bounds and those of the equations, and the sweep's Rc, bounds and budgets those of the sizing report)", "covered"
    "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage/schematic and hold_level/schematic; predicted against simulated leakage in the sizing report and tests/confirm.test", "covered"
    "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time/schematic", "covered"
-   "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic, and the run on the extracted block is not built yet", "not built yet"
+   "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic; the extracted-core study (tests/cases/extracted_core.tsv, ``make study``) runs them on the extracted core with the junction counted twice (the extraction's overlap and the diodes) and once (the overlap taken out); the supply-rise run on the extracted block without the diodes waits for the whole block's layout", "open"
    "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of eight divider segments (the sizing report, Sizes), checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
    "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off/schematic", "covered"
    "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
@@ -41,6 +41,8 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R32", "The re-arm time ran until ``out`` came within 1 percent of ``hv``, which is the armed_level row itself, so ``armed_v`` had no margin by construction.", "The re-arm time runs until ``out`` is within 10 mV of its own held level and every drain within 1 percent of ``hv`` of its own, and the armed budget is 15 mV above the row; a load or drain still off its band at the end of the bench's window gives an error line, not a figure.", "tests/benches.test (benches-rearm-band, benches-rearm-drain, benches-rearm-unmoved), tests/budgets.test (budgets-armed, budgets-refusals-armed, budgets-equations-armed), the armed level per corner in the sizing report; the hold bench on the extracted block is not built yet", "open"
    "R33", "A fire-edge budget of 1.8 V would refuse the proof spec, and the peak relation left out the gate capacitor's threshold and Cgd.", "The peak Vgs relation carries the gate capacitor's threshold and Cgd, and the fire-edge stress is a target that the sizing lowers within the fall budget and never refuses on.", "tests/gate.test (kick and peak against hand calculations), tests/confirm.test (predicted against simulated peak Vgs at tt and at the corner that binds it), the sizing report", "covered"
    "R34", "The turn-on capacitors pull charge off G1 while the gates fall with their sources, and a driver sized for the edge alone lets G1 sag while all of D1's charge leaves through M1.", "The driver's last stage is sized for that charge too, the fire bench prints the least V(G1) while ``out`` falls from 90 to 10 percent, and the sizing corrects the driver until G1 stays within 0.1 V of ``vdd`` at every corner.", "fire bench ``g1_least_v``, the sizing's droop budget at every corner and its correction (tests/confirm.test), predicted against simulated droop in the sizing report", "covered"
+   "R36", "The hold bench stops with a time step too small about 0.2 us after ``hv`` has fallen to 0 V, which stopped the sizing of four random specs.", "ngspice's diode takes the forward sidewall charge above fc times php from the bottom wall's potential and grading, so the charge of one pw2dn card steps there (0.2674 V at 27 C) and a drain that crosses it on nanoamperes holds the step. The benches write each p-well junction as a bottom-wall card and a sidewall card, and the supply diode is no kit diode (R37).", "review-sidewall-stop in tests/review.test on the recorded deck of the 5.35 V spec (d1 held at 0.2674 V, the split deck runs to its end); passives-cards-sidewall and passives-cards-step in tests/passives.test (the step against a hand calculation); the four specs sized and judged on their schematics in tests/cases/random_specs.tsv; the hold and fire benches at 40 crossings in tests/cases/crossings.tsv", "covered"
+   "R37", "The extracted core takes the kit's series resistance for the supply diode and settles with ``out`` near 1.12 V at tt, the fire bench finds no 90 percent crossing and hold runs crawl.", "The diode's series conductance of 16 um2 over 600e-12 ohm sits on ``out``'s row and rounds away its other conductances, so the state is the solver's, not the circuit's. The supply diode is the emitter-base junction of kit pnp units, whose model carries finite resistances, so the block solves as signoff extracts it.", "review-extracted-diode-rounding and review-supply-diode-now in tests/review.test; signoff's lvs on stack_core with the pnp units; both benches on the extracted core at every corner in tests/cases/extracted_core.tsv, and ramps of ``hv`` from 0 V in 1 us, 10 us and 1 ms and operating points from either side in tests/cases/powerup.tsv (``make study``)", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.
 
@@ -63,7 +65,9 @@ Simulation hazards
 
 In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it and only the two heads follow temperature. In the ngspice runs of tests/passives.test a resistor of 0.35 by 100 um measures 737.4 kOhm at -40 and 27 C and 737.3 kOhm at 125 C. passives-simulated holds the values at -40 and 125 C within 0.02 percent of the model file's body at its 27 C value plus the heads at their temperature, and passives-resistor-tt holds the value at 27 C within 0.5 percent. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
 
-For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block as sized at commit c9e3b2c (tests/cases/stack_switch_c9e3b2c.spice) at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. On the block as now sized, ngspice finds no operating point at all with the kit's series resistance, and ``out`` again sits within a millivolt of 5.0 V with ``rs_int=0`` (review-supply-diode-now). The supply diode of the block therefore carries ``rs_int=0``, and the p-well junctions in the benches use a model card copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
+For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block as sized at commit c9e3b2c (tests/cases/stack_switch_c9e3b2c.spice) at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. On the block as now sized, ngspice finds no operating point at all with the kit's series resistance (review-supply-diode-now). Magic's extraction writes a diode with the kit's own ``rs_int``, so on the core extracted at a3a471b ``out`` sat near 1.12 V at tt, and the same deck with that resistance raised a billion times, still under a milliohm, holds ``out`` within a millivolt of 5.0 V (review-extracted-diode-rounding, tests/cases/op_tt_extracted_a3a471b.sp). The supply diode of the block is therefore the emitter-base junction of pnp units, and the p-well junctions in the benches use model cards copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
+
+In ngspice's diode the charge of the sidewall above fc times php is taken from the bottom wall's F1, that is from pb and mj rather than php and mjsw, so a card that carries both walls steps its charge at that voltage. For the pw2dn card the step is 8.14e-16 C for 55.4 um of sidewall at 27 C, which passives-cards-step holds against a hand calculation within a percent. A node driven by a few nanoamperes stops at the step: a 100 fF node on such a junction under 5 nA stays at 0.2674 V at 27 C (passives-cards-sidewall), and the hold bench of the 5.35 V spec stopped with d1 at that voltage 0.19 us after ``hv`` reached zero (review-sidewall-stop). The benches therefore write each junction as two cards, the sidewall card carrying php, mjsw and tphp also as its pb, mj and tpb. Away from the step the two cards carry the single card's charge within a part in a thousand. The bench's half microsecond at zero supply is a choice of the bench, and hold runs of this design with 5 and 20 us at zero ran to their ends at every corner in a probe outside the tests.
 
 ngspice places the time point of a source's breakpoint slightly before it, so a measurement window that starts exactly on a supply edge misses the edge's first point. The hold bench starts the windows of the supply fall and rise one nanosecond early. A ``meas ... max`` over a window that holds no time point gives zero rather than an error. Every window of the hold bench spans a microsecond or more, and benches-stress-windows in tests/benches.test reads back a lift placed in each of its stress windows. The fire bench limits its time step to a tenth of the longest predicted fall.
 
