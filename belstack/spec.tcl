@@ -14,6 +14,8 @@ proc ::belstack::spec::read {path} {
     }
     set text [::read $f]
     close $f
+    # comment lines
+    set text [join [lsearch -all -inline -not -regexp [split $text \n] {^\s*#}] \n]
     if {[catch {dict size $text}]} {
         error "spec $path: not a Tcl dict of keys and values"
     }

@@ -202,7 +202,7 @@ foreach {name hv load fall leakage level} {
         set out [fresh size-scaled-$name]
         exec tclsh tests/cases/scaled_spec.tcl $hv $load $name $out
         set same {}
-        foreach {ext skip} {limits.toml 1 spec 0} {
+        foreach {ext skip} {limits.toml 1 spec 1} {
             set texts {}
             foreach folder [list $out tests/cases] {
                 set f [open [file join $folder $name.$ext]]

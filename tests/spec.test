@@ -106,3 +106,18 @@ foreach {case from to expected} {
         list [catch {::belstack::kit::corners [::belstack::toml::read $path]} message] [string match $expected $message]
     } -result {1 1}
 }
+
+test spec-comments "a spec with comment lines reads as the same spec without them, and one of comments only is refused" -body {
+    set folder [fresh spec-comments]
+    set f [open spec/stack_switch.spec]
+    set text [read $f]
+    close $f
+    set f [open [file join $folder commented.spec] w]
+    puts $f "# a comment first\n$text  # an indented comment"
+    close $f
+    set f [open [file join $folder empty.spec] w]
+    puts $f "# nothing but a comment"
+    close $f
+    list [expr {[::belstack::spec::read [file join $folder commented.spec]] eq [::belstack::spec::read spec/stack_switch.spec]}] \
+        [catch {::belstack::spec::read [file join $folder empty.spec]} message] [string match "*block: missing" $message]
+} -result {1 1 1}

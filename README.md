@@ -122,7 +122,7 @@ The p-well of each device is its opening in the n-well, from the p+ ring's outer
 
 ### Spec
 
-A spec is a Tcl dict in `spec/BLOCK.spec`, with a unit on every quantity.
+A spec is a Tcl dict in `spec/BLOCK.spec`, with a unit on every quantity. Lines that start with `#` are comments.
 
 | key | example | meaning |
 |---|---|---|
