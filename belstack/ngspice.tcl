@@ -85,24 +85,30 @@ proc ::belstack::ngspice::run {decks {progress ""} {allowed {}}} {
     # logs in deck order
     set logs {}
     foreach deck $decks {
-        if {[dict get $status $deck stalled]} {
-            error "ngspice failed on $deck: it did not end within $seconds s and was killed"
-        }
-        set log [file rootname $deck].log
-        set f [open $log]
-        set text [read $f]
-        close $f
-        # problems of each log
-        set problems [problems $text $allowed]
-        if {[dict get $status $deck exit] ne ""} {
-            lappend problems [dict get $status $deck exit]
-        }
-        if {[llength $problems]} {
-            error "ngspice failed on $deck: [join [lrange $problems 0 2] {; }]"
-        }
+        lassign [verdict $deck $allowed] state text
+        if {$state ne "ran"} { error "ngspice failed on $deck: $text" }
         lappend logs $text
     }
     return $logs
+}
+
+# a finished deck's log as {ran LOG}, or {failed REASON} for a run that stalled, was not run, exited
+# badly or printed a line that voids it
+proc ::belstack::ngspice::verdict {deck allowed} {
+    variable status
+    if {![dict exists $status $deck]} { return [list failed "it was not run, since an earlier run stalled"] }
+    if {[dict get $status $deck stalled]} {
+        return [list failed "it did not end within [run_limit] s and was killed"]
+    }
+    if {[catch {open [file rootname $deck].log} f]} { return [list failed "it left no log"] }
+    set text [read $f]
+    close $f
+    set problems [problems $text $allowed]
+    if {[dict get $status $deck exit] ne ""} {
+        lappend problems [dict get $status $deck exit]
+    }
+    if {[llength $problems]} { return [list failed [join [lrange $problems 0 2] {; }]] }
+    list ran $text
 }
 
 # one ngspice run

@@ -428,15 +428,8 @@ proc ::belstack::study::launch {jobs folder} {
 
 proc ::belstack::study::outcome {deck names allowed status failure} {
     if {![dict exists $status $deck]} { return [list stopped "not run: $failure"] }
-    if {[dict get $status $deck stalled]} {
-        return [list stopped "did not end within [::belstack::ngspice::run_limit] s and was killed"]
-    }
-    if {[catch {open [file rootname $deck].log} f]} { return [list stopped "no log"] }
-    set log [read $f]
-    close $f
-    set problems [::belstack::ngspice::problems $log $allowed]
-    if {[dict get $status $deck exit] ne ""} { lappend problems [dict get $status $deck exit] }
-    if {[llength $problems]} { return [list stopped [join [lrange $problems 0 2] {; }]] }
+    lassign [::belstack::ngspice::verdict $deck $allowed] state log
+    if {$state ne "ran"} { return [list stopped $log] }
     if {[catch {::belstack::confirm::parse $log $names} figures]} { return [list stopped $figures] }
     list ran $figures
 }
