@@ -4,9 +4,9 @@ BELSTACK := tclsh bin/belstack
 TOOL := $(wildcard belstack/*.tcl) bin/belstack
 TABLES := $(wildcard data/gmid/*.tsv)
 
-.PHONY: all spec size netlist benches layout tables update-tables update-views study test clean
+.PHONY: all spec size netlist benches layout wiring tables update-tables update-views update-wiring study test clean
 
-all: spec size netlist benches layout
+all: spec size netlist benches layout wiring
 
 spec: build/spec/$(BLOCK).tcl
 
@@ -15,7 +15,9 @@ build/spec/$(BLOCK).tcl: $(SPEC) signoff/$(BLOCK).limits.toml $(TOOL)
 
 size: build/size/$(BLOCK).tcl
 
-build/size/$(BLOCK).tcl: build/spec/$(BLOCK).tcl $(TABLES)
+# the fall relation takes the wiring capacitance from doc/stack_core_wiring.tsv, which `make wiring` measures
+# again on the extraction of the layout of this sizing and signoff's rebuilt check compares
+build/size/$(BLOCK).tcl: build/spec/$(BLOCK).tcl $(TABLES) doc/stack_core_wiring.tsv
 	$(BELSTACK) size $(SPEC) --tables data/gmid --out build/size --report build/doc/sizing_$(BLOCK).rst
 
 netlist: build/netlist/$(BLOCK).spice
@@ -33,6 +35,12 @@ layout: build/layout/stack_core.gds
 build/layout/stack_core.gds: build/size/$(BLOCK).tcl
 	$(BELSTACK) layout build/size/$(BLOCK).tcl --out build/layout
 
+wiring: build/layout/stack_core_wiring.tsv
+
+build/layout/stack_core_wiring.tsv: build/layout/stack_core.gds signoff/$(BLOCK).toml
+	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
+	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out $@
+
 # the tables are rebuilt only on request; nothing else depends on them
 tables:
 	$(BELSTACK) tables $(SPEC) --out build/gmid
@@ -41,13 +49,19 @@ update-tables:
 	test -d build/gmid || { echo "run make tables first" >&2; exit 1; }
 	cp build/gmid/*.tsv data/gmid/
 
-# committed views take the built ones
-update-views: all
+# committed views take the built ones; the netlist first, since signoff's extraction for the wiring
+# compares the layout with the committed schematic
+update-views: spec size netlist benches layout
 	mkdir -p netlist bench doc
 	cp build/netlist/$(BLOCK).spice netlist/
 	cp build/bench/hold.sp build/bench/fire.sp bench/
 	cp build/doc/sizing_$(BLOCK).rst doc/
-	cp build/layout/stack_core_wells.tsv doc/
+	cp build/layout/stack_core_wells.tsv build/layout/stack_core_paths.tsv doc/
+
+# the wiring that the sizing reads takes the built one only on request: the width moves by a finger with it,
+# so it is a loop, and the tests hold the built one within a tolerance of the committed one
+update-wiring: wiring
+	cp build/layout/stack_core_wiring.tsv doc/
 
 # the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core, its power-up and the
 # crossings of the ranges, recorded in tests/cases; nothing depends on them

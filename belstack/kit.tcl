@@ -118,3 +118,9 @@ proc ::belstack::kit::header {kit corner {parameters {}} {mismatch 0} {seed 1}} 
     }
     return $text
 }
+
+# Magic's technology file of a kit
+proc ::belstack::kit::techfile {kit} {
+    set folder [folder $kit]
+    file join $folder libs.tech magic [file tail $folder].tech
+}

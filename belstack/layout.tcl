@@ -4,8 +4,8 @@ namespace eval ::belstack::layout {
     # drawn widths and clearances, um
     variable defaults {
         well_out 0.4 well_in 1.6 strip 2.0 ring 0.6 ring_gap 0.4 margin 0.5 gap 0.6
-        substrate_gap 2.5 bar 0.4 strap 0.8 trunk 0.6 trunk_pitch 1.6 channel 2.0
-        level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0 pnp_space 4.5
+        substrate_gap 2.5 bar 0.4 strap 0.8 strap_max 3.0 trunk 0.6 trunk_pitch 1.6 channel 2.0
+        level 0.5 level_pitch 0.9 resistor_gap 2.5 cap_gap 2.5 edge 2.0 pnp_space 4.5 exit 1.2 pin_over 1.0
     }
 
     # the kit generators' own geometry, um: finger pitch beyond the gate, pad rows, resistor segment
@@ -18,6 +18,16 @@ namespace eval ::belstack::layout {
         mim_right 1.865 mim_top 0.405 plate_in 0.395
         pnp_device pnp_05v5_W3p40L3p40 pnp_side 6.7 pnp_pitch 6.44 pnp_base_in 0.765 pnp_emitter {1.825 4.875}
         pnp_base {1.91 5.575} pnp_collector {0.865 6.31} pnp_contact_pitch 0.45
+        licon_pitch 0.34 licon_end 0.27 mcon_pitch 0.36 mcon_end 0.26
+    }
+    # cut arrays that Magic's GDS output makes of a contact area: cut side, pitch and border, um
+    variable cuts {
+        via1 {0.15 0.32 0.055} via2 {0.2 0.4 0.04}
+    }
+    # the kit's extraction values that the path resistances take: contacts a cut, sheets a square
+    variable values {
+        licon {contact ndc} mcon {contact mcon} via1 {contact m2c} via2 {contact m3c}
+        metal1 {resist (allm1)/metal1} metal2 {resist (allm2)/metal2} metal3 {resist (allm3)/metal3}
     }
 }
 
@@ -52,13 +62,17 @@ proc ::belstack::layout::rect {layer x1 y1 x2 y2} {
         [number [expr {max($x1, $x2)}]] [number [expr {max($y1, $y2)}]]
 }
 
-# a contact centred at x y, with the metals around it drawn first
+# a contact centred at x y, with the metals around it drawn first; the centre and the sides are put on
+# the grid before the edges are taken, since an edge rounded inwards leaves a contact smaller than one cut,
+# which Magic writes with no cut (a via3 of 0.315 um lost the MIM top plate of d3 that way)
 proc ::belstack::layout::via {kind x y {across 0} {along 0}} {
     set sizes {mcon {0.17 locali 0.0 metal1 0.12} via1 {0.26 metal1 0.1 metal2 0.1}
         via2 {0.28 metal2 0.1 metal3 0.1} via3 {0.32 metal3 0.1 metal4 0.1}}
     lassign [dict get $sizes $kind] cut below below_more above above_more
-    set half_x [expr {max($cut, $across) / 2.0}]
-    set half_y [expr {max($cut, $along) / 2.0}]
+    set x [snap $x]
+    set y [snap $y]
+    set half_x [snap [expr {max($cut, [up $across]) / 2.0}]]
+    set half_y [snap [expr {max($cut, [up $along]) / 2.0}]]
     foreach {layer more} [list $below $below_more $above $above_more] {
         set grow [expr {$more / 2.0}]
         rect $layer [expr {$x - $half_x - $grow}] [expr {$y - $half_y - $grow}] [expr {$x + $half_x + $grow}] [expr {$y + $half_y + $grow}]
@@ -234,10 +248,22 @@ proc ::belstack::layout::bars {x1 x2 y1 y2 width} {
     return $centres
 }
 
+# source and drain straps of a stacked device whose diffusion spans d1..d2: as tall as strap_max, or as
+# half the diffusion leaves with 0.5 um between them, and no lower than strap
+proc ::belstack::layout::straps {d1 d2 w o} {
+    set least [dict get $o strap]
+    if {$d2 - $d1 < 2 * (0.15 + $least) + 0.2 - 1e-9} {
+        error "layout: fingers of $w um leave no room for both a source and a drain strap of $least um"
+    }
+    set grid $::belstack::layout::grid
+    set strap [expr {max($least, min([dict get $o strap_max], $grid * floor(($d2 - $d1 - 0.8) / 2.0 / $grid + 1e-6)))}]
+    list [list [expr {$d1 + 0.15}] [expr {$d1 + 0.15 + $strap}]] [list [expr {$d2 - 0.15 - $strap}] [expr {$d2 - 0.15}]]
+}
+
 # a strap of metal2 over the stripes of a device, with via1 on every other stripe from FIRST
 proc ::belstack::layout::strap {device first y1 y2} {
     set stripes [dict get $device stripes]
-    rect metal2 [expr {[lindex $stripes 0 0] - 0.2}] $y1 [expr {[lindex $stripes end 1] + 0.2}] $y2
+    rect metal2 [expr {[lindex $stripes 0 0] - 0.065}] $y1 [expr {[lindex $stripes end 1] + 0.065}] $y2
     for {set k $first} {$k < [llength $stripes]} {incr k 2} {
         lassign [lindex $stripes $k] left right
         set centre [expr {($left + $right) / 2.0}]
@@ -363,24 +389,29 @@ proc ::belstack::layout::core {sizing {options {}}} {
 
         # source and drain straps
         lassign [dict get $m diffusion] d1 d2
-        set strap [dict get $o strap]
-        if {$d2 - $d1 < 2 * (0.15 + $strap) + 0.2 - 1e-9} {
-            error "layout: fingers of [dict get $stack w] um leave no room for both a source and a drain strap of $strap um"
-        }
-        set source_y [list [expr {$d1 + 0.15}] [expr {$d1 + 0.15 + $strap}]]
-        set drain_y [list [expr {$d2 - 0.15 - $strap}] [expr {$d2 - 0.15}]]
+        lassign [straps $d1 $d2 [dict get $stack w] $o] source_y drain_y
         strap $m 1 {*}$source_y
         strap $m 0 {*}$drain_y
         set sx1 [lindex [dict get $m stripes] 0 0]
         set sx2 [lindex [dict get $m stripes] end 1]
+        set px1 [expr {$sx1 - 0.065}]
+        set px2 [expr {$sx2 + 0.065}]
 
-        # source to the body ring, and to the drain of the device below
+        # source: a metal2 plate as wide as the straps, down to the drain strap of the device below, or
+        # for the bottom device down to the substrate ring, where vss is pinned; a row of via1 ties the
+        # body ring to it, and the substrate ring too
         set ring_mid [expr {$ry1 + $ring / 2.0}]
-        set from [expr {[llength $below] ? [lindex $below 1] : $ring_mid - 0.3}]
-        set centres [bars [expr {$sx1 + 0.3}] [expr {$sx2 - 0.3}] $from [lindex $source_y 1] 0.8]
-        foreach centre $centres {
-            via via1 $centre $ring_mid 0.6
+        set row [expr {$px2 - $px1 - 0.4}]
+        if {[llength $below]} {
+            set from [lindex $below 1]
+        } else {
+            set from [dict get $o edge]
+            set ground_mid [expr {[dict get $o edge] + $ring / 2.0}]
+            via via1 [expr {($px1 + $px2) / 2.0}] $ground_mid $row 0.3
+            pin vss metal2 $px1 [dict get $o edge] $px2 [expr {[dict get $o edge] + $ring}]
         }
+        rect metal2 $px1 $from $px2 [lindex $source_y 1]
+        via via1 [expr {($px1 + $px2) / 2.0}] $ring_mid $row 0.3
 
         # gate capacitor and clamp beside the stacked device
         if {$i > 1} {
@@ -401,32 +432,42 @@ proc ::belstack::layout::core {sizing {options {}}} {
             set via_x [expr {[dict get $k x] + [dict get $k width] + 0.5 + 0.18}]
             set strap_right [expr {$via_x + 0.18}]
             via via1 $via_x [expr {($t1 + $t2) / 2.0}]
-            lappend exits [list g$i [expr {($t1 + $t2) / 2.0}] $via_x]
+            lappend exits [list g$i [expr {($t1 + $t2) / 2.0}] $via_x 0]
         }
         rect metal1 $bar $t1 $strap_right $t2
 
         # gate out to the left edge
+        # on the bar's left half, so that the plates keep the 0.28 um that metal2 over 3 um wide needs
         set gate_y [expr {($t1 + $t2) / 2.0 - 1.5}]
-        via via1 [expr {$bar + [dict get $o bar] / 2.0}] $gate_y
-        rect metal2 [dict get $o edge] [expr {$gate_y - 0.25}] [expr {$bar + [dict get $o bar] / 2.0}] [expr {$gate_y + 0.25}]
+        via via1 [expr {$bar + 0.18}] $gate_y
+        rect metal2 [dict get $o edge] [expr {$gate_y - 0.25}] [expr {$bar + 0.18}] [expr {$gate_y + 0.25}]
         pin g$i metal2 [dict get $o edge] [expr {$gate_y - 0.25}] [expr {[dict get $o edge] + 0.5}] [expr {$gate_y + 0.25}]
 
         # body ring out to the right, as the source node
-        set body_y [expr {$ry1 + $ring + 1.2}]
-        via via1 [expr {$rx2 - $ring / 2.0}] $body_y
+        set body_y [expr {$ry1 + $ring + 0.6 + [dict get $o exit] / 2.0}]
+        via via1 [expr {$rx2 - $ring / 2.0}] $body_y 0 [dict get $o exit]
         set source [expr {$i == 1 ? "vss" : "d[expr {$i - 1}]"}]
-        lappend exits [list $source $body_y [expr {$rx2 - $ring / 2.0}]]
-        set below [list [lindex $drain_y 0] [lindex $drain_y 1] $sx1 $sx2]
+        lappend exits [list $source $body_y [expr {$rx2 - $ring / 2.0}] [dict get $o exit]]
+        set below [list [lindex $drain_y 0] [lindex $drain_y 1] $px1 $px2]
     }
 
     # supply diode: pnp units above the deep n-well, their base wells the dnwell.3 spacing away from it;
-    # the top drain rises to a metal2 bus under them and on to each emitter
+    # the top drain rises as a metal2 plate to a bus under them and on to each emitter
     set units [dict get $parts diode units]
     set bus_y [expr {$y1 + $out + 1.1}]
     set pnp_y [up [expr {$y1 + [dict get $o pnp_space] - [dict get $kit pnp_base_in]}]]
-    set pnp_x [snap [lindex $below 2]]
+    lassign $below drain_low drain_high px1 px2
+    set pnp_x [snap $px1]
     set q [pnp xds $pnp_x $pnp_y $units]
-    set tops [bars [expr {[lindex $below 2] + 0.3}] [expr {[lindex $below 3] - 0.3}] [lindex $below 0] [expr {$bus_y + 0.3}] 0.8]
+    rect metal2 $px1 $drain_low $px2 [expr {$bus_y + 0.3}]
+    set tops [list $px1 $px2]
+
+    # out: a metal3 plate as wide as the drain strap from it up over the pnp row, where out is pinned,
+    # joined to the strap and the metal2 plate by one array of via2
+    set pin_y [expr {$pnp_y + [dict get $q height] + [dict get $o pin_over]}]
+    via via2 [expr {($px1 + $px2) / 2.0}] [expr {($drain_low + $bus_y) / 2.0}] [expr {$px2 - $px1 - 0.4}] [expr {$bus_y - $drain_low - 0.2}]
+    rect metal3 $px1 $drain_low $px2 $pin_y
+    pin out metal3 $px1 [expr {$pin_y - 0.5}] $px2 $pin_y
     set out_xs {}
     foreach emitter [dict get $q emitters] {
         lassign $emitter ex1 ey1 ex2 ey2
@@ -443,8 +484,6 @@ proc ::belstack::layout::core {sizing {options {}}} {
     set bus_x1 [expr {min([tcl::mathfunc::min {*}$tops], [tcl::mathfunc::min {*}$out_xs]) - 0.4}]
     set bus_x2 [expr {max([tcl::mathfunc::max {*}$tops], [tcl::mathfunc::max {*}$out_xs]) + 0.4}]
     rect metal2 $bus_x1 [expr {$bus_y - 0.3}] $bus_x2 [expr {$bus_y + 0.3}]
-    set out_x [lindex $out_xs 0]
-    set out_y [lindex [dict get $q emitters] 0 3]
 
     # trunks beside the deep n-well: each inner node once, ground last
     set trunk_x [expr {$x1 + $out + [dict get $o channel]}]
@@ -459,11 +498,12 @@ proc ::belstack::layout::core {sizing {options {}}} {
     }
     set taps {}
     foreach exit $exits {
-        lassign $exit net y x
+        lassign $exit net y x along
         set tx [dict get $trunks $net]
-        rect metal2 $x [expr {$y - 0.25}] [expr {$tx + 0.19}] [expr {$y + 0.25}]
-        via via2 $tx $y
-        dict lappend taps $net $y
+        set half [expr {max(0.25, $along / 2.0 + 0.05)}]
+        rect metal2 $x [expr {$y - $half}] [expr {$tx + 0.19}] [expr {$y + $half}]
+        via via2 $tx $y 0 $along
+        dict lappend taps $net [expr {$y - $half}] [expr {$y + $half}]
     }
 
     # settling resistors: one snake each, bottom end on the source node, top end on the gate
@@ -507,7 +547,7 @@ proc ::belstack::layout::core {sizing {options {}}} {
         set plate_y [expr {$cap_y + [dict get $c height] / 2.0}]
         set trunk [dict get $trunks d$i]
         via via3 $trunk $plate_y
-        rect metal4 [expr {$trunk - 0.21}] [expr {$plate_y - 0.3}] [expr {[dict get $c plate] + 0.6}] [expr {$plate_y + 0.3}]
+        rect metal4 [expr {$trunk - 0.21}] [expr {$plate_y - 0.3}] [expr {[dict get $c plate] + $side / 2.0}] [expr {$plate_y + 0.3}]
         dict lappend taps d$i $plate_y
         set ground_y [expr {$cap_y + 0.4}]
         set trunk [dict get $trunks vss]
@@ -540,17 +580,15 @@ proc ::belstack::layout::core {sizing {options {}}} {
     }
     rect metal3 [expr {$ground - 1.2}] [expr {$edge + $ring / 2.0 - 0.25}] [expr {$ground + 0.3}] [expr {$edge + $ring / 2.0 + 0.25}]
 
-    # out and hv at the top edge
-    rect metal2 [expr {$out_x - 0.4}] $out_y [expr {$out_x + 0.4}] [expr {$height - $edge}]
-    pin out metal2 [expr {$out_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$out_x + 0.4}] [expr {$height - $edge}]
+    # hv at the top edge, on a row of via1 down the deep n-well's ring
     set hv_x [expr {$x0 + $tap + $ring / 2.0}]
     set hv_y [expr {$y1 - $tap - $ring / 2.0}]
-    via via1 $hv_x $hv_y
-    rect metal2 [expr {$hv_x - 0.4}] $hv_y [expr {$hv_x + 0.4}] [expr {$height - $edge}]
+    set hv_row [expr {2 * [dict get $o exit]}]
+    via via1 $hv_x [expr {$hv_y + $ring / 2.0 - $hv_row / 2.0 - 0.1}] 0 $hv_row
+    rect metal2 [expr {$hv_x - 0.4}] [expr {$hv_y + $ring / 2.0 - $hv_row - 0.15}] [expr {$hv_x + 0.4}] [expr {$height - $edge}]
     via via1 [expr {$bx1 + 0.2}] $by
     rect metal2 [expr {$hv_x - 0.4}] [expr {$by - 0.25}] [expr {$bx1 + 0.4}] [expr {$by + 0.25}]
     pin hv metal2 [expr {$hv_x - 0.4}] [expr {$height - $edge - 0.5}] [expr {$hv_x + 0.4}] [expr {$height - $edge}]
-    pin vss metal1 $edge $edge [expr {$edge + 2.0}] [expr {$edge + $ring}]
     for {set i 1} {$i < $depth} {incr i} {
         set tx [dict get $trunks d$i]
         set ty [lindex [dict get $taps d$i] 0]
@@ -565,6 +603,123 @@ proc ::belstack::layout::core {sizing {options {}}} {
             area [dict get $well area] perim [dict get $well perim]]
     }
     dict create drawing $drawing pins $pins wells $report width $width height $height
+}
+
+# the kit's resistances in ohms from the first extract style of Magic's technology file (milliohms there)
+proc ::belstack::layout::resistances {techfile} {
+    variable values
+    if {[catch {open $techfile} f]} { error "layout: the technology file $techfile cannot be read" }
+    set text [read $f]
+    close $f
+    set inside 0
+    set styles 0
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "extract"} { set inside 1; continue }
+        if {!$inside} continue
+        if {$line eq "end"} break
+        if {[string match "style *" $line]} {
+            if {[incr styles] > 1} break
+            continue
+        }
+        foreach {name key} $values {
+            lassign $key kind types
+            if {[lindex $line 0] ne $kind || [dict exists $found $name]} continue
+            set listed [lindex $line 1]
+            if {$kind eq "contact" ? $types ni [split $listed ,] : $listed ne $types} continue
+            set value [lindex $line 2]
+            if {![string is double -strict $value] || $value <= 0} { error "layout: $techfile gives $name as '$line', not a positive value" }
+            dict set found $name [expr {$value / 1000.0}]
+        }
+    }
+    foreach {name key} $values {
+        if {![dict exists $found $name]} { error "layout: $techfile gives no $key in its first extract style" }
+    }
+    return $found
+}
+
+# cuts in a contact area LENGTH long
+proc ::belstack::layout::cuts {kind length} {
+    variable cuts
+    lassign [dict get $cuts $kind] cut pitch border
+    expr {max(1, int(floor(($length - 2 * $border - $cut) / $pitch + 1e-6)) + 1)}
+}
+
+# the contacts of a stacked device's stripe and its share: licon and mcon columns of the generator,
+# and the sum of squares of the fingers that each stripe of a terminal serves over the square of their
+# sum, since one stripe at an end serves one finger and each stripe between fingers two
+proc ::belstack::layout::stripe {w fingers ohms} {
+    variable kit
+    set licons [expr {int(floor(($w - 2 * [dict get $kit licon_end]) / [dict get $kit licon_pitch] + 1e-6)) + 1}]
+    set mcons [expr {int(floor(($w - 2 * [dict get $kit mcon_end]) / [dict get $kit mcon_pitch] + 1e-6)) + 1}]
+    # an odd count gives each terminal one end stripe and (fingers - 1) / 2 shared ones, 2 fingers - 1
+    # in all; an even count gives one terminal both ends and the other none, 2 fingers - 1 on average
+    set squares [expr {2 * $fingers - 1}]
+    dict create licons $licons mcons $mcons share [expr {double($squares) / ($fingers * $fingers)}] \
+        contact [expr {[dict get $ohms licon] / $licons + [dict get $ohms mcon] / $mcons}]
+}
+
+# resistance of each path of the discharge current, from out through the stack to vss, in ohms: the
+# devices' own contacts (licon and mcon of their stripes) apart from the metal and vias drawn here
+proc ::belstack::layout::paths {parts ohms {options {}}} {
+    variable defaults
+    variable kit
+    set o [dict merge $defaults $options]
+    set depth [dict get $parts depth]
+    set stack [dict get $parts stack]
+    set w [dict get $stack w]
+    set fingers [dict get $stack fingers]
+    set wells [wells $parts $options]
+    set main [shape 0 0 $w [dict get $stack l] $fingers]
+    set height [dict get $main height]
+    lassign [dict get $main diffusion] low high
+    set stripe [stripe $w $fingers $ohms]
+    set plate [expr {[dict get $main width] - 2 * [dict get $kit stripe_in] + 0.13}]
+
+    # one terminal: contacts, and metal1 stripes with their via1 onto the strap; the current along a
+    # stripe's free length gathers from the whole of it, so a third of that length counts, weighted by
+    # its share of the current
+    set terminal [expr {[dict get $stripe contact] * [dict get $stripe share]}]
+    set straps {}
+    foreach well $wells {
+        set y [expr {[dict get $well places top] - $height}]
+        lassign [straps [expr {$y + $low}] [expr {$y + $high}] $w $o] source drain
+        lappend straps [list $source $drain]
+    }
+    lassign [lindex $straps 0] source drain
+    set strap [expr {[lindex $source 1] - [lindex $source 0]}]
+    set free [expr {$w - $strap - 0.15}]
+    set along [expr {[dict get $ohms metal1] * $free / 3.0 / [dict get $kit stripe] * ($free / $w) ** 2}]
+    set via [expr {[dict get $ohms via1] / [cuts via1 [expr {$strap - 0.2}]]}]
+    set feed [expr {($along + $via) * [dict get $stripe share]}]
+
+    set centre {apply {{span} {expr {([lindex $span 0] + [lindex $span 1]) / 2.0}}}}
+    set paths {}
+    # out: drain strap of the top device, metal2 plate to the via2 array, metal3 plate to the pin
+    lassign [lindex $straps end] source drain
+    set top_well [lindex $wells end]
+    set y1 [up [expr {[dict get $top_well y2] + [dict get $o well_in]}]]
+    set bus_y [expr {$y1 + [dict get $o well_out] + 1.1}]
+    set array_y [expr {([lindex $drain 0] + $bus_y) / 2.0}]
+    set pnp_y [up [expr {$y1 + [dict get $o pnp_space] - [dict get $kit pnp_base_in]}]]
+    set pin_y [expr {$pnp_y + [dict get $kit pnp_side] + [dict get $o pin_over] - 0.25}]
+    set vias [expr {[cuts via2 [expr {$plate - 0.4}]] * [cuts via2 [expr {$bus_y - [lindex $drain 0] - 0.2}]]}]
+    set metal [expr {$feed + [dict get $ohms metal2] * abs($array_y - [{*}$centre $drain]) / $plate
+        + [dict get $ohms via2] / $vias + [dict get $ohms metal3] * ($pin_y - $array_y) / $plate}]
+    dict set paths out [dict create contacts $terminal metal $metal]
+    # inner nodes: the source strap of the device above, the plate down to the drain strap below
+    for {set i $depth} {$i > 1} {incr i -1} {
+        set upper [lindex $straps $i-1 0]
+        set lower [lindex $straps $i-2 1]
+        set metal [expr {2 * $feed + [dict get $ohms metal2] * ([{*}$centre $upper] - [{*}$centre $lower]) / $plate}]
+        dict set paths d[expr {$i - 1}] [dict create contacts [expr {2 * $terminal}] metal $metal]
+    }
+    # vss: the bottom device's source strap and the plate down to the pin on the substrate ring
+    set lowest [lindex $straps 0 0]
+    set pin [expr {[dict get $o edge] + [dict get $o ring] / 2.0}]
+    dict set paths vss [dict create contacts $terminal metal [expr {$feed + [dict get $ohms metal2] * ([{*}$centre $lowest] - $pin) / $plate}]]
+    return $paths
 }
 
 # Magic Tcl of a drawing
@@ -605,6 +760,20 @@ proc ::belstack::layout::write {sizing folder} {
     }
     close $f
     file rename -force $wells.new $wells
+    set paths [file join $folder stack_core_paths.tsv]
+    set f [open $paths.new w]
+    puts $f "# discharge path of stack_core from out through the stack to vss: written by belstack layout (belstack/layout.tcl) from"
+    puts $f "# the drawing and the kit's extraction values in Magic's technology file; ohms, the devices' licon and mcon cuts apart"
+    puts $f "# from the metal and vias drawn here (stripes' metal1 and via1, plates, via2 and metal3)"
+    puts $f [join {path contacts_ohm metal_ohm} \t]
+    set sums {0.0 0.0}
+    dict for {name parts} [paths [parts $sizing] [resistances [::belstack::kit::techfile [dict get $sizing kit]]]] {
+        puts $f [join [list $name [format %.4f [dict get $parts contacts]] [format %.4f [dict get $parts metal]]] \t]
+        set sums [list [expr {[lindex $sums 0] + [dict get $parts contacts]}] [expr {[lindex $sums 1] + [dict get $parts metal]}]]
+    }
+    puts $f [join [list total [format %.4f [lindex $sums 0]] [format %.4f [lindex $sums 1]]] \t]
+    close $f
+    file rename -force $paths.new $paths
     list $path $wells [dict get $core wells]
 }
 

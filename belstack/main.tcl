@@ -11,6 +11,10 @@ namespace eval ::belstack {
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
   layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and its p-well areas into FOLDER
                                 (build/layout), and have Magic write FOLDER/stack_core.gds
+  wiring SIZING CORE [--out PATH]
+                                the wiring capacitance of the stack's nodes in the capacitance-only extracted core
+                                CORE, as charge per volt and um of stack width for the fall relation, into PATH
+                                (build/layout/stack_core_wiring.tsv)
   study rc SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run the hold bench of a sizing at every corner over Rc, across both of its
                                 bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)
@@ -120,6 +124,16 @@ proc ::belstack::main {arguments} {
             puts "layout: wrote $gds"
             if {[llength $misses]} { error "layout: the p-wells in $report differ from Magic's extraction: [join $misses {; }]" }
             puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
+        }
+        wiring {
+            lassign [options $arguments {out build/layout/stack_core_wiring.tsv}] positional options
+            if {[llength $positional] != 2} { error $usage }
+            lassign $positional sizingpath corepath
+            set sizing [::belstack::size::read $sizingpath]
+            set core [::belstack::study::core $corepath [dict get $sizing depth]]
+            lassign [::belstack::wiring::measure $core $sizing [::belstack::study::overlap [::belstack::kit::techfile [dict get $sizing kit]]]] pairs charge
+            set command "belstack wiring $sizingpath $corepath"
+            puts "wiring: wrote [::belstack::wiring::write $sizing $pairs $charge $corepath [dict get $options out] $command]"
         }
         study {
             lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core ""}] positional options

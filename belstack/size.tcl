@@ -39,6 +39,7 @@ namespace eval ::belstack::size {
     variable clock 100e-9
     variable long_fire 50e-6
     variable rc_room 1.25
+    variable rc_spread 1.0
     # fire bench length
     variable recovery_room 3.0
     variable recovery_falls 20
@@ -54,6 +55,9 @@ namespace eval ::belstack::size {
     variable clamp_samples 40
     variable on_sweeps 200
     variable clamp_seed 1
+    # the wiring capacitance that the capacitance-only extraction of stack_core gave, per um of stack
+    # width (written by belstack wiring; see the README)
+    variable wiring [file join [file dirname [file dirname [file normalize [info script]]]] doc stack_core_wiring.tsv]
 }
 
 proc ::belstack::size::refuse {block conflicts} {
@@ -208,6 +212,21 @@ proc ::belstack::size::wells {depth length finger fingers channels clamp} {
     }
 }
 
+# the drawn discharge path's resistance for these sizes, from the layout writer and the kit's
+# extraction values, and the wiring charge per volt and um of stack width
+proc ::belstack::size::parasitic {kit depth length finger fingers channels clamp} {
+    variable wiring
+    set gates [lmap channel $channels {dict create w [dict get $channel wf] l $::belstack::gate::length fingers [dict get $channel fingers]}]
+    set parts [dict create depth $depth stack [dict create w $finger l $length fingers $fingers] gates $gates \
+        clamp [dict create w [dict get $clamp w] l [dict get $clamp l]]]
+    set paths [::belstack::layout::paths $parts [::belstack::layout::resistances [::belstack::kit::techfile $kit]]]
+    set ohms 0.0
+    dict for {path parts} $paths {
+        set ohms [expr {$ohms + [dict get $parts contacts] + [dict get $parts metal]}]
+    }
+    dict create ohms $ohms charge [::belstack::wiring::charge $wiring] paths $paths
+}
+
 # emitter current of one pnp unit at a forward drop with its base on its collector, the currents
 # moved from the model's tref to TEMP as ngspice's Gummel-Poon moves them (xti, eg, xtb); the reverse
 # Early voltage var takes about a fifth off the collector current at 0.7 V, and at -40 C the base
@@ -360,8 +379,9 @@ proc ::belstack::size::standby {tables l stages vdd} {
     return $total
 }
 
-# predicted fall per corner
-proc ::belstack::size::falls {spec tables gate_values network ratios length finger w junctions balance {drive ""}} {
+# predicted fall per corner; PARASITIC holds the resistance of the drawn discharge path with the devices'
+# contacts (ohms) and the wiring's charge per volt of hv and um of stack width (farads)
+proc ::belstack::size::falls {spec tables gate_values network ratios length finger w junctions balance parasitic {drive ""}} {
     set kit [dict get $spec kit]
     set hv [dict get $spec hv]
     set depth [expr {[llength $network] + 1}]
@@ -381,7 +401,9 @@ proc ::belstack::size::falls {spec tables gate_values network ratios length fing
             set vgs [expr {min(2.0, $vgs)}]
             set resistance [expr {$resistance + [ron $table $length $finger $w $vds $vgs]}]
         }
-        set charge [expr {[dict get $spec load] * $hv + [::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] * $w * $hv}]
+        set resistance [expr {$resistance + [dict get $parasitic ohms]}]
+        set charge [expr {[dict get $spec load] * $hv + [::belstack::table::lookup $table cdb_w [list l $length wf $finger vds $share vgs 0]] * $w * $hv
+            + [dict get $parasitic charge] * $w * $hv}]
         for {set i 1} {$i < $depth} {incr i} {
             set cb [passive mim $kit $corner [lindex $balance $i-1] [lindex $balance $i-1]]
             set charge [expr {$charge + ($cb + [lindex $junctions $i-1]) * $i * $share}]
@@ -468,6 +490,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     variable kick_share
     variable recovery
     variable settle_segments
+    variable rc_spread
     variable diode_drop
     variable supply_device
     variable taper
@@ -593,6 +616,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     for {set pass 0} {$pass < 12} {incr pass} {
         set w [expr {$fingers * $finger}]
         set wells [wells $depth $length $finger $fingers $channels $clamp]
+        set parasitic [parasitic $kit $depth $length $finger $fingers $channels $clamp]
 
         # balance capacitors on the drawn p-wells
         set junctions {}
@@ -625,7 +649,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set highest [clean [expr {$kick_share * [dict get $design vdd]}]]
         while 1 {
             lassign [::belstack::gate::design $design $drive $depth $hv $floor] network
-            set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance]
+            set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic]
             lassign [worst max $falls] fall fall_corner
             if {$fall <= $target || $drive >= $highest} break
             set drive [clean [expr {min($highest, $drive + $::belstack::gate::drive_step)}]]
@@ -646,13 +670,15 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             lappend drawn [list [passive mim $kit $typical $ton_side $ton_side] [expr {$count * $wf_m * [dict get $design channel]}]]
         }
         set network $drawn
-        set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance]
+        set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic]
         lassign [worst max $falls] fall fall_corner
 
         # the width is sized for the fall with the upper gates at the largest kick, so that the gate
-        # network keeps room to trade drive for a lower peak
-        set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $kick_share]
+        # network keeps room to trade drive for a lower peak, and for the fall of the drawn network, which
+        # is the one judged
+        set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic $kick_share]
         lassign [worst max $references] reference
+        set reference [expr {max($reference, $fall)}]
         set cg [dict get $design cg]
         # the tap node leaves the gate capacitor out, since it holds no channel while the taps recover
         # below its threshold
@@ -663,8 +689,18 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
             + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
         set rc_min [expr {$recovery * $tap / $out_cap}]
-        set leak [expr {[::belstack::table::lookup $hold_table ioff [list l $length wf $finger vds $share]] * $w}]
-        set rc_max [expr {[dict get $budget held] / $leak}]
+        # the hold budget at every corner, with Rc's resistance at that corner against the typical one
+        set rc_max ""
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set drop [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] ioff [list l $length wf $finger vds $share]] * $w
+                * [passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
+            if {$rc_max eq "" || [dict get $budget held] / $drop < $rc_max} {
+                set rc_max [expr {[dict get $budget held] / $drop}]
+                set leak $drop
+                set leak_corner $name
+            }
+        }
         if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
 
         # grow width, lengthen devices
@@ -674,7 +710,10 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             set fingers [expr {max($fingers + 1, $wanted)}]
             set changed 1
         }
-        if {$rc_max < 1.5 * $rc_min} {
+        # lengthened only when Rc has less room than rc_spread between its bounds, since a longer device
+        # costs fall time that the width must buy back with more junction and balance charge; Rc is then
+        # placed at the bounds' geometric mean, and the benches confirm both
+        if {$rc_max < $rc_spread * $rc_min} {
             set next [lsearch -exact $lengths $length]
             if {$next < [llength $lengths] - 1} {
                 set length [lindex $lengths $next+1]
@@ -697,7 +736,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     if {$rc_min > $rc_max} {
         lappend conflicts \
             "Rc bounds cross: the re-arm stress needs at least [format %.3g $rc_min] ohm" \
-            "the hold budget of [format %.3g [dict get $budget held]] V with [format %.3g $leak] A of stack leakage at $hold_corner allows at most [format %.3g $rc_max] ohm"
+            "the hold budget of [format %.3g [dict get $budget held]] V with [format %.3g $leak] A of stack leakage at $leak_corner (scaled by Rc's resistance there) allows at most [format %.3g $rc_max] ohm"
     }
     if {[llength $conflicts]} { refuse $block $conflicts }
     set w [expr {$fingers * $finger}]

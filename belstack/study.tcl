@@ -338,11 +338,11 @@ proc ::belstack::study::overlap {path} {
 }
 
 proc ::belstack::study::techfile {kit} {
-    set folder [::belstack::kit::folder $kit]
-    file join $folder libs.tech magic [file tail $folder].tech
+    ::belstack::kit::techfile $kit
 }
 
-# p-well capacitors to hv, by the nfets' body nets
+# p-well capacitors to hv, by the nfets' body nets; an extraction with resistance splits a net into
+# nodes NET__..., and the pieces between different nodes add up
 proc ::belstack::study::wellcaps {core sizing overlap} {
     set depth [dict get $sizing depth]
     set wells {}
@@ -351,44 +351,57 @@ proc ::belstack::study::wellcaps {core sizing overlap} {
     }
     set bodies {}
     foreach line [split $core \n] {
-        if {[string match -nocase x* $line] && [string match *nfet_01v8 [lindex $line 5]]} { lappend bodies [lindex $line 4] }
+        if {[string match -nocase x* $line] && [string match *nfet_01v8 [lindex $line 5]]} { lappend bodies [net [lindex $line 4]] }
     }
     set bodies [lsort -unique $bodies]
     if {$bodies ne [lsort [dict keys $wells]]} {
         error "study: the core's nfets sit on the bodies '$bodies', not on the p-wells '[lsort [dict keys $wells]]'"
     }
-    set found {}
+    set pieces {}
+    set pairs {}
     foreach line [split $core \n] {
         if {![string match -nocase c* $line]} continue
         lassign $line name one two farads
-        set nets [lsort [list $one $two]]
+        set nets [lsort [list [net $one] [net $two]]]
         if {[lindex $nets 0] ne "hv" && [lindex $nets 1] ne "hv"} continue
-        set net [lindex [lsearch -all -inline -not -exact $nets hv] 0]
-        if {![dict exists $wells $net]} continue
-        if {[dict exists $found $net]} { error "study: the core has two capacitors from the p-well $net to hv" }
-        set share [expr {[dict get $wells $net area] * $overlap}]
-        if {$farads < $share * (1 - 1e-3)} {
-            error [format "study: %s from %s to hv is %.4g F, less than the p-well's overlap of %.4g F" $name $net $farads $share]
-        }
-        dict set found $net [list $name $farads [expr {min($share, $farads)}]]
+        set well [lindex [lsearch -all -inline -not -exact $nets hv] 0]
+        if {![dict exists $wells $well]} continue
+        set pair [lsort [list $one $two]]
+        if {$pair in $pairs} { error "study: the core has two capacitors from the p-well $well to hv" }
+        lappend pairs $pair
+        dict lappend pieces $well [list $name $farads]
     }
-    foreach net [dict keys $wells] {
-        if {![dict exists $found $net]} { error "study: the core has no capacitor from the p-well $net to hv" }
+    set found {}
+    foreach well [dict keys $wells] {
+        if {![dict exists $pieces $well]} { error "study: the core has no capacitor from the p-well $well to hv" }
+        set farads [::tcl::mathop::+ 0.0 {*}[lmap piece [dict get $pieces $well] {lindex $piece 1}]]
+        set names [lmap piece [dict get $pieces $well] {lindex $piece 0}]
+        set share [expr {[dict get $wells $well area] * $overlap}]
+        if {$farads < $share * (1 - 1e-3)} {
+            error [format "study: %s from %s to hv is %.4g F, less than the p-well's overlap of %.4g F" [join $names +] $well $farads $share]
+        }
+        dict set found $well [list $names $farads [expr {min($share, $farads)}]]
     }
     return $found
 }
 
-# each p-well's overlap taken out of its capacitor, since the benches' pw2dn diodes carry the junction
+# the net of an extracted node
+proc ::belstack::study::net {node} {
+    regsub {__.*$} $node {}
+}
+
+# each p-well's overlap taken out of its capacitors, in proportion, since the benches' pw2dn diodes carry
+# the junction
 proc ::belstack::study::once {core caps} {
-    set names {}
+    set scales {}
     dict for {net cap} $caps {
-        lassign $cap name farads share
-        dict set names $name [format %.6g [expr {$farads - $share}]]
+        lassign $cap names farads share
+        foreach name $names { dict set scales $name [expr {($farads - $share) / $farads}] }
     }
     set lines {}
     foreach line [split $core \n] {
-        if {[string match -nocase c* $line] && [dict exists $names [lindex $line 0]]} {
-            set line [join [lreplace $line 3 3 [dict get $names [lindex $line 0]]]]
+        if {[string match -nocase c* $line] && [dict exists $scales [lindex $line 0]]} {
+            set line [join [lreplace $line 3 3 [format %.6g [expr {[lindex $line 3] * [dict get $scales [lindex $line 0]]}]]]]
         }
         lappend lines $line
     }
@@ -563,8 +576,8 @@ proc ::belstack::study::write_extracted {sizing spec results caps typical sample
     puts $f "# p-well capacitors: those between hv and a body net of the core's nfets; the overlap is the drawn p-well area times"
     puts $f "# Magic's pwell-on-dnwell overlap, and the rest of each capacitor is wiring over the n-well, kept in once"
     dict for {net cap} $caps {
-        lassign $cap name farads share
-        puts $f [format "#   %s from %s to hv: %.4g fF, of which %.4g fF p-well overlap" $name $net [expr {$farads * 1e15}] [expr {$share * 1e15}]]
+        lassign $cap names farads share
+        puts $f [format "#   %s from %s to hv: %.4g fF, of which %.4g fF p-well overlap" [join $names +] $net [expr {$farads * 1e15}] [expr {$share * 1e15}]]
     }
     puts $f "# ${typical}_seed rows: the hold bench at $typical with the kit's mismatch, one run a seed; the last rows give the mean, the"
     puts $f "# sample sigma and the mean plus three sigma of spread_v over the $samples seeds"

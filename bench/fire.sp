@@ -6,14 +6,14 @@ vfire fire 0 pwl(0 0 1e-09 0 1.05e-09 {vdd})
 cload out 0 {cload}
 .option method=gear
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction_bottom area=132.192 pj=46.06
-dsw1 0 hv pw2dn_junction_sidewall area=132.192 pj=46.06
-dpw2 xdut.d1 hv pw2dn_junction_bottom area=193.446 pj=57.32
-dsw2 xdut.d1 hv pw2dn_junction_sidewall area=193.446 pj=57.32
-dpw3 xdut.d2 hv pw2dn_junction_bottom area=193.446 pj=57.32
-dsw3 xdut.d2 hv pw2dn_junction_sidewall area=193.446 pj=57.32
-dpw4 xdut.d3 hv pw2dn_junction_bottom area=342.938 pj=84.8
-dsw4 xdut.d3 hv pw2dn_junction_sidewall area=342.938 pj=84.8
+dpw1 0 hv pw2dn_junction_bottom area=163.526 pj=51.82
+dsw1 0 hv pw2dn_junction_sidewall area=163.526 pj=51.82
+dpw2 xdut.d1 hv pw2dn_junction_bottom area=224.781 pj=63.08
+dsw2 xdut.d1 hv pw2dn_junction_sidewall area=224.781 pj=63.08
+dpw3 xdut.d2 hv pw2dn_junction_bottom area=224.781 pj=63.08
+dsw3 xdut.d2 hv pw2dn_junction_sidewall area=224.781 pj=63.08
+dpw4 xdut.d3 hv pw2dn_junction_bottom area=424.102 pj=99.72
+dsw4 xdut.d3 hv pw2dn_junction_sidewall area=424.102 pj=99.72
 .nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
 .model pw2dn_junction_bottom d
 + level = 3
@@ -98,9 +98,9 @@ dsw4 xdut.d3 hv pw2dn_junction_sidewall area=342.938 pj=84.8
 + xp = 0
 + xw = 0
 .control
-tran 2.47497e-11 2.01e-07 0 2.47497e-11
+tran 2.47528e-11 2.41e-07 0 2.47528e-11
 let tend = time[length(time)-1]
-let short = tend lt 2.00999799e-07
+let short = tend lt 2.40999759e-07
 meas tran supply0 find v(hv) at=0
 meas tran supplyvdd find v(vdd) at=0
 let high = 0.9*supply0
@@ -142,41 +142,41 @@ let stress = device1
 let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
-meas tran stressfire max stress from=1e-09 to=2.01e-07
+meas tran stressfire max stress from=1e-09 to=2.41e-07
 let stress_v = stressfire
 * each term, and the time each device spends above the rating
-meas tran mostvds1 max vds1 from=1e-09 to=2.01e-07
+meas tran mostvds1 max vds1 from=1e-09 to=2.41e-07
 let vds1_v = mostvds1
-meas tran mostvds2 max vds2 from=1e-09 to=2.01e-07
+meas tran mostvds2 max vds2 from=1e-09 to=2.41e-07
 let vds2_v = mostvds2
-meas tran mostvds3 max vds3 from=1e-09 to=2.01e-07
+meas tran mostvds3 max vds3 from=1e-09 to=2.41e-07
 let vds3_v = mostvds3
-meas tran mostvds4 max vds4 from=1e-09 to=2.01e-07
+meas tran mostvds4 max vds4 from=1e-09 to=2.41e-07
 let vds4_v = mostvds4
-meas tran mostvgs2 max vgs2 from=1e-09 to=2.01e-07
+meas tran mostvgs2 max vgs2 from=1e-09 to=2.41e-07
 let vgs2_v = mostvgs2
-meas tran mostvgs3 max vgs3 from=1e-09 to=2.01e-07
+meas tran mostvgs3 max vgs3 from=1e-09 to=2.41e-07
 let vgs3_v = mostvgs3
-meas tran mostvgs4 max vgs4 from=1e-09 to=2.01e-07
+meas tran mostvgs4 max vgs4 from=1e-09 to=2.41e-07
 let vgs4_v = mostvgs4
-meas tran mostvgd2 max vgd2 from=1e-09 to=2.01e-07
+meas tran mostvgd2 max vgd2 from=1e-09 to=2.41e-07
 let vgd2_v = mostvgd2
-meas tran mostvgd3 max vgd3 from=1e-09 to=2.01e-07
+meas tran mostvgd3 max vgd3 from=1e-09 to=2.41e-07
 let vgd3_v = mostvgd3
-meas tran mostvgd4 max vgd4 from=1e-09 to=2.01e-07
+meas tran mostvgd4 max vgd4 from=1e-09 to=2.41e-07
 let vgd4_v = mostvgd4
 let rating = 1.8
 let above1 = device1 gt rating
-meas tran spent1 integ above1 from=1e-09 to=2.01e-07
+meas tran spent1 integ above1 from=1e-09 to=2.41e-07
 let over1_ns = spent1*1e9
 let above2 = device2 gt rating
-meas tran spent2 integ above2 from=1e-09 to=2.01e-07
+meas tran spent2 integ above2 from=1e-09 to=2.41e-07
 let over2_ns = spent2*1e9
 let above3 = device3 gt rating
-meas tran spent3 integ above3 from=1e-09 to=2.01e-07
+meas tran spent3 integ above3 from=1e-09 to=2.41e-07
 let over3_ns = spent3*1e9
 let above4 = device4 gt rating
-meas tran spent4 integ above4 from=1e-09 to=2.01e-07
+meas tran spent4 integ above4 from=1e-09 to=2.41e-07
 let over4_ns = spent4*1e9
 * every counted term back under the rating at the stop
 let unrecovered = stress[length(stress)-1] gt rating

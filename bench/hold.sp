@@ -1,19 +1,19 @@
 hold bench of stack_switch: written by belstack benches (belstack/benches.tcl); do not edit
 xdut hv out vdd 0 fire stack_switch
-vhv hv 0 pwl(0 {vhv} 0.00017685 {vhv} 0.00017785 0 0.00017835 0 0.00017935 {vhv})
+vhv hv 0 pwl(0 {vhv} 0.0001981 {vhv} 0.0001991 0 0.0001996 0 0.0002006 {vhv})
 vdd vdd 0 {vdd}
-vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 5.17e-05 0 5.1701e-05 {vdd} 0.0001017 {vdd} 0.000101701 0)
+vfire fire 0 pwl(0 0 1e-06 0 1.001e-06 {vdd} 1.1e-06 {vdd} 1.101e-06 0 6.02e-05 0 6.0201e-05 {vdd} 0.0001102 {vdd} 0.000110201 0)
 cload out 0 {cload}
 .option method=gear
 * p-well junctions, which the schematic and the extracted netlist leave out
-dpw1 0 hv pw2dn_junction_bottom area=132.192 pj=46.06
-dsw1 0 hv pw2dn_junction_sidewall area=132.192 pj=46.06
-dpw2 xdut.d1 hv pw2dn_junction_bottom area=193.446 pj=57.32
-dsw2 xdut.d1 hv pw2dn_junction_sidewall area=193.446 pj=57.32
-dpw3 xdut.d2 hv pw2dn_junction_bottom area=193.446 pj=57.32
-dsw3 xdut.d2 hv pw2dn_junction_sidewall area=193.446 pj=57.32
-dpw4 xdut.d3 hv pw2dn_junction_bottom area=342.938 pj=84.8
-dsw4 xdut.d3 hv pw2dn_junction_sidewall area=342.938 pj=84.8
+dpw1 0 hv pw2dn_junction_bottom area=163.526 pj=51.82
+dsw1 0 hv pw2dn_junction_sidewall area=163.526 pj=51.82
+dpw2 xdut.d1 hv pw2dn_junction_bottom area=224.781 pj=63.08
+dsw2 xdut.d1 hv pw2dn_junction_sidewall area=224.781 pj=63.08
+dpw3 xdut.d2 hv pw2dn_junction_bottom area=224.781 pj=63.08
+dsw3 xdut.d2 hv pw2dn_junction_sidewall area=224.781 pj=63.08
+dpw4 xdut.d3 hv pw2dn_junction_bottom area=424.102 pj=99.72
+dsw4 xdut.d3 hv pw2dn_junction_sidewall area=424.102 pj=99.72
 .nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5
 .model pw2dn_junction_bottom d
 + level = 3
@@ -98,9 +98,9 @@ dsw4 xdut.d3 hv pw2dn_junction_sidewall area=342.938 pj=84.8
 + xp = 0
 + xw = 0
 .control
-tran 1n 0.00022945 0 2e-08
+tran 1n 0.0002592 0 2e-08
 let tend = time[length(time)-1]
-let short = tend lt 0.0002294497705
+let short = tend lt 0.0002591997408
 * operating point with the trigger low
 meas tran supply0 find v(hv) at=0
 meas tran out0 find v(out) at=0
@@ -117,8 +117,8 @@ meas tran supplyvdd find v(vdd) at=0
 let tenth = 0.1*supplyvdd
 meas tran release1 when v(xdut.g1)=$&tenth fall=1
 meas tran release2 when v(xdut.g1)=$&tenth fall=2
-let armed1 = release1+5.01e-05
-let armed2 = release2+5.01e-05
+let armed1 = release1+5.86e-05
+let armed2 = release2+5.86e-05
 let open1 = release1+1e-09
 let open2 = release2+1e-09
 * stress over every instant with the trigger off
@@ -155,15 +155,15 @@ let stress = (stress+device2+abs(stress-(device2)))/2
 let stress = (stress+device3+abs(stress-(device3)))/2
 let stress = (stress+device4+abs(stress-(device4)))/2
 meas tran stressa max stress from=0 to=1e-06
-meas tran stressb max stress from=open1 to=5.17e-05
-meas tran stressc max stress from=open2 to=0.00022945
+meas tran stressb max stress from=open1 to=6.02e-05
+meas tran stressc max stress from=open2 to=0.0002592
 let stress_v = stressa
 let stress_v = (stress_v+stressb+abs(stress_v-(stressb)))/2
 let stress_v = (stress_v+stressc+abs(stress_v-(stressc)))/2
 * stress by phase: operating point, re-arm, supply fall and supply rise
-meas tran stressrearm max stress from=open2 to=0.00017685
-meas tran stressfall max stress from=0.000176849 to=0.00017835
-meas tran stressrise max stress from=0.000178349 to=0.00022945
+meas tran stressrearm max stress from=open2 to=0.0001981
+meas tran stressfall max stress from=0.000198099 to=0.0001996
+meas tran stressrise max stress from=0.000199599 to=0.0002592
 let stress_op_v = stressa
 let stress_rearm_v = stressb
 let stress_rearm_v = (stress_rearm_v+stressrearm+abs(stress_rearm_v-(stressrearm)))/2
@@ -182,7 +182,7 @@ let spread = most-least
 meas tran spreadop find spread at=0
 meas tran spread1 find spread at=armed1
 meas tran spread2 find spread at=armed2
-meas tran spreadend find spread at=0.00022943
+meas tran spreadend find spread at=0.00025918
 let spread_v = spreadop
 let spread_v = (spread_v+spread1+abs(spread_v-(spread1)))/2
 let spread_v = (spread_v+spread2+abs(spread_v-(spread2)))/2
@@ -195,7 +195,7 @@ let spread_armed_v = (spread_armed_v+spreadend+abs(spread_armed_v-(spreadend)))/
 meas tran spreadwindow max spread from=open2 to=armed2
 let spread_window_v = spreadwindow
 * load at the end of the long on-time and at the armed instants
-meas tran outon find v(out) at=0.0001017
+meas tran outon find v(out) at=0.0001102
 let on_v = outon
 meas tran outarmed1 find v(out) at=armed1
 meas tran outarmed2 find v(out) at=armed2
@@ -207,18 +207,18 @@ let late = late + (abs(v(xdut.d1)-level1) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d2)-level2) gt 0.01*supply0)
 let late = late + (abs(v(xdut.d3)-level3) gt 0.01*supply0)
 let lateness = (late gt 0)*time
-meas tran lastlate max lateness from=open2 to=0.00017685
-meas tran lateend find late at=0.00017683
+meas tran lastlate max lateness from=open2 to=0.0001981
+meas tran lateend find late at=0.00019808
 let rearm_us = (lastlate-release2)*1e6
 let unsettled = lateend gt 0
 let unmoved = lastlate le 0
 * least on-state Vgs of the upper devices at the end of the long on-time
-meas tran drive2 find v(xdut.g2) at=0.0001017
-meas tran source2 find v(xdut.d1) at=0.0001017
-meas tran drive3 find v(xdut.g3) at=0.0001017
-meas tran source3 find v(xdut.d2) at=0.0001017
-meas tran drive4 find v(xdut.g4) at=0.0001017
-meas tran source4 find v(xdut.d3) at=0.0001017
+meas tran drive2 find v(xdut.g2) at=0.0001102
+meas tran source2 find v(xdut.d1) at=0.0001102
+meas tran drive3 find v(xdut.g3) at=0.0001102
+meas tran source3 find v(xdut.d2) at=0.0001102
+meas tran drive4 find v(xdut.g4) at=0.0001102
+meas tran source4 find v(xdut.d3) at=0.0001102
 let von_v = drive2-source2
 let term = drive3-source3
 let von_v = (von_v+term-abs(von_v-(term)))/2

@@ -43,7 +43,7 @@ Sizes
      - 4 devices
      - stress budget
    * - stacked devices
-     - 17 fingers of 7 um, l = 0.15 um (119 um)
+     - 23 fingers of 7 um, l = 0.15 um (161 um)
      - fall budget at ss_hot, hold budget at ss_hot
    * - divider segment
      - 2.74 MOhm (res_xhigh_po, 0.35 x 371.54 um)
@@ -52,31 +52,31 @@ Sizes
      - 21.92 MOhm (0.35 x 2972.12 um)
      - eight divider segments
    * - turn-on capacitors
-     - 258.1, 181.1, 396.2 fF (MIM sides 11.21, 9.365, 13.925 um)
-     - a drive of 1.28 V for each upper device at ss_cold, the least that meets the fall budget
+     - 334.1, 241.1, 515.2 fF (MIM sides 12.775, 10.83, 15.9 um)
+     - a drive of 1.26 V for each upper device at ss_cold, the least that meets the fall budget
    * - gate capacitors
-     - 6.712, 35.08, 715.3 fF (nfet_01v8, l = 2.0 um, 1 x 0.42, 1 x 2.195, 7 x 6.395 um)
+     - 6.712, 57.69, 967.9 fF (nfet_01v8, l = 2.0 um, 1 x 0.42, 1 x 3.61, 9 x 6.73 um)
      - the top gate's kick 75 percent of the way to its limit, the others held to its peak
    * - clamps
      - l = 4 um, w = 0.42 um, 0.804 V at ss_cold
      - clamp budget
    * - balance capacitors
-     - MIM sides 11.035, 6.6, 5.24 um
-     - p-well junctions of xm1 to xm4 as drawn, 132.2, 193.4, 193.4, 342.9 um2
+     - MIM sides 11.83, 7.065, 5.81 um
+     - p-well junctions of xm1 to xm4 as drawn, 163.5, 224.8, 224.8, 424.1 um2
    * - charge resistor Rc
-     - 5.121 MOhm (0.35 x 694.33 um), bounds 4.1 to 8.34 MOhm
+     - 5.301 MOhm (0.35 x 718.65 um), bounds 5.24 to 5.36 MOhm
      - re-arm stress below, hold budget above
    * - supply diode
      - emitter-base junctions of 3 pnp_05v5_W3p40L3p40
      - hv falling 1 us with one junction drop
    * - driver
-     - 4 inverters, l = 0.25 um, into 1097 fF
+     - 6 inverters, l = 0.25 um, into 1439 fF
      - G1 edge and droop at ss_cold, length for the least vdd standby current
 
 Re-arm time
 -----------
 
-The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 47.02 us at ss_cold, and the hold bench measured at most 43.52 us, at ss_hot. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 50.1 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 59.2 us. The benches sample the armed instant at the uncorrected time.
+The re-arm time is the time from the release until out is within 0.01 V of its own held level and every drain within 1 percent of hv of its own. The equations predict 52.99 us at ss_cold, and the hold bench measured at most 50.94 us, at ss_cold. The re-arm time is the larger of the prediction and the measured time with a margin of 1.15, 58.6 us, with the resistors as ngspice simulates them. The high-resistance poly body has no temperature coefficient in the kit's ngspice models, so the time that the datasheet and the sequencer use is multiplied by the largest ratio of the model file's resistance to the simulated one over the temperature range, 1.182, giving 69.25 us. The benches sample the armed instant at the uncorrected time.
 
 Driver length
 -------------
@@ -91,42 +91,42 @@ The driver's width is sized at each length of the tables for the G1 edge and dro
      - standby (uA)
      - at
    * - 0.15
-     - 69 x 6.91 um
-     - 93.1
+     - 109 x 6.96 um
+     - 150
      - ff_hot
    * - 0.18
-     - 80 x 6.985 um
-     - 0.782
+     - 131 x 7.0 um
+     - 1.29
      - ff_hot
    * - 0.25 (kept)
-     - 123 x 6.99 um
-     - 0.0176
+     - 202 x 7.0 um
+     - 0.029
      - ff_hot
    * - 0.35
-     - 184 x 6.995 um
-     - 0.0189
+     - 303 x 6.985 um
+     - 0.0311
      - ff_hot
    * - 0.5
-     - 268 x 7.0 um
-     - 0.0256
+     - 441 x 6.995 um
+     - 0.0421
      - ff_hot
    * - 1
-     - 551 x 7.0 um
-     - 0.0476
+     - 906 x 7.0 um
+     - 0.0782
      - ff_hot
    * - 2
-     - 1168 x 7.0 um
-     - 0.104
+     - 1921 x 7.0 um
+     - 0.171
      - ff_hot
    * - 4
-     - 2407 x 7.0 um
-     - 0.2
+     - 3958 x 7.0 um
+     - 0.328
      - ff_hot
 
 Confirmation by simulation
 --------------------------
 
-The figures below are from the runs of ``belstack size`` in pass 2, the last (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area; run folders build/size/runs/pass2/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.
+The figures below are from the runs of ``belstack size`` in pass 3, the last (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area; run folders build/size/runs/pass3/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.
 
 .. list-table::
    :header-rows: 1
@@ -138,42 +138,42 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - state
    * - fall
      - 250 ps
-     - 229 ps
+     - 182.5 ps
      - ss_hot
      - met
    * - held
      - 4.975 V
-     - 4.9836 V
+     - 4.9772 V
      - ss_hot
      - met
    * - leakage
      - 0.75 uA
-     - 0.679 uA
+     - 0.68 uA
      - ff_hot
      - met
    * - stress
      - 1.55 V
-     - 1.426 V
+     - 1.42 V
      - ss_cold
      - met
    * - spread
      - 0.15 V
-     - 0.0577 V
+     - 0.0581 V
      - ss_cold
      - met
    * - discharge
      - 0.025 V
-     - 0.00286 V
+     - 0.00207 V
      - ss_cold
      - met
    * - droop
      - 0.1 V
-     - 0.0926 V
-     - ff_cold
+     - 0.0998 V
+     - ff_hot
      - met
    * - armed
      - 4.965 V
-     - 4.9799 V
+     - 4.9754 V
      - ss_hot
      - met
 
@@ -189,61 +189,61 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - re-arm (us)
      - vdd standby (uA)
    * - tt
-     - 175.5 / 155.5
-     - 5.0000 / 4.9999
+     - 183.7 / 124.8
+     - 5.0000 / 4.9998
      - 0.458 / 0.459
-     - 0.0019 / 0.0017
-     - 0.629 / 0.626
-     - 40.8 / 36
-     - 2.05e-05 / 0.000287
-   * - ss_hot
-     - 247.5 / 229
-     - 4.9824 / 4.9836
-     - 0.522 / 0.523
-     - 0.0015 / 0.0014
-     - 0.597 / 0.596
-     - 47 / 43.5
-     - 0.0109 / 0.0112
-   * - ss_cold
-     - 179.6 / 175.2
-     - 5.0000 / 4.9999
-     - 0.336 / 0.336
-     - 0.0034 / 0.0029
-     - 0.681 / 0.677
-     - 47 / 43.5
-     - 1.25e-06 / 0.000241
-   * - ff_hot
-     - 201.4 / 170
-     - 4.9889 / 4.9891
-     - 0.678 / 0.679
      - 0.0014 / 0.0013
+     - 0.629 / 0.626
+     - 43.4 / 38.7
+     - 3.39e-05 / 0.000475
+   * - ss_hot
+     - 247.5 / 182.5
+     - 4.9753 / 4.9772
+     - 0.523 / 0.524
+     - 0.0011 / 0.001
+     - 0.597 / 0.596
+     - 50.6 / 47.1
+     - 0.018 / 0.0185
+   * - ss_cold
+     - 187.7 / 139.3
+     - 5.0000 / 4.9998
+     - 0.336 / 0.336
+     - 0.0025 / 0.0021
+     - 0.681 / 0.677
+     - 53 / 50.9
+     - 2.07e-06 / 0.0004
+   * - ff_hot
+     - 206.6 / 134
+     - 4.9844 / 4.9849
+     - 0.678 / 0.68
+     - 0.00099 / 0.00095
      - 0.574 / 0.571
-     - 34.6 / 30.6
-     - 0.0176 / 0.0182
+     - 36.8 / 33
+     - 0.029 / 0.03
    * - ff_cold
-     - 112.9 / 100.8
+     - 127.7 / 79.98
      - 5.0000 / 4.9999
      - 0.462 / 0.462
-     - 0.0032 / 0.0028
+     - 0.0023 / 0.0021
      - 0.65 / 0.645
-     - 34.6 / 29.7
-     - 4.23e-05 / 0.000331
+     - 36.8 / 31.7
+     - 7.03e-05 / 0.000547
    * - sf
-     - 163.6 / 147.9
-     - 4.9999 / 4.9998
+     - 172.3 / 117.5
+     - 4.9999 / 4.9997
      - 0.458 / 0.459
-     - 0.0019 / 0.0018
+     - 0.0014 / 0.0013
      - 0.587 / 0.584
-     - 40.9 / 35.8
-     - 3.59e-05 / 0.000303
+     - 43.5 / 38.5
+     - 5.98e-05 / 0.000501
    * - fs
-     - 188.5 / 165.6
-     - 5.0000 / 4.9999
+     - 196.2 / 132.6
+     - 5.0000 / 4.9998
      - 0.458 / 0.459
-     - 0.0018 / 0.0017
+     - 0.0013 / 0.0012
      - 0.671 / 0.668
-     - 40.7 / 36.2
-     - 1.74e-05 / 0.000282
+     - 43.6 / 38.9
+     - 2.87e-05 / 0.000467
 
 .. list-table:: Simulated stress, spread and on-state bias (V)
    :header-rows: 1
@@ -265,51 +265,51 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.25
      - 1.28
      - 1.38
-     - 1.25
-     - 2.05
-     - 0.00291
-     - 0.0145
-     - 1.2
-     - 4.9991
+     - 1.26
+     - 2.01
+     - 0.00297
+     - 0.0144
+     - 1.19
+     - 4.9996
      - 0.713
      - 0.626
      - 0.899
    * - ss_hot
      - 1.25
-     - 1.25
-     - 1.32
-     - 1.25
-     - 2.11
-     - 0.0272
-     - 0.0309
+     - 1.26
+     - 1.31
+     - 1.26
+     - 2.06
+     - 0.0338
+     - 0.0365
      - 1.2
-     - 4.9799
+     - 4.9754
      - 0.675
      - 0.596
      - 0.904
    * - ss_cold
      - 1.25
-     - 1.31
-     - 1.43
-     - 1.27
-     - 2.12
-     - 0.00294
-     - 0.0577
-     - 1.21
-     - 4.9977
+     - 1.3
+     - 1.42
+     - 1.29
+     - 2.08
+     - 0.00299
+     - 0.0581
+     - 1.22
+     - 4.9992
      - 0.745
      - 0.677
      - 0.922
    * - ff_hot
      - 1.25
-     - 1.25
-     - 1.31
-     - 1.25
-     - 2.01
-     - 0.0203
-     - 0.0207
+     - 1.26
+     - 1.3
+     - 1.26
+     - 1.97
+     - 0.0249
+     - 0.0253
      - 1.22
-     - 4.989
+     - 4.9848
      - 0.681
      - 0.571
      - 0.885
@@ -317,38 +317,38 @@ The figures below are from the runs of ``belstack size`` in pass 2, the last (ho
      - 1.25
      - 1.3
      - 1.39
-     - 1.26
-     - 2.03
-     - 0.00283
-     - 0.0072
+     - 1.27
+     - 1.99
+     - 0.00287
+     - 0.00923
      - 1.2
-     - 4.9998
+     - 4.9999
      - 0.739
      - 0.645
      - 0.892
    * - sf
      - 1.25
      - 1.27
-     - 1.35
+     - 1.34
      - 1.26
-     - 2.04
-     - 0.00298
-     - 0.00851
+     - 2
+     - 0.00305
+     - 0.00889
      - 1.2
-     - 4.9991
+     - 4.9995
      - 0.673
      - 0.584
      - 0.857
    * - fs
      - 1.25
+     - 1.28
+     - 1.4
      - 1.29
-     - 1.41
-     - 1.27
-     - 2.06
-     - 0.00289
-     - 0.0215
+     - 2.02
+     - 0.00294
+     - 0.0217
      - 1.19
-     - 4.9992
+     - 4.9997
      - 0.752
      - 0.668
      - 0.941
@@ -358,7 +358,7 @@ The stress columns are the largest of every |Vds|, |Vgs| and |Vgd| in the held s
 Discharge edge
 --------------
 
-The fire bench runs 200 ns past the trigger edge, long enough for the clamps to bring every gate back under the 1.8 V rating. Its stress counts |Vds| of every stacked device and |Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage.
+The fire bench runs 240 ns past the trigger edge, long enough for the clamps to bring every gate back under the 1.8 V rating. Its stress counts |Vds| of every stacked device and |Vgs| and |Vgd| of the upper ones, M1's gate being driven between vss and vdd. The peak Vgs is predicted by charge on each upper gate, and G1's droop by the charge that the turn-on capacitors pull off it through the last driver stage.
 
 .. list-table:: Predicted and simulated discharge edge
    :header-rows: 1
@@ -370,47 +370,47 @@ The fire bench runs 200 ns past the trigger edge, long enough for the clamps to 
      - set by
      - G1 droop (V)
    * - tt
-     - 175.5 / 155.5
-     - 2.07 / 2.05
-     - 2.05
-     - vgs of M3
-     - 0.065 / 0.055
-   * - ss_hot
-     - 247.5 / 229
-     - 2.15 / 2.11
-     - 2.11
-     - vgs of M3
-     - 0.062 / 0.057
-   * - ss_cold
-     - 179.6 / 175.2
-     - 2.15 / 2.12
-     - 2.12
-     - vgs of M3
-     - 0.09 / 0.051
-   * - ff_hot
-     - 201.4 / 170
-     - 1.98 / 1.96
+     - 183.7 / 124.8
+     - 2.02 / 2.01
      - 2.01
-     - vds of M4
-     - 0.045 / 0.071
-   * - ff_cold
-     - 112.9 / 100.8
-     - 1.99 / 1.98
-     - 2.03
-     - vds of M4
-     - 0.073 / 0.093
-   * - sf
-     - 163.6 / 147.9
-     - 2.06 / 2.04
-     - 2.04
      - vgs of M3
-     - 0.075 / 0.088
-   * - fs
-     - 188.5 / 165.6
-     - 2.08 / 2.06
+     - 0.05 / 0.079
+   * - ss_hot
+     - 247.5 / 182.5
+     - 2.1 / 2.06
      - 2.06
      - vgs of M3
-     - 0.056 / 0.049
+     - 0.05 / 0.067
+   * - ss_cold
+     - 187.7 / 139.3
+     - 2.11 / 2.08
+     - 2.08
+     - vgs of M3
+     - 0.069 / 0.056
+   * - ff_hot
+     - 206.6 / 134
+     - 1.93 / 1.92
+     - 1.97
+     - vds of M4
+     - 0.036 / 0.1
+   * - ff_cold
+     - 127.7 / 79.98
+     - 1.94 / 1.93
+     - 1.99
+     - vds of M4
+     - 0.052 / 0.099
+   * - sf
+     - 172.3 / 117.5
+     - 2.01 / 2
+     - 2
+     - vgs of M3
+     - 0.058 / 0.093
+   * - fs
+     - 196.2 / 132.6
+     - 2.03 / 2.02
+     - 2.02
+     - vgs of M3
+     - 0.043 / 0.063
 
 .. list-table:: Simulated stress of each device over the discharge edge, the term that sets it, and its time above the rating
    :header-rows: 1
@@ -421,40 +421,40 @@ The fire bench runs 200 ns past the trigger edge, long enough for the clamps to 
      - M3
      - M4
    * - tt
-     - 1.32 V (vds), 0 ns
-     - 1.72 V (vgs), 0 ns
-     - 2.05 V (vgs), 7.34 ns
-     - 2.05 V (vds), 16.6 ns
+     - 1.36 V (vds), 0 ns
+     - 1.71 V (vgs), 0 ns
+     - 2.01 V (vgs), 8.06 ns
+     - 2.01 V (vds), 15.3 ns
    * - ss_hot
-     - 1.34 V (vds), 0 ns
+     - 1.32 V (vds), 0 ns
      - 1.7 V (vgs), 0 ns
-     - 2.11 V (vgs), 14.3 ns
-     - 2.05 V (vgs), 37.5 ns
+     - 2.06 V (vgs), 16.2 ns
+     - 1.99 V (vgs), 38.6 ns
    * - ss_cold
      - 1.31 V (vds), 0 ns
      - 1.71 V (vgs), 0 ns
-     - 2.12 V (vgs), 8.6 ns
-     - 2.09 V (vgs), 23.6 ns
+     - 2.08 V (vgs), 9.87 ns
+     - 2.03 V (vgs), 25.5 ns
    * - ff_hot
-     - 1.31 V (vds), 0 ns
+     - 1.36 V (vds), 0 ns
      - 1.7 V (vgs), 0 ns
-     - 1.96 V (vgs), 5.53 ns
-     - 2.01 V (vds), 5.01 ns
+     - 1.96 V (vds), 5.36 ns
+     - 1.97 V (vds), 0.0305 ns
    * - ff_cold
-     - 1.3 V (vds), 0 ns
+     - 1.35 V (vds), 0 ns
      - 1.71 V (vgs), 0 ns
-     - 1.98 V (vgs), 3.37 ns
-     - 2.03 V (vds), 5.33 ns
+     - 1.93 V (vgs), 3.42 ns
+     - 1.99 V (vds), 2.67 ns
    * - sf
-     - 1.3 V (vds), 0 ns
+     - 1.37 V (vds), 0 ns
      - 1.71 V (vgs), 0 ns
-     - 2.04 V (vgs), 6.65 ns
-     - 2.04 V (vds), 14.5 ns
+     - 2 V (vgs), 7.25 ns
+     - 1.99 V (vds), 12.7 ns
    * - fs
      - 1.35 V (vds), 0 ns
      - 1.72 V (vgs), 0 ns
-     - 2.06 V (vgs), 8.1 ns
-     - 2.05 V (vds), 19.1 ns
+     - 2.02 V (vgs), 8.98 ns
+     - 2 V (vds), 18.2 ns
 
 Clamp Monte Carlo
 -----------------

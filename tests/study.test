@@ -187,7 +187,16 @@ test study-wellcaps "the capacitors from each p-well to hv are found by their ne
     set caps [::belstack::study::wellcaps $studytest::core $studytest::wells 1.2e-16]
     set once [split [::belstack::study::once $studytest::core $caps] \n]
     list [lsort [dict keys $caps]] [dict map {net cap} $caps {lindex $cap 0}] [lsearch -all -inline -glob $once Cw*]
-} -result {{d1 d2 d3 vss} {d1 Cw0 d2 Cw1 d3 Cw2 vss Cw3} {{Cw0 d1 hv 6e-15} {Cw1 hv d2 7e-15} {Cw2 d3 hv 1.4e-14} {Cw3 hv vss 2.88e-13} {Cw4 d1 d2 1e-14} {Cw5 g2 hv 2e-15}}}
+} -result {{d1 d2 d3 vss} {vss Cw3 d1 Cw0 d2 Cw1 d3 Cw2} {{Cw0 d1 hv 6e-15} {Cw1 hv d2 7e-15} {Cw2 d3 hv 1.4e-14} {Cw3 hv vss 2.88e-13} {Cw4 d1 d2 1e-14} {Cw5 g2 hv 2e-15}}}
+
+test study-wellcaps-pieces "an extraction with resistance splits a p-well's capacitor over its nodes, and the pieces add up and lose the overlap in proportion" -body {
+    # d1's 30 fF as 10 fF and 20 fF on two nodes of d1; its overlap of 24 fF leaves 6 fF, 2 and 4 fF
+    set split [string map {"Cw0 d1 hv 3e-14" "Cw0 d1__n1 hv__n2 1e-14\nCw6 hv__n3 d1__n4 2e-14"} $studytest::core]
+    set split [string map {"X0 d1 g1 vss vss" "X0 d1__n1 g1 vss__n5 vss__n5"} $split]
+    set caps [::belstack::study::wellcaps $split $studytest::wells 1.2e-16]
+    lassign [dict get $caps d1] names farads share
+    list $names $farads [format %.4g $share] [lsearch -all -inline -glob [split [::belstack::study::once $split $caps] \n] {Cw[06] *}]
+} -result {{Cw0 Cw6} 3e-14 2.4e-14 {{Cw0 d1__n1 hv__n2 2e-15} {Cw6 hv__n3 d1__n4 4e-15}}}
 
 test study-wellcaps-limit "a capacitor a little under its p-well's overlap counts as all overlap, and one further under fails" -body {
     set near [string map {"Cw0 d1 hv 3e-14" "Cw0 d1 hv 2.3988e-14"} $studytest::core]
