@@ -39,7 +39,8 @@ wiring: build/layout/stack_core_wiring.tsv
 
 build/layout/stack_core_wiring.tsv: build/layout/stack_core.gds signoff/$(BLOCK).toml
 	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
-	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out $@
+	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out $@.new --against doc/stack_core_wiring.tsv
+	mv $@.new $@
 
 # the tables are rebuilt only on request; nothing else depends on them
 tables:
@@ -60,18 +61,22 @@ update-views: spec size netlist benches layout
 
 # the wiring that the sizing reads takes the built one only on request: the width moves by a finger with it,
 # so it is a loop, and the tests hold the built one within a tolerance of the committed one
-update-wiring: wiring
-	cp build/layout/stack_core_wiring.tsv doc/
+update-wiring: build/layout/stack_core.gds
+	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
+	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out doc/stack_core_wiring.tsv
 
-# the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core, its power-up and the
-# crossings of the ranges, recorded in tests/cases; nothing depends on them
+# the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core with resistance and
+# with capacitance only, its power-up on both and the crossings of the ranges, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
 	$(BELSTACK) study fire $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/stress_fire_attempts.tsv
 	signoff extract signoff/$(BLOCK).toml stack_core
 	$(BELSTACK) study extracted $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --samples 40 --out tests/cases/extracted_core.tsv
-	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --out tests/cases/powerup.tsv
+	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
+	$(BELSTACK) study extracted $(SPEC) build/size/$(BLOCK).tcl --core build/extracted_c/stack_core.spice --samples 40 --out tests/cases/extracted_core_c.tsv
+	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted_c/stack_core.spice --out tests/cases/powerup.tsv
+	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --out tests/cases/powerup_rc.tsv --runs build/study/rc
 	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/crossings.tsv
 
 test:

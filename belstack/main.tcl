@@ -11,10 +11,11 @@ namespace eval ::belstack {
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
   layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and its p-well areas into FOLDER
                                 (build/layout), and have Magic write FOLDER/stack_core.gds
-  wiring SIZING CORE [--out PATH]
+  wiring SIZING CORE [--out PATH] [--against PATH]
                                 the wiring capacitance of the stack's nodes in the capacitance-only extracted core
                                 CORE, as charge per volt and um of stack width for the fall relation, into PATH
-                                (build/layout/stack_core_wiring.tsv)
+                                (build/layout/stack_core_wiring.tsv); fails when it is more than 5 percent from
+                                the charge in the --against file that the sizing read
   study rc SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run the hold bench of a sizing at every corner over Rc, across both of its
                                 bounds, into PATH (tests/cases/rc_sweep.tsv; runs in build/study)
@@ -126,14 +127,21 @@ proc ::belstack::main {arguments} {
             puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
         }
         wiring {
-            lassign [options $arguments {out build/layout/stack_core_wiring.tsv}] positional options
+            lassign [options $arguments {out build/layout/stack_core_wiring.tsv against ""}] positional options
             if {[llength $positional] != 2} { error $usage }
             lassign $positional sizingpath corepath
             set sizing [::belstack::size::read $sizingpath]
             set core [::belstack::study::core $corepath [dict get $sizing depth]]
             lassign [::belstack::wiring::measure $core $sizing [::belstack::study::overlap [::belstack::kit::techfile [dict get $sizing kit]]]] pairs charge
             set command "belstack wiring $sizingpath $corepath"
-            puts "wiring: wrote [::belstack::wiring::write $sizing $pairs $charge $corepath [dict get $options out] $command]"
+            set path [::belstack::wiring::write $sizing $pairs $charge $corepath [dict get $options out] $command]
+            puts "wiring: wrote $path"
+            if {[dict get $options against] ne ""} {
+                set miss [::belstack::wiring::against [::belstack::wiring::charge $path] \
+                    [::belstack::wiring::charge [dict get $options against]] $::belstack::wiring::tolerance]
+                if {$miss ne ""} { error "wiring: $miss; run make update-wiring and size again" }
+                puts "wiring: within [expr {round(100 * $::belstack::wiring::tolerance)}] percent of [dict get $options against]"
+            }
         }
         study {
             lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core ""}] positional options

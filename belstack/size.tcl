@@ -739,7 +739,10 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
             "the hold budget of [format %.3g [dict get $budget held]] V with [format %.3g $leak] A of stack leakage at $leak_corner (scaled by Rc's resistance there) allows at most [format %.3g $rc_max] ohm"
     }
     if {[llength $conflicts]} { refuse $block $conflicts }
+    # the same fall without the drawn path and the wiring, as the schematic's benches see it
+    set bares [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance {ohms 0.0 charge 0.0}]
     set w [expr {$fingers * $finger}]
+    dict set result parasitic [dict create ohms [dict get $parasitic ohms] charge [dict get $parasitic charge]]
     dict set result device [dict create l $length wf $finger fingers $fingers w $w]
     dict set result wells $wells
     dict set result turn_on [dict create sides $sides farads [lmap pair $network {lindex $pair 0}]]
@@ -875,6 +878,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         set droop [expr {[dict get $pulls $name] / [dict get $falls $name] * [dict get $budget droop] / ($linear * [dict get $last wp] * [dict get $last mp])}]
         dict set predicted $name [dict create \
             fall_ps [expr {[dict get $falls $name] * 1e12}] \
+            fall_bare_ps [expr {[dict get $bares $name] * 1e12}] \
             held_v $held \
             leakage_ua [expr {($divider + $leak_corner_value) * 1e6}] \
             leakage_tc_ua [expr {($divider / [passive ratio $kit $corner $resistor_width $segment_length [dict get $corner temp]] + $leak_corner_value) * 1e6}] \
@@ -1063,7 +1067,16 @@ proc ::belstack::size::size {spec folder runs} {
             set name [dict get $corner name]
             dict set simulated $name leakage_tc_ua [::belstack::confirm::leakage_tc $sizing $corner [dict get $simulated $name leakage_ua]]
         }
-        set missed [::belstack::confirm::unmet $sizing $simulated $budget [dict get $sizing scopes]]
+        # the benches run the schematic, so the fall is judged as the drawn path and the wiring would make it:
+        # the simulated fall times the predicted fall with them over the predicted fall without
+        set judged {}
+        foreach corner [dict get $spec corners] {
+            set name [dict get $corner name]
+            set layout [expr {[dict get $simulated $name fall_ps] * [dict get $sizing predicted $name fall_ps] / [dict get $sizing predicted $name fall_bare_ps]}]
+            dict set simulated $name fall_layout_ps $layout
+            dict set judged $name [dict replace [dict get $simulated $name] fall_ps $layout]
+        }
+        set missed [::belstack::confirm::unmet $sizing $judged $budget [dict get $sizing scopes]]
         # best missed figures
         foreach miss $missed {
             lassign $miss name corner value limit
@@ -1224,7 +1237,11 @@ the last stage's pfet are off, and the last stage's pfet dominates." ""
 (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area;\
 run folders $runs/pass$passes/hold_CORNER and fire_CORNER).\
 Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share\
-scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time." ""
+scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.\
+The schematic carries neither the drawn discharge path nor its wiring, so the fall is judged as the simulated fall times the\
+predicted fall with the path's [fmt [dict get $sizing parasitic ohms] 4] ohm and the wiring over the predicted fall without them;\
+the tables give the predicted fall, then that judged fall and, in brackets, the fall simulated on the schematic.\
+The fire bench on stack_core extracted with resistance is run by \`\`make study\`\` (tests/cases/extracted_core.tsv)." ""
     set unmet {}
     foreach miss [dict get $confirm unmet] { dict set unmet [lindex $miss 0] $miss }
     lappend lines ".. list-table::" "   :header-rows: 1" ""
@@ -1232,7 +1249,7 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
     set simulated [dict get $sizing simulated]
     set hv [dict get $sizing hv]
     foreach {key figure sense limit unit digits} [list \
-            fall fall_ps max [expr {[dict get $budget fall] * 1e12}] ps 4 \
+            fall fall_layout_ps max [expr {[dict get $budget fall] * 1e12}] ps 4 \
             held held_v min [expr {$hv - [dict get $budget held]}] V 5 \
             leakage leakage_tc_ua max [expr {[dict get $budget leakage] * 1e6}] uA 3 \
             stress stress_v max [dict get $budget stress] V 4 \
@@ -1257,6 +1274,8 @@ scaled to the model file's temperature coefficient, and the re-arm time is the o
         foreach {figure digits} {fall_ps 4 held_v 0 leakage_tc_ua 3 on_v 2 von_v 3 rearm_us 3 standby_ua 3} {
             if {$figure eq "held_v"} {
                 lappend lines "     - [format %.4f [dict get $figures $figure]] / [format %.4f [dict get $run $figure]]"
+            } elseif {$figure eq "fall_ps"} {
+                lappend lines "     - [fmt [dict get $figures fall_ps] 4] / [fmt [dict get $run fall_layout_ps] 4] ([fmt [dict get $run fall_ps] 4])"
             } elseif {$figure eq "rearm_us" && ![dict exists $run rearm_us]} {
                 lappend lines "     - [fmt [dict get $figures $figure] $digits] / not settled"
             } else {
@@ -1296,7 +1315,7 @@ on each upper gate, and G1's droop by the charge that the turn-on capacitors pul
         lassign [stressing $run $depth] value device term
         set vgs [tcl::mathfunc::max {*}[lmap i [range 2 $depth] {dict get $run vgs${i}_v}]]
         lappend lines "   * - $corner" \
-            "     - [fmt [dict get $figures fall_ps] 4] / [fmt [dict get $run fall_ps] 4]" \
+            "     - [fmt [dict get $figures fall_ps] 4] / [fmt [dict get $run fall_layout_ps] 4] ([fmt [dict get $run fall_ps] 4])" \
             "     - [fmt [dict get $figures stress_fire_v] 3] / [fmt $vgs 3]" \
             "     - [fmt $value 3]" "     - $term of M$device" \
             "     - [fmt [dict get $figures droop_v] 2] / [fmt [dict get $run droop_v] 2]"

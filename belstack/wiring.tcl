@@ -1,6 +1,10 @@
 # wiring capacitance of the stack's nodes, taken from the capacitance-only extraction of stack_core and
 # given back to the sizing's fall relation per volt of hv and um of stack width
-namespace eval ::belstack::wiring {}
+namespace eval ::belstack::wiring {
+    # the committed wiring stands while the layout's is within this share of it: the width moves by a
+    # finger with the wiring, which moves it by about 3 percent, so the two never settle on one file
+    variable tolerance 0.05
+}
 
 # the stack's nodes as fractions of hv at the start of the fall: out at hv, each drain d_i at i/depth
 proc ::belstack::wiring::swings {depth} {
@@ -71,4 +75,17 @@ proc ::belstack::wiring::charge {path} {
     }
     if {[llength $found] != 1} { error "wiring: $path has [llength $found] charge lines, not one" }
     expr {double([lindex $found 0])}
+}
+
+# the measured charge against the one that the sizing read: within TOLERANCE of it, or the reason
+proc ::belstack::wiring::against {measured committed tolerance} {
+    if {![string is double -strict $measured] || ![string is double -strict $committed] || $committed <= 0} {
+        error "wiring: '$measured' against '$committed' is not a charge against a positive one"
+    }
+    set off [expr {abs($measured - $committed) / $committed}]
+    if {$off > $tolerance} {
+        return [format "the layout's wiring is %.4g F per volt and um, %.1f percent from the %.4g that the sizing read, more than %.0f percent" \
+            $measured [expr {100 * $off}] $committed [expr {100 * $tolerance}]]
+    }
+    return ""
 }

@@ -43,6 +43,10 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R34", "The turn-on capacitors pull charge off G1 while the gates fall with their sources, and a driver sized for the edge alone lets G1 sag while all of D1's charge leaves through M1.", "The driver's last stage is sized for that charge too, the fire bench prints the least V(G1) while ``out`` falls from 90 to 10 percent, and the sizing corrects the driver until G1 stays within 0.1 V of ``vdd`` at every corner.", "fire bench ``g1_least_v``, the sizing's droop budget at every corner and its correction (tests/confirm.test), predicted against simulated droop in the sizing report", "covered"
    "R36", "The hold bench stops with a time step too small about 0.2 us after ``hv`` has fallen to 0 V, which stopped the sizing of four random specs.", "ngspice's diode takes the forward sidewall charge above fc times php from the bottom wall's potential and grading, so the charge of one pw2dn card steps there (0.2674 V at 27 C) and a drain that crosses it on nanoamperes holds the step. The benches write each p-well junction as a bottom-wall card and a sidewall card, and the supply diode is no kit diode (R37).", "review-sidewall-stop in tests/review.test on the recorded deck of the 5.35 V spec (d1 held at 0.2674 V, the split deck runs to its end); passives-cards-sidewall and passives-cards-step in tests/passives.test (the step against a hand calculation); the four specs sized and judged on their schematics in tests/cases/random_specs.tsv; the hold and fire benches at 40 crossings in tests/cases/crossings.tsv", "covered"
    "R37", "The extracted core takes the kit's series resistance for the supply diode and settles with ``out`` near 1.12 V at tt, the fire bench finds no 90 percent crossing and hold runs crawl.", "The diode's series conductance of 16 um2 over 600e-12 ohm sits on ``out``'s row and rounds away its other conductances, so the state is the solver's, not the circuit's. The supply diode is the emitter-base junction of kit pnp units, whose model carries finite resistances, so the block solves as signoff extracts it.", "review-extracted-diode-rounding and review-supply-diode-now in tests/review.test; signoff's lvs on stack_core with the pnp units; both benches on the extracted core at every corner in tests/cases/extracted_core.tsv, and ramps of ``hv`` from 0 V in 1 us, 10 us and 1 ms and operating points from either side in tests/cases/powerup.tsv (``make study``)", "covered"
+   "R38", "The discharge current left M1's source through one via1, 34 um of 0.5 um metal2 and single cuts to the outer ring, about 36 Ohm by a hand sum; the deep n-well had one via1 and the body rings' exits one cut each.", "The stack's source, drains and ``out`` are joined by metal2 plates as wide as the devices, on straps of up to 3 um with via1 on every stripe; ``vss`` is pinned on the bottom plate where it crosses the substrate ring, ``out`` on a metal3 plate over the pnp row joined by one via2 array; the ring of the deep n-well has a row of via1 and each body exit 1.2 um of cuts. ``stack_core`` is extracted with resistance (``parasitics = \"rc\"``), and ``build/layout/stack_core_paths.tsv`` gives each path's resistance from the drawing and the kit's values. A DC probe of the extraction with resistance at 9fc65a3 (the stack's channels shorted) gave 9.26 Ohm from ``out`` to ``vss``, 0.30 Ohm of it beyond the resistors at the devices' terminals; the same probe at 0f90f64 gave 52 Ohm, 36.4 Ohm of it on ``vss``.", "paths-vss-hand in tests/paths.test (the writer's vss path against a hand calculation); signoff's drc, lvs and pex on stack_core with resistance; the fire bench on that extraction at every corner in tests/cases/extracted_core.tsv (``make study``)", "covered"
+   "R39", "The width loop sized the stack for the fall at the largest kick and judged the fall of the drawn network, so a spec of 2.88 V at 4.47 pF was refused at 1125 ps against 1118 ps.", "The loop grows the width until the larger of the two falls meets the target.", "size-r39-judged-fall in tests/size.test on tests/cases/size_r39_2v88_4p47.spec", "covered"
+   "R40", "With the main ring's n+ taps removed, DRC passed on the supply diode's own unwired n+ ring.", "The supply diode is now the pnp units of R37, whose base ring is wired to ``hv`` by mcon, metal1 and via1; the planted layout faults that would show it are issue 11's.", "none yet: the layout fault cases on copies are not written (issue 11)", "open"
+   "R41", "An extraction with resistance counts the devices' own contacts, about 1.1 Ohm a terminal at 17 fingers of 7 um, and the peak current is about 45 mA at ff_cold.", "The fall relation counts the writer's path resistance with the devices' licon and mcon cuts, and the wiring capacitance that the capacitance-only extraction gives per um of stack width (``doc/stack_core_wiring.tsv``, written by ``belstack wiring``; ``make wiring`` fails when the layout's wiring is more than 5 percent from it), and the width grows to meet the fall budget with them: 23 fingers. The writer gives 6.63 Ohm of contacts and 1.01 Ohm of metal; Magic's extraction gives 8.96 Ohm at the devices' terminals, since it also counts the diffusion and local interconnect there.", "confirm-predicted-fall_ps in tests/confirm.test against the schematic fall without them; the fire bench on the extraction with resistance at every corner in tests/cases/extracted_core.tsv (``make study``), all within the 250 ps budget", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.
 

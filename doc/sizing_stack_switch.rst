@@ -126,7 +126,7 @@ The driver's width is sized at each length of the tables for the G1 edge and dro
 Confirmation by simulation
 --------------------------
 
-The figures below are from the runs of ``belstack size`` in pass 3, the last (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area; run folders build/size/runs/pass3/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time.
+The figures below are from the runs of ``belstack size`` in pass 3, the last (hold and fire benches of this sizing on its schematic, with the kit's pw2dn junction diode on each p-well at its drawn area; run folders build/size/runs/pass3/hold_CORNER and fire_CORNER). Each is given as predicted by the equations, then simulated. The leakage with TC is the simulated current with the divider's share scaled to the model file's temperature coefficient, and the re-arm time is the one measured after the 50 us on-time. The schematic carries neither the drawn discharge path nor its wiring, so the fall is judged as the simulated fall times the predicted fall with the path's 7.64 ohm and the wiring over the predicted fall without them; the tables give the predicted fall, then that judged fall and, in brackets, the fall simulated on the schematic. The fire bench on stack_core extracted with resistance is run by ``make study`` (tests/cases/extracted_core.tsv).
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - state
    * - fall
      - 250 ps
-     - 182.5 ps
+     - 225.6 ps
      - ss_hot
      - met
    * - held
@@ -189,7 +189,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - re-arm (us)
      - vdd standby (uA)
    * - tt
-     - 183.7 / 124.8
+     - 183.7 / 161.2 (124.8)
      - 5.0000 / 4.9998
      - 0.458 / 0.459
      - 0.0014 / 0.0013
@@ -197,7 +197,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 43.4 / 38.7
      - 3.39e-05 / 0.000475
    * - ss_hot
-     - 247.5 / 182.5
+     - 247.5 / 225.6 (182.5)
      - 4.9753 / 4.9772
      - 0.523 / 0.524
      - 0.0011 / 0.001
@@ -205,7 +205,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 50.6 / 47.1
      - 0.018 / 0.0185
    * - ss_cold
-     - 187.7 / 139.3
+     - 187.7 / 179.4 (139.3)
      - 5.0000 / 4.9998
      - 0.336 / 0.336
      - 0.0025 / 0.0021
@@ -213,7 +213,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 53 / 50.9
      - 2.07e-06 / 0.0004
    * - ff_hot
-     - 206.6 / 134
+     - 206.6 / 169.5 (134)
      - 4.9844 / 4.9849
      - 0.678 / 0.68
      - 0.00099 / 0.00095
@@ -221,7 +221,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 36.8 / 33
      - 0.029 / 0.03
    * - ff_cold
-     - 127.7 / 79.98
+     - 127.7 / 111.4 (79.98)
      - 5.0000 / 4.9999
      - 0.462 / 0.462
      - 0.0023 / 0.0021
@@ -229,7 +229,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 36.8 / 31.7
      - 7.03e-05 / 0.000547
    * - sf
-     - 172.3 / 117.5
+     - 172.3 / 153.3 (117.5)
      - 4.9999 / 4.9997
      - 0.458 / 0.459
      - 0.0014 / 0.0013
@@ -237,7 +237,7 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 43.5 / 38.5
      - 5.98e-05 / 0.000501
    * - fs
-     - 196.2 / 132.6
+     - 196.2 / 169.3 (132.6)
      - 5.0000 / 4.9998
      - 0.458 / 0.459
      - 0.0013 / 0.0012
@@ -370,43 +370,43 @@ The fire bench runs 240 ns past the trigger edge, long enough for the clamps to 
      - set by
      - G1 droop (V)
    * - tt
-     - 183.7 / 124.8
+     - 183.7 / 161.2 (124.8)
      - 2.02 / 2.01
      - 2.01
      - vgs of M3
      - 0.05 / 0.079
    * - ss_hot
-     - 247.5 / 182.5
+     - 247.5 / 225.6 (182.5)
      - 2.1 / 2.06
      - 2.06
      - vgs of M3
      - 0.05 / 0.067
    * - ss_cold
-     - 187.7 / 139.3
+     - 187.7 / 179.4 (139.3)
      - 2.11 / 2.08
      - 2.08
      - vgs of M3
      - 0.069 / 0.056
    * - ff_hot
-     - 206.6 / 134
+     - 206.6 / 169.5 (134)
      - 1.93 / 1.92
      - 1.97
      - vds of M4
      - 0.036 / 0.1
    * - ff_cold
-     - 127.7 / 79.98
+     - 127.7 / 111.4 (79.98)
      - 1.94 / 1.93
      - 1.99
      - vds of M4
      - 0.052 / 0.099
    * - sf
-     - 172.3 / 117.5
+     - 172.3 / 153.3 (117.5)
      - 2.01 / 2
      - 2
      - vgs of M3
      - 0.058 / 0.093
    * - fs
-     - 196.2 / 132.6
+     - 196.2 / 169.3 (132.6)
      - 2.03 / 2.02
      - 2.02
      - vgs of M3

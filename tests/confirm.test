@@ -179,11 +179,13 @@ set bound [lsort -unique [list tt [dict get $sizing binding fall] [dict get $siz
 set corners [lmap name $bound {::belstack::size::corner $spec $name}]
 set simulated [::belstack::confirm::run $sizing $corners [fresh confirm-runs]]
 
-# a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge
+# a ratio between 0.7 and 1.4 catches a factor of two or a swapped edge; the benches run the schematic,
+# so the fall is the one predicted without the drawn path's resistance and the wiring
 foreach {figure where} [list fall_ps tt fall_ps [dict get $sizing binding fall] leakage_ua tt leakage_ua [dict get $sizing binding leakage] \
         rearm_us tt rearm_us [dict get $sizing rearm corner]] {
     test confirm-predicted-$figure-$where "predicted $figure at $where against the hold and fire benches" -body {
-        set ratio [expr {[dict get $sizing predicted $where $figure] / [dict get $simulated $where $figure]}]
+        set predicted [dict get $sizing predicted $where [expr {$figure eq "fall_ps" ? "fall_bare_ps" : $figure}]]
+        set ratio [expr {$predicted / [dict get $simulated $where $figure]}]
         expr {$ratio > 0.7 && $ratio < 1.4 ? "within" : "ratio $ratio"}
     } -result within
 }

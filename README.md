@@ -28,7 +28,8 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` |
 | netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
-| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_core_wells.tsv` and, through Magic, `build/layout/stack_core.gds` |
+| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` |
+| wiring | `belstack wiring SIZING CORE [--out PATH] [--against PATH]` | `make wiring`, `make update-wiring` | `build/layout/stack_core_wiring.tsv` from signoff's capacitance-only extraction in `build/extracted_c/`; `make update-wiring` writes `doc/stack_core_wiring.tsv` |
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
 | study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
@@ -117,6 +118,8 @@ The four stacked devices sit one above the other, each in its own p-well, from M
 | g1 to g4 | metal2 | left edge, at the height of each device |
 | vss | metal1 | the outer p+ ring |
 | d1 to d3 | metal3 | the trunks |
+
+The discharge current runs on metal2 plates as wide as the stacked devices, from `out` (pinned on a metal3 plate over the pnp row, joined by one via2 array) down through each device's drain and source straps, up to 3 um tall with via1 on every stripe, to `vss`, pinned where the bottom plate crosses the substrate ring. `build/layout/stack_core_paths.tsv` gives each path's resistance from the drawing and the kit's values in Magic's technology file, the devices' licon and mcon cuts apart from the metal and vias drawn here, and the sizing takes the same sum for the sizes it is trying. signoff extracts `stack_core` with resistance (`parasitics = "$parasitics"`, "rc" in `[vars]`); `signoff extract -D parasitics=c` gives the capacitance-only netlist. The fall relation also counts the wiring capacitance of the stack's nodes from that capacitance-only extraction, as charge per volt of `hv` and um of stack width in `doc/stack_core_wiring.tsv`: `make wiring` measures it again on the layout of the sizing and fails when it is more than 5 percent from the committed one, which `make update-wiring` then replaces. The two are a loop (the width moves by a finger with the wiring, and the wiring by about 3 percent with the width), so the committed file is not compared byte for byte.
 
 The p-well of each device is its opening in the n-well, from the p+ ring's outer edge 0.4 um in from the n-well and 0.5 um of room inside the ring around the devices. `build/layout/stack_core_wells.tsv` gives the area and perimeter of each, and `belstack layout` fails if Magic's extraction of the GDS gives another area or perimeter for any body net (area within four grid squares, perimeter within two grid steps). The sizing takes the same p-wells from the layout writer for the sizes it is trying, so the balance capacitors, the fall-time relation and the benches' junction diodes all use the drawn areas.
 
