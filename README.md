@@ -33,8 +33,8 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
 | study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
-| study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv`, runs in `build/study/extracted/` |
-| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv`, runs in `build/study/powerup/` |
+| study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv` (core extracted with resistance) and `tests/cases/extracted_core_c.tsv` (capacitance only), runs in `build/study/extracted/` |
+| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` |
 | study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
@@ -72,7 +72,7 @@ The re-arm time is the time until `out` is within 10 mV of its own held level an
 
 `make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
 
-`make study` then has signoff extract `stack_core` from its GDS (`signoff extract signoff/stack_switch.toml stack_core`) and runs three studies on that extraction and the schematic. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Nothing else depends on these files.
+`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Nothing else depends on these files.
 
 ### Benches
 
@@ -110,7 +110,7 @@ A run in which a counted term is still above the rating at the stop prints an er
 
 `belstack layout` writes `stack_core` as Magic Tcl, runs Magic on it to write the GDS, and has Magic extract that GDS again to check the p-well areas it reports. The transistors, the settling resistors and the MIM capacitors come from the kit's device generators inside Magic (`magic::gencell`), the supply's pnp units from the same command's fixed cell, and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
 
-The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and metal2 bars carry each drain up through the strip to the body ring and source strap of the device above. The supply's pnp units sit in a row above the deep n-well, their base wells 4.5 um from it (dnwell.3). M4's drain rises through the ring to a metal2 bus under them that joins every emitter, and metal1 strips over the top sides of their base and collector rings carry the bases to `hv` and the collectors to the substrate ring. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
+The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and a metal2 plate as wide as the device carries each drain up through the strip to the body ring and source strap of the device above. The supply's pnp units sit in a row above the deep n-well, their base wells 4.5 um from it (dnwell.3). M4's drain rises as a metal2 plate through the ring to a metal2 bus under them that joins every emitter, and a metal3 plate over the row carries `out` to its pin, and metal1 strips over the top sides of their base and collector rings carry the bases to `hv` and the collectors to the substrate ring. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
 
 | port | layer | place |
 |---|---|---|
@@ -169,7 +169,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction met in a second pass on a tightened limits file, the predicted fall time, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, and the extracted-core, power-up and crossings studies on stand-ins and damaged cores.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, and the extracted-core, power-up and crossings studies on stand-ins and damaged cores.
 
 ## Layout of the repository
 
