@@ -16,7 +16,7 @@ build/spec/$(BLOCK).tcl: $(SPEC) signoff/$(BLOCK).limits.toml $(TOOL)
 size: build/size/$(BLOCK).tcl
 
 # the fall relation takes the wiring capacitance from doc/stack_core_wiring.tsv, which `make wiring` measures
-# again on the extraction of the layout of this sizing and signoff's rebuilt check compares
+# again on the extraction of the layout of this sizing and holds within 5 percent
 build/size/$(BLOCK).tcl: build/spec/$(BLOCK).tcl $(TABLES) doc/stack_core_wiring.tsv
 	$(BELSTACK) size $(SPEC) --tables data/gmid --out build/size --report build/doc/sizing_$(BLOCK).rst
 
@@ -60,7 +60,7 @@ update-views: spec size netlist benches layout
 	cp build/layout/stack_core_wells.tsv build/layout/stack_core_paths.tsv doc/
 
 # the wiring that the sizing reads takes the built one only on request: the width moves by a finger with it,
-# so it is a loop, and the tests hold the built one within a tolerance of the committed one
+# so it is a loop, and make wiring holds the built one within 5 percent of the committed one
 update-wiring: build/layout/stack_core.gds
 	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
 	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out doc/stack_core_wiring.tsv

@@ -235,19 +235,6 @@ proc ::belstack::layout::pnp {name x y units} {
     dict create x $x y $y width [expr {$right - $x}] height $side emitters $emitters strips $strips
 }
 
-# metal2 bars from y1 to y2 spread over x1..x2
-proc ::belstack::layout::bars {x1 x2 y1 y2 width} {
-    set count [expr {max(1, int(($x2 - $x1) / 2.5))}]
-    set step [expr {($x2 - $x1 - $width) / max(1, $count - 1)}]
-    set centres {}
-    for {set i 0} {$i < $count} {incr i} {
-        set left [expr {$count == 1 ? ($x1 + $x2 - $width) / 2.0 : $x1 + $i * $step}]
-        rect metal2 $left $y1 [expr {$left + $width}] $y2
-        lappend centres [expr {$left + $width / 2.0}]
-    }
-    return $centres
-}
-
 # source and drain straps of a stacked device whose diffusion spans d1..d2: as tall as strap_max, or as
 # half the diffusion leaves with 0.5 um between them, and no lower than strap
 proc ::belstack::layout::straps {d1 d2 w o} {
@@ -547,7 +534,7 @@ proc ::belstack::layout::core {sizing {options {}}} {
         set plate_y [expr {$cap_y + [dict get $c height] / 2.0}]
         set trunk [dict get $trunks d$i]
         via via3 $trunk $plate_y
-        rect metal4 [expr {$trunk - 0.21}] [expr {$plate_y - 0.3}] [expr {[dict get $c plate] + $side / 2.0}] [expr {$plate_y + 0.3}]
+        rect metal4 [expr {$trunk - 0.21}] [expr {$plate_y - 0.3}] [expr {[dict get $c plate] + 0.6}] [expr {$plate_y + 0.3}]
         dict lappend taps d$i $plate_y
         set ground_y [expr {$cap_y + 0.4}]
         set trunk [dict get $trunks vss]

@@ -57,6 +57,8 @@ namespace eval ::belstack::size {
     variable clamp_seed 1
     # the wiring capacitance that the capacitance-only extraction of stack_core gave, per um of stack
     # width (written by belstack wiring; see the README)
+    # the kit's extraction values by technology file, read once
+    variable ohms {}
     variable wiring [file join [file dirname [file dirname [file normalize [info script]]]] doc stack_core_wiring.tsv]
 }
 
@@ -216,15 +218,18 @@ proc ::belstack::size::wells {depth length finger fingers channels clamp} {
 # extraction values, and the wiring charge per volt and um of stack width
 proc ::belstack::size::parasitic {kit depth length finger fingers channels clamp} {
     variable wiring
+    variable ohms
     set gates [lmap channel $channels {dict create w [dict get $channel wf] l $::belstack::gate::length fingers [dict get $channel fingers]}]
     set parts [dict create depth $depth stack [dict create w $finger l $length fingers $fingers] gates $gates \
         clamp [dict create w [dict get $clamp w] l [dict get $clamp l]]]
-    set paths [::belstack::layout::paths $parts [::belstack::layout::resistances [::belstack::kit::techfile $kit]]]
-    set ohms 0.0
-    dict for {path parts} $paths {
-        set ohms [expr {$ohms + [dict get $parts contacts] + [dict get $parts metal]}]
+    set techfile [::belstack::kit::techfile $kit]
+    if {![dict exists $ohms $techfile]} { dict set ohms $techfile [::belstack::layout::resistances $techfile] }
+    set paths [::belstack::layout::paths $parts [dict get $ohms $techfile]]
+    set total 0.0
+    dict for {name path} $paths {
+        set total [expr {$total + [dict get $path contacts] + [dict get $path metal]}]
     }
-    dict create ohms $ohms charge [::belstack::wiring::charge $wiring] paths $paths
+    dict create ohms $total charge [::belstack::wiring::charge $wiring] paths $paths
 }
 
 # emitter current of one pnp unit at a forward drop with its base on its collector, the currents
