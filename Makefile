@@ -32,6 +32,7 @@ build/bench/hold.sp: build/size/$(BLOCK).tcl
 
 layout: build/layout/stack_core.gds
 
+# one run writes both cells: stack_core.gds, and $(BLOCK).gds with stack_core placed in it
 build/layout/stack_core.gds: build/size/$(BLOCK).tcl
 	$(BELSTACK) layout build/size/$(BLOCK).tcl --out build/layout
 
@@ -66,7 +67,8 @@ update-wiring: build/layout/stack_core.gds
 	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out doc/stack_core_wiring.tsv
 
 # the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core with resistance and
-# with capacitance only, its power-up on both and the crossings of the ranges, recorded in tests/cases; nothing depends on them
+# with capacitance only, its power-up on both, the crossings of the ranges and the extracted block with and without
+# the p-well junctions, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
@@ -78,6 +80,8 @@ study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted_c/stack_core.spice --out tests/cases/powerup.tsv
 	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --out tests/cases/powerup_rc.tsv --runs build/study/rc
 	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/crossings.tsv
+	signoff extract signoff/$(BLOCK).toml $(BLOCK)
+	$(BELSTACK) study junctions $(SPEC) build/size/$(BLOCK).tcl --block build/extracted/$(BLOCK).spice --out tests/cases/junctions_block.tsv
 
 test:
 	tclsh tests/all.tcl

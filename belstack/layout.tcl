@@ -14,6 +14,7 @@ namespace eval ::belstack::layout {
     variable kit {
         diffusion 0.29 effl 0.185 interleave 0.26 pad_row 0.44 extension 0.13 stripe_in 0.03 stripe 0.23
         pad_low 0.05 pad_high 0.28 pad_min 0.29 pad_trim 0.04
+        pfet_inset 0.18 pfet_pad_row 0.5 pfet_pad_low 0.065 pfet_pad_high 0.295
         segment_pitch 0.83 resistor_end 2.68 terminal 0.35 terminal_length 2.16
         mim_right 1.865 mim_top 0.405 plate_in 0.395
         pnp_device pnp_05v5_W3p40L3p40 pnp_side 6.7 pnp_pitch 6.44 pnp_base_in 0.765 pnp_emitter {1.825 4.875}
@@ -123,20 +124,31 @@ proc ::belstack::layout::pin {net layer x1 y1 x2 y2} {
 }
 
 # kit devices, as the generators draw them from their lower left corner
-proc ::belstack::layout::mos {name x y w l fingers {bottom 1}} {
-    emit device $name nfet_01v8 [number $x] [number $y] [list w [number $w] l [number $l] nf $fingers m 1 guard 0 botc $bottom]
-    shape $x $y $w $l $fingers $bottom
+proc ::belstack::layout::mos {name x y w l fingers {bottom 1} {type nfet}} {
+    emit device $name ${type}_01v8 [number $x] [number $y] [list w [number $w] l [number $l] nf $fingers m 1 guard 0 botc $bottom]
+    shape $x $y $w $l $fingers $bottom $type
 }
 
-proc ::belstack::layout::shape {x y w l fingers {bottom 1}} {
+# the pfet generator draws its n-well round the device, so the diffusion and pad rows sit further in
+proc ::belstack::layout::shape {x y w l fingers {bottom 1} {type nfet}} {
     variable kit
     set half_w [up [expr {$w / 2.0}]]
     set drawn_w [expr {2 * $half_w}]
     set effective [expr {$fingers > 1 ? max($l, [dict get $kit effl]) : $l}]
     set pitch [expr {2 * [up [expr {$effective / 2.0}]] + [dict get $kit diffusion]}]
-    set width [expr {$fingers * $pitch + [dict get $kit diffusion]}]
-    set low [expr {$bottom ? [dict get $kit pad_row] : [dict get $kit extension]}]
-    set height [expr {$low + $drawn_w + [dict get $kit pad_row]}]
+    set rows [dict create pad_row [dict get $kit pad_row] pad_low [dict get $kit pad_low] pad_high [dict get $kit pad_high]]
+    set inset 0.0
+    if {$type eq "pfet"} {
+        if {!$bottom} { error "layout: no pfet shape without its bottom pad row" }
+        set inset [dict get $kit pfet_inset]
+        set rows [dict create pad_row [dict get $kit pfet_pad_row] pad_low [dict get $kit pfet_pad_low] pad_high [dict get $kit pfet_pad_high]]
+    } elseif {$type ne "nfet"} {
+        error "layout: no shape for a device of type $type"
+    }
+    set width [expr {$fingers * $pitch + [dict get $kit diffusion] + 2 * $inset}]
+    set x [expr {$x + $inset}]
+    set low [expr {$bottom ? [dict get $rows pad_row] : [dict get $kit extension]}]
+    set height [expr {$low + $drawn_w + [dict get $rows pad_row]}]
     set interleaved [expr {$fingers > 1 && $l < [dict get $kit interleave]}]
     set pad [expr {max([dict get $kit pad_min], $l - [dict get $kit pad_trim])}]
     set stripes {}
@@ -152,10 +164,10 @@ proc ::belstack::layout::shape {x y w l fingers {bottom 1}} {
         if {!$interleaved || $j % 2 == 1} { lappend top_pads $span }
         if {$bottom && (!$interleaved || $j % 2 == 0)} { lappend bottom_pads $span }
     }
-    dict create x $x y $y width $width height $height top [expr {$y + $height}] \
+    dict create x [expr {$x - $inset}] y $y width $width height $height top [expr {$y + $height}] \
         diffusion [list [expr {$y + $low}] [expr {$y + $low + $drawn_w}]] stripes $stripes \
-        top_row [list [expr {$y + $height - [dict get $kit pad_high]}] [expr {$y + $height - [dict get $kit pad_low]}]] \
-        bottom_row [list [expr {$y + [dict get $kit pad_low]}] [expr {$y + [dict get $kit pad_high]}]] \
+        top_row [list [expr {$y + $height - [dict get $rows pad_high]}] [expr {$y + $height - [dict get $rows pad_low]}]] \
+        bottom_row [list [expr {$y + [dict get $rows pad_low]}] [expr {$y + [dict get $rows pad_high]}]] \
         top_pads $top_pads bottom_pads $bottom_pads
 }
 
@@ -709,9 +721,10 @@ proc ::belstack::layout::paths {parts ohms {options {}}} {
     return $paths
 }
 
-# Magic Tcl of a drawing
-proc ::belstack::layout::script {cell core} {
-    set lines [list "# $cell: written by belstack layout (belstack/layout.tcl) from the sizing; do not edit"]
+# Magic Tcl of drawings, one cell after another; the last one is written out
+proc ::belstack::layout::script {cells} {
+    set top [lindex $cells end-1]
+    set lines [list "# $top: written by belstack layout (belstack/layout.tcl) from the sizing; do not edit"]
     lappend lines "namespace eval draw {}"
     lappend lines {proc draw::rect {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; paint $layer }}
     lappend lines {proc draw::cut {layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; erase $layer }}
@@ -722,11 +735,16 @@ proc ::belstack::layout::script {cell core} {
     if {$turn ne ""} { select cell $name; rotate 90; select clear }
 }}
     lappend lines {proc draw::pin {net layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $net c $layer; port make }}
-    lappend lines "drc off" "snap internal" "load $cell -force"
-    foreach item [dict get $core drawing] {
-        lappend lines "draw::$item"
+    lappend lines {proc draw::name {net layer x1 y1 x2 y2} { box ${x1}um ${y1}um ${x2}um ${y2}um; label $net c $layer }}
+    lappend lines {proc draw::use {cell x y} { box ${x}um ${y}um ${x}um ${y}um; getcell $cell child 0 0 parent ${x}um ${y}um }}
+    lappend lines "drc off" "snap internal"
+    foreach {cell drawing} $cells {
+        lappend lines "load $cell -force"
+        foreach item $drawing {
+            lappend lines "draw::$item"
+        }
     }
-    lappend lines "select top cell" "gds write $cell.gds" "quit -noprompt"
+    lappend lines "select top cell" "gds write $top.gds" "quit -noprompt"
     return [join $lines \n]\n
 }
 
@@ -735,9 +753,15 @@ proc ::belstack::layout::write {sizing folder} {
     set core [core $sizing]
     set path [file join $folder stack_core.tcl]
     set f [open $path.new w]
-    puts -nonewline $f [script stack_core $core]
+    puts -nonewline $f [script [list stack_core [dict get $core drawing]]]
     close $f
     file rename -force $path.new $path
+    set block [block $sizing $core]
+    set whole [file join $folder [dict get $sizing block].tcl]
+    set f [open $whole.new w]
+    puts -nonewline $f [script [list stack_core [dict get $core drawing] [dict get $sizing block] [dict get $block drawing]]]
+    close $f
+    file rename -force $whole.new $whole
     set wells [file join $folder stack_core_wells.tsv]
     set f [open $wells.new w]
     puts $f "# isolated p-wells of stack_core: written by belstack layout (belstack/layout.tcl) from the drawing; um2 and um"
@@ -761,7 +785,7 @@ proc ::belstack::layout::write {sizing folder} {
     puts $f [join [list total [format %.4f [lindex $sums 0]] [format %.4f [lindex $sums 1]]] \t]
     close $f
     file rename -force $paths.new $paths
-    list $path $wells [dict get $core wells]
+    list $path $wells [dict get $core wells] $whole
 }
 
 # Magic in batch on SCRIPT in FOLDER, its output in LOG there

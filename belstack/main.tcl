@@ -35,7 +35,11 @@ namespace eval ::belstack {
                                 from either side, into PATH (tests/cases/powerup.tsv; runs in build/study/powerup)
   study crossings SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run both benches on the schematic at every crossing of the spec's ranges, into PATH
-                                (tests/cases/crossings.tsv; runs in build/study/crossings)}
+                                (tests/cases/crossings.tsv; runs in build/study/crossings)
+  study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]
+                                run the hold bench at every corner on the extracted block PATH with the p-well
+                                junction diodes and without them, into PATH (tests/cases/junctions_block.tsv;
+                                runs in build/study/junctions)}
 }
 
 # a dict into FOLDER/NAME.tcl, one key a line under a comment, replaced whole
@@ -119,12 +123,13 @@ proc ::belstack::main {arguments} {
             if {[llength $positional] != 1} { error $usage }
             set sizing [::belstack::size::read [lindex $positional 0]]
             set folder [dict get $options out]
-            lassign [::belstack::layout::write $sizing $folder] script report wells
-            puts "layout: wrote $script and $report"
+            lassign [::belstack::layout::write $sizing $folder] script report wells whole
+            puts "layout: wrote $script, $whole and $report"
             lassign [::belstack::layout::check $script $wells] gds measured misses
             puts "layout: wrote $gds"
             if {[llength $misses]} { error "layout: the p-wells in $report differ from Magic's extraction: [join $misses {; }]" }
             puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
+            puts "layout: wrote [::belstack::layout::gds $whole]"
         }
         wiring {
             lassign [options $arguments {out build/layout/stack_core_wiring.tsv against ""}] positional options
@@ -144,8 +149,8 @@ proc ::belstack::main {arguments} {
             }
         }
         study {
-            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core ""}] positional options
-            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire extracted powerup crossings}} { error $usage }
+            lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core "" block ""}] positional options
+            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire extracted powerup crossings junctions}} { error $usage }
             lassign $positional what specpath sizingpath
             set spec [::belstack::spec::read $specpath]
             set sizing [::belstack::size::read $sizingpath]
@@ -154,7 +159,14 @@ proc ::belstack::main {arguments} {
             set samples [dict get $options samples]
             if {$what in {extracted powerup} && $core eq ""} { error "study: $what needs --core PATH" }
             if {![string is integer -strict $samples] || $samples < 2} { error "study: --samples $samples is not a count of at least 2" }
-            if {$what eq "extracted"} {
+            if {$what eq "junctions"} {
+                set block [dict get $options block]
+                if {$block eq ""} { error "study: junctions needs --block PATH" }
+                if {$out eq ""} { set out tests/cases/junctions_block.tsv }
+                set results [::belstack::study::junctions $sizing $spec $block [file join [dict get $options runs] junctions]]
+                set command "belstack study junctions $specpath $sizingpath --block $block"
+                puts "study: wrote [::belstack::study::write_junctions $sizing $spec $results $block $out $command]"
+            } elseif {$what eq "extracted"} {
                 if {$out eq ""} { set out tests/cases/extracted_core.tsv }
                 lassign [::belstack::study::extracted $sizing $spec $core $samples [file join [dict get $options runs] extracted]] results caps typical
                 set command "belstack study extracted $specpath $sizingpath --core $core --samples $samples"

@@ -275,7 +275,12 @@ namespace eval ::belstack::study {
 
 # extracted core in the schematic's ports
 proc ::belstack::study::core {path depth} {
-    if {[catch {open $path} f]} { error "study: the core $path cannot be read" }
+    subcircuit $path stack_core [::belstack::netlist::core_ports $depth] core
+}
+
+# the one subcircuit NAME of an extraction, in the schematic's ports PORTS
+proc ::belstack::study::subcircuit {path name ports what} {
+    if {[catch {open $path} f]} { error "study: the $what $path cannot be read" }
     set text [read $f]
     close $f
     set lines {}
@@ -290,26 +295,25 @@ proc ::belstack::study::core {path depth} {
         lappend lines $line
     }
     set heads [lsearch -all -regexp $lines {(?i)^\.subckt\s}]
-    if {[llength $heads] != 1} { error "study: $path holds [llength $heads] subcircuits, not the one stack_core" }
+    if {[llength $heads] != 1} { error "study: $path holds [llength $heads] subcircuits, not the one $name" }
     set head [lindex $lines [lindex $heads 0]]
-    if {[lindex $head 1] ne "stack_core"} { error "study: the subcircuit in $path is [lindex $head 1], not stack_core" }
-    set ports [::belstack::netlist::core_ports $depth]
-    if {[lrange $head 2 end] ne $ports} { error "study: the core in $path has the ports '[lrange $head 2 end]', not '$ports'" }
+    if {[lindex $head 1] ne $name} { error "study: the subcircuit in $path is [lindex $head 1], not $name" }
+    if {[lrange $head 2 end] ne $ports} { error "study: the $what in $path has the ports '[lrange $head 2 end]', not '$ports'" }
     set first [lindex $heads 0]
     set last [lsearch -regexp $lines {(?i)^\.ends(\s|$)}]
-    if {$last < $first} { error "study: the core in $path has no .ends" }
+    if {$last < $first} { error "study: the $what in $path has no .ends" }
     foreach line [concat [lrange $lines 0 $first-1] [lrange $lines $last+1 end]] {
         if {[string tolower $line] ne ".end"} { error "study: $path has '$line' outside its subcircuit" }
     }
     set body [lrange $lines $first+1 $last-1]
-    if {![llength $body]} { error "study: the core in $path is empty" }
+    if {![llength $body]} { error "study: the $what in $path is empty" }
     foreach line $body {
-        if {![regexp {^[XxCcRrDdMm]\S*\s} $line]} { error "study: the core in $path has the unreadable line '$line'" }
+        if {![regexp {^[XxCcRrDdMm]\S*\s} $line]} { error "study: the $what in $path has the unreadable line '$line'" }
         if {[string match -nocase c* $line] && ([llength $line] != 4 || ![::belstack::units::number [lindex $line 3]])} {
-            error "study: the core in $path has the capacitor '$line', not NAME NET NET FARADS"
+            error "study: the $what in $path has the capacitor '$line', not NAME NET NET FARADS"
         }
     }
-    join [list $head {*}$body ".ends stack_core"] \n
+    join [list $head {*}$body ".ends $name"] \n
 }
 
 # core subcircuit replaced
@@ -1016,4 +1020,73 @@ proc ::belstack::study::write_crossings {sizing spec crossings results path comm
     close $f
     file rename -force $path.new $path
     return [list $path $summary $notes]
+}
+
+# the hold bench on the extracted block, with the benches' p-well junctions and without them
+proc ::belstack::study::junctions {sizing spec blockpath folder} {
+    variable junction_figures
+    set block [subcircuit $blockpath [dict get $sizing block] {hv out vdd vss fire} block]
+    set extracted [dict replace $sizing netlist $block\n]
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set jobs {}
+    set keys {}
+    foreach corner [dict get $spec corners] {
+        set deck [::belstack::confirm::deck $extracted hold $corner $card]
+        lappend jobs [list with/hold_[dict get $corner name] $deck] [list without/hold_[dict get $corner name] [bare $deck]]
+        lappend keys [list with [dict get $corner name]] [list without [dict get $corner name]]
+    }
+    set results {}
+    foreach key $keys outcome [launch $jobs $folder] {
+        dict set results {*}$key hold $outcome
+    }
+    return $results
+}
+
+# a deck with its p-well junction diodes taken out
+proc ::belstack::study::bare {deck} {
+    set lines {}
+    set taken 0
+    foreach line [split $deck \n] {
+        if {[regexp {^d(pw|sw)\d+ } $line]} {
+            incr taken
+            continue
+        }
+        lappend lines $line
+    }
+    if {!$taken} { error "study: the deck has no p-well junction diodes to take out" }
+    join $lines \n
+}
+
+namespace eval ::belstack::study {
+    variable junction_figures {stress_rise_v stress_fall_v stress_v spread_v held_v armed_v}
+}
+
+proc ::belstack::study::write_junctions {sizing spec results blockpath path command} {
+    variable junction_figures
+    set lines {}
+    set notes {}
+    foreach corner [dict get $spec corners] {
+        set name [dict get $corner name]
+        set columns {}
+        foreach variant {with without} {
+            lassign [cells [dict get $results $variant $name] "$variant $name"] values more
+            lappend columns $values
+            lappend notes {*}$more
+        }
+        foreach figure $junction_figures {
+            lappend lines [join [list $name $figure {*}[lmap values $columns {cell $values $figure hold}]] \t]
+        }
+    }
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# p-well junctions on the extracted [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# the hold bench at every corner on the block extracted from its layout ($blockpath), with the pw2dn diodes"
+    puts $f "# that the benches add at the layout's p-well areas and perimeters, and the same deck without them, where"
+    puts $f "# each p-well's junction is only the extraction's linear overlap capacitor to hv"
+    foreach note $notes { puts $f "# $note" }
+    puts $f [join {case figure with without} \t]
+    foreach line $lines { puts $f $line }
+    close $f
+    file rename -force $path.new $path
+    return $path
 }

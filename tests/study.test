@@ -173,6 +173,28 @@ test study-core-garbled "a missing, empty, truncated or garbled core file fails"
     set result
 } -result {1 1 empty 1 {study: PATH holds 0 subcircuits, not the one stack_core} truncated 1 {study: the core in PATH has no .ends} ports 1 {study: the core in PATH has the ports 'hv out vss g1 g2 g3 g4 d2 d1 d3', not 'hv out vss g1 g2 g3 g4 d1 d2 d3'} other 1 {study: the subcircuit in PATH is core, not stack_core} twice 1 {study: PATH holds 2 subcircuits, not the one stack_core} hollow 1 {study: the core in PATH is empty} line 1 {study: the core in PATH has the capacitor 'Cw4 d1 d2 1e-14 3', not NAME NET NET FARADS} garbage 1 {study: the core in PATH has the unreadable line '?4 vss hv out sky130_fd_pr__pnp_05v5_W3p40L3p40'} outside 1 {study: PATH has 'R9 a b 1k' outside its subcircuit}}
 
+# the block as signoff extracts it, and the hold deck without the benches' junctions
+test study-block-read "the extracted block is read in the schematic's ports, and one in other ports or under another name fails" -body {
+    set block ".subckt stack_switch hv out vdd vss fire\nX0 d1 g1 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15\nC0 d1 hv 1e-15\n.ends\n"
+    set read [::belstack::study::subcircuit [studytest::file block $block] stack_switch {hv out vdd vss fire} block]
+    set result [list [lindex [split $read \n] end]]
+    foreach {name text} [list ports [string map {"vdd vss" "vss vdd"} $block] other [string map {stack_switch switch} $block]] {
+        set path [studytest::file block_$name $text]
+        lappend result [catch {::belstack::study::subcircuit $path stack_switch {hv out vdd vss fire} block} message] [string map [list $path PATH] $message]
+    }
+    set result
+} -result {{.ends stack_switch} 1 {study: the block in PATH has the ports 'hv out vss vdd fire', not 'hv out vdd vss fire'} 1 {study: the subcircuit in PATH is switch, not stack_switch}}
+
+test study-bare "the hold deck loses its eight p-well diodes and keeps every other line, and a deck without them fails" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set deck [::belstack::confirm::deck $sizing hold [::belstack::size::corner $spec tt] "* card"]
+    set bare [::belstack::study::bare $deck]
+    set kept [lsearch -all -inline -not -regexp [split $deck \n] {^d(pw|sw)\d+ }]
+    list [expr {[llength [split $deck \n]] - [llength [split $bare \n]]}] [expr {$kept eq [split $bare \n]}] \
+        [catch {::belstack::study::bare $bare} message] $message
+} -result {8 1 1 {study: the deck has no p-well junction diodes to take out}}
+
 # p-well capacitors
 test study-overlap "the p-well's overlap of the deep n-well is read from every extraction style, which must agree" -body {
     set one " style ngspice(si)\n defaultoverlap     pwell well dnwell dwell 120\n style ngspice()\n defaultoverlap pwell well dnwell dwell 120\n"

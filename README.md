@@ -2,13 +2,13 @@
 
 belstack is a Tcl sizing tool for stacked thin-oxide switches on SKY130, together with the blocks that it sizes. A stack of nfet_01v8 devices, each in its own isolated p-well inside a deep n-well, holds a supply above the 1.8 V rating of one device, and a gate network, a level-shifting driver and an MCML trigger fire it from the 1.8 V core. The first block, `stack_switch`, holds 5.0 V on a 1 pF load with four devices and discharges it on command. The circuit follows the stacked-MOSFET switch of the dissertation "High frequency devices and circuit modules for biochemical microsystems" (Sections 3.2.2 and 3.4.2).
 
-The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, confirms and corrects the sizes with its own runs of the hold and fire benches at every corner, and writes its schematic netlist, its benches and the layout of the switch core, `stack_core`. The layout of the whole block, the MCML trigger, the sequencer and the hand-over views are not built yet, so the sign-off run checks `stack_core` in DRC and LVS, judges the block's rows on its schematic and ends open.
+The tool reads a spec, builds device tables from the kit's models, sizes the block from equations and the tables, confirms and corrects the sizes with its own runs of the hold and fire benches at every corner, and writes its schematic netlist, its benches and the layouts of the switch core, `stack_core`, and of the whole block. The sign-off run checks both cells in DRC and LVS and judges the block's rows on the extraction of its layout. The MCML trigger, the sequencer and the hand-over views are not built yet, so the run ends open.
 
 ## Use
 
 On a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Tcl 8.6, make and the sign-off command `signoff`:
 
-    make          # sizes stack_switch and writes its netlist, benches and the layout of stack_core under build/
+    make          # sizes stack_switch and writes its netlist, benches and the layouts of stack_core and stack_switch under build/
     make test     # runs the tests; the last line reads "N passed, N failed"
 
 `.ci/run` installs the Debian packages that the project uses, runs `make test`, rebuilds the device tables once with `make tables`, runs `make` and the whole sign-off, and prints the open items. It fails with the name of any tool that is missing.
@@ -28,7 +28,7 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` |
 | netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
-| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` |
+| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_switch.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` and `build/layout/stack_switch.gds` |
 | wiring | `belstack wiring SIZING CORE [--out PATH] [--against PATH]` | `make wiring`, `make update-wiring` | `build/layout/stack_core_wiring.tsv` from signoff's capacitance-only extraction in `build/extracted_c/`; `make update-wiring` writes `doc/stack_core_wiring.tsv` |
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
@@ -36,6 +36,7 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv` (core extracted with resistance) and `tests/cases/extracted_core_c.tsv` (capacitance only), runs in `build/study/extracted/` |
 | study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` |
 | study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` |
+| study | `belstack study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/junctions_block.tsv`, runs in `build/study/junctions/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
@@ -72,7 +73,7 @@ The re-arm time is the time until `out` is within 10 mV of its own held level an
 
 `make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
 
-`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Nothing else depends on these files.
+`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Last, it has signoff extract the whole block (`signoff extract signoff/stack_switch.toml stack_switch`, capacitance only) and runs the hold bench on it at every corner with the benches' p-well junction diodes and again without them, where each junction is only the extraction's linear overlap capacitor, into `tests/cases/junctions_block.tsv`. Nothing else depends on these files.
 
 ### Benches
 
@@ -114,12 +115,24 @@ The four stacked devices sit one above the other, each in its own p-well, from M
 
 | port | layer | place |
 |---|---|---|
-| hv, out | metal2 | top edge |
+| hv | metal2 | top edge |
+| out | metal3 | the plate over the pnp row |
 | g1 to g4 | metal2 | left edge, at the height of each device |
-| vss | metal1 | the outer p+ ring |
+| vss | metal2 | where the bottom plate crosses the outer p+ ring |
 | d1 to d3 | metal3 | the trunks |
 
 The discharge current runs on metal2 plates as wide as the stacked devices, from `out` (pinned on a metal3 plate over the pnp row, joined by one via2 array) down through each device's drain and source straps, up to 3 um tall with via1 on every stripe, to `vss`, pinned where the bottom plate crosses the substrate ring. `build/layout/stack_core_paths.tsv` gives each path's resistance from the drawing and the kit's values in Magic's technology file, the devices' licon and mcon cuts apart from the metal and vias drawn here, and the sizing takes the same sum for the sizes it is trying. signoff extracts `stack_core` with resistance (`parasitics = "$parasitics"`, "rc" in `[vars]`); `signoff extract -D parasitics=c` gives the capacitance-only netlist. The fall relation also counts the wiring capacitance of the stack's nodes from that capacitance-only extraction, as charge per volt of `hv` and um of stack width in `doc/stack_core_wiring.tsv`: `make wiring` measures it again on the layout of the sizing and fails when it is more than 5 percent from the committed one, which `make update-wiring` then replaces. The two are a loop (the width moves by a finger with the wiring, and the wiring by about 3 percent with the width), so the committed file is not compared byte for byte.
+
+`stack_switch` places `stack_core` at its right, inside the block's own p+ ring on `vss`. The driver runs along the bottom ring to the left of the core, one column for each inverter: the nfet on the substrate above the ring, whose source stripes reach it on metal2 lines, the output strap on metal2 above it, and the pfet above that in one n-well with an n+ tap row on `vdd` along its top. Each output strap runs on to the next column's gate bar, and the last one to the core's g1 pin. Above the driver sit, from the left, the turn-on capacitors, the four divider segments and Rc, each resistor one snake of res_xhigh_po_0p35 in an odd number of segments. The gate lines run on metal2 from the core's pins over them. Each resistor's ends reach their lines by metal1 risers, and each turn-on capacitor's top plate reaches its line on metal4 and a metal3 riser, while its bottom plate reaches the g1 line on metal3 through its own metal4 strip. Every other metal3 keeps 1.34 um from a capacitor (capm.11). `hv` and `out` rise from the core's top edge to the block's, and run left above the core to the divider and Rc. The gates and drains that the benches probe are labelled in the top cell.
+
+| port | layer | place |
+|---|---|---|
+| hv | metal2 | top edge, over the core's `hv` |
+| out | metal3 | top edge, over the core's `out` |
+| vss | metal2 | bottom edge, under the core's `vss` plate |
+| vdd, fire | metal2 | left edge |
+
+signoff judges `stack_switch` on its capacitance-only extraction (`parasitics = "$block_parasitics"`, "c" in `[vars]`). With resistance, its extraction holds 16775 resistors, and one fire run on it takes longer than a whole sign-off on the capacitance-only netlist, so the discharge path's resistance is judged on the core extracted with resistance in the extracted-core study (belstack:extraction:block_rc in `signoff/pending`). `-D block_parasitics=rc` gives that netlist.
 
 The p-well of each device is its opening in the n-well, from the p+ ring's outer edge 0.4 um in from the n-well and 0.5 um of room inside the ring around the devices. `build/layout/stack_core_wells.tsv` gives the area and perimeter of each, and `belstack layout` fails if Magic's extraction of the GDS gives another area or perimeter for any body net (area within four grid squares, perimeter within two grid steps). The sizing takes the same p-wells from the layout writer for the sizes it is trying, so the balance capacitors, the fall-time relation and the benches' junction diodes all use the drawn areas.
 
@@ -169,7 +182,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, and the extracted-core, power-up and crossings studies on stand-ins and damaged cores.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, and the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks.
 
 ## Layout of the repository
 
