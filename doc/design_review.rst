@@ -1,39 +1,39 @@
 Design review findings
 ======================
 
-The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, R26 to R35 from its third review, of the sized block on its schematic, and R36 to R41 from its fourth review, of the laid-out core and the tool across specs; the rows below give those of R26 to R41 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches on the schematic (``netlist/stack_switch.spice``) at all seven corners, and each such item is the row name followed by ``/schematic``. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. Every figure in the failing cases is a probe or an estimate of "Design review of the architecture", taken from its row of the same id, and none of them describes this design. The budgets in the other columns are those of the sizing report (Budgets), and the sizes, counts and times that describe a run are settings of that run. Any other figure names the run or the section that gives it.
+The plan "belstack architecture" was changed after each finding of "Design review of the architecture". Findings R1 to R14 come from its first review, R15 to R25 from its Second review, R26 to R35 from its third review, of the sized block on its schematic, and R36 to R41 from its fourth review, of the laid-out core and the tool across specs; the rows below give those of R26 to R41 that this project has answered so far. The table below states each failing case and its fix in short, and names the test or run of this project that covers it. Where a bench covers a finding, the entry names the bench and the sign-off item that judges it. signoff runs the hold and fire benches at all seven corners on the block as signoff extracts it from its layout (capacitance only), and each such item is the row's name. The sizing runs the same benches at every corner before it writes anything, and its report (``doc/sizing_stack_switch.rst``, "Confirmation by simulation") gives the figures per corner that several findings ask for. Every figure in the failing cases is a probe or an estimate of "Design review of the architecture", taken from its row of the same id, and none of them describes this design. The budgets in the other columns are those of the sizing report (Budgets), and the sizes, counts and times that describe a run are settings of that run. Any other figure names the run or the section that gives it.
 
 .. csv-table::
    :header: "id", "failing case", "fix", "covered by", "state"
    :widths: 4, 34, 32, 22, 8
 
-   "R1", "Spread taken over the whole off window includes the re-arm, when the lower devices take the voltage first, and reaches 1.27 V at tt without mismatch.", "``spread_v`` is taken at the operating point, at each armed instant and at the end of the final wait, and the re-arm is judged by stress_off.", "hold bench, vds_spread/schematic and stress_off/schematic; spread at the operating point, at the armed instants and over the re-arm window per corner in the sizing report", "covered"
-   "R2", "At ff_hot the stack leakage through Rc holds ``out`` at 4.5 to 4.7 V, so the re-arm time is undefined and a bench that waits for it never ends.", "Rows hold_level and armed_level, a 25 mV hold budget taken at the drawn finger width, and a fixed end time for every bench.", "hold bench, hold_level/schematic and armed_level/schematic, the held level per corner in the sizing report, and tests/size.test (a spec whose hold budget cannot be met and one whose Rc bounds cross are refused)", "covered"
-   "R3", "With the divider returned to ``vss``, the clamp pulls G4 down in DISCHARGE and ``out`` creeps to 0.3 to 0.5 V.", "The divider and the turn-on capacitors return to G1, so every upper gate keeps a DC path above its source while the switch is on.", "hold bench 50 us on-time, discharge_level/schematic; ``out`` and each on-state Vgs per corner in the sizing report", "covered"
-   "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off/schematic; stress during the fall per corner in the sizing report", "covered"
+   "R1", "Spread taken over the whole off window includes the re-arm, when the lower devices take the voltage first, and reaches 1.27 V at tt without mismatch.", "``spread_v`` is taken at the operating point, at each armed instant and at the end of the final wait, and the re-arm is judged by stress_off.", "hold bench, vds_spread and stress_off; spread at the operating point, at the armed instants and over the re-arm window per corner in the sizing report", "covered"
+   "R2", "At ff_hot the stack leakage through Rc holds ``out`` at 4.5 to 4.7 V, so the re-arm time is undefined and a bench that waits for it never ends.", "Rows hold_level and armed_level, a 25 mV hold budget taken at the drawn finger width, and a fixed end time for every bench.", "hold bench, hold_level and armed_level, the held level per corner in the sizing report, and tests/size.test (a spec whose hold budget cannot be met and one whose Rc bounds cross are refused)", "covered"
+   "R3", "With the divider returned to ``vss``, the clamp pulls G4 down in DISCHARGE and ``out`` creeps to 0.3 to 0.5 V.", "The divider and the turn-on capacitors return to G1, so every upper gate keeps a DC path above its source while the switch is on.", "hold bench 50 us on-time, discharge_level; ``out`` and each on-state Vgs per corner in the sizing report", "covered"
+   "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off; stress during the fall per corner in the sizing report", "covered"
    "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "The capacitor is mis-sized as drawn after sizing, at a factor taken from a recorded sweep, and a fault that no plausible factor fails is listed as a miss.", "divider-capacitor sweep in tests/cases, faults divider_cap_stress and divider_cap_spread", "not built yet"
-   "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time/schematic; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
+   "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
    "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed, the sizing report's Clamp Monte Carlo), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``), which review-r7-recorded in tests/review.test reads (mean plus 3 sigma of stress_v within stress_off and the stress budget, and the summary rows recomputed from the seeds)", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
-   "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure leaves M1's gate out, as R26 gives it.", "fire bench, stress_fire/schematic", "covered"
+   "R9", "stress_fire counted Vgs of M1, which equals ``vdd``, so the row failed at the fast corners by construction.", "The figure leaves M1's gate out, as R26 gives it.", "fire bench, stress_fire", "covered"
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock (the plan's design review, R10).", "minimum pulse width case in tests/cases", "not built yet"
    "R11", "ngspice keeps the high-resistance poly flat over temperature, so the divider current at ff_hot is under-simulated by about a quarter.", "The tool adds the temperature coefficient from the model file to the current budget and reports both figures.", "tests/passives.test (ratio against a hand calculation) and tests/size.test", "covered"
    "R12", "If the tables depended on the tool's code in the Makefile, every fault copy would rebuild them at up to 10 minutes each.", "No build target depends on ``make tables`` or ``make mismatch``, and CI rebuilds them once against the committed data.", "the Makefile (no target depends on the tables) and CI time on two cores", "covered"
    "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout. The supply's pnp units sit outside the deep n-well, their bases tied to ``hv`` by metal.", "signoff's faults check on the layout", "not built yet"
-   "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners/schematic", "covered"
+   "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners", "covered"
    "R15", "At ss_cold a re-arm time that ignores the resistors' temperature coefficient leaves ``out`` at 4.938 V when ``armed`` rises, and a simulation with the same error passes.", "The re-arm time for the datasheet and ARM_CYCLES is the simulated one times the largest resistance ratio over temperature from the model file.", "tests/passives.test and tests/size.test, with ARM_CYCLES to follow with the sequencer", "covered"
-   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off/schematic, stress during the rise per corner in the sizing report, with each p-well's junction at the area and perimeter that the layout writer draws, which layout-magic-wells in tests/layout.test holds equal to Magic's extraction of the GDS", "covered"
-   "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread/schematic and spread_corners/schematic; spread at the armed instants per corner in the sizing report", "covered"
+   "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off, stress during the rise per corner in the sizing report, with each p-well's junction at the area and perimeter that the layout writer draws, which layout-magic-wells in tests/layout.test holds equal to Magic's extraction of the GDS", "covered"
+   "R17", "Drains that settle only by subthreshold conduction leave a spread of 0.67 V at ss_cold and 0.29 V at tt 10 us after release.", "A settling resistor from each upper gate to its source, and a re-arm time that includes the drains.", "hold bench, vds_spread and spread_corners; spread at the armed instants per corner in the sizing report", "covered"
    "R18", "Read as levels, an ``arm`` held high through an abort recharges the load, and a ``fire`` raised during re-arm fires as soon as ``armed`` rises.", "Both inputs are requests on a rising edge and must go low before they count again.", "Icarus testbench of the sequencer, pending as belstack:sequencer:edge_requests", "not built yet"
-   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off/schematic and hold_level/schematic, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``), which review-r19-recorded in tests/review.test reads (the sized Rc inside the swept bounds and those of the equations, and the sweep's Rc, bounds and budgets those of the sizing report)", "covered"
-   "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage/schematic and hold_level/schematic; predicted against simulated leakage in the sizing report and tests/confirm.test", "covered"
-   "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time/schematic", "covered"
-   "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, with a 'tool:' row where signoff cannot carry them.", "hold and fire benches carry the diodes on the schematic; the extracted-core study (tests/cases/extracted_core.tsv, ``make study``) runs them on the extracted core with the junction counted twice (the extraction's overlap and the diodes) and once (the overlap taken out); the supply-rise run on the extracted block without the diodes waits for the whole block's layout", "open"
-   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of eight divider segments (the sizing report, Sizes), checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level/schematic; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
-   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off/schematic", "covered"
-   "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners/schematic", "covered"
-   "R26", "stress_fire counted Vgd of M1, which is the core supply once the stack has collapsed, so the row could not pass at the fast corners.", "The fire bench's ``stress_v`` counts Vds of M1 to M4 and Vgs and Vgd of M2 to M4, as the locked row now words it.", "fire bench, stress_fire/schematic; tests/benches.test (an M1 Vgd above every other term is not counted, its Vds is)", "covered"
-   "R27", "Each turn-on capacitor keeps its tap's charge on the gate when the sources collapse, so the upper Vgs peaks near three times the kick and stays above 1.8 V for tens of nanoseconds.", "A long-channel nfet_01v8 gate capacitor from each upper gate to its source, and turn-on capacitors sized with it by charge on the gate (the relation of R33); the fire bench runs until every gate is back under the rating and prints each device's terms and time above it.", "the sizing's fire runs at every corner, the predicted against simulated peak Vgs and the stress of each device in the sizing report, tests/gate.test and tests/confirm.test; stress_fire/schematic stays pending with its best figure", "open"
+   "R19", "The top devices take 2.0 to 2.5 V while ``out`` recharges ahead of the gates, and an Rc large enough to avoid it breaks the hold budget.", "Rc is bounded from below by the re-arm stress and from above by the hold budget, and a spec whose bounds cross is refused.", "hold bench, stress_off and hold_level, tests/size.test, and the Rc sweep across both bounds at every corner in tests/cases/rc_sweep.tsv (``make study``), which review-r19-recorded in tests/review.test reads (the sized Rc inside the swept bounds and those of the equations, and the sweep's Rc, bounds and budgets those of the sizing report)", "covered"
+   "R20", "The settling resistors bypass M1, so at ff_hot the upper devices' leakage reaches the divider and M1's length no longer limits the held current.", "The top device's length, or every device's, sets the hold budget, predicted with the settling resistors in the netlist.", "hold bench at ff_hot, leakage and hold_level; predicted against simulated leakage in the sizing report and tests/confirm.test", "covered"
+   "R21", "The balance capacitors add 0.7 to 2.4 pC that all leaves through M1, and the fall at ss_hot reaches 544 ps.", "The fall-time relation counts the balance and junction charge, the p-well area is bounded, and M1 may be wider than the upper devices.", "fire bench at ss_hot, fall_time", "covered"
+   "R22", "Extraction carries the p-well junction as a linear 0.12 fF/um2 overlap, so a missing balance capacitor can pass stress_off.", "The benches add the kit's pw2dn diode per p-well at the layout's area and perimeter, on the drains that the block labels in its top cell.", "hold and fire benches, stress_off and vds_spread on the extracted block; the junction study on that block (tests/cases/junctions_block.tsv, ``make study``), the hold bench at every corner with the diodes and without them: with them the stress of the supply rise is 1.255 to 1.351 V and of the supply fall 1.322 to 1.448 V, without them 1.252 to 1.274 V and 1.252 to 1.309 V; the extracted-core study runs the core with the junction counted twice and once", "covered"
+   "R23", "G3 carries no clamp current in the on state, so 5 MOhm settling resistors leave ``out`` at 0.11 to 0.18 V.", "Settling resistors of eight divider segments (the sizing report, Sizes), checked against the on-state bias of G3.", "hold bench 50 us on-time, discharge_level; Vgs of G3 at the end of the on-time per corner in the sizing report", "covered"
+   "R24", "The balance capacitors hold the drains up during a 1 us fall of ``hv`` and raise that stress to 1.73 V at ss_cold.", "The balance capacitors are sized against both supply edges.", "the sizing's runs check the stress of each supply edge at every corner and scale the balance capacitors down for the fall or up for the rise, reporting a conflict when both are missed; hold bench supply fall, stress_off", "covered"
+   "R25", "A longer top device leaks less than the others at ff_hot and takes more of the held voltage, a held spread of 0.16 V.", "Every device is lengthened alike, or the held spread at ff_hot is counted in the choice of lengths.", "hold bench at ff_hot, spread_corners", "covered"
+   "R26", "stress_fire counted Vgd of M1, which is the core supply once the stack has collapsed, so the row could not pass at the fast corners.", "The fire bench's ``stress_v`` counts Vds of M1 to M4 and Vgs and Vgd of M2 to M4, as the locked row now words it.", "fire bench, stress_fire; tests/benches.test (an M1 Vgd above every other term is not counted, its Vds is)", "covered"
+   "R27", "Each turn-on capacitor keeps its tap's charge on the gate when the sources collapse, so the upper Vgs peaks near three times the kick and stays above 1.8 V for tens of nanoseconds.", "A long-channel nfet_01v8 gate capacitor from each upper gate to its source, and turn-on capacitors sized with it by charge on the gate (the relation of R33); the fire bench runs until every gate is back under the rating and prints each device's terms and time above it.", "the sizing's fire runs at every corner, the predicted against simulated peak Vgs and the stress of each device in the sizing report, tests/gate.test and tests/confirm.test; stress_fire stays pending with its best figure", "open"
    "R28", "Under a gate drive referenced to ground the kick pumps the inner drains, so the Vds peaks of the collapse stay near 1.8 V even with an ideal drive.", "The Vds of every device during the collapse is recorded per corner, and core changes are tried only as recorded attempts; the floating gate level shifter of step 7 in the plan's build order is the way to the rating.", "the sizing report's stress of each device, and the attempts in tests/cases/stress_fire_attempts.tsv (``make study``)", "open"
    "R29", "A window opened at a release found by ``meas ... when`` can start up to 45 ps early, because control-mode ``meas`` keeps seven significant digits of time, and read the driver's on-state overshoot of G1 as off-state stress.", "Every window of the hold bench that opens at a found event opens a fixed 1 ns after it; the fire bench opens its stress window at the trigger's own edge.", "tests/benches.test, benches-stress-overshoot: an overshoot of G1 to 1.86 V 73 ps before a release near 100 us, which the bench before this fix counted and now does not", "covered"
    "R30", "After a release at ff_cold the inner drains swing below ground, which forward-biases the drain junction of M1.", "The least inner-node voltage after each release is to be reported and held above -0.3 V (the plan's design review, R30), or the injected charge shown harmless.", "not measured by the hold bench yet", "not built yet"
