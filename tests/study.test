@@ -284,6 +284,20 @@ test study-extracted-summary "the spread's statistics of each core, and a core w
     list [lrange $lines end-2 end] [lsearch -all -inline -glob $lines "# stopped*"] [lsearch -inline -glob $lines "tt\tfall_ps*"]
 } -result {{{tt_2_seeds	spread_v_mean	0.02	0.04	stopped_1_of_2} {tt_2_seeds	spread_v_sigma	0.014142	0.028284	stopped_1_of_2} {tt_2_seeds	spread_v_mean_plus_3sigma	0.062426	0.12485	stopped_1_of_2}} {{# stopped: once tt seed 2 hold: error: short}} {tt	fall_ps	160	160	160}}
 
+test study-junctions-write "the junction study writes each figure with and without the diodes, a stopped run reads stopped, and a missing figure fails" -body {
+    set hold {held_v 4.9998 stress_v 1.39 stress_fall_v 1.39 stress_rise_v 1.29 spread_v 0.024 armed_v 4.9995}
+    set results [dict create with [dict create tt [dict create hold [list ran $hold]]] \
+        without [dict create tt [dict create hold {stopped {error: the transient stopped before its end}}]]]
+    set path [::belstack::study::write_junctions {block stack_switch} {corners {{name tt}}} $results block.spice \
+        [::file join [fresh study-junctions] x.tsv] "a test"]
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    dict set results without tt hold [list ran [dict remove $hold held_v]]
+    list [lsearch -inline -glob $lines "tt\tstress_rise_v*"] [lsearch -all -inline -glob $lines "# stopped*"] \
+        [catch {::belstack::study::write_junctions {block stack_switch} {corners {{name tt}}} $results block.spice [::file join [fresh study-junctions-miss] x.tsv] "a test"} message] $message
+} -result {{tt	stress_rise_v	1.29	stopped} {{# stopped: without tt hold: error: the transient stopped before its end}} 1 {study: no held_v from the hold bench}}
+
 # power-up
 test study-powerup-starts "the operating point starts from the taps, or from out at 1.1 V with every drain at 0 V" -body {
     set sizing {depth 4 hv 5.0}
