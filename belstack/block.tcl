@@ -103,18 +103,31 @@ proc ::belstack::layout::driver {sizing x0 ring_top o} {
         rect metal2 $first $strap_low [expr {$next + 0.4}] $strap_high
     }
 
-    # vss on the ring, vdd on the tap row, both the whole width
-    via via1 [expr {($x0 + $x1) / 2.0}] $ring_mid [expr {$x1 - $x0}] 0.26
-    rect metal2 $x0 [expr {$ring_top - 0.6}] $x1 $ring_top
+    # vss on the ring, vdd on the tap row, both the whole width; each rail also has a metal3 plate over its
+    # devices, because a 0.6 um metal2 rail along the row put about 30 Ohm under the last stage and G1
+    # sagged to 1.45 V at ss_hot in the extraction with resistance
+    set middle [expr {($x0 + $x1) / 2.0}]
+    set across [expr {$x1 - $x0 - 0.4}]
+    via via1 $middle $ring_mid [expr {$x1 - $x0}] 0.26
+    set vss_high [expr {$ring_top + 0.8}]
+    rect metal2 $x0 [expr {$ring_top - 0.6}] $x1 $vss_high
+    via via2 $middle [expr {$vss_high - 0.35}] $across 0
+    rect metal3 $x0 [expr {$vss_high - 0.55}] $x1 [expr {$n_top - 0.1}]
     tapstrip n $x0 $tap_low $x1 $tap_high
-    via via1 [expr {($x0 + $x1) / 2.0}] [expr {($tap_low + $tap_high) / 2.0}] [expr {$x1 - $x0 - 0.4}] 0.26
-    rect metal2 $x0 $tap_low $x1 $tap_high
+    via via1 $middle [expr {($tap_low + $tap_high) / 2.0}] $across 0.26
+    set vdd_high [expr {$tap_high + 0.8}]
+    rect metal2 $x0 $tap_low $x1 $vdd_high
+    via via2 $middle [expr {$vdd_high - 0.35}] $across 0
+    rect metal3 $x0 [expr {$p_low + 0.1}] $x1 [expr {$vdd_high - 0.15}]
     set well_top [expr {$tap_high + [dict get $o well_over]}]
     rect nwell [expr {$x0 - [dict get $o well_over]}] [expr {$p_low - 0.2}] [expr {$x1 + [dict get $o well_over]}] $well_top
 
+    # the last strap has metal3 over it too
     lassign [lindex $bars end] bar first right
-    dict create x0 $x0 x1 $x1 top $well_top input [list $x0 $strap_low $strap_high] \
-        output [list $first $right $strap_low $strap_high] vdd [list $tap_low $tap_high]
+    via via2 [expr {($first + $right) / 2.0}] [expr {($strap_low + $strap_high) / 2.0}] [expr {$right - $first - 0.4}] [expr {$strap_high - $strap_low - 0.4}]
+    rect metal3 $first [expr {$strap_low + 0.1}] $right [expr {$strap_high - 0.1}]
+    dict create x0 $x0 x1 $x1 top [expr {max($well_top, $vdd_high)}] input [list $x0 $strap_low $strap_high] \
+        output [list $first $right $strap_low $strap_high] vdd [list $tap_low $vdd_high]
 }
 
 # stack_switch: stack_core with the driver below its gates' side, the turn-on capacitors, the divider and
