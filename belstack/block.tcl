@@ -174,10 +174,10 @@ proc ::belstack::layout::block {sizing core {options {}}} {
     set names {}
     for {set i 1} {$i <= $depth} {incr i} { lappend names [list xrd$i [dict get $divider length] [dict get $divider width]] }
     lappend names [list xrc [dict get $rc length] [dict get $rc width]]
-    set height [expr {$high - $low - 2 * [dict get $kit resistor_end]}]
+    set room [expr {$high - $low - 2 * [dict get $kit resistor_end]}]
     foreach part $names {
         lassign $part name total width
-        set segments [expr {int(ceil($total / $height - 1e-9))}]
+        set segments [expr {int(ceil($total / $room - 1e-9))}]
         if {$segments % 2 == 0} { incr segments }
         set r [resistor $name $x $low $width $segments [snap [expr {$total / $segments}]]]
         dict set resistors $name $r

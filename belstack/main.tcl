@@ -9,8 +9,9 @@ namespace eval ::belstack {
                                 nothing is written when refused
   netlist SIZING [--out FOLDER] write the schematic netlist of a sizing into FOLDER (netlist)
   benches SIZING [--out FOLDER] write the hold and fire benches of a sizing into FOLDER (bench)
-  layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and its p-well areas into FOLDER
-                                (build/layout), and have Magic write FOLDER/stack_core.gds
+  layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and of the whole block and the core's p-well
+                                areas into FOLDER (build/layout), and have Magic write FOLDER/stack_core.gds and
+                                FOLDER/BLOCK.gds
   wiring SIZING CORE [--out PATH] [--against PATH]
                                 the wiring capacitance of the stack's nodes in the capacitance-only extracted core
                                 CORE, as charge per volt and um of stack width for the fall relation, into PATH

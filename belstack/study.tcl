@@ -525,9 +525,8 @@ proc ::belstack::study::extracted {sizing spec corepath samples folder} {
     list $results $caps [dict get $typical name]
 }
 
-proc ::belstack::study::write_extracted {sizing spec results caps typical samples corepath path command} {
-    variable variants
-    variable extracted_figures
+# a line for each corner and figure with a column for each variant, and the notes of runs that stopped
+proc ::belstack::study::table {spec results variants figures} {
     set lines {}
     set notes {}
     foreach corner [dict get $spec corners] {
@@ -538,10 +537,17 @@ proc ::belstack::study::write_extracted {sizing spec results caps typical sample
             lappend columns $values
             lappend notes {*}$more
         }
-        foreach figure $extracted_figures {
+        foreach figure $figures {
             lappend lines [join [list $name $figure {*}[lmap values $columns {cell $values $figure [bench_of $figure]}]] \t]
         }
     }
+    list $lines $notes
+}
+
+proc ::belstack::study::write_extracted {sizing spec results caps typical samples corepath path command} {
+    variable variants
+    variable extracted_figures
+    lassign [table $spec $results $variants $extracted_figures] lines notes
     set spreads {}
     for {set seed 1} {$seed <= $samples} {incr seed} {
         set row [list ${typical}_seed$seed spread_v]
@@ -1063,20 +1069,7 @@ namespace eval ::belstack::study {
 
 proc ::belstack::study::write_junctions {sizing spec results blockpath path command} {
     variable junction_figures
-    set lines {}
-    set notes {}
-    foreach corner [dict get $spec corners] {
-        set name [dict get $corner name]
-        set columns {}
-        foreach variant {with without} {
-            lassign [cells [dict get $results $variant $name] "$variant $name"] values more
-            lappend columns $values
-            lappend notes {*}$more
-        }
-        foreach figure $junction_figures {
-            lappend lines [join [list $name $figure {*}[lmap values $columns {cell $values $figure hold}]] \t]
-        }
-    }
+    lassign [table $spec $results {with without} $junction_figures] lines notes
     file mkdir [file dirname $path]
     set f [open $path.new w]
     puts $f "# p-well junctions on the extracted [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
