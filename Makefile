@@ -4,9 +4,9 @@ BELSTACK := tclsh bin/belstack
 TOOL := $(wildcard belstack/*.tcl) bin/belstack
 TABLES := $(wildcard data/gmid/*.tsv)
 
-.PHONY: all spec size netlist benches layout wiring tables update-tables update-views update-wiring study test clean
+.PHONY: all spec size netlist benches layout wells wiring tables update-tables update-views update-wiring study test clean
 
-all: spec size netlist benches layout wiring
+all: spec size netlist benches layout wells wiring
 
 spec: build/spec/$(BLOCK).tcl
 
@@ -35,6 +35,11 @@ layout: build/layout/stack_core.gds
 # one run writes both cells: stack_core.gds, and $(BLOCK).gds with stack_core placed in it
 build/layout/stack_core.gds: build/size/$(BLOCK).tcl
 	$(BELSTACK) layout build/size/$(BLOCK).tcl --out build/layout
+
+# Magic's p-wells against the drawn ones, which the sizing, the balance capacitors and the benches' junctions take;
+# the layout faults' builds run the writer alone, so that their GDS reaches signoff's drc and lvs
+wells: build/layout/stack_core.gds
+	$(BELSTACK) wells build/size/$(BLOCK).tcl --layout build/layout
 
 wiring: build/layout/stack_core_wiring.tsv
 
@@ -66,12 +71,13 @@ update-wiring: build/layout/stack_core.gds
 	signoff extract -D parasitics=c --to build/extracted_c --out build/extracted_c/logs signoff/$(BLOCK).toml stack_core
 	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out doc/stack_core_wiring.tsv
 
-# the Rc sweep, the ss_cold Monte Carlo, the attempts at the fire-edge stress, the extracted core with resistance and
-# with capacitance only, its power-up on both, the crossings of the ranges and the extracted block with and without
-# the p-well junctions, recorded in tests/cases; nothing depends on them
+# the Rc sweep, the ss_cold Monte Carlo, the turn-on capacitor sweep, the attempts at the fire-edge stress, the
+# extracted core with resistance and with capacitance only, its power-up on both, the crossings of the ranges and
+# the extracted block with and without the p-well junctions, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
+	$(BELSTACK) study caps $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/divider_cap_sweep.tsv
 	$(BELSTACK) study fire $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/stress_fire_attempts.tsv
 	signoff extract signoff/$(BLOCK).toml stack_core
 	$(BELSTACK) study extracted $(SPEC) build/size/$(BLOCK).tcl --core build/extracted/stack_core.spice --samples 40 --out tests/cases/extracted_core.tsv

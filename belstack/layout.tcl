@@ -9,14 +9,14 @@ namespace eval ::belstack::layout {
     }
 
     # the kit generators' own geometry, um: finger pitch beyond the gate, pad rows, resistor segment
-    # pitch and end regions, MIM plate margins, the pnp cell's side, array pitch, base inset, emitter metal
-    # and the first gap between tap contacts with its height on the base and collector rings
+    # pitch and end regions, MIM plate margins and largest side, the pnp cell's side, array pitch, base
+    # inset, emitter metal and the first gap between tap contacts with its height on the base and collector rings
     variable kit {
         diffusion 0.29 effl 0.185 interleave 0.26 pad_row 0.44 extension 0.13 stripe_in 0.03 stripe 0.23
         pad_low 0.05 pad_high 0.28 pad_min 0.29 pad_trim 0.04
         pfet_inset 0.18 pfet_pad_row 0.5 pfet_pad_low 0.065 pfet_pad_high 0.295
         segment_pitch 0.83 resistor_end 2.68 terminal 0.35 terminal_length 2.16
-        mim_right 1.865 mim_top 0.405 plate_in 0.395
+        mim_right 1.865 mim_top 0.405 plate_in 0.395 mim_max 30.0
         pnp_device pnp_05v5_W3p40L3p40 pnp_side 6.7 pnp_pitch 6.44 pnp_base_in 0.765 pnp_emitter {1.825 4.875}
         pnp_base {1.91 5.575} pnp_collector {0.865 6.31} pnp_contact_pitch 0.45
         licon_pitch 0.34 licon_end 0.27 mcon_pitch 0.36 mcon_end 0.26
@@ -206,8 +206,10 @@ proc ::belstack::layout::resistor {name x y width segments segment} {
         last [list [expr {$x + $across - $half}] [expr {$y + $height - $reach / 2.0}]]
 }
 
+# the generator draws a side above its largest at that largest and goes on, which only LVS would see
 proc ::belstack::layout::mim {name x y side} {
     variable kit
+    if {$side > [dict get $kit mim_max] + 1e-9} { error "layout: $name needs a MIM side of $side um, over the generator's [dict get $kit mim_max] um" }
     emit device $name cap_mim_m3_1 [number $x] [number $y] [list w [number $side] l [number $side]]
     dict create x $x y $y width [expr {$side + [dict get $kit mim_right]}] height [expr {$side + [dict get $kit mim_top]}] \
         plate [expr {$x + [dict get $kit plate_in]}]
@@ -880,9 +882,9 @@ proc ::belstack::layout::compare {wells measured} {
     return $misses
 }
 
-# GDS of a written script, and Magic's p-wells against the reported ones
-proc ::belstack::layout::check {script wells} {
-    set gds [gds $script]
+# Magic's p-wells of a core's GDS against the drawn ones
+proc ::belstack::layout::check {gds wells} {
+    if {![file exists $gds]} { error "layout: no $gds to check" }
     set measured [measure [extract $gds stack_core] [lmap well $wells {dict get $well body}]]
-    list $gds $measured [compare $wells $measured]
+    list $measured [compare $wells $measured]
 }

@@ -12,6 +12,9 @@ namespace eval ::belstack {
   layout SIZING [--out FOLDER]  write the Magic Tcl of stack_core and of the whole block and the core's p-well
                                 areas into FOLDER (build/layout), and have Magic write FOLDER/stack_core.gds and
                                 FOLDER/BLOCK.gds
+  wells SIZING [--layout FOLDER]
+                                have Magic extract FOLDER/stack_core.gds (build/layout) and fail where its p-wells
+                                differ from those that the writer draws for the sizing
   wiring SIZING CORE [--out PATH] [--against PATH]
                                 the wiring capacitance of the stack's nodes in the capacitance-only extracted core
                                 CORE, as charge per volt and um of stack width for the fall relation, into PATH
@@ -37,6 +40,11 @@ namespace eval ::belstack {
   study crossings SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run both benches on the schematic at every crossing of the spec's ranges, into PATH
                                 (tests/cases/crossings.tsv; runs in build/study/crossings)
+  study caps SPEC SIZING [--out PATH] [--runs FOLDER]
+                                run the hold bench at every corner with each turn-on capacitor drawn at 0.1 to 1000
+                                times its size, one at a time, and over the mismatch seeds of a row with samples at the
+                                factors that decide it, into PATH (tests/cases/divider_cap_sweep.tsv; runs in
+                                build/study/caps)
   study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]
                                 run the hold bench at every corner on the extracted block PATH with the p-well
                                 junction diodes and without them, into PATH (tests/cases/junctions_block.tsv;
@@ -126,11 +134,18 @@ proc ::belstack::main {arguments} {
             set folder [dict get $options out]
             lassign [::belstack::layout::write $sizing $folder] script report wells whole
             puts "layout: wrote $script, $whole and $report"
-            lassign [::belstack::layout::check $script $wells] gds measured misses
-            puts "layout: wrote $gds"
-            if {[llength $misses]} { error "layout: the p-wells in $report differ from Magic's extraction: [join $misses {; }]" }
-            puts "layout: the [llength $wells] p-wells in $report agree with Magic's extraction of $gds"
+            puts "layout: wrote [::belstack::layout::gds $script]"
             puts "layout: wrote [::belstack::layout::gds $whole]"
+        }
+        wells {
+            lassign [options $arguments {layout build/layout}] positional options
+            if {[llength $positional] != 1} { error $usage }
+            set sizing [::belstack::size::read [lindex $positional 0]]
+            set wells [dict get [::belstack::layout::core $sizing] wells]
+            set gds [file join [dict get $options layout] stack_core.gds]
+            lassign [::belstack::layout::check $gds $wells] measured misses
+            if {[llength $misses]} { error "wells: the drawn p-wells differ from Magic's extraction of $gds: [join $misses {; }]" }
+            puts "wells: the [llength $wells] drawn p-wells agree with Magic's extraction of $gds"
         }
         wiring {
             lassign [options $arguments {out build/layout/stack_core_wiring.tsv against ""}] positional options
@@ -151,7 +166,7 @@ proc ::belstack::main {arguments} {
         }
         study {
             lassign [options $arguments {out "" runs build/study corner ss_cold samples 40 tables data/gmid core "" block ""}] positional options
-            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire extracted powerup crossings junctions}} { error $usage }
+            if {[llength $positional] != 3 || [lindex $positional 0] ni {rc montecarlo fire extracted powerup crossings junctions caps}} { error $usage }
             lassign $positional what specpath sizingpath
             set spec [::belstack::spec::read $specpath]
             set sizing [::belstack::size::read $sizingpath]
@@ -178,6 +193,14 @@ proc ::belstack::main {arguments} {
                 set command "belstack study powerup $specpath $sizingpath --core $core"
                 lassign [::belstack::study::write_powerup $sizing $spec $results $settle $core $out $command] path away
                 puts "study: runs that end away from the operating point from the taps: [expr {[llength $away] ? [join $away {, }] : "none"}]"
+                puts "study: wrote $path"
+            } elseif {$what eq "caps"} {
+                if {$out eq ""} { set out tests/cases/divider_cap_sweep.tsv }
+                set results [::belstack::study::caps $sizing $spec [file join [dict get $options runs] caps]]
+                set mc [::belstack::study::cap_samples $sizing $spec $results [file join [dict get $options runs] caps samples]]
+                set command "belstack study caps $specpath $sizingpath"
+                lassign [::belstack::study::write_caps $sizing $spec $results $mc $out $command] path summary notes
+                foreach line [concat $summary $notes] { puts "study: $line" }
                 puts "study: wrote $path"
             } elseif {$what eq "crossings"} {
                 if {$out eq ""} { set out tests/cases/crossings.tsv }

@@ -841,6 +841,21 @@ levels after [format %.4g [expr {$settle * 1e6}]] us (stress over the run)"
 
 namespace eval ::belstack::study {
     variable processes {tt ss ff sf fs}
+    # benches of the block that no study runs; their rows are named apart
+    variable elsewhere {cycle offset jitter}
+}
+
+# rows of the block on the benches that no study runs
+proc ::belstack::study::unjudged {spec} {
+    variable elsewhere
+    set names {}
+    foreach row [::belstack::toml::tables [::belstack::toml::read [dict get $spec limits]] spec] {
+        if {[dict exists $row cell] && [dict get $row cell] ne [dict get $spec block]} continue
+        if {[dict exists $row figure] && [regexp {^(\w+)\.} [dict get $row figure] -> bench] && $bench in $elsewhere} {
+            lappend names [dict get $row name]
+        }
+    }
+    return $names
 }
 
 # crossings of the spec's ranges
@@ -872,6 +887,7 @@ proc ::belstack::study::crossings {spec} {
 
 # limits rows on the hold and fire figures
 proc ::belstack::study::limits {spec} {
+    variable elsewhere
     set document [::belstack::toml::read [dict get $spec limits]]
     set rows {}
     foreach row [::belstack::toml::tables $document spec] {
@@ -881,7 +897,11 @@ proc ::belstack::study::limits {spec} {
         set name [dict get $row name]
         # a row over mismatch samples is a statistic of many runs
         if {[dict get $row cell] ne [dict get $spec block] || [dict exists $row samples]} continue
-        if {![regexp {^(hold|fire)\.(\w+)$} [dict get $row figure] -> bench figure]} {
+        if {![regexp {^(\w+)\.(\w+)$} [dict get $row figure] -> bench figure]} {
+            error "study: the row $name reads [dict get $row figure], not a bench's figure"
+        }
+        if {$bench in $elsewhere} continue
+        if {$bench ni {hold fire}} {
             error "study: the row $name reads [dict get $row figure], not a figure of the hold or fire bench"
         }
         if {$bench eq "fire" && $figure eq "stress_v"} { set figure stress_fire_v }
@@ -1019,6 +1039,8 @@ proc ::belstack::study::write_crossings {sizing spec crossings results path comm
     puts $f "# corners, vdd [dict get $spec vdd min] and [dict get $spec vdd max] V and the corners' coldest and hottest temperatures"
     puts $f "# misses names the rows of [dict get $spec limits] that a crossing misses, or a bench that stopped, and stretch the stretch rows;"
     puts $f "# a row given at named corners is judged at their temperatures"
+    set others [unjudged $spec]
+    if {[llength $others]} { puts $f "# not judged here, since their benches are not run: [join $others {, }]" }
     foreach line $summary { puts $f "# $line" }
     foreach note $notes { puts $f "# $note" }
     puts $f [join [list crossing process vdd temp passives misses stretch {*}$names] \t]
@@ -1082,4 +1104,307 @@ proc ::belstack::study::write_junctions {sizing spec results blockpath path comm
     close $f
     file rename -force $path.new $path
     return $path
+}
+
+namespace eval ::belstack::study {
+    # turn-on capacitor factors, as drawn; a factor above 1 is a whole number of copies
+    variable cap_factors {0.1 0.2 0.5 1 2 5 10 20 50 100 200 500 1000}
+    variable cap_figures {stress_v spread_v spread_armed_v stress_rearm_v stress_fall_v stress_rise_v armed_v}
+}
+
+# the turn-on capacitor of one upper gate drawn at a factor of its size, as the divider capacitor faults
+# draw it: above 1 as that many copies of its MIM in parallel, because the kit's generator draws no side
+# above 30 um, and below 1 as one MIM of its side times the factor's root, up to the grid
+proc ::belstack::study::misdrawn {sizing gate factor} {
+    lassign [cap_units $sizing $gate $factor] units side
+    if {$factor < 1} {
+        dict set sizing turn_on sides [lreplace [dict get $sizing turn_on sides] $gate-2 $gate-2 $side]
+    } elseif {$factor > 1} {
+        set lines {}
+        set found 0
+        foreach line [split [::belstack::netlist::text $sizing] \n] {
+            lappend lines $line
+            if {[string match "xct$gate g$gate g1 *" $line]} {
+                incr found
+                for {set copy 2} {$copy <= $units} {incr copy} {
+                    lappend lines [::belstack::netlist::mim xct${gate}_$copy g$gate g1 $side]
+                }
+            }
+        }
+        if {$found != 1} { error "study: the schematic has $found turn-on capacitors on g$gate, not one" }
+        dict set sizing netlist [join $lines \n]
+    }
+    dict set sizing misdrawn [dict create gate $gate units $units side $side]
+    return $sizing
+}
+
+# copies and side of a mis-drawn turn-on capacitor
+proc ::belstack::study::cap_units {sizing gate factor} {
+    set depth [dict get $sizing depth]
+    if {![string is integer -strict $gate] || $gate < 2 || $gate > $depth} { error "study: g$gate has no turn-on capacitor" }
+    if {![::belstack::units::number $factor] || $factor <= 0} { error "study: the factor '$factor' is not a positive number" }
+    if {$factor > 1 && $factor != round($factor)} { error "study: the factor $factor is above 1 and not a whole number of copies" }
+    set side [lindex [dict get $sizing turn_on sides] $gate-2]
+    if {$factor < 1} { return [list 1 [::belstack::size::up [expr {$side * sqrt($factor)}] $::belstack::layout::grid]] }
+    list [expr {int(round($factor))}] $side
+}
+
+# hold bench at every corner with one turn-on capacitor mis-drawn at a time
+proc ::belstack::study::caps {sizing spec folder} {
+    variable cap_factors
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set cases [list [list 0 1]]
+    for {set gate 2} {$gate <= [dict get $sizing depth]} {incr gate} {
+        foreach factor $cap_factors {
+            if {$factor != 1} { lappend cases [list $gate $factor] }
+        }
+    }
+    set jobs {}
+    set keys {}
+    foreach case $cases {
+        lassign $case gate factor
+        set drawn [expr {$gate ? [misdrawn $sizing $gate $factor] : $sizing}]
+        set name [expr {$gate ? "g${gate}_x$factor" : "sized"}]
+        foreach corner [dict get $spec corners] {
+            lappend jobs [list $name/hold_[dict get $corner name] [::belstack::confirm::deck $drawn hold $corner $card]]
+            lappend keys [list $gate $factor [dict get $corner name]]
+        }
+    }
+    set results {}
+    foreach key $keys outcome [launch $jobs $folder] {
+        dict set results $key $outcome
+    }
+    return $results
+}
+
+# a row over mismatch seeds at the factor that misses it nominally and the factor below, for each capacitor;
+# a dict of {gate factor corner} to the seeds' outcomes
+proc ::belstack::study::cap_samples {sizing spec results folder} {
+    variable cap_factors
+    set card [::belstack::benches::card [dict get $sizing kit]]
+    set jobs {}
+    set keys {}
+    foreach row [vds_rows $spec] {
+        lassign $row name figure limit corners stretch samples
+        if {!$samples} continue
+        for {set gate 2} {$gate <= [dict get $sizing depth]} {incr gate} {
+            set above [lindex [nearest $results $gate $figure max $limit $corners] 0]
+            if {![llength $above]} continue
+            set index [lsearch -exact -real $cap_factors [lindex $above 0]]
+            foreach factor [lsort -unique -real [list [lindex $above 0] [lindex $cap_factors $index-1]]] {
+                if {$factor <= 1} continue
+                set drawn [misdrawn $sizing $gate $factor]
+                foreach corner [dict get $spec corners] {
+                    if {[dict get $corner name] ni $corners || [dict exists $keys [list $gate $factor [dict get $corner name]]]} continue
+                    dict set keys [list $gate $factor [dict get $corner name]] {}
+                    for {set seed 1} {$seed <= $samples} {incr seed} {
+                        lappend jobs [list g${gate}_x$factor/hold_[dict get $corner name]_$seed [::belstack::confirm::deck $drawn hold $corner $card $seed]]
+                        dict lappend keys [list $gate $factor [dict get $corner name]] $seed
+                    }
+                }
+            }
+        }
+    }
+    if {![llength $jobs]} { return {} }
+    set outcomes [launch $jobs $folder]
+    set mc {}
+    set index 0
+    dict for {key seeds} $keys {
+        foreach seed $seeds {
+            dict set mc $key $seed [lindex $outcomes $index]
+            incr index
+        }
+    }
+    return $mc
+}
+
+# mean, sigma and mean plus three sigma of a figure over the seeds that ran, and the count that stopped
+proc ::belstack::study::seeded {outcomes figure} {
+    set values {}
+    set stopped 0
+    dict for {seed outcome} $outcomes {
+        lassign $outcome state result
+        if {$state eq "stopped"} { incr stopped; continue }
+        if {$state ne "ran" || ![dict exists $result $figure]} { error "study: seed $seed has no $figure" }
+        lappend values [dict get $result $figure]
+    }
+    if {[llength $values] < 2} { error "study: [llength $values] of [dict size $outcomes] seeds ran, too few for a statistic" }
+    lassign [::belstack::clamp::statistics $values] mean sigma
+    list $mean $sigma [expr {$mean + 3 * $sigma}] $stopped
+}
+
+# factors nearest 1 on either side at which a figure passes its limit at one of the corners (every corner
+# when none are named), as {above below}, each {factor value corner} at that factor's worst corner or
+# empty; a stopped run decides nothing
+proc ::belstack::study::nearest {results gate figure sense limit corners} {
+    if {$sense ni {max min}} { error "study: sense must be max or min, not $sense" }
+    set failing {above {} below {}}
+    dict for {key outcome} $results {
+        lassign $key case factor corner
+        if {$case != $gate || $factor == 1 || ([llength $corners] && $corner ni $corners)} continue
+        lassign $outcome state values
+        if {$state eq "stopped"} continue
+        if {$state ne "ran"} { error "study: g$gate at $factor times, $corner: '$state' is not a run's outcome" }
+        if {![dict exists $values $figure]} { error "study: g$gate at $factor times, $corner: no $figure" }
+        set value [dict get $values $figure]
+        if {![::belstack::units::number $value]} { error "study: g$gate at $factor times, $corner: $figure is '$value', not a number" }
+        if {$sense eq "max" ? $value <= $limit : $value >= $limit} continue
+        dict lappend failing [expr {$factor > 1 ? "above" : "below"}] [list $factor $value $corner]
+    }
+    set chosen {}
+    foreach side {above below} {
+        set best {}
+        foreach entry [dict get $failing $side] {
+            lassign $entry factor value corner
+            if {![llength $best]} { set best $entry; continue }
+            lassign $best best_factor best_value best_corner
+            set nearer [expr {$side eq "above" ? $factor < $best_factor : $factor > $best_factor}]
+            set worse [expr {$sense eq "max" ? $value > $best_value : $value < $best_value}]
+            if {$nearer || ($factor == $best_factor && ($worse || ($value == $best_value && [string compare $corner $best_corner] < 0)))} {
+                set best $entry
+            }
+        }
+        lappend chosen $best
+    }
+    return $chosen
+}
+
+# rows of the block on the held Vds figures, as {name figure limit corners stretch samples}; a row over
+# mismatch samples is judged at the typical corners, on mean plus three sigma
+proc ::belstack::study::vds_rows {spec} {
+    set rows {}
+    foreach row [::belstack::toml::tables [::belstack::toml::read [dict get $spec limits]] spec] {
+        foreach key {name figure cell} {
+            if {![dict exists $row $key]} { error "study: a row of [dict get $spec limits] has no $key" }
+        }
+        if {[dict get $row cell] ne [dict get $spec block] || [dict get $row figure] ni {hold.stress_v hold.spread_v}} continue
+        set name [dict get $row name]
+        if {![dict exists $row max] || ![::belstack::units::number [dict get $row max]]} { error "study: the row $name has no max" }
+        set corners {}
+        set samples 0
+        if {[dict exists $row samples]} {
+            set samples [dict get $row samples]
+            if {![string is integer -strict $samples] || $samples < 2} { error "study: the row $name has '$samples' samples, not a count of at least 2" }
+            set statistic [expr {[dict exists $row statistic] ? [dict get $row statistic] : "every sample"}]
+            if {$statistic ne "3sigma"} { error "study: the row $name takes $statistic, where the sweep computes mean plus three sigma" }
+            foreach corner [dict get $spec corners] {
+                if {[dict get $corner process] eq "tt"} { lappend corners [dict get $corner name] }
+            }
+        } elseif {[dict exists $row corners]} {
+            set corners [dict get $row corners]
+        }
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+        lappend rows [list $name [lindex [split [dict get $row figure] .] 1] [dict get $row max] $corners $stretch $samples]
+    }
+    if {![llength $rows]} { error "study: [dict get $spec limits] has no row on hold.stress_v or hold.spread_v of [dict get $spec block]" }
+    return $rows
+}
+
+# notes of {note case corner}, a line for each note with its cases and their corners
+proc ::belstack::study::grouped {notes named} {
+    set by {}
+    foreach entry $notes {
+        lassign $entry note case corner
+        set corners [expr {[dict exists $by $note $case] ? [dict get $by $note $case] : {}}]
+        dict set by $note $case [linsert $corners end $corner]
+    }
+    set lines {}
+    dict for {note cases} $by {
+        set parts {}
+        dict for {case corners} $cases {
+            lappend parts [expr {[lsort $corners] eq [lsort $named] ? "$case at every corner" : "$case at [join $corners {, }]"}]
+        }
+        lappend lines "$note ([join $parts {; }])"
+    }
+    return $lines
+}
+
+proc ::belstack::study::write_caps {sizing spec results mc path command} {
+    variable cap_factors
+    variable cap_figures
+    set depth [dict get $sizing depth]
+    set typical [::belstack::size::typical $spec]
+    set rows [vds_rows $spec]
+
+    # the deciding factors, nominal and over the samples
+    set summary {}
+    foreach row $rows {
+        lassign $row name figure limit corners stretch samples
+        set where [expr {[llength $corners] ? "at [join $corners {, }]" : "at any corner"}]
+        set parts {}
+        for {set gate 2} {$gate <= $depth} {incr gate} {
+            lassign [nearest $results $gate $figure max $limit $corners] above below
+            set words {}
+            foreach entry [list $above $below] direction {up down} {
+                if {![llength $entry]} {
+                    lappend words "none $direction"
+                } else {
+                    lassign $entry factor value corner
+                    lappend words [format "from %g times %s (%.4g V at %s)" $factor $direction $value $corner]
+                }
+            }
+            lappend parts "xct$gate [join $words {, }]"
+        }
+        set kind [expr {$stretch ? "stretch row" : "row"}]
+        lappend summary "$kind $name ($figure at most $limit V $where, nominal run) missed: [join $parts {; }]"
+        if {!$samples} continue
+        set parts {}
+        dict for {key outcomes} $mc {
+            lassign $key gate factor corner
+            if {$corner ni $corners} continue
+            lassign [seeded $outcomes $figure] mean sigma plus stopped
+            set verdict [expr {$plus > $limit ? "missed" : "met"}]
+            set ran "[expr {[dict size $outcomes] - $stopped}] of [dict size $outcomes] seeds"
+            lappend parts [format "xct%d at %g times at %s, %s: mean %.4g V, sigma %.4g V, mean plus 3 sigma %.4g V, %s" $gate $factor $corner $ran $mean $sigma $plus $verdict]
+        }
+        if {![llength $parts]} { set parts [list "no capacitor misses it nominally, so no samples were run"] }
+        lappend summary "$kind $name over $samples mismatch seeds: [join $parts {; }]"
+    }
+
+    set lines {}
+    set notes {}
+    for {set gate 2} {$gate <= $depth} {incr gate} {
+        foreach factor $cap_factors {
+            lassign [cap_units $sizing $gate $factor] units side
+            set farads [expr {$units * [::belstack::size::passive mim [dict get $sizing kit] $typical $side $side]}]
+            foreach corner [dict get $spec corners] {
+                set name [dict get $corner name]
+                set key [expr {$factor == 1 ? [list 0 1 $name] : [list $gate $factor $name]}]
+                if {![dict exists $results $key]} { error "study: no run of xct$gate at $factor times at $name" }
+                set outcome [dict get $results $key]
+                lassign [cells [dict create hold $outcome] "xct$gate x$factor $name"] values
+                if {$factor != 1 || $gate == 2} {
+                    lassign $outcome state result
+                    set case [expr {$factor == 1 ? "sized" : "xct$gate x[format %g $factor]"}]
+                    if {$state eq "stopped"} {
+                        lappend notes [list "stopped: $result" $case $name]
+                    } elseif {[dict exists $result errors]} {
+                        dict for {figure message} [dict get $result errors] {
+                            lappend notes [list "error: $figure: $message" $case $name]
+                        }
+                    }
+                }
+                set fields [list xct$gate g$gate [format %g $factor] $units [format %g $side] [format %.1f [expr {$farads * 1e15}]] $name]
+                foreach figure $cap_figures { lappend fields [cell $values $figure hold] }
+                lappend lines [join $fields \t]
+            }
+        }
+    }
+    set grouped [grouped $notes [lmap corner [dict get $spec corners] {dict get $corner name}]]
+
+    file mkdir [file dirname $path]
+    set f [open $path.new w]
+    puts $f "# turn-on capacitors of [dict get $sizing block] mis-drawn one at a time: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    puts $f "# the hold bench at every corner on the schematic with the pw2dn junctions, every other size as sized; a capacitor above 1 time"
+    puts $f "# is that many copies (units) of its sized MIM in parallel, since the kit's generator draws no side above 30 um, and one below 1"
+    puts $f "# time one MIM of its side times the factor's root, up to the 5 nm grid; cap_ff is the drawn capacitance at [dict get $typical name],"
+    puts $f "# and the rows at 1 time are the one run of the sized block; a row over mismatch seeds is judged nominally first, and then over"
+    puts $f "# its seeds at the least factor above 1 that misses it nominally and the factor below"
+    foreach line $summary { puts $f "# $line" }
+    foreach note $grouped { puts $f "# $note" }
+    puts $f [join [list capacitor gate factor units side_um cap_ff corner {*}$cap_figures] \t]
+    foreach line $lines { puts $f $line }
+    close $f
+    file rename -force $path.new $path
+    list $path $summary $grouped
 }

@@ -60,9 +60,13 @@ test layout-well-sizing "the sizing's p-wells are those that the writer draws fo
 
 test layout-magic-wells "the p-wells that the writer reports are those that Magic extracts from its GDS" -body {
     lassign [::belstack::layout::write $sizing [fresh layout_magic]] script report wells
-    lassign [::belstack::layout::check $script $wells] gds measured misses
+    lassign [::belstack::layout::check [::belstack::layout::gds $script] $wells] measured misses
     list $misses [lsort [dict keys $measured]]
 } -result {{} {d1 d2 d3 vss}}
+
+test layout-check-missing "a core with no GDS fails the p-well check" -body {
+    ::belstack::layout::check [file join [fresh layout_check_missing] stack_core.gds] {}
+} -returnCodes error -match glob -result {layout: no *stack_core.gds to check}
 
 # reading Magic's extraction
 test layout-measure "area and perimeter come from the p-well class in um2 and um" -body {
@@ -128,3 +132,10 @@ test layout-no-kit "Magic without PDK_ROOT fails with the variable named" -body 
 } -result {1 {layout: PDK_ROOT is not set}}
 
 unset sizing
+
+test layout-mim-largest "a MIM of the generator's largest side is drawn, and one a grid step over it fails" -body {
+    set ::belstack::layout::drawing {}
+    set at [::belstack::layout::mim xct4 0 0 30.0]
+    list [dict get $at width] [llength $::belstack::layout::drawing] \
+        [catch {::belstack::layout::mim xct4 0 0 30.005} message] $message [llength $::belstack::layout::drawing]
+} -result {31.865 1 1 {layout: xct4 needs a MIM side of 30.005 um, over the generator's 30.0 um} 1}

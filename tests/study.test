@@ -340,13 +340,22 @@ test study-limits "the rows on the hold and fire benches, the leakage row at the
     lmap row $rows {lassign $row name figure sense limit temps stretch; list $name $figure $sense $temps $stretch}
 } -result {{stress_off stress_v max {} 0} {fall_time fall_ps max {} 0} {leakage leakage_ua max 125 0} {stress_fire stress_fire_v max {} 1} {hold_level held_v min {} 0} {discharge_level on_v max {} 0} {armed_level armed_v min {} 0} {spread_corners spread_v max {} 1}}
 
-test study-limits-garbled "a row in another unit than its figure, or on another bench, fails" -body {
+test study-limits-garbled "a row in another unit than its figure, on an unknown bench or with no bench, fails" -body {
     set unit [tightened study-limits-unit fall_time {unit = "ps"} {unit = "ns"}]
-    set bench [tightened study-limits-bench fall_time {figure = "fire.fall_ps"} {figure = "cycle.fall_ps"}]
-    lmap folder [list $unit $bench] {
+    set bench [tightened study-limits-bench fall_time {figure = "fire.fall_ps"} {figure = "scope.fall_ps"}]
+    set bare [tightened study-limits-bare fall_time {figure = "fire.fall_ps"} {figure = "fire_fall_ps"}]
+    lmap folder [list $unit $bench $bare] {
         list [catch {::belstack::study::limits [::belstack::spec::read [::file join $folder tight.spec]]} message] $message
     }
-} -result {{1 {study: the row fall_time is in 'ns', which fall_ps is not}} {1 {study: the row fall_time reads cycle.fall_ps, not a figure of the hold or fire bench}}}
+} -result {{1 {study: the row fall_time is in 'ns', which fall_ps is not}} {1 {study: the row fall_time reads scope.fall_ps, not a figure of the hold or fire bench}} {1 {study: the row fall_time reads fire_fall_ps, not a bench's figure}}}
+
+test study-limits-elsewhere "a row on the cycle bench is left out of the judged rows and named apart" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set moved [tightened study-limits-elsewhere fall_time {figure = "fire.fall_ps"} {figure = "cycle.fall_ps"}]
+    set tight [::belstack::spec::read [::file join $moved tight.spec]]
+    list [::belstack::study::unjudged $spec] [::belstack::study::unjudged $tight] \
+        [lmap row [::belstack::study::limits $tight] {lindex $row 0}]
+} -result {sequenced_armed_level {fall_time sequenced_armed_level} {stress_off leakage stress_fire hold_level discharge_level armed_level spread_corners}}
 
 test study-missed "each row is missed just past its limit, the leakage row only when hot, and a stopped bench's figures are not judged" -body {
     set rows [::belstack::study::limits [::belstack::spec::read spec/stack_switch.spec]]
@@ -385,3 +394,141 @@ test study-command-core "the extracted and power-up studies need a readable core
     }
     set result
 } -result {{1 {belstack: study: extracted needs --core PATH}} {1 {belstack: study: the core NONE cannot be read}} {1 {belstack: study: the core in GARBLED has no .ends}}}
+
+# the turn-on capacitor sweep
+namespace eval studytest {
+    variable figures {stress_v 1.40 spread_v 0.03 spread_armed_v 0.03 stress_rearm_v 1.40 stress_fall_v 1.30 stress_rise_v 1.20 armed_v 4.98}
+}
+
+test study-misdrawn "a capacitor drawn below its size has its side times the factor's root, up to the grid, and about that factor of capacitance" -body {
+    set sizing {depth 4 turn_on {sides {12.775 10.83 15.9}}}
+    set down [::belstack::study::misdrawn $sizing 2 0.1]
+    set half [::belstack::study::misdrawn $sizing 4 0.5]
+    set same [::belstack::study::misdrawn $sizing 3 1]
+    # 12.775 x 0.31623 = 4.0398, up to 4.04; 15.9 x 0.70711 = 11.2430, up to 11.245
+    set typical [::belstack::size::typical [::belstack::spec::read spec/stack_switch.spec]]
+    set ratio [expr {[::belstack::passives::mim sky130 $typical 11.245 11.245] / [::belstack::passives::mim sky130 $typical 15.9 15.9]}]
+    list [dict get $down turn_on sides] [dict get $down misdrawn] [dict get $half turn_on sides] [dict get $same turn_on sides] \
+        [dict get $same misdrawn] [expr {$ratio > 0.49 && $ratio < 0.51}]
+} -result {{4.04 10.83 15.9} {gate 2 units 1 side 4.04} {12.775 10.83 11.245} {12.775 10.83 15.9} {gate 3 units 1 side 10.83} 1}
+
+test study-misdrawn-copies "a capacitor drawn above its size is that many copies of its MIM on the same nets, and every other line stays" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set side [lindex [dict get $sizing turn_on sides] 1]
+    set drawn [::belstack::study::misdrawn $sizing 3 3]
+    set lines [split [dict get $drawn netlist] \n]
+    set sized [split [::belstack::netlist::text $sizing] \n]
+    set copies [lsearch -all -inline -glob $lines "xct3*"]
+    set at [lsearch -glob $lines "xct3 *"]
+    list [dict get $drawn misdrawn] [dict get $drawn turn_on sides] [expr {$copies eq [list "xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
+        "xct3_2 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" "xct3_3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"]}] \
+        [expr {[lreplace $lines $at+1 $at+2] eq $sized}] [expr {[::belstack::confirm::block $drawn] eq [dict get $drawn netlist]}]
+} -result [list [list gate 3 units 3 side 10.83] {12.775 10.83 15.9} 1 1 1]
+
+test study-misdrawn-garbled "a gate without a turn-on capacitor, a factor that is not positive or a part copy fails" -body {
+    set sizing {depth 4 turn_on {sides {12.775 10.83 15.9}}}
+    lmap arguments {{1 10} {5 10} {x 10} {3 0} {3 -2} {3 ten} {3 2.5}} {
+        list [catch {::belstack::study::misdrawn $sizing {*}$arguments} message] $message
+    }
+} -result {{1 {study: g1 has no turn-on capacitor}} {1 {study: g5 has no turn-on capacitor}} {1 {study: gx has no turn-on capacitor}} {1 {study: the factor '0' is not a positive number}} {1 {study: the factor '-2' is not a positive number}} {1 {study: the factor 'ten' is not a positive number}} {1 {study: the factor 2.5 is above 1 and not a whole number of copies}}}
+
+proc studytest::sweep {entries} {
+    set results {}
+    foreach entry $entries {
+        lassign $entry gate factor corner stress
+        dict set results [list $gate $factor $corner] [list ran [dict replace $studytest::figures stress_v $stress]]
+    }
+    return $results
+}
+
+test study-nearest "the factors nearest 1 that miss the limit, each at its worst corner, in both orders" -body {
+    set entries {
+        {4 1 tt 1.9} {4 2 tt 1.70} {4 2 ss_cold 1.79} {4 5 tt 1.81} {4 5 ss_cold 1.85} {4 10 tt 1.95} {4 10 ss_cold 1.90}
+        {4 0.5 tt 1.75} {4 0.2 ss_hot 1.82} {4 0.2 tt 1.81} {4 0.1 tt 2.0} {3 2 tt 2.5} {0 1 tt 1.95}
+    }
+    list [::belstack::study::nearest [studytest::sweep $entries] 4 stress_v max 1.8 {}] \
+        [::belstack::study::nearest [studytest::sweep [lreverse $entries]] 4 stress_v max 1.8 {}]
+} -result {{{5 1.85 ss_cold} {0.2 1.82 ss_hot}} {{5 1.85 ss_cold} {0.2 1.82 ss_hot}}}
+
+test study-nearest-past "a value just past the limit misses it and one on it does not, only at the named corners" -body {
+    set results [studytest::sweep {{2 2 tt 1.8} {2 5 tt 1.8001} {2 0.5 ss_cold 1.9} {2 0.2 tt 1.8001}}]
+    list [::belstack::study::nearest $results 2 stress_v max 1.8 {}] [::belstack::study::nearest $results 2 stress_v max 1.8 tt] \
+        [::belstack::study::nearest $results 2 stress_v max 2.0 {}] [::belstack::study::nearest $results 2 stress_v min 1.8 {}]
+} -result {{{5 1.8001 tt} {0.5 1.9 ss_cold}} {{5 1.8001 tt} {0.2 1.8001 tt}} {{} {}} {{} {}}}
+
+test study-nearest-ties "equal values at one factor go to the first corner by name, whichever comes first" -body {
+    set one [studytest::sweep {{2 5 tt 1.9} {2 5 ss_cold 1.9}}]
+    set two [studytest::sweep {{2 5 ss_cold 1.9} {2 5 tt 1.9}}]
+    list [::belstack::study::nearest $one 2 stress_v max 1.8 {}] [::belstack::study::nearest $two 2 stress_v max 1.8 {}]
+} -result {{{5 1.9 ss_cold} {}} {{5 1.9 ss_cold} {}}}
+
+test study-nearest-garbled "a stopped run decides nothing, and a missing or garbled figure or outcome fails" -body {
+    set results [studytest::sweep {{2 5 tt 1.9}}]
+    dict set results {2 2 tt} {stopped {error: the transient stopped before its end}}
+    set result [list [::belstack::study::nearest $results 2 stress_v max 1.8 {}]]
+    foreach outcome [list [list ran [dict remove $studytest::figures stress_v]] [list ran [dict replace $studytest::figures stress_v 1,9]] {maybe {}}] {
+        dict set results {2 2 tt} $outcome
+        lappend result [list [catch {::belstack::study::nearest $results 2 stress_v max 1.8 {}} message] $message]
+    }
+    lappend result [list [catch {::belstack::study::nearest $results 2 stress_v most 1.8 {}} message] $message]
+} -result {{{5 1.9 tt} {}} {1 {study: g2 at 2 times, tt: no stress_v}} {1 {study: g2 at 2 times, tt: stress_v is '1,9', not a number}} {1 {study: g2 at 2 times, tt: 'maybe' is not a run's outcome}} {1 {study: sense must be max or min, not most}}}
+
+test study-vds-rows "the rows on the held stress and spread, the Monte Carlo row at the typical corner and the stretch row marked" -body {
+    ::belstack::study::vds_rows [::belstack::spec::read spec/stack_switch.spec]
+} -result {{stress_off stress_v 1.8 {} 0 0} {vds_spread spread_v 0.25 tt 0 40} {spread_corners spread_v 0.25 {} 1 0}}
+
+test study-vds-rows-garbled "a row over samples with another statistic or a garbled count fails" -body {
+    set statistic [tightened study-vds-statistic vds_spread {statistic = "3sigma"} {statistic = "sigma"}]
+    set count [tightened study-vds-count vds_spread {samples = 40} {samples = 1}]
+    lmap folder [list $statistic $count] {
+        list [catch {::belstack::study::vds_rows [::belstack::spec::read [::file join $folder tight.spec]]} message] $message
+    }
+} -result {{1 {study: the row vds_spread takes sigma, where the sweep computes mean plus three sigma}} {1 {study: the row vds_spread has '1' samples, not a count of at least 2}}}
+
+test study-seeded "the statistic over the seeds against a hand calculation, a stopped seed counted apart, and too few or a missing figure fails" -body {
+    set outcomes {}
+    foreach seed {1 2 3} value {0.10 0.12 0.14} { dict set outcomes $seed [list ran [list spread_v $value]] }
+    dict set outcomes 4 {stopped {error: short}}
+    # mean 0.12, sigma 0.02, mean plus 3 sigma 0.18
+    set result [list [lmap value [::belstack::study::seeded $outcomes spread_v] {format %.4g $value}]]
+    lappend result [list [catch {::belstack::study::seeded [dict create 1 {ran {spread_v 0.1}} 2 {stopped x}] spread_v} message] $message]
+    lappend result [list [catch {::belstack::study::seeded [dict replace $outcomes 2 {ran {stress_v 1.4}}] spread_v} message] $message]
+} -result {{0.12 0.02 0.18 1} {1 {study: 1 of 2 seeds ran, too few for a statistic}} {1 {study: seed 2 has no spread_v}}}
+
+test study-caps-write "the sweep names the deciding factors of each row and its seeds' statistic, writes every factor of each capacitor with the sized run at 1, groups a guarded error and a stopped run by case, and a missing run fails" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set typical [::belstack::size::typical $spec]
+    dict set spec corners [list $typical]
+    set sizing {block stack_switch kit sky130 depth 2 turn_on {sides {12.775}}}
+    set results {}
+    foreach factor $::belstack::study::cap_factors {
+        set gate [expr {$factor == 1 ? 0 : 2}]
+        set values [dict replace $studytest::figures stress_v [expr {$factor >= 10 ? 1.9 : 1.4}] spread_v [expr {$factor <= 0.2 || $factor >= 20 ? 0.3 : 0.03}]]
+        dict set results [list $gate $factor tt] [list ran $values]
+    }
+    dict set results {2 1000 tt} {stopped {error: the transient stopped before its end}}
+    dict set results {2 500 tt} [list ran [dict replace $studytest::figures stress_v 1.9 spread_v 0.3 errors {rearm_us {still off}}]]
+    set mc {}
+    foreach seed {1 2 3} low {0.10 0.12 0.14} high {0.20 0.25 0.30} {
+        dict set mc {2 10 tt} $seed [list ran [list spread_v $low]]
+        dict set mc {2 20 tt} $seed [list ran [list spread_v $high]]
+    }
+    lassign [::belstack::study::write_caps $sizing $spec $results $mc [::file join [fresh study-caps] x.tsv] "a test"] path summary notes
+    set f [open $path]
+    set lines [split [string trim [read $f]] \n]
+    close $f
+    set table [lsearch -all -inline -glob $lines "xct2*"]
+    dict unset results {0 1 tt}
+    list $summary $notes [llength $table] [lrange [split [lindex $table 3] \t] 0 7] [lrange [split [lindex $table 7] \t] 0 5] \
+        [lrange [split [lindex $table end] \t] 6 7] \
+        [catch {::belstack::study::write_caps $sizing $spec $results $mc [::file join [fresh study-caps-miss] x.tsv] "a test"} message] $message
+} -result {{{row stress_off (stress_v at most 1.8 V at any corner, nominal run) missed: xct2 from 10 times up (1.9 V at tt), none down} {row vds_spread (spread_v at most 0.25 V at tt, nominal run) missed: xct2 from 20 times up (0.3 V at tt), from 0.2 times down (0.3 V at tt)} {row vds_spread over 40 mismatch seeds: xct2 at 10 times at tt, 3 of 3 seeds: mean 0.12 V, sigma 0.02 V, mean plus 3 sigma 0.18 V, met; xct2 at 20 times at tt, 3 of 3 seeds: mean 0.25 V, sigma 0.05 V, mean plus 3 sigma 0.4 V, missed} {stretch row spread_corners (spread_v at most 0.25 V at any corner, nominal run) missed: xct2 from 20 times up (0.3 V at tt), from 0.2 times down (0.3 V at tt)}} {{error: rearm_us: still off (xct2 x500 at every corner)} {stopped: error: the transient stopped before its end (xct2 x1000 at every corner)}} 13 {xct2 g2 1 1 12.775 334.1 tt 1.4} {xct2 g2 20 20 12.775 6682.2} {tt stopped} 1 {study: no run of xct2 at 1 times at tt}}
+
+test study-grouped "notes are grouped by note and case, with every corner named as such and a part of them listed" -body {
+    set notes {
+        {{error: rearm_us: still off} {xct4 x10} ss_cold} {{error: rearm_us: still off} {xct4 x20} tt}
+        {{error: rearm_us: still off} {xct4 x20} ss_cold} {{stopped: short} sized tt}
+    }
+    list [::belstack::study::grouped $notes {tt ss_cold}] [::belstack::study::grouped $notes {tt ss_cold ff_hot}] [::belstack::study::grouped {} tt]
+} -result {{{error: rearm_us: still off (xct4 x10 at ss_cold; xct4 x20 at every corner)} {stopped: short (sized at tt)}} {{error: rearm_us: still off (xct4 x10 at ss_cold; xct4 x20 at tt, ss_cold)} {stopped: short (sized at tt)}} {}}
