@@ -11,7 +11,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R2", "At ff_hot the stack leakage through Rc holds ``out`` at 4.5 to 4.7 V, so the re-arm time is undefined and a bench that waits for it never ends.", "Rows hold_level and armed_level, a 25 mV hold budget taken at the drawn finger width, and a fixed end time for every bench.", "hold bench, hold_level and armed_level, the held level per corner in the sizing report, and tests/size.test (a spec whose hold budget cannot be met and one whose Rc bounds cross are refused)", "covered"
    "R3", "With the divider returned to ``vss``, the clamp pulls G4 down in DISCHARGE and ``out`` creeps to 0.3 to 0.5 V.", "The divider and the turn-on capacitors return to G1, so every upper gate keeps a DC path above its source while the switch is on.", "hold bench 50 us on-time, discharge_level; ``out`` and each on-state Vgs per corner in the sizing report", "covered"
    "R4", "A fall of ``hv`` in 1 to 10 us with ``out`` charged puts 2.9 V across M4, and a 100 ns fall fires the stack by itself.", "A p+ to n-well supply diode from ``out`` to ``hv`` takes ``out`` down with the supply, and the hold bench ends with a 1 us fall of ``hv``.", "hold bench supply fall, stress_off; stress during the fall per corner in the sizing report", "covered"
-   "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "The capacitor is mis-sized as drawn after sizing, at a factor taken from a recorded sweep, and a fault that no plausible factor fails is listed as a miss.", "divider-capacitor sweep in tests/cases, faults divider_cap_stress and divider_cap_spread", "not built yet"
+   "R5", "No divider capacitor mis-sized in the sizing code is sure to fail the Vds rows, because Rc absorbs the change.", "Each turn-on capacitor is mis-drawn after sizing, in the netlist and block writers, at a factor taken from a recorded sweep, and a fault that no factor fails is listed as a miss.", "tests/cases/divider_cap_sweep.tsv (``belstack study caps``, in ``make study``), where xct4 misses stress_off from 5 times (2.343 V at ss_hot) and vds_spread from 20 times (mean plus 3 sigma over 40 seeds at tt 0.7145 V, and 0.1936 V at 10 times); fault divider_cap_stress (xct4 at 5 times, caught by stress_off); fault divider_cap_spread (xct4 at 20 times), a listed miss in ``signoff/pending``, because from 20 times the hold bench's rearm_us error line at tt voids every run", "open"
    "R6", "With the first capacitor relation each upper gate rides down with its source, so the fall takes 625 to 1068 ps.", "Turn-on capacitors driven from G1 kick every upper gate at the same instant.", "fire bench, fall_time; predicted against simulated fall per corner in the sizing report and tests/confirm.test", "covered"
    "R7", "During re-arm at ss_cold the clamp sets Vgs of M4 near 1.7 V with a sigma of 81 mV, so 3 sigma passes 1.8 V where no row looks.", "Clamps are sized to stay within 1.55 V at ss_cold plus 3 sigma, with a Monte Carlo of the hold bench at ss_cold outside signoff.", "the sizing's own Monte Carlo of the clamp at ss_cold (40 samples, fixed seed, the sizing report's Clamp Monte Carlo), which chooses its length, and tests/clamp.test; the hold bench at ss_cold with mismatch, seeds 1 to 40, in tests/cases/hold_montecarlo_ss_cold.tsv (``make study``), which review-r7-recorded in tests/review.test reads (mean plus 3 sigma of stress_v within stress_off and the stress budget, and the summary rows recomputed from the seeds)", "covered"
    "R8", "One AVT fitted across lengths under-predicts a 0.15 um pair by up to 1.42 times, and a fitted Abeta is noise.", "sigma(dVth) is fitted at each length, and the fit records that the kit carries no beta mismatch.", "direct Monte Carlo of a pair at L = 0.15 um against the fit", "not built yet"
@@ -19,7 +19,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R10", "A 50 ps trigger pulse leaves 2.09 V in the off window, because the stack has not finished its collapse.", "The datasheet states a minimum trigger pulse width shown by a bench case, and the sequencer's shortest pulse is one 100 ns clock (the plan's design review, R10).", "minimum pulse width case in tests/cases", "not built yet"
    "R11", "ngspice keeps the high-resistance poly flat over temperature, so the divider current at ff_hot is under-simulated by about a quarter.", "The tool adds the temperature coefficient from the model file to the current budget and reports both figures.", "tests/passives.test (ratio against a hand calculation) and tests/size.test", "covered"
    "R12", "If the tables depended on the tool's code in the Makefile, every fault copy would rebuild them at up to 10 minutes each.", "No build target depends on ``make tables`` or ``make mismatch``, and CI rebuilds them once against the committed data.", "the Makefile (no target depends on the tables) and CI time on two cores", "covered"
-   "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The taps are the well's only connection, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout. The supply's pnp units sit outside the deep n-well, their bases tied to ``hv`` by metal.", "signoff's faults check on the layout", "not built yet"
+   "R13", "Removing only the ring's n+ taps leaves the deep n-well floating, which may pass DRC and LVS.", "The ring's taps are the well's only connection, and the faults no_deep_nwell, no_nwell_ring and no_body_ring are planted in the layout writer, with no_ring_taps for this case. The supply's pnp units sit outside the deep n-well, their bases tied to ``hv`` by metal.", "signoff's faults check: no_deep_nwell, no_nwell_ring and no_body_ring fail lvs, and no_ring_taps fails drc (nwell.4) while lvs passes, as a drc and lvs run on its drawing showed", "covered"
    "R14", "At ss_cold the drains settle over milliseconds after a re-arm, a spread of 0.36 V that a row judged at tt alone cannot see.", "The stretch row spread_corners at every corner and a sizing budget of 0.15 V at the armed instant, met by the settling resistors of R17.", "hold bench, spread_corners", "covered"
    "R15", "At ss_cold a re-arm time that ignores the resistors' temperature coefficient leaves ``out`` at 4.938 V when ``armed`` rises, and a simulation with the same error passes.", "The re-arm time for the datasheet and ARM_CYCLES is the simulated one times the largest resistance ratio over temperature from the model file.", "tests/passives.test and tests/size.test, with ARM_CYCLES to follow with the sequencer", "covered"
    "R16", "A 1 us rise of ``hv`` with the trigger low lifts each p-well through its junction and puts 1.5 to 2.4 V across M1.", "Balance capacitors from D1 to D3 to ``vss`` in the ratio of the held levels, the settling resistors of R17, and a pw2dn diode per p-well in the tool's runs.", "hold bench final rise of ``hv``, stress_off, stress during the rise per corner in the sizing report, with each p-well's junction at the area and perimeter that the layout writer draws, which layout-magic-wells in tests/layout.test holds equal to Magic's extraction of the GDS", "covered"
@@ -45,7 +45,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R37", "The extracted core takes the kit's series resistance for the supply diode and settles with ``out`` near 1.12 V at tt, the fire bench finds no 90 percent crossing and hold runs crawl.", "The diode's series conductance of 16 um2 over 600e-12 ohm sits on ``out``'s row and rounds away its other conductances, so the state is the solver's, not the circuit's. The supply diode is the emitter-base junction of kit pnp units, whose model carries finite resistances, so the block solves as signoff extracts it.", "review-extracted-diode-rounding and review-supply-diode-now in tests/review.test; signoff's lvs on stack_core with the pnp units; both benches on the extracted core at every corner in tests/cases/extracted_core.tsv, and ramps of ``hv`` from 0 V in 1 us, 10 us and 1 ms and operating points from either side in tests/cases/powerup.tsv (``make study``)", "covered"
    "R38", "The discharge current left M1's source through one via1, 34 um of 0.5 um metal2 and single cuts to the outer ring, about 36 Ohm by a hand sum; the deep n-well had one via1 and the body rings' exits one cut each.", "The stack's source, drains and ``out`` are joined by metal2 plates as wide as the devices, on straps of up to 3 um with via1 on every stripe; ``vss`` is pinned on the bottom plate where it crosses the substrate ring, ``out`` on a metal3 plate over the pnp row joined by one via2 array; the ring of the deep n-well has a row of via1 and each body exit 1.2 um of cuts. ``stack_core`` is extracted with resistance (``parasitics = \"rc\"``), and ``build/layout/stack_core_paths.tsv`` gives each path's resistance from the drawing and the kit's values. A DC probe of the extraction with resistance at 9fc65a3 (the stack's channels shorted) gave 9.26 Ohm from ``out`` to ``vss``, 0.30 Ohm of it beyond the resistors at the devices' terminals; the same probe at 0f90f64 gave 52 Ohm, 36.4 Ohm of it on ``vss``.", "paths-vss-hand in tests/paths.test (the writer's vss path against a hand calculation); signoff's drc, lvs and pex on stack_core with resistance; the fire bench on that extraction at every corner in tests/cases/extracted_core.tsv (``make study``)", "covered"
    "R39", "The width loop sized the stack for the fall at the largest kick and judged the fall of the drawn network, so a spec of 2.88 V at 4.47 pF was refused at 1125 ps against 1118 ps.", "The loop grows the width until the larger of the two falls meets the target.", "size-r39-judged-fall in tests/size.test on tests/cases/size_r39_2v88_4p47.spec", "covered"
-   "R40", "With the main ring's n+ taps removed, DRC passed on the supply diode's own unwired n+ ring.", "The supply diode is now the pnp units of R37, whose base ring is wired to ``hv`` by mcon, metal1 and via1; the planted layout faults that would show it are issue 11's.", "none yet: the layout fault cases on copies are not written (issue 11)", "open"
+   "R40", "With the main ring's n+ taps removed, DRC passed on the supply diode's own unwired n+ ring.", "The supply diode is now the pnp units of R37, outside the deep n-well, whose base ring is wired to ``hv`` by mcon, metal1 and via1.", "fault no_ring_taps (the ring without its n+ diffusion and contacts, its metal kept), caught by drc through Magic's nwell.4 on stack_core and stack_switch", "covered"
    "R41", "An extraction with resistance counts the devices' own contacts, about 1.1 Ohm a terminal at 17 fingers of 7 um, and the peak current is about 45 mA at ff_cold.", "The fall relation counts the writer's path resistance with the devices' licon and mcon cuts, and the wiring capacitance that the capacitance-only extraction gives per um of stack width (``doc/stack_core_wiring.tsv``, written by ``belstack wiring``; ``make wiring`` fails when the layout's wiring is more than 5 percent from it), and the width grows to meet the fall budget with them: 23 fingers. The writer gives 6.63 Ohm of contacts and 1.01 Ohm of metal; Magic's extraction gives 8.96 Ohm at the devices' terminals, since it also counts the diffusion and local interconnect there.", "confirm-predicted-fall_ps in tests/confirm.test against the schematic fall without them; the fire bench on the extraction with resistance at every corner in tests/cases/extracted_core.tsv (``make study``), all within the 250 ps budget", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.

@@ -532,3 +532,30 @@ test study-grouped "notes are grouped by note and case, with every corner named 
     }
     list [::belstack::study::grouped $notes {tt ss_cold}] [::belstack::study::grouped $notes {tt ss_cold ff_hot}] [::belstack::study::grouped {} tt]
 } -result {{{error: rearm_us: still off (xct4 x10 at ss_cold; xct4 x20 at every corner)} {stopped: short (sized at tt)}} {{error: rearm_us: still off (xct4 x10 at ss_cold; xct4 x20 at tt, ss_cold)} {stopped: short (sized at tt)}} {}}
+
+test study-caps-recorded "each divider fault draws the capacitor and factor that the recorded sweep shows first missing its row" -body {
+    set f [open tests/cases/divider_cap_sweep.tsv]
+    set lines [split [read $f] \n]
+    close $f
+    set chosen {}
+    foreach {start pattern} {
+        {# row stress_off (*} {xct(\d) from (\d+) times up}
+        {# row vds_spread over *} {xct(\d) at (\d+) times at tt, \d+ of \d+ seeds: [^;]*, missed}
+    } {
+        set least {}
+        foreach {match gate factor} [regexp -all -inline $pattern [lsearch -inline -glob $lines $start]] {
+            if {![llength $least] || $factor < [lindex $least 1]} { set least [list $gate $factor] }
+        }
+        lappend chosen $least
+    }
+    set drawn {}
+    foreach name {divider_cap_stress divider_cap_spread} {
+        set f [open tests/faults/$name.patch]
+        set patch [read $f]
+        close $f
+        set gates [lsort -unique [lmap {match gate} [regexp -all -inline {if \{\$i == (\d)\}} $patch] {set gate}]]
+        set copies [lsort -unique [lmap {match count} [regexp -all -inline {copy <= (\d+)} $patch] {set count}]]
+        lappend drawn [list $gates $copies]
+    }
+    list $chosen [expr {$chosen eq $drawn}]
+} -result {{{4 5} {4 20}} 1}

@@ -17,6 +17,19 @@ On a machine with the sky130A kit under `$PDK_ROOT`, ngspice, Magic, Netgen, Tcl
 
 `signoff` is a tool that the project needs and does not contain. `signoff run signoff/stack_switch.toml` judges the block against the specification, whose corners and rows are locked in `signoff/stack_switch.limits.toml`. Only a run whose last line is SIGNOFF PASS is signed off. While rows, cells or faults are not met or not built, the run ends with SIGNOFF OPEN and lists them from `signoff/pending`, which may only drop or narrow rows of the locked list or add rows whose reason starts with 'tool:'. Rows under `belstack:` are the project's own open items.
 
+The configuration plants six faults, each a patch in `tests/faults/` whose first lines say that it is a deliberate test bug. signoff applies each to a copy of the project and its build, runs the fault's build and needs the named check to fail where it passes without the patch. The builds run the writers alone, because `make` would size the block again with the patched tool.
+
+| fault | patch | must fail |
+|---|---|---|
+| no_deep_nwell | the deep n-well left out of `stack_core` | lvs |
+| no_nwell_ring | the n-well ring around the deep n-well and its n+ taps left out, the strips between the p-wells kept | lvs |
+| no_body_ring | the p+ body ring of M3 left out | lvs |
+| no_ring_taps | the ring drawn without its n+ diffusion and tap contacts, its metal kept | drc |
+| divider_cap_stress | xct4, the turn-on capacitor of g4, drawn as 5 copies of its MIM in the schematic and the block | spec:stress_off |
+| divider_cap_spread | xct4 drawn as 20 copies | spec:vds_spread |
+
+The p-well check of `make wells` refuses the first three too. A deep n-well whose ring keeps its metal but has lost its taps passes LVS, because no device's terminal lies on the well, and only DRC's nwell.4 sees it. The two divider faults take xct4 at the least factor that misses each row in the capacitor sweep of `tests/cases/divider_cap_sweep.tsv`, where xct4 misses stress_off from 5 times its size and vds_spread from 20 times. At 20 times the load or a drain is still off its band at the end of the hold bench's re-arm window at tt, so every run there prints the rearm_us error line, which voids it in signoff, and signoff counts a voided row as no catch. divider_cap_spread therefore stands in `signoff/pending`.
+
 ## Tool
 
 The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each step is a subcommand and a Makefile target.
@@ -29,6 +42,7 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
 | benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
 | layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_switch.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` and `build/layout/stack_switch.gds` |
+| wells | `belstack wells SIZING [--layout FOLDER]` | `make wells` | nothing; fails where Magic's extraction of `stack_core.gds` gives other p-wells than the writer draws |
 | wiring | `belstack wiring SIZING CORE [--out PATH] [--against PATH]` | `make wiring`, `make update-wiring` | `build/layout/stack_core_wiring.tsv` from signoff's capacitance-only extraction in `build/extracted_c/`; `make update-wiring` writes `doc/stack_core_wiring.tsv` |
 | study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
@@ -37,6 +51,7 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` |
 | study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` |
 | study | `belstack study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/junctions_block.tsv`, runs in `build/study/junctions/` |
+| study | `belstack study caps SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/divider_cap_sweep.tsv`, runs in `build/study/caps/` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
@@ -73,7 +88,9 @@ The re-arm time is the time until `out` is within 10 mV of its own held level an
 
 `make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
 
-`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. Last, it has signoff extract the whole block (`signoff extract signoff/stack_switch.toml stack_switch`, capacitance only) and runs the hold bench on it at every corner with the benches' p-well junction diodes and again without them, where each junction is only the extraction's linear overlap capacitor, into `tests/cases/junctions_block.tsv`. Nothing else depends on these files.
+`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. A row of the block on a bench that no study runs (sequenced_armed_level, on the cycle bench) is named in the file's header as not judged. Last, it has signoff extract the whole block (`signoff extract signoff/stack_switch.toml stack_switch`, capacitance only) and runs the hold bench on it at every corner with the benches' p-well junction diodes and again without them, where each junction is only the extraction's linear overlap capacitor, into `tests/cases/junctions_block.tsv`. Nothing else depends on these files.
+
+The capacitor sweep (`belstack study caps`, also in `make study`) runs the hold bench on the schematic at every corner with one turn-on capacitor mis-drawn at a time, at 0.1, 0.2, 0.5, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 times its size, every other size as sized. Above 1 time the capacitor is that many copies of its sized MIM in parallel, because the kit's generator draws no side above 30 um, and below 1 time it is one MIM of its side times the factor's root. The file's header names, for stress_off, vds_spread and spread_corners and each capacitor, the factors nearest 1 on either side that miss the row nominally. For vds_spread, which signoff judges as mean plus three sigma over 40 mismatch seeds at tt, it also runs those seeds at the least factor that misses it nominally and at the factor below, and gives their statistic. The divider capacitor faults take their capacitor and factor from this file (Faults below).
 
 ### Benches
 
@@ -109,7 +126,7 @@ A run in which a counted term is still above the rating at the stop prints an er
 
 ### Layout
 
-`belstack layout` writes `stack_core` as Magic Tcl, runs Magic on it to write the GDS, and has Magic extract that GDS again to check the p-well areas it reports. The transistors, the settling resistors and the MIM capacitors come from the kit's device generators inside Magic (`magic::gencell`), the supply's pnp units from the same command's fixed cell, and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
+`belstack layout` writes `stack_core` and the whole block as Magic Tcl and runs Magic on each to write its GDS. `belstack wells` (`make wells`, part of `make`) then has Magic extract the core's GDS again and fails where the p-wells differ from those that the writer draws. The transistors, the settling resistors and the MIM capacitors come from the kit's device generators inside Magic (`magic::gencell`), the supply's pnp units from the same command's fixed cell, and the tool draws the wells, rings, routing, labels and pins itself. The same sizing always gives a byte-identical Tcl file.
 
 The four stacked devices sit one above the other, each in its own p-well, from M1 at the bottom to M4 at the top. The p-wells are the openings of an n-well that covers one deep n-well with a 1.6 um overlap inside its edge and 0.4 um outside, so the n-well forms the deep n-well's ring and the 2 um strips between the p-wells. An n+ tap ring in that n-well, tied to `hv`, is the well's only contact. Each p-well holds its stacked device and, above M1, that device's gate capacitor and clamp beside it, all inside a p+ body ring tied to the device's source. The clamp is turned a quarter so that its long channel runs up the well beside the gate capacitor, because a clamp lying flat made each upper p-well a column 4.6 um wider, which with a 20 fF load drove the sizing to lengthen the devices until its Rc bounds crossed (size-small-load in tests/size.test). Each stacked device has metal2 straps on its drain and source fingers, and a metal2 plate as wide as the device carries each drain up through the strip to the body ring and source strap of the device above. The supply's pnp units sit in a row above the deep n-well, their base wells 4.5 um from it (dnwell.3). M4's drain rises as a metal2 plate through the ring to a metal2 bus under them that joins every emitter, and a metal3 plate over the row carries `out` to its pin, and metal1 strips over the top sides of their base and collector rings carry the bases to `hv` and the collectors to the substrate ring. Beside the deep n-well, metal3 trunks carry the inner drains, the upper gates and `vss` to the settling resistors (one snake of res_xhigh_po_0p35 each, in an odd number of segments between the core's bottom and top) and to the balance capacitors, and a p+ ring tied to `vss` surrounds the whole cell.
 
@@ -134,7 +151,7 @@ The discharge current runs on metal2 plates as wide as the stacked devices, from
 
 signoff judges `stack_switch` on its capacitance-only extraction (`parasitics = "$block_parasitics"`, "c" in `[vars]`). With resistance, its extraction holds 16775 resistors, and one fire run on it takes longer than a whole sign-off on the capacitance-only netlist, so the discharge path's resistance is judged on the core extracted with resistance in the extracted-core study (belstack:extraction:block_rc in `signoff/pending`). `-D block_parasitics=rc` gives that netlist.
 
-The p-well of each device is its opening in the n-well, from the p+ ring's outer edge 0.4 um in from the n-well and 0.5 um of room inside the ring around the devices. `build/layout/stack_core_wells.tsv` gives the area and perimeter of each, and `belstack layout` fails if Magic's extraction of the GDS gives another area or perimeter for any body net (area within four grid squares, perimeter within two grid steps). The sizing takes the same p-wells from the layout writer for the sizes it is trying, so the balance capacitors, the fall-time relation and the benches' junction diodes all use the drawn areas.
+The p-well of each device is its opening in the n-well, from the p+ ring's outer edge 0.4 um in from the n-well and 0.5 um of room inside the ring around the devices. `build/layout/stack_core_wells.tsv` gives the area and perimeter of each, and `belstack wells` fails if Magic's extraction of the GDS gives another area or perimeter for any body net (area within four grid squares, perimeter within two grid steps). The check runs apart from the writer so that a planted layout fault reaches signoff's DRC and LVS, and `make` runs it after every layout. Each MIM is one device of the kit's generator, which draws no side above 30 um and goes on at 30 um when asked for more, so the writer refuses a larger side. The sizing takes the same p-wells from the layout writer for the sizes it is trying, so the balance capacitors, the fall-time relation and the benches' junction diodes all use the drawn areas.
 
 ### Spec
 
@@ -182,7 +199,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, and the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, and the divider faults' capacitor and factor against the recorded sweep.
 
 ## Layout of the repository
 
@@ -194,4 +211,4 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 | netlist/, bench/ | schematic netlist and benches, generated and committed |
 | doc/ | sizing report, p-well report of the layout and design review table |
 | signoff/ | sign-off configuration, locked limits, open items |
-| tests/ | tcltest suites and `cases/`, the tests' own inputs |
+| tests/ | tcltest suites, `cases/` (the tests' own inputs and the recorded studies) and `faults/` (the planted fault patches) |
