@@ -1134,7 +1134,6 @@ proc ::belstack::study::misdrawn {sizing gate factor} {
         if {$found != 1} { error "study: the schematic has $found turn-on capacitors on g$gate, not one" }
         dict set sizing netlist [join $lines \n]
     }
-    dict set sizing misdrawn [dict create gate $gate units $units side $side]
     return $sizing
 }
 
@@ -1249,22 +1248,18 @@ proc ::belstack::study::nearest {results gate figure sense limit corners} {
         set value [dict get $values $figure]
         if {![::belstack::units::number $value]} { error "study: g$gate at $factor times, $corner: $figure is '$value', not a number" }
         if {$sense eq "max" ? $value <= $limit : $value >= $limit} continue
-        dict lappend failing [expr {$factor > 1 ? "above" : "below"}] [list $factor $value $corner]
+        dict set failing [expr {$factor > 1 ? "above" : "below"}] $factor $corner $value
     }
     set chosen {}
     foreach side {above below} {
-        set best {}
-        foreach entry [dict get $failing $side] {
-            lassign $entry factor value corner
-            if {![llength $best]} { set best $entry; continue }
-            lassign $best best_factor best_value best_corner
-            set nearer [expr {$side eq "above" ? $factor < $best_factor : $factor > $best_factor}]
-            set worse [expr {$sense eq "max" ? $value > $best_value : $value < $best_value}]
-            if {$nearer || ($factor == $best_factor && ($worse || ($value == $best_value && [string compare $corner $best_corner] < 0)))} {
-                set best $entry
-            }
+        set factors [lsort -real [dict keys [dict get $failing $side]]]
+        if {![llength $factors]} {
+            lappend chosen {}
+            continue
         }
-        lappend chosen $best
+        set factor [expr {$side eq "above" ? [lindex $factors 0] : [lindex $factors end]}]
+        lassign [::belstack::size::worst $sense [dict get $failing $side $factor]] value corner
+        lappend chosen [list $factor $value $corner]
     }
     return $chosen
 }

@@ -408,9 +408,9 @@ test study-misdrawn "a capacitor drawn below its size has its side times the fac
     # 12.775 x 0.31623 = 4.0398, up to 4.04; 15.9 x 0.70711 = 11.2430, up to 11.245
     set typical [::belstack::size::typical [::belstack::spec::read spec/stack_switch.spec]]
     set ratio [expr {[::belstack::passives::mim sky130 $typical 11.245 11.245] / [::belstack::passives::mim sky130 $typical 15.9 15.9]}]
-    list [dict get $down turn_on sides] [dict get $down misdrawn] [dict get $half turn_on sides] [dict get $same turn_on sides] \
-        [dict get $same misdrawn] [expr {$ratio > 0.49 && $ratio < 0.51}]
-} -result {{4.04 10.83 15.9} {gate 2 units 1 side 4.04} {12.775 10.83 11.245} {12.775 10.83 15.9} {gate 3 units 1 side 10.83} 1}
+    list [dict get $down turn_on sides] [::belstack::study::cap_units $sizing 2 0.1] [dict get $half turn_on sides] [dict get $same turn_on sides] \
+        [::belstack::study::cap_units $sizing 3 1] [expr {$ratio > 0.49 && $ratio < 0.51}]
+} -result {{4.04 10.83 15.9} {1 4.04} {12.775 10.83 11.245} {12.775 10.83 15.9} {1 10.83} 1}
 
 test study-misdrawn-copies "a capacitor drawn above its size is that many copies of its MIM on the same nets, and every other line stays" -body {
     set spec [::belstack::spec::read spec/stack_switch.spec]
@@ -421,10 +421,10 @@ test study-misdrawn-copies "a capacitor drawn above its size is that many copies
     set sized [split [::belstack::netlist::text $sizing] \n]
     set copies [lsearch -all -inline -glob $lines "xct3*"]
     set at [lsearch -glob $lines "xct3 *"]
-    list [dict get $drawn misdrawn] [dict get $drawn turn_on sides] [expr {$copies eq [list "xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
+    list [::belstack::study::cap_units $sizing 3 3] [dict get $drawn turn_on sides] [expr {$copies eq [list "xct3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" \
         "xct3_2 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side" "xct3_3 g3 g1 sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"]}] \
         [expr {[lreplace $lines $at+1 $at+2] eq $sized}] [expr {[::belstack::confirm::block $drawn] eq [dict get $drawn netlist]}]
-} -result [list [list gate 3 units 3 side 10.83] {12.775 10.83 15.9} 1 1 1]
+} -result [list [list 3 10.83] {12.775 10.83 15.9} 1 1 1]
 
 test study-misdrawn-garbled "a gate without a turn-on capacitor, a factor that is not positive or a part copy fails" -body {
     set sizing {depth 4 turn_on {sides {12.775 10.83 15.9}}}
