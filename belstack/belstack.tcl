@@ -5,7 +5,7 @@ namespace eval ::belstack {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {units toml kit passives spec ngspice table tables clamp gate size netlist benches layout block wiring confirm study main} {
+foreach part {units toml kit passives spec ngspice table tables clamp gate size limits equations netlist benches layout block wiring confirm corrections report study main} {
     source [file join $::belstack::home $part.tcl]
 }
 unset part

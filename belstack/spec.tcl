@@ -67,7 +67,7 @@ proc ::belstack::spec::read {path} {
     }
 
     set limits [dict get $text limits]
-    if {[catch {::belstack::toml::read $limits} document]} {
+    if {[catch {::belstack::limits::document $limits} document]} {
         refuse $path limits $document
     }
     set theirs [expr {[dict exists $document top kit] ? [dict get $document top kit] : ""}]

@@ -849,7 +849,7 @@ namespace eval ::belstack::study {
 proc ::belstack::study::unjudged {spec} {
     variable elsewhere
     set names {}
-    foreach row [::belstack::toml::tables [::belstack::toml::read [dict get $spec limits]] spec] {
+    foreach row [::belstack::limits::rows [dict get $spec limits]] {
         if {[dict exists $row cell] && [dict get $row cell] ne [dict get $spec block]} continue
         if {[dict exists $row figure] && [regexp {^(\w+)\.} [dict get $row figure] -> bench] && $bench in $elsewhere} {
             lappend names [dict get $row name]
@@ -888,9 +888,8 @@ proc ::belstack::study::crossings {spec} {
 # limits rows on the hold and fire figures
 proc ::belstack::study::limits {spec} {
     variable elsewhere
-    set document [::belstack::toml::read [dict get $spec limits]]
     set rows {}
-    foreach row [::belstack::toml::tables $document spec] {
+    foreach row [::belstack::limits::rows [dict get $spec limits]] {
         foreach key {name figure cell} {
             if {![dict exists $row $key]} { error "study: a row of [dict get $spec limits] has no $key" }
         }
@@ -1268,7 +1267,7 @@ proc ::belstack::study::nearest {results gate figure sense limit corners} {
 # mismatch samples is judged at the typical corners, on mean plus three sigma
 proc ::belstack::study::vds_rows {spec} {
     set rows {}
-    foreach row [::belstack::toml::tables [::belstack::toml::read [dict get $spec limits]] spec] {
+    foreach row [::belstack::limits::rows [dict get $spec limits]] {
         foreach key {name figure cell} {
             if {![dict exists $row $key]} { error "study: a row of [dict get $spec limits] has no $key" }
         }
