@@ -67,7 +67,12 @@ proc ::belstack::confirm::parse {log names} {
     return $figures
 }
 
-# bench runs at once
+# every error line that the deck itself prints
+proc ::belstack::confirm::own {text} {
+    lmap {match line} [regexp -all -line -inline {^\s*echo "(error: [^"]*)"$} $text] {set line}
+}
+
+# bench runs at once; the deck's own error lines pass ngspice's check, so that parse names them as the bench's
 proc ::belstack::confirm::launch {sizing jobs folder} {
     variable init
     set card [::belstack::benches::card [dict get $sizing kit]]
@@ -79,11 +84,14 @@ proc ::belstack::confirm::launch {sizing jobs folder} {
         set text [deck $sizing $bench $corner $card $seed]
         lappend decks [::belstack::ngspice::deck [file join $folder $name] $text $init]
         lappend expected [names $text]
-        lappend allowed {*}[guarded $text]
+        lappend allowed {*}[own $text]
     }
     set results {}
-    foreach deck $decks log [::belstack::ngspice::run $decks "" [lsort -unique $allowed]] names $expected {
-        if {[catch {parse $log $names} figures]} { error "$deck: $figures" }
+    foreach deck $decks log [::belstack::ngspice::run $decks "" [lsort -unique $allowed]] names $expected job $jobs {
+        lassign $job name bench corner
+        if {[catch {parse $log $names} figures]} {
+            error "the $bench bench at [dict get $corner name]: $figures (run folder [file dirname $deck])"
+        }
         lappend results $figures
     }
     return $results

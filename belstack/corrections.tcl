@@ -117,6 +117,73 @@ proc ::belstack::size::clampcheck {spec sizing lengths folder} {
     list $chosen $runs
 }
 
+# the block's rows on the hold and fire benches against the simulated figures, the fall as judged with
+# the drawn path; a row over mismatch samples is judged on its nominal figure at the typical corners
+proc ::belstack::size::judge {spec simulated} {
+    set block [dict get $spec block]
+    set all [lmap corner [dict get $spec corners] {dict get $corner name}]
+    set typical {}
+    foreach corner [dict get $spec corners] {
+        if {[dict get $corner process] eq "tt"} { lappend typical [dict get $corner name] }
+    }
+    set judged {}
+    foreach row [::belstack::limits::rows [dict get $spec limits]] {
+        if {[dict exists $row cell] && [dict get $row cell] ne $block} continue
+        set name [dict get $row name]
+        if {![dict exists $row figure] || ![regexp {^(hold|fire)\.(\w+)$} [dict get $row figure] -> bench figure]} continue
+        if {$bench eq "fire" && $figure in {stress_v fall_ps}} {
+            set figure [dict get {stress_v stress_fire_v fall_ps fall_layout_ps} $figure]
+        }
+        if {[dict exists $row corners]} {
+            set corners [dict get $row corners]
+        } elseif {[dict exists $row samples]} {
+            set corners $typical
+        } else {
+            set corners $all
+        }
+        set stretch [expr {[dict exists $row stretch] && [dict get $row stretch]}]
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        foreach {bound sense} {max max min min} {
+            if {![dict exists $row $bound]} continue
+            set limit [dict get $row $bound]
+            if {![::belstack::units::number $limit]} { error "size: the row $name has $bound '$limit', not a number" }
+            set values {}
+            foreach corner $corners {
+                if {![dict exists $simulated $corner $figure]} { error "size: no $figure simulated at $corner for the row $name" }
+                dict set values $corner [dict get $simulated $corner $figure]
+            }
+            lassign [worst $sense $values] value at
+            set state [expr {($sense eq "max" ? $value > $limit : $value < $limit) ? "missed" : "met"}]
+            lappend judged [dict create name $name figure [dict get $row figure] simulated $figure bound $bound limit $limit unit $unit value $value corner $at \
+                state $state stretch $stretch nominal [dict exists $row samples]]
+        }
+    }
+    return $judged
+}
+
+# the best figure of each row over the passes
+proc ::belstack::size::bestrows {best judged pass} {
+    foreach row $judged {
+        set key "[dict get $row name] [dict get $row bound]"
+        set value [dict get $row value]
+        if {[dict exists $best $key]} {
+            set kept [dict get $best $key value]
+            if {[dict get $row bound] eq "max" ? $value >= $kept : $value <= $kept} continue
+        }
+        dict set best $key [dict merge $row [dict create pass $pass]]
+    }
+    return $best
+}
+
+# rows missed after the last pass that gate the block, the stretch rows left out
+proc ::belstack::size::missedrows {sizing} {
+    set missed {}
+    foreach row [dict get $sizing confirm rows] {
+        if {[dict get $row state] eq "missed" && ![dict get $row stretch]} { lappend missed $row }
+    }
+    return $missed
+}
+
 # sizing with bench corrections
 proc ::belstack::size::size {spec folder runs} {
     variable passes
@@ -139,6 +206,7 @@ proc ::belstack::size::size {spec folder runs} {
     }
 
     set best {}
+    set rowbest {}
     set stuck {}
     for {set pass 1} {$pass <= $passes} {incr pass} {
         set simulated [::belstack::confirm::run $sizing [dict get $spec corners] [file join $runs pass$pass]]
@@ -156,6 +224,8 @@ proc ::belstack::size::size {spec folder runs} {
             dict set judged $name [dict replace [dict get $simulated $name] fall_ps $layout]
         }
         set missed [::belstack::confirm::unmet $sizing $judged $budget [dict get $sizing scopes]]
+        set rowstates [judge $spec $simulated]
+        set rowbest [bestrows $rowbest $rowstates $pass]
         # best missed figures
         foreach miss $missed {
             lassign $miss name corner value limit
@@ -192,6 +262,7 @@ proc ::belstack::size::size {spec folder runs} {
     dict set sizing simulated $simulated
     dict set sizing clamp montecarlo [dict get $montecarlo [dict get $sizing clamp l]]
     dict set sizing confirm [dict create passes $pass unmet $missed stuck $stuck best $best \
-        rearm_needed $needed runs $runs samples $::belstack::size::clamp_samples seed $::belstack::size::clamp_seed]
+        rearm_needed $needed runs $runs samples $::belstack::size::clamp_samples seed $::belstack::size::clamp_seed \
+        rows $rowstates rows_best $rowbest]
     return $sizing
 }

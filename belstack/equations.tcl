@@ -412,8 +412,11 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     set clamp [dict create l $l w [lindex $widths 0] volts $voltage corner $clamp_corner current $rearm_current]
     dict set result clamp $clamp
 
-    # refine width, length, capacitors
-    set length [lindex $lengths [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]]
+    # refine width and capacitors at each length from the shortest, until the Rc bounds leave room;
+    # a longer device costs fall time that the width must buy back with more junction and balance charge
+    set crossed {}
+    for {set index [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]} {$index < [llength $lengths]} {incr index} {
+    set length [lindex $lengths $index]
     set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
     set overflow 0
     set channels [lrepeat [expr {$depth - 1}] [dict create wf [lindex $widths 0] fingers 1]]
@@ -507,22 +510,12 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         }
         if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
 
-        # grow width, lengthen devices
+        # grow width
         set changed 0
         if {$reference > $target} {
             set wanted [expr {int(ceil($fingers * $reference / $target))}]
             set fingers [expr {max($fingers + 1, $wanted)}]
             set changed 1
-        }
-        # lengthened only when Rc has less room than rc_spread between its bounds, since a longer device
-        # costs fall time that the width must buy back with more junction and balance charge; Rc is then
-        # placed at the bounds' geometric mean, and the benches confirm both
-        if {$rc_max < $rc_spread * $rc_min} {
-            set next [lsearch -exact $lengths $length]
-            if {$next < [llength $lengths] - 1} {
-                set length [lindex $lengths $next+1]
-                set changed 1
-            }
         }
         if {$fingers * $finger > $width_max} {
             set overflow 1
@@ -531,9 +524,14 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         if {[wells $depth $length $finger $fingers $channels $clamp] ne $wells} { set changed 1 }
         if {!$changed} break
     }
+    # the next length only when Rc has less room than rc_spread between its bounds; a stack that outgrows
+    # the width limit grows further at every longer length
+    if {$overflow || $rc_max >= $rc_spread * $rc_min} break
+    lappend crossed "at l = $length um and $fingers fingers at least [format %.3g $rc_min] ohm against at most [format %.3g $rc_max] ohm"
+    }
     set conflicts {}
     if {$overflow} {
-        lappend conflicts "fall_time: [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps needs more than $width_max um of stack, since the balance and junction charge grow with the width"
+        lappend conflicts "fall_time: [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps needs more than $width_max um of stack at l = $length um, since the balance and junction charge grow with the width"
     } elseif {$fall > max($target, [dict get $budget fall])} {
         lappend conflicts "fall_time: [format %.0f [expr {$fall * 1e12}]] ps predicted at $fall_corner against [format %.0f [expr {[dict get $budget fall] * 1e12}]] ps"
     }
@@ -541,6 +539,9 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         lappend conflicts \
             "Rc bounds cross: the re-arm stress needs at least [format %.3g $rc_min] ohm" \
             "the hold budget of [format %.3g [dict get $budget held]] V with [format %.3g $leak] A of stack leakage at $leak_corner (scaled by Rc's resistance there) allows at most [format %.3g $rc_max] ohm"
+    }
+    if {[llength $conflicts] && [llength $crossed]} {
+        lappend conflicts "the Rc bounds crossed at every shorter length: [join $crossed {, }]"
     }
     if {[llength $conflicts]} { refuse $block $conflicts }
     # the same fall without the drawn path and the wiring, as the schematic's benches see it

@@ -108,12 +108,22 @@ proc ::belstack::main {arguments} {
             set sizing [::belstack::size::size $spec [dict get $options tables] [dict get $options runs]]
             foreach miss [dict get $sizing confirm unmet] {
                 lassign $miss budget corner value limit
-                puts "size: the $budget budget is missed: $value at $corner against $limit"
+                puts "size: the $budget budget is missed: [format %.5g $value] at $corner against [format %.5g $limit]"
+            }
+            set missed [::belstack::size::missedrows $sizing]
+            foreach row $missed {
+                set best [dict get $sizing confirm rows_best "[dict get $row name] [dict get $row bound]"]
+                puts "size: the row [dict get $row name] is missed: [format %.5g [dict get $row value]] [dict get $row unit] at [dict get $row corner]\
+                    against [dict get $row bound] [dict get $row limit]; the best was [format %.5g [dict get $best value]] at [dict get $best corner] in pass [dict get $best pass]"
             }
             set report [dict get $options report]
             if {$report eq ""} { set report doc/sizing_[dict get $spec block].rst }
-            puts "size: wrote [::belstack::size::write $sizing [dict get $options out]]"
+            # a design that misses a row is not written, so that make stops at it
+            if {![llength $missed]} { puts "size: wrote [::belstack::size::write $sizing [dict get $options out]]" }
             puts "size: wrote [::belstack::size::report $sizing $report]"
+            if {[llength $missed]} {
+                error "size [dict get $spec block]: [llength $missed] row(s) of the specification missed after the last pass ([join [lmap row $missed {dict get $row name}] {, }]); the sizing is not written, and $report names the best figures"
+            }
         }
         netlist {
             lassign [options $arguments {out netlist}] positional options

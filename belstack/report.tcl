@@ -128,6 +128,22 @@ The fire bench on stack_core extracted with resistance is run by \`\`make study\
     }
     lappend lines ""
 
+    lappend lines "The rows of the specification on the hold and fire benches are judged on the same runs, the fall as above.\
+A row over mismatch samples is judged here on its nominal figure at the typical corner, and its statistic is left to the sign-off." ""
+    lappend lines ".. list-table:: Rows of the specification" "   :header-rows: 1" ""
+    lappend lines "   * - row" "     - figure" "     - limit" "     - worst simulated" "     - corner" "     - state" "     - best over the passes"
+    foreach row [dict get $confirm rows] {
+        set best [dict get $confirm rows_best "[dict get $row name] [dict get $row bound]"]
+        set state [dict get $row state]
+        if {[dict get $row stretch]} { append state " (stretch)" }
+        if {[dict get $row nominal]} { append state " (nominal)" }
+        lappend lines "   * - [dict get $row name]" "     - [dict get $row figure]" \
+            "     - [dict get $row bound] [dict get $row limit] [dict get $row unit]" \
+            "     - [fmt [dict get $row value] 5] [dict get $row unit]" "     - [dict get $row corner]" "     - $state" \
+            "     - [fmt [dict get $best value] 5] at [dict get $best corner] in pass [dict get $best pass]"
+    }
+    lappend lines ""
+
     lappend lines ".. list-table:: Predicted and simulated figures" "   :header-rows: 1" ""
     lappend lines "   * - corner" "     - fall (ps)" "     - held (V)" "     - leakage with TC (uA)" "     - on (V)" "     - least on-state Vgs (V)" "     - re-arm (us)" "     - vdd standby (uA)"
     dict for {corner figures} [dict get $sizing predicted] {
@@ -209,6 +225,17 @@ The longest length whose mean plus three sigma holds the stress budget is taken.
         "     - [fmt [dict get $montecarlo worst] 4]"
     lappend lines ""
 
+    set missed [missedrows $sizing]
+    if {[llength $missed]} {
+        lappend lines "Rows missed" "-----------" ""
+        lappend lines "The sizing is not written, because these rows of the specification are missed after the last pass." ""
+        foreach row $missed {
+            set best [dict get $confirm rows_best "[dict get $row name] [dict get $row bound]"]
+            lappend lines "* [dict get $row name]: [fmt [dict get $row value] 5] [dict get $row unit] at [dict get $row corner] against [dict get $row bound]\
+[dict get $row limit] [dict get $row unit] in the last pass; the best was [fmt [dict get $best value] 5] [dict get $row unit] at [dict get $best corner] in pass [dict get $best pass]."
+        }
+        lappend lines ""
+    }
     if {[llength [dict get $confirm unmet]] || [llength [dict get $confirm stuck]]} {
         lappend lines "Budgets not met" "---------------" ""
         foreach miss [dict get $confirm unmet] {

@@ -103,6 +103,43 @@ proc ::belstack::spec::read {path} {
         }
     }
     dict set spec corners $corners
+
+    # rows judged at another supply or load
+    if {[catch {::belstack::limits::rows $limits} rows]} { refuse $path limits $rows }
+    foreach row $rows {
+        if {[dict exists $row cell] && [dict get $row cell] ne $block} continue
+        if {![dict exists $row at]} continue
+        foreach {key at unit} {hv vhv V load cload F} {
+            if {![dict exists $row at $at]} continue
+            set value [dict get $row at $at]
+            if {![::belstack::units::number $value]} {
+                refuse $path limits "the row [dict get $row name] has $at = '$value', not a number"
+            }
+            if {abs($value - [dict get $spec $key]) > 1e-9 * [dict get $spec $key]} {
+                refuse $path $key "[format %g [dict get $spec $key]] $unit differs from $at = $value $unit of the row [dict get $row name] in $limits"
+            }
+        }
+    }
+
+    # levels that no switch holds at hv
+    set hv [dict get $spec hv]
+    set band $::belstack::benches::band
+    foreach row $rows {
+        if {[dict exists $row cell] && [dict get $row cell] ne $block} continue
+        set name [dict get $row name]
+        if {$name ni {hold_level armed_level}} continue
+        if {![dict exists $row min] || ![::belstack::units::number [dict get $row min]]} {
+            refuse $path limits "the row $name has no min"
+        }
+        set unit [expr {[dict exists $row unit] ? [dict get $row unit] : ""}]
+        if {$unit ne "V"} { refuse $path limits "the row $name is in '$unit', not V" }
+        set level [dict get $row min]
+        # the hold bench arms within its re-arm band under the held level, which lies below hv
+        set room [expr {$name eq "armed_level" ? $band : 0.0}]
+        if {$level >= $hv - $room - 1e-9} {
+            refuse $path limits "the row $name asks for at least $level V, which a switch on hv = [format %g $hv] V cannot hold[expr {$room > 0 ? " within the hold bench's re-arm band of $band V" : ""}]"
+        }
+    }
     return $spec
 }
 

@@ -254,6 +254,18 @@ test confirm-length-end "a length correction past the longest table length takes
     ::belstack::size::equations $spec data/gmid [list length [llength $lengths]]
 } -returnCodes error -match glob -result {*the budgets conflict: fall_time*}
 
+# the hold bench's check of the taps at the operating point, tripped by a 1 kOhm from d1 to hv in the block
+test confirm-bench-error "a bench's own error line is reported as the bench's, with its corner and run folder" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set text [::belstack::netlist::text $sizing]
+    dict set sizing netlist [string map [list "\n.ends stack_switch" "\nrtied d1 hv 1k\n.ends stack_switch"] $text]
+    set folder [fresh confirm-bench-error]
+    set status [catch {::belstack::confirm::run $sizing [list [::belstack::size::corner $spec tt]] $folder hold} message]
+    list $status [string match "the hold bench at tt: the bench reports error: an inner node of the block is missing or off its tap at the operating point (run folder [file join $folder hold_tt])" $message] \
+        [string match "*ngspice failed*" $message]
+} -result {1 1 0}
+
 test confirm-run-only "a run of one bench leaves both benches as the default of the next" -body {
     set before $::belstack::confirm::benches
     set spec [::belstack::spec::read spec/stack_switch.spec]
@@ -261,3 +273,61 @@ test confirm-run-only "a run of one bench leaves both benches as the default of 
     set runs [::belstack::confirm::run $sizing [list [::belstack::size::typical $spec]] [fresh confirm-only] hold]
     list [dict exists $runs tt held_v] [dict exists $runs tt fall_ps] [expr {$::belstack::confirm::benches eq $before}] $before
 } -result {1 0 1 {hold fire}}
+
+# rows of the specification judged on the simulated figures
+namespace eval confirmtest {
+    # every figure of a row, inside its row at all seven corners
+    proc rowfigures {args} {
+        set figures {}
+        foreach corner {tt ss_hot ss_cold ff_hot ff_cold sf fs} {
+            dict set figures $corner {stress_v 1.4 spread_v 0.02 fall_layout_ps 200 fall_ps 150 leakage_ua 0.5 stress_fire_v 2.0
+                held_v 4.99 on_v 0.002 armed_v 4.98}
+        }
+        foreach {corner figure value} $args { dict set figures $corner $figure $value }
+        return $figures
+    }
+
+    proc states {figures} {
+        set spec [::belstack::spec::read spec/stack_switch.spec]
+        lmap row [::belstack::size::judge $spec $figures] {
+            if {[dict get $row state] eq "met"} continue
+            list [dict get $row name] [dict get $row corner] [dict get $row value] [dict get $row stretch]
+        }
+    }
+}
+
+test confirm-rows-met "figures inside every row miss none but the stretch row stress_fire" -body {
+    confirmtest::states [confirmtest::rowfigures]
+} -result {{stress_fire ff_cold 2.0 1}}
+
+test confirm-rows-past "a figure just past its row is missed at its corner, in either order of two corners" -body {
+    list [confirmtest::states [confirmtest::rowfigures ss_hot held_v 4.9499 ff_cold held_v 4.9498]] \
+        [confirmtest::states [confirmtest::rowfigures ss_hot held_v 4.9498 ff_cold held_v 4.9499]] \
+        [confirmtest::states [confirmtest::rowfigures ff_hot leakage_ua 1.0001]]
+} -result {{{stress_fire ff_cold 2.0 1} {hold_level ff_cold 4.9498 0}} {{stress_fire ff_cold 2.0 1} {hold_level ss_hot 4.9498 0}} {{leakage ff_hot 1.0001 0} {stress_fire ff_cold 2.0 1}}}
+
+test confirm-rows-inside "a figure on its limit meets the row; the leakage row is judged at ff_hot alone" -body {
+    confirmtest::states [confirmtest::rowfigures ss_hot held_v 4.95 ss_cold leakage_ua 5.0 tt fall_layout_ps 500 tt fall_ps 600]
+} -result {{stress_fire ff_cold 2.0 1}}
+
+test confirm-rows-spread-nominal "vds_spread, a row over mismatch samples, is judged on the nominal spread at tt alone" -body {
+    list [confirmtest::states [confirmtest::rowfigures ss_cold spread_v 0.26]] [confirmtest::states [confirmtest::rowfigures tt spread_v 0.26]]
+} -result {{{stress_fire ff_cold 2.0 1} {spread_corners ss_cold 0.26 1}} {{vds_spread tt 0.26 0} {stress_fire ff_cold 2.0 1} {spread_corners tt 0.26 1}}}
+
+test confirm-rows-missing "a figure missing at a corner fails, naming the row" -body {
+    set figures [confirmtest::rowfigures]
+    dict unset figures sf on_v
+    confirmtest::states $figures
+} -returnCodes error -result {size: no on_v simulated at sf for the row discharge_level}
+
+test confirm-rows-garbled "a figure that is not a number fails" -body {
+    confirmtest::states [confirmtest::rowfigures fs armed_v 4.9x]
+} -returnCodes error -match glob -result {worst: fs has no finite number*}
+
+test confirm-rows-best "the best figure of a row over the passes is kept with its pass, a worse or equal later pass leaving it" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set best [::belstack::size::bestrows {} [::belstack::size::judge $spec [confirmtest::rowfigures ss_hot held_v 4.93]] 1]
+    set best [::belstack::size::bestrows $best [::belstack::size::judge $spec [confirmtest::rowfigures ss_hot held_v 4.94]] 2]
+    set best [::belstack::size::bestrows $best [::belstack::size::judge $spec [confirmtest::rowfigures ss_hot held_v 4.92 tt stress_v 1.3]] 3]
+    list [dict get $best "hold_level min" value] [dict get $best "hold_level min" pass] [dict get $best "stress_off max" value] [dict get $best "stress_off max" pass]
+} -result {4.94 2 1.4 1}

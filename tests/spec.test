@@ -121,3 +121,48 @@ test spec-comments "a spec with comment lines reads as the same spec without the
     list [expr {[::belstack::spec::read [file join $folder commented.spec]] eq [::belstack::spec::read spec/stack_switch.spec]}] \
         [catch {::belstack::spec::read [file join $folder empty.spec]} message] [string match "*block: missing" $message]
 } -result {1 1 1}
+
+# rows judged at another point than the spec's hv and load
+foreach {case row old new key} {
+    vhv stress_off "vhv = 5.0," "vhv = 5.0001," hv
+    vhv_below fall_time "vhv = 5.0," "vhv = 4.9999," hv
+    cload leakage "cload = 1e-12" "cload = 1.0001e-12" load
+    cload_below armed_level "cload = 1e-12" "cload = 0.9999e-12" load
+} {
+    test spec-refused-at-$case "a row at another $key than the spec's is refused, naming $key and the row" -body {
+        set out [tightened spec-at-$case $row $old $new]
+        set status [catch {::belstack::spec::read [file join $out tight.spec]} message]
+        list $status [regexp -- ": $key: .* of the row $row in " $message]
+    } -result {1 1}
+}
+
+test spec-at-equal "rows at the spec's own hv and load, written with other digits, are taken" -body {
+    set out [tightened spec-at-equal stress_off "vhv = 5.0," "vhv = 5.00," leakage "cload = 1e-12" "cload = 1.0e-12"]
+    dict get [::belstack::spec::read [file join $out tight.spec]] hv
+} -result 5.0
+
+test spec-refused-at-garbled "a row whose vhv is not a number is refused, naming limits and the row" -body {
+    set out [tightened spec-at-garbled hold_level "vhv = 5.0," "vhv = \"five\","]
+    set status [catch {::belstack::spec::read [file join $out tight.spec]} message]
+    list $status [regexp -- {: limits: the row hold_level has vhv = 'five'} $message]
+} -result {1 1}
+
+# levels against hv: hold_level up to hv, armed_level up to the re-arm band of 10 mV under it
+foreach {case row old new refused} {
+    hold_at_hv hold_level "min = 4.95" "min = 5.0" 1
+    hold_below_hv hold_level "min = 4.95" "min = 4.9999" 0
+    armed_in_band armed_level "min = 4.95" "min = 4.9901" 1
+    armed_below_band armed_level "min = 4.95" "min = 4.9899" 0
+} {
+    test spec-level-$case "a $row row of [lindex $new 2] V at 5.0 V is [expr {$refused ? "refused, naming limits and the row" : "taken"}]" -body {
+        set out [tightened spec-level-$case $row $old $new]
+        set status [catch {::belstack::spec::read [file join $out tight.spec]} message]
+        list $status [expr {$status ? [regexp -- ": limits: the row $row asks for at least" $message] : 1}]
+    } -result [list $refused 1]
+}
+
+test spec-refused-level-missing "a hold_level row with no min is refused, naming limits" -body {
+    set out [tightened spec-level-missing hold_level "min = 4.95" "max = 5.05"]
+    set status [catch {::belstack::spec::read [file join $out tight.spec]} message]
+    list $status [regexp -- {: limits: the row hold_level has no min} $message]
+} -result {1 1}

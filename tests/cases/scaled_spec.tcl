@@ -1,8 +1,12 @@
-lassign $argv hv load name folder
+set positional $argv
+set fall ""
+if {[lindex $positional 0] eq "--fall"} { set positional [lassign $positional - fall] }
+lassign $positional hv load name folder
 if {$folder eq ""} { set folder [file join tests cases] }
-if {[llength $argv] ni {3 4} || ![string is double -strict $hv] || ![string is double -strict $load] ||
-    $hv <= 0 || $load <= 0 || ![regexp {^[a-z][a-z0-9_]*$} $name]} {
-    puts stderr "usage: tclsh tests/cases/scaled_spec.tcl HV_V LOAD_PF NAME \[FOLDER\]"
+if {[llength $positional] ni {3 4} || ![string is double -strict $hv] || ![string is double -strict $load] ||
+    $hv <= 0 || $load <= 0 || ![regexp {^[a-z][a-z0-9_]*$} $name] ||
+    ($fall ne "" && (![string is double -strict $fall] || $fall <= 0))} {
+    puts stderr "usage: tclsh tests/cases/scaled_spec.tcl \[--fall PS\] HV_V LOAD_PF NAME \[FOLDER\]"
     exit 1
 }
 set command [join [list tclsh tests/cases/scaled_spec.tcl {*}$argv]]
@@ -10,7 +14,7 @@ set locked [file join signoff stack_switch.limits.toml]
 
 # scaled rows
 set bounds [dict create \
-    fall_time [list max [format %g [expr {max(500.0, 500.0 * $load)}]]] \
+    fall_time [list max [expr {$fall ne "" ? $fall : [format %g [expr {max(500.0, 500.0 * $load)}]]}]] \
     leakage [list max [expr {$load <= 2.0 ? "1.0" : "2.0"}]] \
     hold_level [list min [format %.6g [expr {0.99 * $hv}]]] \
     armed_level [list min [format %.6g [expr {0.99 * $hv}]]]]
