@@ -544,6 +544,7 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
         lappend conflicts "the Rc bounds crossed at every shorter length: [join $crossed {, }]"
     }
     if {[llength $conflicts]} { refuse $block $conflicts }
+
     # the same fall without the drawn path and the wiring, as the schematic's benches see it
     set bares [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance {ohms 0.0 charge 0.0}]
     set w [expr {$fingers * $finger}]

@@ -58,7 +58,12 @@ proc ::belstack::size::row {rows name bound} {
 proc ::belstack::size::budgets {spec rows} {
     variable margins
     variable armed_margin
+    variable armed_share
     set hv [dict get $spec hv]
+    # the armed budget sits 15 mV over its row, or 0.3 of the row's distance below hv where that is less,
+    # because below 5 V the 10 mV re-arm band and a fixed margin would leave a 1 percent row no room
+    set level [row $rows armed_level min]
+    set armed [expr {$level + min($armed_margin, $armed_share * ($hv - $level))}]
     dict create \
         stress [expr {[row $rows stress_off max] - [dict get $margins stress]}] \
         fall [expr {[row $rows fall_time max] * [dict get $margins fall]}] \
@@ -66,7 +71,7 @@ proc ::belstack::size::budgets {spec rows} {
         leakage [expr {[row $rows leakage max] * [dict get $margins leakage]}] \
         spread [expr {[row $rows vds_spread max] - [dict get $margins spread]}] \
         discharge [expr {[row $rows discharge_level max] * [dict get $margins discharge]}] \
-        armed [expr {[row $rows armed_level min] + $armed_margin}] \
+        armed $armed \
         droop $::belstack::size::droop
 }
 

@@ -18,8 +18,9 @@ namespace eval ::belstack::size {
         discharge discharge_level
         armed armed_level
     }
-    # the armed budget sits 15 mV over its row, the 25 mV held budget less the 10 mV re-arm band
+    # armed margin, and its share of the row's distance below hv
     variable armed_margin 0.015
+    variable armed_share 0.3
     variable depth_max 8
     # G1 droop budget
     variable droop 0.1
@@ -136,7 +137,35 @@ proc ::belstack::size::adjusted {adjust key neutral} {
 
 # sizing dict file
 proc ::belstack::size::write {sizing folder} {
-    ::belstack::dictfile $folder [dict get $sizing block] "written by belstack size (belstack/size.tcl) from the spec and the device tables" $sizing
+    set tidied {}
+    dict for {key value} $sizing {
+        if {$key eq "confirm"} {
+            # sentences and paths kept as written
+            dict set tidied confirm [dict map {part entry} $value {expr {$part in {stuck runs} ? $entry : [tidy $entry]}}]
+        } else {
+            dict set tidied $key [tidy $value]
+        }
+    }
+    ::belstack::dictfile $folder [dict get $sizing block] "written by belstack size (belstack/size.tcl) from the spec and the device tables" $tidied
+}
+
+# numbers to twelve significant digits, so that no floating-point noise is written; a number keeps its
+# decimal point, and integers and words are left alone
+proc ::belstack::size::tidy {value} {
+    if {[string is double -strict $value]} {
+        if {[string is integer -strict $value]} { return $value }
+        set text [format %.12g $value]
+        if {![regexp {[.eEn]} $text]} { append text .0 }
+        return $text
+    }
+    set count [llength $value]
+    if {$count == 0} { return $value }
+    if {$count == 1} {
+        set inner [lindex $value 0]
+        if {$inner eq $value} { return $value }
+        return [list [tidy $inner]]
+    }
+    lmap item $value {tidy $item}
 }
 
 proc ::belstack::size::read {path} {

@@ -130,3 +130,24 @@ foreach {name row old value says} [list \
     } -result {{} 1}
 }
 unset sizing on held
+
+# 15 mV over the row, or 0.3 of the row's distance below hv where that is less
+foreach {hv level armed} {2.5 2.475 2.4825 5.0 4.95 4.965 8.0 7.92 7.935} {
+    test budgets-armed-$hv "the armed budget of the scaled spec at $hv V is $armed V" -body {
+        set out [fresh budgets-armed-$hv]
+        exec tclsh tests/cases/scaled_spec.tcl $hv 1 armed $out
+        set spec [::belstack::spec::read [file join $out armed.spec]]
+        format %.4f [dict get [::belstack::size::budgets $spec [::belstack::size::rows $spec]] armed]
+    } -result [format %.4f $armed]
+}
+
+test budgets-armed-share "the two armed margins just either side of their crossing at a 50 mV row distance" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set rows [::belstack::size::rows $spec]
+    set result {}
+    foreach level {4.9501 4.9499} {
+        dict set rows armed_level min $level
+        lappend result [format %.6f [expr {[dict get [::belstack::size::budgets $spec $rows] armed] - $level}]]
+    }
+    set result
+} -result {0.014970 0.015000}

@@ -297,3 +297,31 @@ test size-scaled-limits-missing "a generated spec whose limits file is missing o
     set missing [catch {::belstack::spec::read [file join $out broken.spec]} two]
     list $damaged [regexp {: limits: .*unreadable value} $one] $missing [regexp {: limits: cannot read} $two]
 } -result {1 1 1 1}
+
+# sizes on the grid and written without floating-point noise
+test size-tidy "numbers are written to twelve significant digits, keeping a decimal point, and words and integers as they are" -body {
+    list [::belstack::size::tidy 13.415000000000001] [::belstack::size::tidy 0.02499999999999991] [::belstack::size::tidy 5.0] \
+        [::belstack::size::tidy 7] [::belstack::size::tidy ss_cold] [::belstack::size::tidy {a {b 3.341112500000001e-13} {}}] \
+        [::belstack::size::tidy {{0.30000000000000004 x}}]
+} -result {13.415 0.025 5.0 7 ss_cold {a {b 3.3411125e-13} {}} {{0.3 x}}}
+
+test size-grid "every drawn size of the written sizing lies on the 5 nm grid, and no number carries more than twelve digits" -body {
+    set out [fresh size-grid]
+    set sizing [::belstack::size::equations [::belstack::spec::read spec/stack_switch.spec] data/gmid]
+    set path [::belstack::size::write [dict replace $sizing confirm {stuck {} runs x}] $out]
+    set back [::belstack::size::read $path]
+    set sizes [list [dict get $back device wf] [dict get $back device l] [dict get $back divider length] [dict get $back rc length] \
+        [dict get $back settle length] {*}[dict get $back turn_on sides] {*}[dict get $back balance] {*}[dict get $back gate_caps wf] \
+        [dict get $back clamp l] [dict get $back clamp w]]
+    foreach stage [dict get $back driver stages] { lappend sizes [dict get $stage wn] [dict get $stage wp] }
+    set off [lmap size $sizes {expr {abs($size / 0.005 - round($size / 0.005)) < 1e-6 && [regexp {^\d+(\.\d{1,3})?$} $size] ? [continue] : $size}}]
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set long {}
+    foreach number [regexp -all -inline {[0-9]+\.[0-9]+} $text] {
+        set digits [string trimleft [string map {. {}} $number] 0]
+        if {[string length $digits] > 12} { lappend long $number }
+    }
+    list $off $long
+} -result {{} {}}
