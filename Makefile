@@ -73,7 +73,8 @@ update-wiring: build/layout/stack_core.gds
 
 # the Rc sweep, the ss_cold Monte Carlo, the turn-on capacitor sweep, the attempts at the fire-edge stress, the
 # extracted core with resistance and with capacitance only, its power-up on both, the crossings of the ranges and
-# the extracted block with and without the p-well junctions, recorded in tests/cases; nothing depends on them
+# the extracted block with and without the p-well junctions, and the table of specs sized over hv and load,
+# recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
@@ -88,6 +89,7 @@ study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/crossings.tsv
 	signoff extract signoff/$(BLOCK).toml $(BLOCK)
 	$(BELSTACK) study junctions $(SPEC) build/size/$(BLOCK).tcl --block build/extracted/$(BLOCK).spice --out tests/cases/junctions_block.tsv
+	tclsh tests/cases/spec_table.tcl
 
 test:
 	tclsh tests/all.tcl

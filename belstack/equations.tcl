@@ -267,7 +267,7 @@ proc ::belstack::size::refusals {predicted budget scopes hv} {
     set conflicts {}
     lassign [worst min [over $predicted held_v [dict get $scopes held]]] held at
     if {$hv - $held > [dict get $budget held]} {
-        lappend conflicts "hold_level: [format %.5g $held] V predicted at $at, more than [dict get $budget held] V below hv"
+        lappend conflicts "hold_level: [format %.5g $held] V predicted at $at, more than [format %.4g [dict get $budget held]] V below hv"
     }
     lassign [worst max [over $predicted leakage_tc_ua [dict get $scopes leakage]]] leak at
     if {$leak * 1e-6 > [dict get $budget leakage]} {
@@ -275,7 +275,7 @@ proc ::belstack::size::refusals {predicted budget scopes hv} {
     }
     lassign [worst max [over $predicted on_v [dict get $scopes discharge]]] on at
     if {$on > [dict get $budget discharge]} {
-        lappend conflicts "discharge_level: [format %.3g $on] V predicted at $at with [format %.3g [dict get $predicted $at von_v]] V of least gate drive, against [dict get $budget discharge] V"
+        lappend conflicts "discharge_level: [format %.3g $on] V predicted at $at with [format %.3g [dict get $predicted $at von_v]] V of least gate drive, against [format %.4g [dict get $budget discharge]] V"
     }
     # the armed instant comes only within the re-arm band of the held level, so the band is taken off
     lassign [worst min [over $predicted held_v [dict get $scopes armed]]] held at
@@ -287,6 +287,9 @@ proc ::belstack::size::refusals {predicted budget scopes hv} {
 
 # sizes from the equations
 proc ::belstack::size::equations {spec folder {adjust {}}} {
+    variable step
+    variable settle_most
+    variable fall_room
     variable depth_max
     variable width_max
     variable grid
@@ -559,30 +562,43 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     dict set result binding fall $fall_corner
     dict set result binding gate $gate_corner
 
-    # Rc near its lower bound
-    set rc [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max)) * [adjusted $adjust rc 1.0]}]
-    set rc_length [length $kit $typical $rc]
-    set rc [passive resistor $kit $typical $resistor_width $rc_length]
-    dict set result rc [dict create length $rc_length width $resistor_width ohms $rc min $rc_min max $rc_max]
+    # Rc near its lower bound, raised in steps while the on state's current through it misses the discharge
+    # budget, because a large load sets a low bound whose current the stack cannot sink near ground
+    set rc_target [expr {min($rc_room * $rc_min, sqrt($rc_min * $rc_max)) * [adjusted $adjust rc 1.0]}]
+    dict set result rc {}
 
-    # settling resistors
-    set settle_length [length $kit $typical [expr {$settle_segments * [adjusted $adjust settle 1.0] * $rseg}]]
-    set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
-    dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
-
+    # settling resistors, lengthened in steps after Rc while the upper gates sit too low in the on state
+    set settle_scale 1.0
+    dict set result settle {}
 
     # on state
-    set ons {}
-    set vons {}
-    foreach corner $corners {
-        set name [dict get $corner name]
-        set r_scale [expr {[passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
-        lassign [onstate [dict get $tables $name nfet_01v8] [dict create l $length wf $finger w $w] $clamp $depth \
-            [expr {$rseg * $r_scale}] [expr {$rsettle * $r_scale}] [expr {$rc * $r_scale}] $hv [dict get $corner vdd]] on von
-        dict set ons $name $on
-        dict set vons $name $von
+    while 1 {
+        set settle_length [length $kit $typical [expr {$settle_segments * [adjusted $adjust settle 1.0] * $settle_scale * $rseg}]]
+        set rsettle [passive resistor $kit $typical $resistor_width $settle_length]
+        set rc_length [length $kit $typical $rc_target]
+        set rc [passive resistor $kit $typical $resistor_width $rc_length]
+        set ons {}
+        set vons {}
+        foreach corner $corners {
+            set name [dict get $corner name]
+            set r_scale [expr {[passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
+            lassign [onstate [dict get $tables $name nfet_01v8] [dict create l $length wf $finger w $w] $clamp $depth \
+                [expr {$rseg * $r_scale}] [expr {$rsettle * $r_scale}] [expr {$rc * $r_scale}] $hv [dict get $corner vdd]] on von
+            dict set ons $name $on
+            dict set vons $name $von
+        }
+        lassign [worst max [dict filter $ons script {name value} {expr {$name in [dict get $scopes discharge]}}]] on on_corner
+        if {$on <= [dict get $budget discharge]} break
+        if {$rc_target * $step <= $rc_max / $fall_room} {
+            set rc_target [expr {$rc_target * $step}]
+        } elseif {$settle_scale * $step <= $settle_most} {
+            set settle_scale [expr {$settle_scale * $step}]
+        } else {
+            break
+        }
     }
-    lassign [worst max [dict filter $ons script {name value} {expr {$name in [dict get $scopes discharge]}}]] on on_corner
+    dict set result rc [dict create length $rc_length width $resistor_width ohms $rc min $rc_min max $rc_max]
+    dict set result settle [dict create length $settle_length width $resistor_width ohms $rsettle]
     dict set result binding discharge $on_corner
 
     # supply diode: emitter-base junctions of vertical pnp units, which carry out down with hv

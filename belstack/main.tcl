@@ -110,6 +110,7 @@ proc ::belstack::main {arguments} {
                 lassign $miss budget corner value limit
                 puts "size: the $budget budget is missed: [format %.5g $value] at $corner against [format %.5g $limit]"
             }
+            foreach reason [dict get $sizing confirm stuck] { puts "size: $reason" }
             set missed [::belstack::size::missedrows $sizing]
             foreach row $missed {
                 set best [dict get $sizing confirm rows_best "[dict get $row name] [dict get $row bound]"]

@@ -27,7 +27,7 @@ proc ::belstack::size::report {sizing path} {
     set device [dict get $sizing device]
     set lines {}
     set title "Sizing of [dict get $sizing block]"
-    lappend lines ".. written by belstack size (belstack/size.tcl); do not edit" ""
+    lappend lines ".. written by belstack size (belstack/report.tcl); do not edit" ""
     lappend lines $title [string repeat = [string length $title]] ""
     set confirm [dict get $sizing confirm]
     lappend lines "The sizes below come from the equations of the sizing step and the device tables in data/gmid,\

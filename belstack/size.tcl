@@ -31,6 +31,8 @@ namespace eval ::belstack::size {
     variable kick_share 0.8
     variable recovery 3.0
     variable settle_segments 8
+    # longest settling resistors, as a share of settle_segments, that the on state may ask for
+    variable settle_most 4.0
     variable diode_drop 0.7
     # the kit's diodes carry a series resistance scaled for areas in m2 (about 40 pOhm in ngspice), which
     # loses out's operating point once extracted without rs_int=0, so the supply diode is a pnp's emitter junction

@@ -325,3 +325,39 @@ test size-grid "every drawn size of the written sizing lies on the 5 nm grid, an
     }
     list $off $long
 } -result {{} {}}
+
+# belstack size on a finished sizing (size-written's) with one row made to miss, its sizing step replaced by
+# a stand-in that returns it
+test size-missed-row "a row missed after the last pass is printed with its best figure, the report names it, no sizing is written, and the command fails" -body {
+    set out [fresh size-missed-row]
+    set done [::belstack::size::read [file join [::tcltest::temporaryDirectory] size-written stack_switch.tcl]]
+    set rows {}
+    foreach row [dict get $done confirm rows] {
+        if {[dict get $row name] eq "hold_level"} { dict set row value 4.94; dict set row corner ss_hot; dict set row state missed }
+        lappend rows $row
+    }
+    dict set done confirm rows $rows
+    dict set done confirm rows_best "hold_level min" [dict create value 4.945 corner ss_hot pass 2]
+    dict set done confirm stuck [list "spread: a stand-in reason"]
+    set results {}
+    foreach {case sizing} [list missed $done met [::belstack::size::read [file join [::tcltest::temporaryDirectory] size-written stack_switch.tcl]]] {
+        set f [open [file join $out $case.dict] w]
+        puts $f $sizing
+        close $f
+        set f [open [file join $out $case.tcl] w]
+        puts $f [list set auto_path [linsert $::auto_path 0 $::root]]
+        puts $f "package require belstack"
+        puts $f [list proc ::belstack::size::size {spec folder runs} "set f \[open [file join $out $case.dict]\]; set d \[::read \$f\]; close \$f; return \$d"]
+        puts $f {if {[catch {::belstack::main $argv} message]} { puts stderr "belstack: $message"; exit 1 }}
+        close $f
+        set status [catch {exec tclsh [file join $out $case.tcl] size spec/stack_switch.spec --out [file join $out $case] \
+            --report [file join $out $case report.rst] 2>@1} output]
+        set f [open [file join $out $case report.rst]]
+        set report [read $f]
+        close $f
+        lappend results $status [string match "*size: the row hold_level is missed: 4.94 V at ss_hot against min 4.95; the best was 4.945 at ss_hot in pass 2*" $output] \
+            [string match "*size: spread: a stand-in reason*" $output] [file exists [file join $out $case stack_switch.tcl]] \
+            [string match "*Rows missed*hold_level: 4.94 V at ss_hot*" $report]
+    }
+    set results
+} -result {1 1 1 0 1 0 0 0 1 0}

@@ -50,6 +50,7 @@ proc outcome {name} {
     set start [clock milliseconds]
     set status [catch {exec -ignorestderr -- tclsh bin/belstack size $spec --tables data/gmid --out $runs --report $report \
         --runs [file join $runs runs] 2>@1} output]
+    regsub {\nchild process exited abnormally$} $output {} output
     set seconds [format %.0f [expr {([clock milliseconds] - $start) / 1000.0}]]
     set result [dict create seconds $seconds depth "" fingers "" l "" passes "" row "" value "" limit "" corner "" note ""]
     if {!$status} {

@@ -34,30 +34,30 @@ The p-well check of `make wells` refuses the first three too. A deep n-well whos
 
 The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each step is a subcommand and a Makefile target.
 
-| step | command | target | writes |
-|---|---|---|---|
-| spec | `belstack spec SPEC [--out FOLDER]` | `make spec` | `build/spec/BLOCK.tcl`, the checked spec in SI units |
-| tables | `belstack tables SPEC [--out FOLDER]` | `make tables` | `build/gmid/DEVICE_PROCESS_TEMP.tsv` |
-| size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` |
-| netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use |
-| benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` |
-| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_switch.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` and `build/layout/stack_switch.gds` |
-| wells | `belstack wells SIZING [--layout FOLDER]` | `make wells` | nothing; fails where Magic's extraction of `stack_core.gds` gives other p-wells than the writer draws |
-| wiring | `belstack wiring SIZING CORE [--out PATH] [--against PATH]` | `make wiring`, `make update-wiring` | `build/layout/stack_core_wiring.tsv` from signoff's capacitance-only extraction in `build/extracted_c/`; `make update-wiring` writes `doc/stack_core_wiring.tsv` |
-| study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` |
-| study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` |
-| study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` |
-| study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv` (core extracted with resistance) and `tests/cases/extracted_core_c.tsv` (capacitance only), runs in `build/study/extracted/` |
-| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` |
-| study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` |
-| study | `belstack study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/junctions_block.tsv`, runs in `build/study/junctions/` |
-| study | `belstack study caps SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/divider_cap_sweep.tsv`, runs in `build/study/caps/` |
+| step | command | target | writes | file |
+|---|---|---|---|---|
+| spec | `belstack spec SPEC [--out FOLDER]` | `make spec` | `build/spec/BLOCK.tcl`, the checked spec in SI units | `belstack/spec.tcl`, with the limits file read by `belstack/limits.tcl` |
+| tables | `belstack tables SPEC [--out FOLDER]` | `make tables` | `build/gmid/DEVICE_PROCESS_TEMP.tsv` | `belstack/tables.tcl`, `belstack/table.tcl` |
+| size | `belstack size SPEC [--tables FOLDER] [--out FOLDER] [--report PATH] [--runs FOLDER]` | `make size` | `build/size/BLOCK.tcl` and `build/doc/sizing_BLOCK.rst`, runs in `build/size/runs/` | `belstack/equations.tcl` (equations, with `gate.tcl`, `clamp.tcl` and `passives.tcl`), `belstack/confirm.tcl` and `belstack/corrections.tcl` (confirmation, corrections and the rows judged), `belstack/limits.tcl` (rows and budgets), `belstack/report.tcl`, `belstack/size.tcl` (settings and the sizing file) |
+| netlist | `belstack netlist SIZING [--out FOLDER]` | `make netlist` | `build/netlist/BLOCK.spice`, the schematic that LVS will use | `belstack/netlist.tcl` |
+| benches | `belstack benches SIZING [--out FOLDER]` | `make benches` | `build/bench/hold.sp` and `build/bench/fire.sp` | `belstack/benches.tcl` |
+| layout | `belstack layout SIZING [--out FOLDER]` | `make layout` | `build/layout/stack_core.tcl`, `build/layout/stack_switch.tcl`, `build/layout/stack_core_wells.tsv`, `build/layout/stack_core_paths.tsv` and, through Magic, `build/layout/stack_core.gds` and `build/layout/stack_switch.gds` | `belstack/layout.tcl`, `belstack/block.tcl` |
+| wells | `belstack wells SIZING [--layout FOLDER]` | `make wells` | nothing; fails where Magic's extraction of `stack_core.gds` gives other p-wells than the writer draws | `belstack/layout.tcl` |
+| wiring | `belstack wiring SIZING CORE [--out PATH] [--against PATH]` | `make wiring`, `make update-wiring` | `build/layout/stack_core_wiring.tsv` from signoff's capacitance-only extraction in `build/extracted_c/`; `make update-wiring` writes `doc/stack_core_wiring.tsv` | `belstack/wiring.tcl` |
+| study | `belstack study rc SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/rc_sweep.tsv`, runs in `build/study/` | `belstack/study.tcl` |
+| study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` | `belstack/study.tcl` |
+| study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` | `belstack/study.tcl` |
+| study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv` (core extracted with resistance) and `tests/cases/extracted_core_c.tsv` (capacitance only), runs in `build/study/extracted/` | `belstack/study.tcl` |
+| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` | `belstack/study.tcl` |
+| study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` | `belstack/study.tcl` |
+| study | `belstack study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/junctions_block.tsv`, runs in `build/study/junctions/` | `belstack/study.tcl` |
+| study | `belstack study caps SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/divider_cap_sweep.tsv`, runs in `build/study/caps/` | `belstack/study.tcl` |
 
 `make update-tables` copies rebuilt tables into `data/gmid/`, and `make update-views` copies the built netlist, benches, sizing report and p-well report into `netlist/`, `bench/` and `doc/`, where they are committed. No other target depends on `make tables`, and the sign-off run holds every committed view equal to the rebuilt one.
 
 ### Sizing
 
-`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, the clamps, then width, length, the gate network, balance capacitors and Rc together until the fall-time and hold budgets agree and the p-wells that the layout writer draws for those sizes no longer change, the settling resistors at eight divider segments, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. A spec whose budgets cannot all be met, among them one whose Rc bounds cross, is refused with the conflicting budgets named, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
+`belstack size` sizes the block in this order: stack depth from the stress budget, finger width where the worst off-current per micron is least, the divider from the current budget at the hot corner with the model file's temperature coefficient, the clamps, then at each length of the tables from the shortest the width, the gate network and the balance capacitors together until the fall budget is met and the p-wells that the layout writer draws for those sizes no longer change, then Rc between its bounds, the settling resistors at eight divider segments, the supply diode and the driver taper. The width is the one that meets the fall budget with every upper gate driven at 0.8 of `vdd`, which leaves the gate network room to trade drive for a lower peak. Every worst case is taken over all corners, and the report names the corner that binds. The budgets are the specification's rows, each in its own unit and at its own corners, less the margins in `belstack/size.tcl`. The next length is tried only where Rc's bounds cross at the converged width, because a longer device costs fall time that the width must buy back with more junction and balance charge. A spec whose budgets cannot all be met, among them one whose Rc bounds cross at every length, is refused with the conflicting budgets named and the bounds at each length tried, and nothing is written. The passive devices' values and coefficients are read from the kit's combined ngspice library by `belstack/passives.tcl`.
 
 The supply diode is the emitter-base junction of vertical pnp units (sky130_fd_pr__pnp_05v5_W3p40L3p40), emitter on `out`, base on `hv` and collector on the substrate. Enough units are placed to carry the load and `out`'s other capacitance down with a 1 us fall of `hv` at a 0.7 V drop at the typical corner, each unit's emitter current taken from its model as ngspice moves it to temperature. None of the kit's diode devices can take this place, because each carries a series resistance scaled for areas in m2, about 40 pOhm in ngspice: Magic's extraction writes it as the kit sets it, and that conductance rounds away every other conductance at `out`, which then settled near 1.12 V at tt (review-extracted-diode-rounding in tests/review.test).
 
@@ -80,11 +80,13 @@ The equations only start the design. The clamp is then run 40 times at its bindi
 
 Stress or spread in the held state has no correction. A budget that is still missed after the last pass, whose corrections pull one size both ways, or whose correction the equations refuse, is written into the report with its best figure and the budgets that conflict, and printed by `belstack size`. The report puts the predicted and simulated figures of every corner side by side and names the runs.
 
+The same runs judge every row of the block on the hold and fire benches against its own limit at its own corners, the fall as judged with the drawn path. A row over mismatch samples (vds_spread) is judged on its nominal figure at the typical corner, and its statistic is left to the sign-off. Where a row that is not a stretch row is still missed after the last pass, `belstack size` prints the row with its last and its best figure, writes the report, writes no sizing file and exits with status 1, so that `make` stops there. A missed budget whose row is met is reported and the sizing is written, with status 0. A bench that prints its own error line, such as the hold bench's check that every inner node sits below its tap at the operating point, stops the sizing with that line, the bench, the corner and the run's folder named. The sizing file writes every number to twelve significant digits, and every drawn length, width and MIM side lies on the 5 nm grid, each capacitance that a MIM is sized for being rounded up to a whole femtofarad first.
+
 The on state is predicted with every drain near ground and G1 at `vdd`. Each upper gate sits where the divider's current into it meets its clamp and its settling resistor, solved over the three gates together, and each device carries Rc's current and the gate currents that enter the drains above it, through its on-resistance near zero Vds. That resistance is taken from the tables' current and output conductance at their least Vds, 0.05 V, which is exact for a square-law channel and about a fifth low below threshold.
 
 The driver is sized at every length of the tables for the G1 edge and droop, and the length whose standby current from `vdd` with the trigger low is least at its worst corner is kept, because the kit's pfet_01v8 at 0.15 um leaks about a hundred times more when hot than at 0.18 um. The sizing report lists the standby current of each length.
 
-The re-arm time is the time until `out` is within 10 mV of its own held level and every drain within 1 percent of `hv` of its own, and the armed budget is 15 mV above the armed_level row. The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. A corner whose re-arm outlasts the bench's window counts as the whole window. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
+The re-arm time is the time until `out` is within 10 mV of its own held level and every drain within 1 percent of `hv` of its own, and the armed budget is 15 mV above the armed_level row, or 0.3 of the row's distance below `hv` where that is less, because with a row 1 percent below a supply under 5 V the fixed 10 mV re-arm band and 15 mV margin would leave no room. The re-arm time of the benches is the larger of the predicted one and 1.15 times the longest that the hold bench measured. A corner whose re-arm outlasts the bench's window counts as the whole window. The time that the datasheet and the sequencer use is that one times the largest ratio, over the corners and the temperature range, of the resistors' resistance with the model file's temperature coefficients to the resistance that ngspice simulates, since ngspice keeps the body of the high-resistance poly flat over temperature. The benches sample the armed instant at the uncorrected time.
 
 `make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
 
@@ -167,7 +169,7 @@ A spec is a Tcl dict in `spec/BLOCK.spec`, with a unit on every quantity. Lines 
 | corners | `{tt ss_hot ...}` | corners by name, every corner of the limits file |
 | limits | `signoff/stack_switch.limits.toml` | the locked specification that defines the corners |
 
-A missing or unknown key, a wrong unit, a kit that is not installed, a corner that the limits file does not define or leaves out, and a corner whose supply lies outside the range are refused with a message that names the key, and nothing is written.
+A missing or unknown key, a wrong unit, a kit that is not installed, a corner that the limits file does not define or leaves out, and a corner whose supply lies outside the range are refused with a message that names the key, and nothing is written. A spec whose `hv` or `load` differs from the `vhv` or `cload` at which a row of its limits file is stated is refused, naming the key and the row, because the tool would otherwise size at one point while the sign-off judges at another. So is a limits file whose hold_level asks for `hv` or more, or whose armed_level lies within the hold bench's 10 mV re-arm band under `hv`, naming limits and the row. `tests/cases/scaled_spec.tcl` writes a spec and its limits file for another supply and load, with the fall, leakage and level rows scaled to them.
 
 ### Device tables
 
@@ -199,7 +201,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, and the divider faults' capacitor and factor against the recorded sweep.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, the divider faults' capacitor and factor against the recorded sweep, rows of the limits file stated at another `hv` or `load` and levels that no switch holds at `hv`, each just past and just inside, the armed budget at 2.5, 5 and 8 V and either side of the crossing of its two margins, the rows judged on stand-in figures (just past and on each limit, the worst of two corners in either order, a missing and a garbled figure) and their best figure over the passes, a bench's own error line named with its bench, corner and run folder, the written sizing's numbers and grid, and the table of specs: its specs against their generator, its record read back and each refusal run again.
 
 ## Layout of the repository
 
