@@ -1,4 +1,4 @@
-.. written by belstack size (belstack/size.tcl); do not edit
+.. written by belstack size (belstack/report.tcl); do not edit
 
 Sizing of stack_switch
 ======================
@@ -176,6 +176,82 @@ The figures below are from the runs of ``belstack size`` in pass 3, the last (ho
      - 4.9754 V
      - ss_hot
      - met
+
+The rows of the specification on the hold and fire benches are judged on the same runs, the fall as above. A row over mismatch samples is judged here on its nominal figure at the typical corner, and its statistic is left to the sign-off.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - row
+     - figure
+     - limit
+     - worst simulated
+     - corner
+     - state
+     - best over the passes
+   * - stress_off
+     - hold.stress_v
+     - max 1.8 V
+     - 1.42 V
+     - ss_cold
+     - met
+     - 1.42 at ss_cold in pass 2
+   * - vds_spread
+     - hold.spread_v
+     - max 0.25 V
+     - 0.014386 V
+     - tt
+     - met (nominal)
+     - 0.014385 at tt in pass 2
+   * - fall_time
+     - fire.fall_ps
+     - max 500 ps
+     - 225.59 ps
+     - ss_hot
+     - met
+     - 225.59 at ss_hot in pass 3
+   * - leakage
+     - hold.leakage_ua
+     - max 1.0 uA
+     - 0.54162 uA
+     - ff_hot
+     - met
+     - 0.54162 at ff_hot in pass 1
+   * - stress_fire
+     - fire.stress_v
+     - max 1.8 V
+     - 2.0756 V
+     - ss_cold
+     - missed (stretch)
+     - 2.0753 at ss_cold in pass 1
+   * - hold_level
+     - hold.held_v
+     - min 4.95 V
+     - 4.9772 V
+     - ss_hot
+     - met
+     - 4.9772 at ss_hot in pass 1
+   * - discharge_level
+     - hold.on_v
+     - max 0.05 V
+     - 0.0020706 V
+     - ss_cold
+     - met
+     - 0.0020706 at ss_cold in pass 1
+   * - armed_level
+     - hold.armed_v
+     - min 4.95 V
+     - 4.9754 V
+     - ss_hot
+     - met
+     - 4.9754 at ss_hot in pass 2
+   * - spread_corners
+     - hold.spread_v
+     - max 0.25 V
+     - 0.058142 V
+     - ss_cold
+     - met (stretch)
+     - 0.058141 at ss_cold in pass 2
 
 .. list-table:: Predicted and simulated figures
    :header-rows: 1

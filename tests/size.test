@@ -361,3 +361,108 @@ test size-missed-row "a row missed after the last pass is printed with its best 
     }
     set results
 } -result {1 1 1 0 1 0 0 0 1 0}
+
+# the table of specs over hv and load (tests/cases/table/, recorded in tests/cases/spec_table.tsv by
+# tclsh tests/cases/spec_table.tcl, which make study runs whole)
+namespace eval sizetable {
+    variable cases {}
+    foreach hv {2.5 3.3 5.0 6.5 8.0} {
+        foreach load {0.5 2 10} {
+            lappend cases [format table_%s_%s [string map {. v} [format %.1f $hv]] [string map {. p} [format %.1f $load]]] $hv $load
+        }
+    }
+
+    # the record as a dict by case, each line a dict by column
+    proc record {path} {
+        set f [open $path]
+        set lines [split [string trimright [read $f] \n] \n]
+        close $f
+        set lines [lsearch -all -inline -not -glob $lines #*]
+        set columns [split [lindex $lines 0] \t]
+        set found {}
+        foreach line [lrange $lines 1 end] {
+            set cells [split $line \t]
+            if {[llength $cells] != [llength $columns]} { error "record: '$line' has [llength $cells] cells, not [llength $columns]" }
+            set entry {}
+            foreach column $columns cell $cells { dict set entry $column $cell }
+            if {[dict exists $found [dict get $entry case]]} { error "record: [dict get $entry case] is recorded twice" }
+            dict set found [dict get $entry case] $entry
+        }
+        return $found
+    }
+}
+
+test size-table-specs "the table's specs are what the generator writes" -body {
+    set out [fresh size-table-specs]
+    set differ {}
+    foreach {name hv load} $sizetable::cases {
+        exec tclsh tests/cases/scaled_spec.tcl $hv $load $name $out
+        foreach ext {limits.toml spec} {
+            set texts {}
+            foreach folder [list $out tests/cases/table] {
+                set f [open [file join $folder $name.$ext]]
+                set lines [split [read $f] \n]
+                close $f
+                lappend texts [lmap line [lrange $lines 1 end] {if {[string match limits* $line]} continue else {set line}}]
+            }
+            if {[lindex $texts 0] ne [lindex $texts 1]} { lappend differ $name.$ext }
+        }
+    }
+    set differ
+} -result {}
+
+test size-table-record "every case of the table is recorded once with an outcome, a sized case with its binding row met and a refused one with the row or part that refuses it" -body {
+    set record [sizetable::record tests/cases/spec_table.tsv]
+    set wrong {}
+    foreach {name hv load} $sizetable::cases {
+        if {![dict exists $record $name]} { lappend wrong "$name missing"; continue }
+        set entry [dict get $record $name]
+        switch -- [dict get $entry outcome] {
+            sized {
+                lassign [dict get $entry binding_limit] bound limit
+                set value [dict get $entry binding_value]
+                if {![string is double -strict $value] || ($bound eq "max" ? $value > $limit : $value < $limit)} { lappend wrong "$name binding" }
+            }
+            refused {
+                if {![regexp {^(stress_off|fall_time|Rc bounds|leakage|hold_level|armed_level|discharge_level|vds_spread|clamp): } [dict get $entry note]]
+                        || [regexp {budget of -} [dict get $entry note]]} {
+                    lappend wrong "$name reason"
+                }
+            }
+            default { lappend wrong "$name [dict get $entry outcome]" }
+        }
+    }
+    list [dict size $record] $wrong
+} -result {15 {}}
+
+test size-table-garbled "a record with a short line, a case twice or no file fails" -body {
+    set out [fresh size-table-garbled]
+    set f [open tests/cases/spec_table.tsv]
+    set text [read $f]
+    close $f
+    set lines [split [string trimright $text \n] \n]
+    set results {}
+    foreach {name damaged} [list short [join [lreplace $lines end end [join [lrange [split [lindex $lines end] \t] 0 3] \t]] \n] \
+            twice [join [concat $lines [lindex $lines end]] \n]] {
+        set f [open [file join $out $name.tsv] w]
+        puts $f $damaged
+        close $f
+        lappend results [catch {sizetable::record [file join $out $name.tsv]}]
+    }
+    lappend results [catch {sizetable::record [file join $out none.tsv]}]
+} -result {1 1 1}
+
+# a short subset of the table sized again: its quickest sized case and a refused one
+test size-table-again "table_3v3_10p0 and table_6v5_0p5 sized again give their recorded outcome, sizes, binding row and note" -body {
+    set out [fresh size-table-again]
+    exec tclsh tests/cases/spec_table.tcl --out [file join $out again.tsv] table_3v3_10p0 table_6v5_0p5
+    set again [sizetable::record [file join $out again.tsv]]
+    set record [sizetable::record tests/cases/spec_table.tsv]
+    set differ {}
+    foreach name {table_3v3_10p0 table_6v5_0p5} {
+        foreach column {outcome depth fingers l_um passes binding_row binding_value binding_limit binding_corner note} {
+            if {[dict get $again $name $column] ne [dict get $record $name $column]} { lappend differ "$name $column" }
+        }
+    }
+    list [dict keys $again] $differ
+} -result {{table_3v3_10p0 table_6v5_0p5} {}}

@@ -94,6 +94,30 @@ The re-arm time is the time until `out` is within 10 mV of its own held level an
 
 The capacitor sweep (`belstack study caps`, also in `make study`) runs the hold bench on the schematic at every corner with one turn-on capacitor mis-drawn at a time, at 0.1, 0.2, 0.5, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 times its size, every other size as sized. Above 1 time the capacitor is that many copies of its sized MIM in parallel, because the kit's generator draws no side above 30 um, and below 1 time it is one MIM of its side times the factor's root. The file's header names, for stress_off, vds_spread and spread_corners and each capacitor, the factors nearest 1 on either side that miss the row nominally. For vds_spread, which signoff judges as mean plus three sigma over 40 mismatch seeds at tt, it also runs those seeds at the least factor that misses it nominally and at the factor below, and gives their statistic. The divider capacitor faults take their capacitor and factor from this file (Faults below).
 
+### Other specs
+
+`tests/cases/table/` holds fifteen specs over `hv` from 2.5 to 8 V and loads from 0.5 to 10 pF, each with its fall, leakage and level rows scaled by `tests/cases/scaled_spec.tcl`. `tclsh tests/cases/spec_table.tcl` (part of `make study`) sizes each with `belstack size`, every corner run on the schematic, and records the outcome in `tests/cases/spec_table.tsv`. Its last run, on 8 workers, gave these outcomes:
+
+| hv (V) | load (pF) | outcome | devices | fingers | stress_off at its worst corner (V) | sizing (s) |
+|---|---|---|---|---|---|---|
+| 2.5 | 0.5 | sized | 2 | 5 | 1.4596 (ss_cold) | 42 |
+| 2.5 | 2 | sized | 2 | 8 | 1.417 (ss_cold) | 37 |
+| 2.5 | 10 | sized | 2 | 7 | 1.4112 (ss_cold) | 33 |
+| 3.3 | 0.5 | sized | 3 | 8 | 1.2749 (ss_cold) | 42 |
+| 3.3 | 2 | sized | 3 | 11 | 1.2771 (ss_cold) | 31 |
+| 3.3 | 10 | sized | 3 | 10 | 1.2932 (ss_cold) | 22 |
+| 5.0 | 0.5 | sized | 4 | 13 | 1.4156 (ss_cold) | 42 |
+| 5.0 | 2 | sized | 4 | 17 | 1.4319 (ss_cold) | 41 |
+| 5.0 | 10 | sized | 4 | 15 | 1.4612 (ss_cold) | 35 |
+| 6.5 | 0.5 | refused: fall and Rc bounds | | | | 60 |
+| 6.5 | 2 | sized | 5 | 25 | 1.4806 (ss_cold) | 60 |
+| 6.5 | 10 | sized | 5 | 19 | 1.5192 (ss_cold) | 37 |
+| 8.0 | 0.5 | refused: fall and Rc bounds | | | | 60 |
+| 8.0 | 2 | sized | 6 | 34 | 1.7722 (ss_hot) | 92 |
+| 8.0 | 10 | sized | 6 | 24 | 1.5354 (ss_cold) | 96 |
+
+Every sized case met every gating row on the schematic, vds_spread on its nominal figure at tt and not over mismatch, and stress_off was the row nearest its limit in each. The 8 V, 2 pF case missed the stress budget of 1.55 V (1.772 V at ss_hot) with the row of 1.8 V met by 28 mV, so it was written, and mismatch was not run on it. The two 0.5 pF cases above 5 V are refused: with five or six devices the taps recover so slowly that Rc must be at least 10 MOhm (6.5 V) or 16.8 MOhm (8 V) for the re-arm stress, while the stack's hot leakage through it allows at most 7.1 or 4.8 MOhm at l = 0.15 um, and every longer length needs more width for the fall and crosses further. Above 5.5 V the supply's pnp_05v5 units carry `hv` across their junctions beyond their rating, which nothing checks yet (belstack:size:supply_rating in `signoff/pending`).
+
 ### Benches
 
 The hold bench starts from the operating point with the trigger low, fires for one 100 ns clock and re-arms, fires for 50 us and re-arms, lowers `hv` to zero in 1 us and raises it again in 1 us with the trigger low, and ends one re-arm time later. It prints these figures:
