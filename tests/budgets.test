@@ -114,13 +114,12 @@ test budgets-refusals-missing "a corner of a budget without its predicted figure
     budgettest::refusals $predicted
 } -returnCodes error -result {no on_v predicted at ff_hot}
 
-# hand calculation of the rows: discharge at the worst predicted on_v over its margin of 0.5, and armed
-# at the least predicted held level less the 10 mV re-arm band and the 15 mV armed margin
+# hand calculation of the row: armed at the least predicted held level less the 10 mV re-arm band and the
+# 15 mV armed margin
 set sizing [::belstack::size::equations $budgettest::spec data/gmid]
 set on [lindex [::belstack::size::worst max [dict map {corner figures} [dict get $sizing predicted] {dict get $figures on_v}]] 0]
 set held [lindex [::belstack::size::worst min [dict map {corner figures} [dict get $sizing predicted] {dict get $figures held_v}]] 0]
 foreach {name row old value says} [list \
-        discharge discharge_level "max = 0.05" [expr {$on / 0.5}] discharge_level \
         armed armed_level "min = 4.95" [expr {$held - 0.01 - 0.015}] armed_level] {
     test budgets-equations-$name "the equations refuse a $row row just past the predicted figure, and take one just inside it" -body {
         set sense [expr {$name eq "armed" ? -1 : 1}]
@@ -129,6 +128,19 @@ foreach {name row old value says} [list \
         list $met [string match "*the budgets conflict: $says:*" $missed]
     } -result {{} 1}
 }
+
+# the discharge row: one just past the first predicted on_v over its margin of 0.5 is met by raising Rc and
+# then the settling resistors, and the refusal comes at the least on_v that those steps reach, which a far
+# row's refusal names to three digits, so the cases lie 1 percent either side of it
+test budgets-equations-discharge "a discharge_level row just past the first predicted figure is taken with a higher Rc, and one just past the least figure that the steps reach is refused" -body {
+    set row [expr {$on / 0.5}]
+    set first [budgettest::conflicts budgets-discharge-first discharge_level "max = 0.05" "max = [format %.8g [expr {$row * 0.999}]]"]
+    set far [budgettest::conflicts budgets-discharge-far discharge_level "max = 0.05" "max = [format %.8g [expr {$row * 0.01}]]"]
+    if {![regexp {discharge_level: (\S+) V predicted} $far -> least]} { error "no discharge_level refusal: $far" }
+    set inside [budgettest::conflicts budgets-discharge-inside discharge_level "max = 0.05" "max = [format %.8g [expr {$least / 0.5 * 1.01}]]"]
+    set missed [budgettest::conflicts budgets-discharge-outside discharge_level "max = 0.05" "max = [format %.8g [expr {$least / 0.5 * 0.99}]]"]
+    list $first [expr {$least < $on}] $inside [string match "*the budgets conflict: discharge_level:*" $missed]
+} -result {{} 1 {} 1}
 unset sizing on held
 
 # 15 mV over the row, or 0.3 of the row's distance below hv where that is less
