@@ -419,118 +419,118 @@ proc ::belstack::size::equations {spec folder {adjust {}}} {
     # a longer device costs fall time that the width must buy back with more junction and balance charge
     set crossed {}
     for {set index [expr {min([adjusted $adjust length 0], [llength $lengths] - 1)}]} {$index < [llength $lengths]} {incr index} {
-    set length [lindex $lengths $index]
-    set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
-    set overflow 0
-    set channels [lrepeat [expr {$depth - 1}] [dict create wf [lindex $widths 0] fingers 1]]
-    for {set pass 0} {$pass < 12} {incr pass} {
-        set w [expr {$fingers * $finger}]
-        set wells [wells $depth $length $finger $fingers $channels $clamp]
-        set parasitic [parasitic $kit $depth $length $finger $fingers $channels $clamp]
+        set length [lindex $lengths $index]
+        set fingers [expr {max(4, [adjusted $adjust fingers 0])}]
+        set overflow 0
+        set channels [lrepeat [expr {$depth - 1}] [dict create wf [lindex $widths 0] fingers 1]]
+        for {set pass 0} {$pass < 12} {incr pass} {
+            set w [expr {$fingers * $finger}]
+            set wells [wells $depth $length $finger $fingers $channels $clamp]
+            set parasitic [parasitic $kit $depth $length $finger $fingers $channels $clamp]
 
-        # balance capacitors on the drawn p-wells
-        set junctions {}
-        set balance {}
-        for {set i 1} {$i < $depth} {incr i} {
-            set well [lindex $wells $i]
-            set swings {}
-            foreach name $names {
-                dict set swings $name [swing [dict get $pw2dn $name] [dict get $well area] [dict get $well perim] [expr {$hv - $i * $share}]]
+            # balance capacitors on the drawn p-wells
+            set junctions {}
+            set balance {}
+            for {set i 1} {$i < $depth} {incr i} {
+                set well [lindex $wells $i]
+                set swings {}
+                foreach name $names {
+                    dict set swings $name [swing [dict get $pw2dn $name] [dict get $well area] [dict get $well perim] [expr {$hv - $i * $share}]]
+                }
+                lassign [worst max $swings] cj
+                lappend junctions $cj
+                set cb [expr {$cj * ($depth - $i) / double($i) * [adjusted $adjust balance 1.0]}]
+                set cb_side [side $kit $typical $cb]
+                lappend balance $cb_side
             }
-            lassign [worst max $swings] cj
-            lappend junctions $cj
-            set cb [expr {$cj * ($depth - $i) / double($i) * [adjusted $adjust balance 1.0]}]
-            set cb_side [side $kit $typical $cb]
-            lappend balance $cb_side
-        }
 
-        # the gate network takes the least drive that meets the fall, designed at the corner with the
-        # least headroom of vdd over the gate capacitor's threshold
-        set gate_values {}
-        foreach corner $corners {
-            set name [dict get $corner name]
-            dict set gate_values $name [::belstack::gate::values [dict get $tables $name nfet_01v8] [dict get $corner vdd] $length $finger $w $share]
-        }
-        lassign [worst min [dict map {name values} $gate_values {expr {[dict get $values vdd] - [dict get $values vth]}}]] - gate_corner
-        set design [dict get $gate_values $gate_corner]
-        set floor [expr {[dict get $design channel] * [lindex $widths 0]}]
-        set target [expr {[dict get $budget fall] * [adjusted $adjust fall 1.0]}]
-        set drive [clean [expr {[dict get $design vth] + $::belstack::gate::drive_step}]]
-        set highest [clean [expr {$kick_share * [dict get $design vdd]}]]
-        while 1 {
-            lassign [::belstack::gate::design $design $drive $depth $hv $floor] network
+            # the gate network takes the least drive that meets the fall, designed at the corner with the
+            # least headroom of vdd over the gate capacitor's threshold
+            set gate_values {}
+            foreach corner $corners {
+                set name [dict get $corner name]
+                dict set gate_values $name [::belstack::gate::values [dict get $tables $name nfet_01v8] [dict get $corner vdd] $length $finger $w $share]
+            }
+            lassign [worst min [dict map {name values} $gate_values {expr {[dict get $values vdd] - [dict get $values vth]}}]] - gate_corner
+            set design [dict get $gate_values $gate_corner]
+            set floor [expr {[dict get $design channel] * [lindex $widths 0]}]
+            set target [expr {[dict get $budget fall] * [adjusted $adjust fall 1.0]}]
+            set drive [clean [expr {[dict get $design vth] + $::belstack::gate::drive_step}]]
+            set highest [clean [expr {$kick_share * [dict get $design vdd]}]]
+            while 1 {
+                lassign [::belstack::gate::design $design $drive $depth $hv $floor] network
+                set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic]
+                lassign [worst max $falls] fall fall_corner
+                if {$fall <= $target || $drive >= $highest} break
+                set drive [clean [expr {min($highest, $drive + $::belstack::gate::drive_step)}]]
+            }
+
+            # drawn network sizes
+            set sides {}
+            set channels {}
+            set drawn {}
+            foreach pair $network {
+                lassign $pair c cm
+                set ton_side [side $kit $typical $c]
+                lappend sides $ton_side
+                set width [expr {$cm / [dict get $design channel]}]
+                set count [expr {max(1, int(ceil($width / [lindex $widths end] - 1e-9)))}]
+                set wf_m [up [expr {max([lindex $widths 0], $width / $count)}] $grid]
+                lappend channels [dict create wf $wf_m fingers $count]
+                lappend drawn [list [passive mim $kit $typical $ton_side $ton_side] [expr {$count * $wf_m * [dict get $design channel]}]]
+            }
+            set network $drawn
             set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic]
             lassign [worst max $falls] fall fall_corner
-            if {$fall <= $target || $drive >= $highest} break
-            set drive [clean [expr {min($highest, $drive + $::belstack::gate::drive_step)}]]
-        }
 
-        # drawn network sizes
-        set sides {}
-        set channels {}
-        set drawn {}
-        foreach pair $network {
-            lassign $pair c cm
-            set ton_side [side $kit $typical $c]
-            lappend sides $ton_side
-            set width [expr {$cm / [dict get $design channel]}]
-            set count [expr {max(1, int(ceil($width / [lindex $widths end] - 1e-9)))}]
-            set wf_m [up [expr {max([lindex $widths 0], $width / $count)}] $grid]
-            lappend channels [dict create wf $wf_m fingers $count]
-            lappend drawn [list [passive mim $kit $typical $ton_side $ton_side] [expr {$count * $wf_m * [dict get $design channel]}]]
-        }
-        set network $drawn
-        set falls [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic]
-        lassign [worst max $falls] fall fall_corner
+            # the width is sized for the fall with the upper gates at the largest kick, so that the gate
+            # network keeps room to trade drive for a lower peak, and for the fall of the drawn network, which
+            # is the one judged
+            set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic $kick_share]
+            lassign [worst max $references] reference
+            set reference [expr {max($reference, $fall)}]
+            set cg [dict get $design cg]
+            # the tap node leaves the gate capacitor out, since it holds no channel while the taps recover
+            # below its threshold
+            set node [tcl::mathfunc::max {*}[lmap pair $network {lindex $pair 0}]]
 
-        # the width is sized for the fall with the upper gates at the largest kick, so that the gate
-        # network keeps room to trade drive for a lower peak, and for the fall of the drawn network, which
-        # is the one judged
-        set references [falls $spec $tables $gate_values $network $mim_ratios $length $finger $w $junctions $balance $parasitic $kick_share]
-        lassign [worst max $references] reference
-        set reference [expr {max($reference, $fall)}]
-        set cg [dict get $design cg]
-        # the tap node leaves the gate capacitor out, since it holds no channel while the taps recover
-        # below its threshold
-        set node [tcl::mathfunc::max {*}[lmap pair $network {lindex $pair 0}]]
-
-        # Rc bounds
-        set tap [expr {$rseg * $depth / 4.0 * ($node + $cg)}]
-        set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
-            + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
-        set rc_min [expr {$recovery * $tap / $out_cap}]
-        # the hold budget at every corner, with Rc's resistance at that corner against the typical one
-        set rc_max ""
-        foreach corner $corners {
-            set name [dict get $corner name]
-            set drop [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] ioff [list l $length wf $finger vds $share]] * $w
-                * [passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
-            if {$rc_max eq "" || [dict get $budget held] / $drop < $rc_max} {
-                set rc_max [expr {[dict get $budget held] / $drop}]
-                set leak $drop
-                set leak_corner $name
+            # Rc bounds
+            set tap [expr {$rseg * $depth / 4.0 * ($node + $cg)}]
+            set out_cap [expr {$load + ([::belstack::table::lookup $hold_table cdb_w [list l $length wf $finger vds $share vgs 0]]
+                + [::belstack::table::lookup $hold_table cgd_w [list l $length wf $finger vds $share vgs 0]]) * $w}]
+            set rc_min [expr {$recovery * $tap / $out_cap}]
+            # the hold budget at every corner, with Rc's resistance at that corner against the typical one
+            set rc_max ""
+            foreach corner $corners {
+                set name [dict get $corner name]
+                set drop [expr {[::belstack::table::lookup [dict get $tables $name nfet_01v8] ioff [list l $length wf $finger vds $share]] * $w
+                    * [passive resistor $kit $corner $resistor_width 100.0] / [passive resistor $kit $typical $resistor_width 100.0]}]
+                if {$rc_max eq "" || [dict get $budget held] / $drop < $rc_max} {
+                    set rc_max [expr {[dict get $budget held] / $drop}]
+                    set leak $drop
+                    set leak_corner $name
+                }
             }
-        }
-        if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
+            if {[info exists ::env(BELSTACK_TRACE)]} { puts stderr "pass $pass fingers $fingers l $length fall $fall at $fall_corner cg $cg drive $drive network $network junctions $junctions balance $balance rc $rc_min..$rc_max" }
 
-        # grow width
-        set changed 0
-        if {$reference > $target} {
-            set wanted [expr {int(ceil($fingers * $reference / $target))}]
-            set fingers [expr {max($fingers + 1, $wanted)}]
-            set changed 1
+            # grow width
+            set changed 0
+            if {$reference > $target} {
+                set wanted [expr {int(ceil($fingers * $reference / $target))}]
+                set fingers [expr {max($fingers + 1, $wanted)}]
+                set changed 1
+            }
+            if {$fingers * $finger > $width_max} {
+                set overflow 1
+                break
+            }
+            if {[wells $depth $length $finger $fingers $channels $clamp] ne $wells} { set changed 1 }
+            if {!$changed} break
         }
-        if {$fingers * $finger > $width_max} {
-            set overflow 1
-            break
-        }
-        if {[wells $depth $length $finger $fingers $channels $clamp] ne $wells} { set changed 1 }
-        if {!$changed} break
-    }
-    # the next length only when Rc has less room than rc_spread between its bounds; a stack that outgrows
-    # the width limit grows further at every longer length
-    if {$overflow || $rc_max >= $rc_spread * $rc_min} break
-    lappend crossed "at l = $length um and $fingers fingers at least [format %.3g $rc_min] ohm against at most [format %.3g $rc_max] ohm"
+        # the next length only when Rc has less room than rc_spread between its bounds; a stack that outgrows
+        # the width limit grows further at every longer length
+        if {$overflow || $rc_max >= $rc_spread * $rc_min} break
+        lappend crossed "at l = $length um and $fingers fingers at least [format %.3g $rc_min] ohm against at most [format %.3g $rc_max] ohm"
     }
     set conflicts {}
     if {$overflow} {

@@ -13,13 +13,6 @@ proc name {hv load} {
     format table_%s_%s [string map {. v} [format %.1f $hv]] [string map {. p} [format %.1f $load]]
 }
 
-proc slurp {path} {
-    if {[catch {open $path} f]} { error "spec_table: cannot read $path" }
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc cell {text} {
     string map {\t " " \n " "} $text
 }
@@ -81,7 +74,6 @@ proc outcome {name} {
 }
 
 # arguments
-set write 1
 set only {}
 set specs 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
