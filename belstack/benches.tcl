@@ -80,6 +80,23 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
+# probed nodes within the supplies; the kit's res_xhigh_po has a second root with its body far past
+# its fitted range, where its voltage coefficient turns the resistance negative, and an operating
+# point found there holds nodes kilovolts above hv
+proc ::belstack::benches::range {depth} {
+    set nodes [list out]
+    for {set i 1} {$i < $depth} {incr i} { lappend nodes xdut.d$i }
+    for {set i 1} {$i <= $depth} {incr i} { lappend nodes xdut.g$i }
+    set lines [list "let railtop = vecmax(v(hv))+1" "let railbottom = -1"]
+    set checks {}
+    foreach node $nodes {
+        set name [string map {xdut. {}} $node]
+        lappend lines "let outside_$name = (vecmax(v($node)) gt railtop) + (vecmin(v($node)) lt railbottom)"
+        lappend checks outside_$name "node $node is outside the supplies by more than 1 V"
+    }
+    list $lines $checks
+}
+
 # an aborted transient leaves its vectors up to the abort, so the run's last instant is checked
 proc ::belstack::benches::finished {stop} {
     list "let tend = time\[length(time)-1\]" "let short = tend lt [format %.10g [expr {$stop * (1 - 1e-6)}]]"
@@ -314,13 +331,15 @@ proc ::belstack::benches::hold {sizing card} {
     }
     # figures and guards
     lappend lines {*}[nodes $depth]
+    lassign [range $depth] checks outside
+    lappend lines {*}$checks
     set figures {held_v leakage_ua stress_v spread_v on_v armed_v rearm_us von_v}
     lappend figures stress_op_v stress_rearm_v stress_fall_v stress_rise_v spread_op_v spread_armed_v spread_window_v {*}$vons standby_ua
     set guards [dict create rearm_us {
         unsettled "out or a drain is still off its held level at the end of the re-arm window"
         unmoved "neither out nor a drain left its held level after the long on-time"
     }]
-    lappend lines {*}[report $figures {} $guards]
+    lappend lines {*}[report $figures $outside $guards]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n
@@ -395,7 +414,9 @@ proc ::belstack::benches::fire {sizing card} {
 
     # figures and recovery check
     lappend lines {*}[nodes $depth]
-    lappend lines {*}[report $figures {unrecovered "a gate has not recovered by the end of the run"}]
+    lassign [range $depth] checks outside
+    lappend lines {*}$checks
+    lappend lines {*}[report $figures [list unrecovered "a gate has not recovered by the end of the run" {*}$outside]]
     lappend lines ".endc"
     lappend lines ".end"
     return [join $lines \n]\n

@@ -34,12 +34,12 @@ namespace eval ::belstack {
                                 that core with its p-well capacitors to hv less the p-wells' overlap, and the hold bench
                                 at tt with mismatch, seeds 1 to N (40), on each, into PATH (tests/cases/extracted_core.tsv;
                                 runs in build/study/extracted)
-  study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]
-                                ramp hv from 0 V on the extracted core at every corner and find its operating points
-                                from either side, into PATH (tests/cases/powerup.tsv; runs in build/study/powerup)
-  study crossings SPEC SIZING [--out PATH] [--runs FOLDER]
-                                run both benches on the schematic at every crossing of the spec's ranges, into PATH
-                                (tests/cases/crossings.tsv; runs in build/study/crossings)
+  study powerup SPEC SIZING (--core PATH | --block PATH) [--out PATH] [--runs FOLDER]
+                                ramp hv from 0 V on the extracted core or block at every corner and find its operating
+                                points from either side, into PATH (tests/cases/powerup.tsv; runs in build/study/powerup)
+  study crossings SPEC SIZING [--block PATH] [--out PATH] [--runs FOLDER]
+                                run both benches on the schematic, or on the extracted block PATH, at every crossing of
+                                the spec's ranges, into PATH (tests/cases/crossings.tsv; runs in build/study/crossings)
   study caps SPEC SIZING [--out PATH] [--runs FOLDER]
                                 run the hold bench at every corner with each turn-on capacitor drawn at 0.1 to 1000
                                 times its size, one at a time, and over the mismatch seeds of a row with samples at the
@@ -184,10 +184,11 @@ proc ::belstack::main {arguments} {
             set out [dict get $options out]
             set core [dict get $options core]
             set samples [dict get $options samples]
-            if {$what in {extracted powerup} && $core eq ""} { error "study: $what needs --core PATH" }
+            set block [dict get $options block]
+            if {$what eq "extracted" && $core eq ""} { error "study: extracted needs --core PATH" }
+            if {$what eq "powerup" && ($core eq "") == ($block eq "")} { error "study: powerup needs one of --core PATH and --block PATH" }
             if {![string is integer -strict $samples] || $samples < 2} { error "study: --samples $samples is not a count of at least 2" }
             if {$what eq "junctions"} {
-                set block [dict get $options block]
                 if {$block eq ""} { error "study: junctions needs --block PATH" }
                 if {$out eq ""} { set out tests/cases/junctions_block.tsv }
                 set results [::belstack::study::junctions $sizing $spec $block [file join [dict get $options runs] junctions]]
@@ -200,9 +201,11 @@ proc ::belstack::main {arguments} {
                 puts "study: wrote [::belstack::study::write_extracted $sizing $spec $results $caps $typical $samples $core $out $command]"
             } elseif {$what eq "powerup"} {
                 if {$out eq ""} { set out tests/cases/powerup.tsv }
-                lassign [::belstack::study::powerup $sizing $spec $core [file join [dict get $options runs] powerup]] results settle
-                set command "belstack study powerup $specpath $sizingpath --core $core"
-                lassign [::belstack::study::write_powerup $sizing $spec $results $settle $core $out $command] path away
+                set kind [expr {$core ne "" ? "core" : "block"}]
+                set netlist [expr {$core ne "" ? $core : $block}]
+                lassign [::belstack::study::powerup $sizing $spec $kind $netlist [file join [dict get $options runs] powerup]] results settle
+                set command "belstack study powerup $specpath $sizingpath --$kind $netlist"
+                lassign [::belstack::study::write_powerup $sizing $spec $results $settle $kind $netlist $out $command] path away
                 puts "study: runs that end away from the operating point from the taps: [expr {[llength $away] ? [join $away {, }] : "none"}]"
                 puts "study: wrote $path"
             } elseif {$what eq "caps"} {
@@ -215,9 +218,15 @@ proc ::belstack::main {arguments} {
                 puts "study: wrote $path"
             } elseif {$what eq "crossings"} {
                 if {$out eq ""} { set out tests/cases/crossings.tsv }
-                lassign [::belstack::study::cross $sizing $spec [file join [dict get $options runs] crossings]] crossings results
+                set on "the schematic"
                 set command "belstack study crossings $specpath $sizingpath"
-                lassign [::belstack::study::write_crossings $sizing $spec $crossings $results $out $command] path summary notes
+                if {$block ne ""} {
+                    set sizing [::belstack::study::extraction $sizing block $block]
+                    set on "the block from $block"
+                    append command " --block $block"
+                }
+                lassign [::belstack::study::cross $sizing $spec [file join [dict get $options runs] crossings]] crossings results
+                lassign [::belstack::study::write_crossings $sizing $spec $crossings $results $on $out $command] path summary notes
                 foreach line [concat $summary $notes] { puts "study: $line" }
                 puts "study: wrote $path"
             } elseif {$what eq "fire"} {

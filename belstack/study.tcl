@@ -629,7 +629,9 @@ proc ::belstack::study::powerup_head {sizing corner card title supply start} {
     lappend lines {*}[split [string trimright [::belstack::confirm::block $sizing] \n] \n]
     set block [dict get $sizing block]
     lappend lines "xdut hv out vdd 0 fire $block" "vhv hv 0 $supply" "vdd vdd 0 {vdd}" "vfire fire 0 0" "cload out 0 {cload}"
-    lappend lines ".option method=gear"
+    # the first operating point by gmin stepping: Newton's own iteration from every node at 0 V found the
+    # second root of the kit's res_xhigh_po at ff_cold (tests/cases/powerup_ff_cold_op.sp)
+    lappend lines ".option method=gear noopiter"
     lappend lines {*}[::belstack::benches::junctions $sizing]
     if {$start ne ""} { lappend lines $start }
     lappend lines {*}[split [string trimright $card] \n]
@@ -679,7 +681,9 @@ proc ::belstack::study::ramp_deck {sizing corner card ramp settle} {
         }
     }
     lappend figures stress_ramp_v stress_settle_v
-    lappend lines {*}[echoes $figures {short "the transient stopped before its end"}]
+    lassign [::belstack::benches::range $depth] checks outside
+    lappend lines {*}$checks
+    lappend lines {*}[echoes $figures [list short "the transient stopped before its end" {*}$outside]]
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -698,7 +702,9 @@ proc ::belstack::study::op_deck {sizing corner card which} {
     }
     lappend lines "let stress_v = stress" "let leakage_ua = -i(vhv)*1e6"
     lappend figures stress_v leakage_ua
-    lappend lines {*}[echoes $figures {}]
+    lassign [::belstack::benches::range $depth] checks outside
+    lappend lines {*}$checks
+    lappend lines {*}[echoes $figures $outside]
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -722,17 +728,33 @@ proc ::belstack::study::low_deck {sizing corner card settle} {
         lappend figures ${name}_v
     }
     lappend figures stress_v
-    lappend lines {*}[echoes $figures {short "the transient stopped before its end"}]
+    lassign [::belstack::benches::range $depth] checks outside
+    lappend lines {*}$checks
+    lappend lines {*}[echoes $figures [list short "the transient stopped before its end" {*}$outside]]
     lappend lines ".endc" ".end"
     return [join $lines \n]\n
 }
 
-# power-up runs on the extracted core
-proc ::belstack::study::powerup {sizing spec corepath folder} {
+# the sizing with an extracted core or block in place of the schematic's
+proc ::belstack::study::extraction {sizing what path} {
+    switch $what {
+        core {
+            set core [core $path [dict get $sizing depth]]
+            return [dict replace $sizing netlist [swap [::belstack::netlist::text $sizing] $core]]
+        }
+        block {
+            set block [subcircuit $path [dict get $sizing block] {hv out vdd vss fire} block]
+            return [dict replace $sizing netlist $block\n]
+        }
+        default { error "study: '$what' is neither core nor block" }
+    }
+}
+
+# power-up runs on the extracted core or block
+proc ::belstack::study::powerup {sizing spec what path folder} {
     variable ramps
     variable settle_rearms
-    set core [core $corepath [dict get $sizing depth]]
-    set extracted [dict replace $sizing netlist [swap [::belstack::netlist::text $sizing] $core]]
+    set extracted [extraction $sizing $what $path]
     set settle [expr {$settle_rearms * [dict get $sizing rearm simulated]}]
     set card [::belstack::benches::card [dict get $sizing kit]]
     set jobs {}
@@ -771,7 +793,7 @@ proc ::belstack::study::settled {levels reference depth hv} {
     return yes
 }
 
-proc ::belstack::study::write_powerup {sizing spec results settle corepath path command} {
+proc ::belstack::study::write_powerup {sizing spec results settle what netlist path command} {
     variable ramps
     set depth [dict get $sizing depth]
     set hv [dict get $sizing hv]
@@ -816,8 +838,12 @@ proc ::belstack::study::write_powerup {sizing spec results settle corepath path 
 
     file mkdir [file dirname $path]
     set f [open $path.new w]
-    puts $f "# power-up of [dict get $sizing block] on its extracted core: written by belstack study (belstack/study.tcl) with $command; do not edit"
-    puts $f "# the block with stack_core from $corepath and the pw2dn junctions, the trigger low and vdd on from the start"
+    puts $f "# power-up of [dict get $sizing block] on its extracted $what: written by belstack study (belstack/study.tcl) with $command; do not edit"
+    if {$what eq "core"} {
+        puts $f "# the block with stack_core from $netlist and the pw2dn junctions, the trigger low and vdd on from the start"
+    } else {
+        puts $f "# the block from $netlist with the pw2dn junctions, the trigger low and vdd on from the start"
+    }
     puts $f "# ramp_N rows: hv from 0 V to [format %g $hv] V in N, levels at the ramp's end (stress over the ramp) and after a further\
 [format %.4g [expr {$settle * 1e6}]] us, [format %g $::belstack::study::settle_rearms] sized re-arm times (stress over that wait)"
     puts $f "# op_taps and op_low: operating points at [format %g $hv] V from the divider's taps (out at hv) and from out at\
@@ -994,7 +1020,7 @@ proc ::belstack::study::cross {sizing spec folder} {
     list $crossings $results
 }
 
-proc ::belstack::study::write_crossings {sizing spec crossings results path command} {
+proc ::belstack::study::write_crossings {sizing spec crossings results on path command} {
     set rows [limits $spec]
     set card [::belstack::benches::card [dict get $sizing kit]]
     set names {}
@@ -1034,7 +1060,7 @@ proc ::belstack::study::write_crossings {sizing spec crossings results path comm
     file mkdir [file dirname $path]
     set f [open $path.new w]
     puts $f "# crossings of the ranges of [dict get $sizing block]: written by belstack study (belstack/study.tcl) with $command; do not edit"
-    puts $f "# hold and fire benches on the schematic with the pw2dn junctions at every crossing of process, the passives' pairs of the"
+    puts $f "# hold and fire benches on $on with the pw2dn junctions at every crossing of process, the passives' pairs of the"
     puts $f "# corners, vdd [dict get $spec vdd min] and [dict get $spec vdd max] V and the corners' coldest and hottest temperatures"
     puts $f "# misses names the rows of [dict get $spec limits] that a crossing misses, or a bench that stopped, and stretch the stretch rows;"
     puts $f "# a row given at named corners is judged at their temperatures"

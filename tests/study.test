@@ -314,6 +314,51 @@ test study-powerup-decks "the ramp deck starts hv at 0 V with the trigger low an
         [::belstack::confirm::names [join $ramp \n]] [lsearch -inline -glob $release ".ic *"] [lsearch -inline -glob $release "tran *"]
 } -result {{vhv hv 0 pwl(0 0 1e-05 {vhv})} {vfire fire 0 0} {tran 1n 3e-05 0 2e-08} {out_ramp_v d1_ramp_v d2_ramp_v d3_ramp_v g2_ramp_v g3_ramp_v g4_ramp_v out_v d1_v d2_v d3_v g2_v g3_v g4_v stress_ramp_v stress_settle_v} {.ic v(out)=1.1 v(xdut.d1)=0 v(xdut.d2)=0 v(xdut.d3)=0} {tran 1n 2e-05 0 2e-08}}
 
+test study-powerup-range "every power-up deck solves its first point by gmin stepping and checks each probed node against the supplies" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set sizing [::belstack::size::equations $spec data/gmid]
+    set corner [::belstack::size::corner $spec ff_cold]
+    set result {}
+    foreach deck [list [::belstack::study::ramp_deck $sizing $corner "* card" 1e-5 2e-5] [::belstack::study::op_deck $sizing $corner "* card" taps] \
+            [::belstack::study::low_deck $sizing $corner "* card" 2e-5]] {
+        lappend result [regexp -line {^\.option method=gear noopiter$} $deck] \
+            [lmap {line node} [regexp -all -line -inline {^  echo "error: node (\S+) is outside the supplies by more than 1 V"$} $deck] {set node}]
+    }
+    set result
+} -result {1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4} 1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4} 1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4}}
+
+# the recorded deck's top divider segment against the kit's body expression, evaluated from its
+# model file at ff_cold for the body voltage and the substrate voltage of the run
+test study-powerup-root "the recorded ff_cold deck finds the second root of the kit's resistor, whose top segment there carries current against its voltage, and gmin stepping finds 0 V" -body {
+    set f [open tests/cases/powerup_ff_cold_op.sp]
+    set deck [string map [list PDK_ROOT $::env(PDK_ROOT)] [read $f]]
+    close $f
+    set result {}
+    foreach {name option} {newton "" gmin " noopiter"} {
+        set folder [fresh powerup_root_$name]
+        ::belstack::ngspice::deck $folder [string map [list ".option method=gear\n" ".option method=gear$option\n"] $deck] $::belstack::confirm::init
+        set output [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
+        set values {}
+        foreach {line vector value} [regexp -all -line -inline {^(v\(\S+\)|@\S+) = (\S+)$} $output] { dict set values $vector $value }
+        foreach vector {v(xdut.g4) v(xdut.xrd4.t1) v(xdut.xrd4.t2) @b.xdut.xrd4.brbody[i]} {
+            if {![dict exists $values $vector]} { error "no $vector in the run in $folder" }
+        }
+        set body [expr {[dict get $values v(xdut.xrd4.t1)] - [dict get $values v(xdut.xrd4.t2)]}]
+        set current [dict get $values @b.xdut.xrd4.brbody\[i\]]
+        if {$name eq "newton"} {
+            set cell [::belstack::passives::xhigh sky130 [::belstack::size::corner [::belstack::spec::read spec/stack_switch.spec] ff_cold] 0.35 371.54]
+            foreach key {rbody efac bp2 bq2 sub1 sub2 sub3 sub4 sub5} { set $key [::belstack::passives::needed $cell $key] }
+            set substrate [expr {-[dict get $values v(xdut.g4)]}]
+            set ohms [expr {$rbody * (1 - $bp2 + $bp2 * sqrt(1 + ($bq2 * abs($body) * $efac) ** 2)) \
+                * ($sub1 + $sub2 * tanh($sub3 * (min(2 * $substrate, $sub4) + $sub5))) / ($sub1 + $sub2 * tanh($sub3 * $sub5))}]
+            lappend result $name [expr {[dict get $values v(xdut.g4)] > 1000}] [expr {$body * $current < 0}] [near $current [expr {$body / $ohms}] 0.01]
+        } else {
+            lappend result $name [expr {abs([dict get $values v(xdut.g4)]) < 0.01}]
+        }
+    }
+    set result
+} -result {newton 1 1 1 gmin 1}
+
 # bands at 5 V: out 10 mV, each drain 50 mV
 test study-powerup-settled "a run matches the operating point from the taps within 10 mV on out and 1 percent of hv on each drain" -body {
     set reference {out 4.9999 d1 1.25 d2 2.5 d3 3.75 g2 1.25 g3 2.5 g4 3.75}
