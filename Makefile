@@ -72,9 +72,9 @@ update-wiring: build/layout/stack_core.gds
 	$(BELSTACK) wiring build/size/$(BLOCK).tcl build/extracted_c/stack_core.spice --out doc/stack_core_wiring.tsv
 
 # the Rc sweep, the ss_cold Monte Carlo, the turn-on capacitor sweep, the attempts at the fire-edge stress, the
-# extracted core with resistance and with capacitance only, its power-up on both, the crossings of the ranges and
-# the extracted block with and without the p-well junctions, and the table of specs sized over hv and load,
-# recorded in tests/cases; nothing depends on them
+# extracted core with resistance and with capacitance only, its power-up on both, the crossings of the ranges,
+# the extracted block with and without the p-well junctions, its power-up and its crossings, and the table of
+# specs sized over hv and load, recorded in tests/cases; nothing depends on them
 study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study rc $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/rc_sweep.tsv
 	$(BELSTACK) study montecarlo $(SPEC) build/size/$(BLOCK).tcl --corner ss_cold --samples 40
@@ -89,6 +89,8 @@ study: build/size/$(BLOCK).tcl build/layout/stack_core.gds
 	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --out tests/cases/crossings.tsv
 	signoff extract signoff/$(BLOCK).toml $(BLOCK)
 	$(BELSTACK) study junctions $(SPEC) build/size/$(BLOCK).tcl --block build/extracted/$(BLOCK).spice --out tests/cases/junctions_block.tsv
+	$(BELSTACK) study powerup $(SPEC) build/size/$(BLOCK).tcl --block build/extracted/$(BLOCK).spice --out tests/cases/powerup_block.tsv --runs build/study/block
+	$(BELSTACK) study crossings $(SPEC) build/size/$(BLOCK).tcl --block build/extracted/$(BLOCK).spice --out tests/cases/crossings_block.tsv --runs build/study/block
 	tclsh tests/cases/spec_table.tcl
 
 test:

@@ -48,8 +48,8 @@ The tool is the Tcl package in `belstack/` with the entry `bin/belstack`. Each s
 | study | `belstack study montecarlo SPEC SIZING [--corner NAME] [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/hold_montecarlo_ss_cold.tsv`, runs in `build/study/` | `belstack/study.tcl` |
 | study | `belstack study fire SPEC SIZING [--tables FOLDER] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/stress_fire_attempts.tsv`, runs in `build/study/fire/` | `belstack/study.tcl` |
 | study | `belstack study extracted SPEC SIZING --core PATH [--samples N] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/extracted_core.tsv` (core extracted with resistance) and `tests/cases/extracted_core_c.tsv` (capacitance only), runs in `build/study/extracted/` | `belstack/study.tcl` |
-| study | `belstack study powerup SPEC SIZING --core PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv` (with resistance), runs in `build/study/powerup/` and `build/study/rc/powerup/` | `belstack/study.tcl` |
-| study | `belstack study crossings SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv`, runs in `build/study/crossings/` | `belstack/study.tcl` |
+| study | `belstack study powerup SPEC SIZING (--core PATH \| --block PATH) [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/powerup.tsv` (core, capacitance only), `tests/cases/powerup_rc.tsv` (core with resistance) and `tests/cases/powerup_block.tsv` (whole block, capacitance only), runs in `build/study/powerup/`, `build/study/rc/powerup/` and `build/study/block/powerup/` | `belstack/study.tcl` |
+| study | `belstack study crossings SPEC SIZING [--block PATH] [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/crossings.tsv` (schematic) and `tests/cases/crossings_block.tsv` (whole block, capacitance only), runs in `build/study/crossings/` and `build/study/block/crossings/` | `belstack/study.tcl` |
 | study | `belstack study junctions SPEC SIZING --block PATH [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/junctions_block.tsv`, runs in `build/study/junctions/` | `belstack/study.tcl` |
 | study | `belstack study caps SPEC SIZING [--out PATH] [--runs FOLDER]` | `make study` | `tests/cases/divider_cap_sweep.tsv`, runs in `build/study/caps/` | `belstack/study.tcl` |
 
@@ -90,7 +90,7 @@ The re-arm time is the time until `out` is within 10 mV of its own held level an
 
 `make study` runs the hold bench at every corner with Rc swept from a sixteenth of its re-arm bound to four times its hold bound, every other size as sized, and records held level, re-arm stress, armed level and re-arm time in `tests/cases/rc_sweep.tsv` with the least and greatest Rc that the runs show within the budgets. A row whose load or drains had not settled by the end of the bench's re-arm window reads unsettled. It also runs the hold bench at ss_cold with the kit's mismatch, seeds 1 to 40, and records the stress, spread and levels of each run with their mean, sigma and mean plus and less three sigma in `tests/cases/hold_montecarlo_ss_cold.tsv`. Last, it runs the fire bench at every corner on the sized design and on each recorded attempt at a lower fire-edge stress, each sized again by the equations with one change and the sized width and corrections kept, and records the stress, its device and term, the fall and the time above the rating in `tests/cases/stress_fire_attempts.tsv`, with each attempt's network and worst figures in its header.
 
-`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. A row of the block on a bench that no study runs (sequenced_armed_level, on the cycle bench) is named in the file's header as not judged. Last, it has signoff extract the whole block (`signoff extract signoff/stack_switch.toml stack_switch`, capacitance only) and runs the hold bench on it at every corner with the benches' p-well junction diodes and again without them, where each junction is only the extraction's linear overlap capacitor, into `tests/cases/junctions_block.tsv`. Nothing else depends on these files.
+`make study` then has signoff extract `stack_core` from its GDS, with resistance (`signoff extract signoff/stack_switch.toml stack_core`) and with capacitance only (`-D parasitics=c`, into `build/extracted_c/`), and runs three studies on those extractions and the schematic: the extracted-core study on both, into `tests/cases/extracted_core.tsv` and `tests/cases/extracted_core_c.tsv`, and the power-up study on both, into `tests/cases/powerup.tsv` (capacitance only) and `tests/cases/powerup_rc.tsv`. The extracted-core study runs both benches at every corner on the schematic, on the schematic periphery around the extracted core, and on that core with each p-well's capacitance to `hv` less the p-well's overlap of the deep n-well (120 aF/um2 in Magic's rules), so that the junction is counted once, by the benches' diodes. It also runs the hold bench at tt with the kit's mismatch, seeds 1 to 40, on each, and records every figure side by side in `tests/cases/extracted_core.tsv`. The power-up study ramps `hv` from 0 V in 1 us, 10 us and 1 ms with the trigger low on the extracted core at every corner and records the levels at the ramp's end and after three re-arm times, and the operating points found from the divider's taps and from a partly discharged `out` (1.1 V with the drains low), in `tests/cases/powerup.tsv`. The crossings study runs both benches on the schematic at every crossing of process, passives low or high, `vdd` at 1.62 and 1.98 V and -40 and 125 C, and records each figure, each row that a crossing misses and each run that stops, in `tests/cases/crossings.tsv`. A row of the block on a bench that no study runs (sequenced_armed_level, on the cycle bench) is named in the file's header as not judged. Last, it has signoff extract the whole block (`signoff extract signoff/stack_switch.toml stack_switch`, capacitance only) and runs the hold bench on it at every corner with the benches' p-well junction diodes and again without them, where each junction is only the extraction's linear overlap capacitor, into `tests/cases/junctions_block.tsv`. It runs the power-up study and the crossings study on the same extraction of the whole block, into `tests/cases/powerup_block.tsv` and `tests/cases/crossings_block.tsv`. Nothing else depends on these files.
 
 The capacitor sweep (`belstack study caps`, also in `make study`) runs the hold bench on the schematic at every corner with one turn-on capacitor mis-drawn at a time, at 0.1, 0.2, 0.5, 2, 5, 10, 20, 50, 100, 200, 500 and 1000 times its size, every other size as sized. Above 1 time the capacitor is that many copies of its sized MIM in parallel, because the kit's generator draws no side above 30 um, and below 1 time it is one MIM of its side times the factor's root. The file's header names, for stress_off, vds_spread and spread_corners and each capacitor, the factors nearest 1 on either side that miss the row nominally. For vds_spread, which signoff judges as mean plus three sigma over 40 mismatch seeds at tt, it also runs those seeds at the least factor that misses it nominally and at the factor below, and gives their statistic. The divider capacitor faults take their capacitor and factor from this file (Faults below).
 
@@ -148,7 +148,7 @@ The fire bench fires once from the held state at 1 ns and runs for the sizing's 
 | over1_ns to over4_ns | the time each device spends with a counted term above the rating |
 | g1_least_v | the least V(G1) while `out` falls from 90 to 10 percent of `hv`, from 1 ps after the first crossing |
 
-A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, written as two diodes on model cards taken from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. One card carries the bottom wall and the other the sidewall, with the sidewall's php, mjsw and tphp also as its pb, mj and tpb, because ngspice's diode computes the forward sidewall charge above fc times php from the bottom wall's potential and grading. With one card that charge steps at that voltage (0.2674 V at 27 C), and a drain that crosses it on nanoamperes while `hv` rests at zero stops the time step (passives-cards-sidewall and passives-cards-step in tests/passives.test, review-sidewall-stop in tests/review.test). Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test).
+A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, written as two diodes on model cards taken from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. One card carries the bottom wall and the other the sidewall, with the sidewall's php, mjsw and tphp also as its pb, mj and tpb, because ngspice's diode computes the forward sidewall charge above fc times php from the bottom wall's potential and grading. With one card that charge steps at that voltage (0.2674 V at 27 C), and a drain that crosses it on nanoamperes while `hv` rests at zero stops the time step (passives-cards-sidewall and passives-cards-step in tests/passives.test, review-sidewall-stop in tests/review.test). Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test). That point is a second root of the kit's res_xhigh_po, whose voltage factor turns its body into a negative resistance past about 7.65 V per um (the design review's Simulation hazards). Both benches, and the power-up study's decks, print an error line and no figure when `out`, an inner drain or a gate has been more than 1 V below `vss` or above the highest `hv` of the run (benches-range-hold and benches-range-fire in tests/benches.test), and the power-up decks solve their first point by gmin stepping (`.option noopiter`).
 
 ### Layout
 
@@ -225,7 +225,9 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the reading of the tool's own runs and the budgets just past each limit, each correction, a correction tried in later passes on a tightened limits file, with its miss after the last pass reported (a listed miss, belstack:test:size_corrected), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, the divider faults' capacitor and factor against the recorded sweep, rows of the limits file stated at another `hv` or `load` and levels that no switch holds at `hv`, each just past and just inside, the armed budget at 2.5, 5 and 8 V and either side of the crossing of its two margins, the rows judged on stand-in figures (just past and on each limit, the worst of two corners in either order, a missing and a garbled figure) and their best figure over the passes, a bench's own error line named with its bench, corner and run folder, the written sizing's numbers and grid, and the table of specs: its specs against their generator, its record read back and each refusal run again.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the error line of the hold and fire benches for a node just past 1 V outside the supplies and their figures just inside, the reading of the tool's own runs and the budgets just past each limit, each correction, a spread budget tightened to 0.03 V met by longer re-arm times in a later pass (a listed miss, belstack:test:size_corrected, because the four passes end at 0.0341 V at ss_hot), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the recorded ff_cold deck on the second root of the kit's resistor (its top divider segment's current against the kit's body expression) and on 0 V with gmin stepping, the power-up decks' start and supplies check, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, the divider faults' capacitor and factor against the recorded sweep, rows of the limits file stated at another `hv` or `load` and levels that no switch holds at `hv`, each just past and just inside, the armed budget at 2.5, 5 and 8 V and either side of the crossing of its two margins, the rows judged on stand-in figures (just past and on each limit, the worst of two corners in either order, a missing and a garbled figure) and their best figure over the passes, a bench's own error line named with its bench, corner and run folder, the written sizing's numbers and grid, and the table of specs: its specs against their generator, its record read back and each refusal run again.
+
+The runner reads `tests/misses.tsv`, where each line names a failing case and its row of `signoff/pending`. A listed case runs every time, and when it fails the run prints `listed miss: CASE (ROW)` and does not count it as failed. A listed case that passes fails the run with a line that names the row to drop, and so does a listed case with no test when every file is run. A missing or garbled list, or a row that `signoff/pending` does not hold, fails the run before any test. The line before the closing count gives the number of listed misses, and `tests/runner.test` runs the runner on a fixture suite in `tests/cases/runner/` for each of these cases.
 
 ## Layout of the repository
 
