@@ -440,6 +440,21 @@ test study-command-core "the extracted and power-up studies need a readable core
     set result
 } -result {{1 {belstack: study: extracted needs --core PATH}} {1 {belstack: study: the core NONE cannot be read}} {1 {belstack: study: the core in GARBLED has no .ends}}}
 
+test study-command-block "the power-up study takes exactly one of a core and a block, and the power-up and crossings studies refuse a missing or garbled block" -body {
+    set spec [::belstack::spec::read spec/stack_switch.spec]
+    set folder [fresh study-command-block]
+    set sizing [::belstack::size::write [::belstack::size::equations $spec data/gmid] $folder]
+    set garbled [studytest::file garbled-block ".subckt stack_switch hv out vdd vss fire\nR1 hv out 1k\n"]
+    set none [::file join $folder none.spice]
+    set result {}
+    foreach arguments [list {} [list --core $none --block $none] [list --block $none] [list --block $garbled --runs $folder] [list --block $garbled --runs $folder]] \
+            what {powerup powerup powerup powerup crossings} {
+        lassign [belstack study $what spec/stack_switch.spec $sizing {*}$arguments] status output
+        lappend result [list $status [string map [list $none NONE $garbled GARBLED] [lindex [split $output \n] 0]]]
+    }
+    set result
+} -result {{1 {belstack: study: powerup needs one of --core PATH and --block PATH}} {1 {belstack: study: powerup needs one of --core PATH and --block PATH}} {1 {belstack: study: the block NONE cannot be read}} {1 {belstack: study: the block in GARBLED has no .ends}} {1 {belstack: study: the block in GARBLED has no .ends}}}
+
 # the turn-on capacitor sweep
 namespace eval studytest {
     variable figures {stress_v 1.40 spread_v 0.03 spread_armed_v 0.03 stress_rearm_v 1.40 stress_fall_v 1.30 stress_rise_v 1.20 armed_v 4.98}
