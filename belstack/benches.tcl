@@ -80,19 +80,22 @@ proc ::belstack::benches::nodes {depth} {
     return $lines
 }
 
-# probed nodes within the supplies; the kit's res_xhigh_po has a second root with its body far past
-# its fitted range, where its voltage coefficient turns the resistance negative, and an operating
-# point found there holds nodes kilovolts above hv
-proc ::belstack::benches::range {depth} {
+# probed nodes within the supplies at the operating point; the kit's res_xhigh_po has a second root
+# with its body far past its fitted range, where its voltage coefficient turns the resistance negative,
+# and an operating point found there holds nodes kilovolts above hv. Later excursions are the circuit's
+# own and are judged by the stress rows: a divider fault's drain dips 1.1 V under vss in a supply fall
+proc ::belstack::benches::range {depth {analysis tran}} {
+    # a transient's first point; an op's vector is a scalar, which ngspice does not index
+    set first [expr {$analysis eq "tran" ? "\[0\]" : ""}]
     set nodes [list out]
     for {set i 1} {$i < $depth} {incr i} { lappend nodes xdut.d$i }
     for {set i 1} {$i <= $depth} {incr i} { lappend nodes xdut.g$i }
-    set lines [list "let railtop = vecmax(v(hv))+1" "let railbottom = -1"]
+    set lines [list "let railtop = v(hv)$first+1" "let railbottom = -1"]
     set checks {}
     foreach node $nodes {
         set name [string map {xdut. {}} $node]
-        lappend lines "let outside_$name = (vecmax(v($node)) gt railtop) + (vecmin(v($node)) lt railbottom)"
-        lappend checks outside_$name "node $node is outside the supplies by more than 1 V"
+        lappend lines "let outside_$name = (v($node)$first gt railtop) + (v($node)$first lt railbottom)"
+        lappend checks outside_$name "node $node is outside the supplies by more than 1 V at the operating point"
     }
     list $lines $checks
 }

@@ -702,7 +702,7 @@ proc ::belstack::study::op_deck {sizing corner card which} {
     }
     lappend lines "let stress_v = stress" "let leakage_ua = -i(vhv)*1e6"
     lappend figures stress_v leakage_ua
-    lassign [::belstack::benches::range $depth] checks outside
+    lassign [::belstack::benches::range $depth op] checks outside
     lappend lines {*}$checks
     lappend lines {*}[echoes $figures $outside]
     lappend lines ".endc" ".end"

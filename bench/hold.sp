@@ -235,16 +235,16 @@ meas tran check2 find v(xdut.d2) at=0
 let wrong = wrong + (check2 gt checkhv*0.625)
 meas tran check3 find v(xdut.d3) at=0
 let wrong = wrong + (check3 gt checkhv*0.875)
-let railtop = vecmax(v(hv))+1
+let railtop = v(hv)[0]+1
 let railbottom = -1
-let outside_out = (vecmax(v(out)) gt railtop) + (vecmin(v(out)) lt railbottom)
-let outside_d1 = (vecmax(v(xdut.d1)) gt railtop) + (vecmin(v(xdut.d1)) lt railbottom)
-let outside_d2 = (vecmax(v(xdut.d2)) gt railtop) + (vecmin(v(xdut.d2)) lt railbottom)
-let outside_d3 = (vecmax(v(xdut.d3)) gt railtop) + (vecmin(v(xdut.d3)) lt railbottom)
-let outside_g1 = (vecmax(v(xdut.g1)) gt railtop) + (vecmin(v(xdut.g1)) lt railbottom)
-let outside_g2 = (vecmax(v(xdut.g2)) gt railtop) + (vecmin(v(xdut.g2)) lt railbottom)
-let outside_g3 = (vecmax(v(xdut.g3)) gt railtop) + (vecmin(v(xdut.g3)) lt railbottom)
-let outside_g4 = (vecmax(v(xdut.g4)) gt railtop) + (vecmin(v(xdut.g4)) lt railbottom)
+let outside_out = (v(out)[0] gt railtop) + (v(out)[0] lt railbottom)
+let outside_d1 = (v(xdut.d1)[0] gt railtop) + (v(xdut.d1)[0] lt railbottom)
+let outside_d2 = (v(xdut.d2)[0] gt railtop) + (v(xdut.d2)[0] lt railbottom)
+let outside_d3 = (v(xdut.d3)[0] gt railtop) + (v(xdut.d3)[0] lt railbottom)
+let outside_g1 = (v(xdut.g1)[0] gt railtop) + (v(xdut.g1)[0] lt railbottom)
+let outside_g2 = (v(xdut.g2)[0] gt railtop) + (v(xdut.g2)[0] lt railbottom)
+let outside_g3 = (v(xdut.g3)[0] gt railtop) + (v(xdut.g3)[0] lt railbottom)
+let outside_g4 = (v(xdut.g4)[0] gt railtop) + (v(xdut.g4)[0] lt railbottom)
 if short > 0
   echo "error: the transient stopped before its end"
 end
@@ -252,28 +252,28 @@ if wrong > 0
   echo "error: an inner node of the block is missing or off its tap at the operating point"
 end
 if outside_out > 0
-  echo "error: node out is outside the supplies by more than 1 V"
+  echo "error: node out is outside the supplies by more than 1 V at the operating point"
 end
 if outside_d1 > 0
-  echo "error: node xdut.d1 is outside the supplies by more than 1 V"
+  echo "error: node xdut.d1 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_d2 > 0
-  echo "error: node xdut.d2 is outside the supplies by more than 1 V"
+  echo "error: node xdut.d2 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_d3 > 0
-  echo "error: node xdut.d3 is outside the supplies by more than 1 V"
+  echo "error: node xdut.d3 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_g1 > 0
-  echo "error: node xdut.g1 is outside the supplies by more than 1 V"
+  echo "error: node xdut.g1 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_g2 > 0
-  echo "error: node xdut.g2 is outside the supplies by more than 1 V"
+  echo "error: node xdut.g2 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_g3 > 0
-  echo "error: node xdut.g3 is outside the supplies by more than 1 V"
+  echo "error: node xdut.g3 is outside the supplies by more than 1 V at the operating point"
 end
 if outside_g4 > 0
-  echo "error: node xdut.g4 is outside the supplies by more than 1 V"
+  echo "error: node xdut.g4 is outside the supplies by more than 1 V at the operating point"
 end
 if short+wrong+outside_out+outside_d1+outside_d2+outside_d3+outside_g1+outside_g2+outside_g3+outside_g4 eq 0
   echo "held_v = $&held_v"

@@ -47,7 +47,7 @@ The plan "belstack architecture" was changed after each finding of "Design revie
    "R39", "The width loop sized the stack for the fall at the largest kick and judged the fall of the drawn network, so a spec of 2.88 V at 4.47 pF was refused at 1125 ps against 1118 ps.", "The loop grows the width until the larger of the two falls meets the target.", "size-r39-judged-fall in tests/size.test on tests/cases/size_r39_2v88_4p47.spec", "covered"
    "R40", "With the main ring's n+ taps removed, DRC passed on the supply diode's own unwired n+ ring.", "The supply diode is now the pnp units of R37, outside the deep n-well, whose base ring is wired to ``hv`` by mcon, metal1 and via1.", "fault no_ring_taps (the ring without its n+ diffusion and contacts, its metal kept), caught by drc through Magic's nwell.4 on stack_core and stack_switch", "covered"
    "R41", "An extraction with resistance counts the devices' own contacts, about 1.1 Ohm a terminal at 17 fingers of 7 um, and the peak current is about 45 mA at ff_cold.", "The fall relation counts the writer's path resistance with the devices' licon and mcon cuts, and the wiring capacitance that the capacitance-only extraction gives per um of stack width (``doc/stack_core_wiring.tsv``, written by ``belstack wiring``; ``make wiring`` fails when the layout's wiring is more than 5 percent from it), and the width grows to meet the fall budget with them: 23 fingers. The writer gives 6.63 Ohm of contacts and 1.01 Ohm of metal; Magic's extraction gives 8.96 Ohm at the devices' terminals, since it also counts the diffusion and local interconnect there.", "confirm-predicted-fall_ps in tests/confirm.test against the schematic fall without them; the fire bench on the extraction with resistance at every corner in tests/cases/extracted_core.tsv (``make study``), all within the 250 ps budget", "covered"
-   "R42", "The power-up study's ramps of ``hv`` from 0 V at ff_cold ended with ``out`` at 5.80 V, the drains near 5.84 V and the gates at 1.3, 2.9 and 4.8 kV on the 23-finger core, and the release from the low state did not end in 1800 s.", "The state is a second root of the kit's res_xhigh_po, whose body turns into a negative resistance past about 7.65 V per um, and ngspice's Newton iteration from every node at 0 V finds it (the Simulation hazards below). The power-up decks solve their first point by gmin stepping, and the hold, fire and power-up decks print an error line instead of their figures when a probed node has been more than 1 V below ``vss`` or above the highest ``hv`` of the run. The kit's root stands in ``signoff/pending`` as belstack:kit:res_xhigh_po_root.", "study-powerup-root in tests/study.test on the recorded deck ``tests/cases/powerup_ff_cold_op.sp``; benches-range-hold and benches-range-fire in tests/benches.test (a stand-in node just past and just inside each limit); the power-up study on the whole block extracted with capacitance only at every corner in tests/cases/powerup_block.tsv (``make study``), where every ramp, operating point and release ends on the held state, and on the core in tests/cases/powerup.tsv and tests/cases/powerup_rc.tsv", "covered"
+   "R42", "The power-up study's ramps of ``hv`` from 0 V at ff_cold ended with ``out`` at 5.80 V, the drains near 5.84 V and the gates at 1.3, 2.9 and 4.8 kV on the 23-finger core, and the release from the low state did not end in 1800 s.", "The state is a second root of the kit's res_xhigh_po, whose body turns into a negative resistance past about 7.65 V per um, and ngspice's Newton iteration from every node at 0 V finds it (the Simulation hazards below). The power-up decks solve their first point by gmin stepping, and the hold, fire and power-up decks print an error line instead of their figures when a probed node lies more than 1 V below ``vss`` or above ``hv`` at the operating point that the run starts from. The kit's root stands in ``signoff/pending`` as belstack:kit:res_xhigh_po_root.", "study-powerup-root in tests/study.test on the recorded deck ``tests/cases/powerup_ff_cold_op.sp``; benches-range-hold and benches-range-fire in tests/benches.test (a stand-in node just past and just inside each limit); the power-up study on the whole block extracted with capacitance only at every corner in tests/cases/powerup_block.tsv (``make study``), where every ramp, operating point and release ends on the held state, and on the core in tests/cases/powerup.tsv and tests/cases/powerup_rc.tsv", "covered"
 
 A finding is covered when its fix is built and a test or sign-off item checks it. It is open when the fix is built and its test or run is not, and not built yet when the part that carries the fix does not exist.
 
@@ -70,7 +70,7 @@ Simulation hazards
 
 In the kit's combined ngspice library the body of the high-resistance poly resistor (res_xhigh_po) is a behavioural resistor, so ngspice applies no temperature coefficient to it and only the two heads follow temperature. In the ngspice runs of tests/passives.test a resistor of 0.35 by 100 um measures 737.4 kOhm at -40 and 27 C and 737.3 kOhm at 125 C. passives-simulated holds the values at -40 and 125 C within 0.02 percent of the model file's body at its 27 C value plus the heads at their temperature, and passives-resistor-tt holds the value at 27 C within 0.5 percent. The res_high_po type does follow temperature. The tool takes the temperature dependence from the coefficients in the model file instead (R11 and R15).
 
-The same body carries a voltage factor, 1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2) with bp2 negative, that falls through zero when the body holds about 7.65 V per um of its length (2843 V across one 371.54 um segment of the divider at ff_cold, from the model file's values). Past that the body is a negative resistance, so every circuit with it has a second operating point with nodes kilovolts from the supplies. On the core of 23 fingers at ff_cold with ``hv`` at 0 V, ngspice's Newton iteration from every node at 0 V lands there: G2, G3 and G4 sit at 1.33, 2.93 and 4.77 kV, the drains near 0.84 V, and the top segment of the divider has 4767 V across its body and carries 2.85 mA against that voltage, which is the kit's expression to the digit (study-powerup-root in tests/study.test, on the recorded deck ``tests/cases/powerup_ff_cold_op.sp``). Gmin stepping from the start (``.option noopiter``) finds the 0 V state on the same deck. On the whole block as extracted, the power-up ramp of 10 us at ff_cold without gmin stepping ended on the held state in a probe outside the tests, so whether Newton's iteration finds the root depends on the netlist as well as the corner. The power-up decks solve their first point that way, the benches start from the divider's taps, and every deck that starts from an operating point prints an error line instead of its figures when a probed node has been more than 1 V below ``vss`` or above the highest ``hv`` of the run (benches-range-hold and benches-range-fire in tests/benches.test). The G3 near 4 kV at ss_cold of benches-nodeset-case (tests/cases/op_ss_cold.sp) is the same root: in a probe of that deck outside the tests, xrd2's body held 4001 V and carried 2.80 mA against it.
+The same body carries a voltage factor, 1 - bp2 + bp2 sqrt(1 + (bq2 Efac V)^2) with bp2 negative, that falls through zero when the body holds about 7.65 V per um of its length (2843 V across one 371.54 um segment of the divider at ff_cold, from the model file's values). Past that the body is a negative resistance, so every circuit with it has a second operating point with nodes kilovolts from the supplies. On the core of 23 fingers at ff_cold with ``hv`` at 0 V, ngspice's Newton iteration from every node at 0 V lands there: G2, G3 and G4 sit at 1.33, 2.93 and 4.77 kV, the drains near 0.84 V, and the top segment of the divider has 4767 V across its body and carries 2.85 mA against that voltage, which is the kit's expression to the digit (study-powerup-root in tests/study.test, on the recorded deck ``tests/cases/powerup_ff_cold_op.sp``). Gmin stepping from the start (``.option noopiter``) finds the 0 V state on the same deck. On the whole block as extracted, the power-up ramp of 10 us at ff_cold without gmin stepping ended on the held state in a probe outside the tests, so whether Newton's iteration finds the root depends on the netlist as well as the corner. The power-up decks solve their first point that way, the benches start from the divider's taps, and every deck that starts from an operating point prints an error line instead of its figures when a probed node lies more than 1 V below ``vss`` or above ``hv`` at that operating point (benches-range-hold and benches-range-fire in tests/benches.test, and study-powerup-root, where the check names G2, G3 and G4). The check is not carried over the transient, whose excursions are the circuit's own and are judged by the stress rows; over the whole run it voided the divider_cap_stress fault's hold runs at ff_hot, where a drain dips to -1.10 V in the supply fall. The G3 near 4 kV at ss_cold of benches-nodeset-case (tests/cases/op_ss_cold.sp) is the same root: in a probe of that deck outside the tests, xrd2's body held 4001 V and carried 2.80 mA against it.
 
 For areas given in um2, the diode models of the same library give the series resistance as 600e-12 ohm (``rs_int`` of sky130_fd_pr__diode_pd2nw_05v5) or 900e-12 ohm (``rs`` of the pw2dn model), and ngspice divides it by the area. At a high-impedance node the series conductance then rounds away every other conductance. In review-supply-diode (tests/review.test) a 4 um2 p+ to n-well diode from ``out`` to ``hv`` in the block as sized at commit c9e3b2c (tests/cases/stack_switch_c9e3b2c.spice) at tt leaves ``out`` at 2.94 V in the operating point with the kit's series resistance, and within a millivolt of 5.0 V with ``rs_int=0``. On the block as now sized, ngspice finds no operating point at all with the kit's series resistance (review-supply-diode-now). Magic's extraction writes a diode with the kit's own ``rs_int``, so on the core extracted at a3a471b ``out`` sat near 1.12 V at tt, and the same deck with that resistance raised a billion times, still under a milliohm, holds ``out`` within a millivolt of 5.0 V (review-extracted-diode-rounding, tests/cases/op_tt_extracted_a3a471b.sp). The supply diode of the block is therefore the emitter-base junction of pnp units, and the p-well junctions in the benches use model cards copied from the kit's pw2dn model without ``rs`` (passives-card in tests/passives.test).
 

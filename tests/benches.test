@@ -626,35 +626,38 @@ test benches-nodesets "both benches start the operating point from the divider's
     }
 } -result {{.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5} {.nodeset v(xdut.d1)=1.25 v(xdut.g2)=1.25 v(xdut.d2)=2.5 v(xdut.g3)=2.5 v(xdut.d3)=3.75 v(xdut.g4)=3.75 v(out)=5}}
 
-# hv peaks at 5 V, so a probed node may reach from -1 V to 6 V
-test benches-range-hold "a probed node just past 1 V outside the supplies prints the error line naming it and no figure, one just inside the figures" -body {
+# hv is 5 V at the operating point, so a probed node may sit from -1 V to 6 V there; each stand-in node
+# starts at its value and returns to its held level 0.5 us later, and a lift to 6.5 V after the second
+# release is an excursion of the transient, which the check leaves to the stress rows
+test benches-range-hold "a probed node just past 1 V outside the supplies at the operating point prints the error line naming it and no figure, one just inside the figures" -body {
     set release [benchtest::at release2]
-    set time [expr {$release + 2e-6}]
     set load [list [benchtest::at fire2] 5.0 [benchtest::at fire2 1e-9] 0 $release 0 [expr {$release + 1e-6}] 5.0]
     set result {}
-    foreach {node level height} {g4 3.75 6.01 g4 3.75 5.99 d1 1.25 -1.01 d1 1.25 -0.99} {
+    foreach {node level height start} {g4 3.75 6.01 1 g4 3.75 5.99 1 d1 1.25 -1.01 1 d1 1.25 -0.99 1 g4 3.75 6.5 0} {
         set name range-hold-$node$height
-        set failed [catch {benchtest::hold $name [list out $load $node [benchtest::peak $level $time $height]]}]
+        set points [expr {$start ? [list 0 $height 0.5e-6 $level] : [benchtest::peak $level [expr {$release + 2e-6}] $height]}]
+        set failed [catch {benchtest::hold $name [list out $load $node $points]}]
         set log [benchtest::log $name]
-        lappend result $node $height $failed [regexp -line "^error: node xdut.$node is outside the supplies by more than 1 V\$" $log] \
-            [dict size [benchtest::figures $log]]
+        lappend result $node $height $failed [regexp -line "^error: node xdut.$node is outside the supplies by more than 1 V at the operating point\$" $log] \
+            [dict exists [benchtest::figures $log] stress_v]
     }
     set result
-} -result {g4 6.01 1 1 0 g4 5.99 0 0 19 d1 -1.01 1 1 0 d1 -0.99 0 0 19}
+} -result {g4 6.01 1 1 0 g4 5.99 0 0 1 d1 -1.01 1 1 0 d1 -0.99 0 0 1 g4 6.5 0 0 1}
 
-test benches-range-fire "the fire bench prints the error line for a node just past 1 V outside the supplies, and its figures just inside" -body {
+test benches-range-fire "the fire bench prints the error line for a node just past 1 V outside the supplies at the operating point, and its figures just inside and for a later excursion" -body {
     set result {}
-    foreach {node height} {g4 6.01 g4 5.99 out -1.01 out -0.99} {
+    foreach {node height start} {g4 6.01 1 g4 5.99 1 out -1.01 1 out -0.99 1 g4 6.5 0} {
         set name range-fire-$node$height
-        set waves [benchtest::collapse [list $node [list 10e-9 0 10.5e-9 $height 11e-9 0]]]
-        set failed [catch {benchtest::fire $name $waves}]
+        set level [dict get $benchtest::levels $node]
+        set points [expr {$start ? [list 0 $height 0.5e-9 $level] : [list 10e-9 0 10.5e-9 $height 11e-9 0]}]
+        set failed [catch {benchtest::fire $name [benchtest::collapse [list $node $points]]}]
         set log [benchtest::log $name]
         set named [expr {$node eq "out" ? "out" : "xdut.$node"}]
-        lappend result $node $height $failed [regexp -line "^error: node $named is outside the supplies by more than 1 V\$" $log] \
-            [expr {[dict size [benchtest::figures $log]] > 0}]
+        lappend result $node $height $failed [regexp -line "^error: node $named is outside the supplies by more than 1 V at the operating point\$" $log] \
+            [dict exists [benchtest::figures $log] stress_v]
     }
     set result
-} -result {g4 6.01 1 1 0 g4 5.99 0 0 1 out -1.01 1 1 0 out -0.99 0 0 1}
+} -result {g4 6.01 1 1 0 g4 5.99 0 0 1 out -1.01 1 1 0 out -0.99 0 0 1 g4 6.5 0 0 1}
 
 # the operating point that stalled a sizing pass, with and without the taps as its start, under the
 # sizing runs' start-up file

@@ -322,21 +322,23 @@ test study-powerup-range "every power-up deck solves its first point by gmin ste
     foreach deck [list [::belstack::study::ramp_deck $sizing $corner "* card" 1e-5 2e-5] [::belstack::study::op_deck $sizing $corner "* card" taps] \
             [::belstack::study::low_deck $sizing $corner "* card" 2e-5]] {
         lappend result [regexp -line {^\.option method=gear noopiter$} $deck] \
-            [lmap {line node} [regexp -all -line -inline {^  echo "error: node (\S+) is outside the supplies by more than 1 V"$} $deck] {set node}]
+            [lmap {line node} [regexp -all -line -inline {^  echo "error: node (\S+) is outside the supplies by more than 1 V at the operating point"$} $deck] {set node}]
     }
     set result
 } -result {1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4} 1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4} 1 {out xdut.d1 xdut.d2 xdut.d3 xdut.g1 xdut.g2 xdut.g3 xdut.g4}}
 
 # the recorded deck's top divider segment against the kit's body expression, evaluated from its
 # model file at ff_cold for the body voltage and the substrate voltage of the run
-test study-powerup-root "the recorded ff_cold deck finds the second root of the kit's resistor, whose top segment there carries current against its voltage, and gmin stepping finds 0 V" -body {
+test study-powerup-root "the recorded ff_cold deck finds the second root of the kit's resistor, whose top segment there carries current against its voltage, and the supplies check names the upper gates; gmin stepping finds 0 V" -body {
     set f [open tests/cases/powerup_ff_cold_op.sp]
     set deck [string map [list PDK_ROOT $::env(PDK_ROOT)] [read $f]]
     close $f
     set result {}
     foreach {name option} {newton "" gmin " noopiter"} {
         set folder [fresh powerup_root_$name]
-        ::belstack::ngspice::deck $folder [string map [list ".option method=gear\n" ".option method=gear$option\n"] $deck] $::belstack::confirm::init
+        lassign [::belstack::benches::range 4 op] checks outside
+        set checked [string map [list ".option method=gear\n" ".option method=gear$option\n" ".endc\n" "[join [concat $checks [::belstack::study::echoes {} $outside]] \n]\n.endc\n"] $deck]
+        ::belstack::ngspice::deck $folder $checked $::belstack::confirm::init
         set output [exec sh -c {cd "$1" && ngspice -b deck.sp 2>&1} sh $folder]
         set values {}
         foreach {line vector value} [regexp -all -line -inline {^(v\(\S+\)|@\S+) = (\S+)$} $output] { dict set values $vector $value }
@@ -355,9 +357,10 @@ test study-powerup-root "the recorded ff_cold deck finds the second root of the 
         } else {
             lappend result $name [expr {abs([dict get $values v(xdut.g4)]) < 0.01}]
         }
+        lappend result [lmap {line node} [regexp -all -line -inline {^error: node (\S+) is outside the supplies by more than 1 V at the operating point$} $output] {set node}]
     }
     set result
-} -result {newton 1 1 1 gmin 1}
+} -result {newton 1 1 1 {xdut.g2 xdut.g3 xdut.g4} gmin 1 {}}
 
 # bands at 5 V: out 10 mV, each drain 50 mV
 test study-powerup-settled "a run matches the operating point from the taps within 10 mV on out and 1 percent of hv on each drain" -body {

@@ -148,7 +148,7 @@ The fire bench fires once from the held state at 1 ns and runs for the sizing's 
 | over1_ns to over4_ns | the time each device spends with a counted term above the rating |
 | g1_least_v | the least V(G1) while `out` falls from 90 to 10 percent of `hv`, from 1 ps after the first crossing |
 
-A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, written as two diodes on model cards taken from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. One card carries the bottom wall and the other the sidewall, with the sidewall's php, mjsw and tphp also as its pb, mj and tpb, because ngspice's diode computes the forward sidewall charge above fc times php from the bottom wall's potential and grading. With one card that charge steps at that voltage (0.2674 V at 27 C), and a drain that crosses it on nanoamperes while `hv` rests at zero stops the time step (passives-cards-sidewall and passives-cards-step in tests/passives.test, review-sidewall-stop in tests/review.test). Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test). That point is a second root of the kit's res_xhigh_po, whose voltage factor turns its body into a negative resistance past about 7.65 V per um (the design review's Simulation hazards). Both benches, and the power-up study's decks, print an error line and no figure when `out`, an inner drain or a gate has been more than 1 V below `vss` or above the highest `hv` of the run (benches-range-hold and benches-range-fire in tests/benches.test), and the power-up decks solve their first point by gmin stepping (`.option noopiter`).
+A run in which a counted term is still above the rating at the stop prints an error line and no figure. Both benches add a junction from each p-well to `hv` at the area and perimeter that the layout writer draws for that p-well, written as two diodes on model cards taken from the kit's pw2dn model without its series resistance, because the combined library's value swamps a high-impedance node in ngspice. One card carries the bottom wall and the other the sidewall, with the sidewall's php, mjsw and tphp also as its pb, mj and tpb, because ngspice's diode computes the forward sidewall charge above fc times php from the bottom wall's potential and grading. With one card that charge steps at that voltage (0.2674 V at 27 C), and a drain that crosses it on nanoamperes while `hv` rests at zero stops the time step (passives-cards-sidewall and passives-cards-step in tests/passives.test, review-sidewall-stop in tests/review.test). Both start the operating point from the divider's taps (`.nodeset` on every inner drain and upper gate), because at ss_cold the solver otherwise found an operating point with G3 near 4 kV on one sizing of 18 fingers, from which the transient crawled for longer than the run limit (benches-nodeset-case in tests/benches.test). That point is a second root of the kit's res_xhigh_po, whose voltage factor turns its body into a negative resistance past about 7.65 V per um (the design review's Simulation hazards). Both benches, and the power-up study's decks, print an error line and no figure when `out`, an inner drain or a gate lies more than 1 V below `vss` or above `hv` at the operating point that the run starts from (benches-range-hold and benches-range-fire in tests/benches.test), and the power-up decks solve their first point by gmin stepping (`.option noopiter`). The check is not carried over the transient, because an excursion there is the circuit's own and the stress rows judge it: with the check over the whole run, a drain of the divider_cap_stress fault dipped to -1.10 V in the supply fall at ff_hot, and the error line voided the runs that catch that fault.
 
 ### Layout
 
@@ -225,7 +225,7 @@ The sequencer (`rtl/sequencer.v`) is not written yet. Its inputs `arm` and `fire
 
 ## Tests
 
-`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the error line of the hold and fire benches for a node just past 1 V outside the supplies and their figures just inside, the reading of the tool's own runs and the budgets just past each limit, each correction, a spread budget tightened to 0.03 V met by longer re-arm times in a later pass (a listed miss, belstack:test:size_corrected, because the four passes end at 0.0341 V at ss_hot), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the recorded ff_cold deck on the second root of the kit's resistor (its top divider segment's current against the kit's body expression) and on 0 V with gmin stepping, the power-up decks' start and supplies check, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, the divider faults' capacitor and factor against the recorded sweep, rows of the limits file stated at another `hv` or `load` and levels that no switch holds at `hv`, each just past and just inside, the armed budget at 2.5, 5 and 8 V and either side of the crossing of its two margins, the rows judged on stand-in figures (just past and on each limit, the worst of two corners in either order, a missing and a garbled figure) and their best figure over the passes, a bench's own error line named with its bench, corner and run folder, the written sizing's numbers and grid, and the table of specs: its specs against their generator, its record read back and each refusal run again.
+`make test` runs the tcltest suites in `tests/`. They check the spec reader against the cases in `tests/cases/`, table lookup on a table made from known functions and on damaged tables, the sweep and its parser on a small grid and on damaged run output, one entry of every column of the committed tables against direct ngspice runs (finite differences of DC currents for gm and gds, and the charge moved by a 10 mV ramp for each capacitance), the kit's passive values against ngspice and the resistors' temperature ratio against a hand calculation, the sizing's worst-corner picks, the limits file's units and corners, the clamp's length choice and each refusal just past and just inside its limit, the divider current and corrected re-arm time against hand calculations, the bench measurements on fixture circuits with known answers, the error line of the hold and fire benches for a node just past 1 V outside the supplies at the operating point and their figures just inside and for a later excursion, the reading of the tool's own runs and the budgets just past each limit, each correction, a spread budget tightened to 0.03 V met by longer re-arm times in a later pass (a listed miss, belstack:test:size_corrected, because the four passes end at 0.0341 V at ss_hot), the predicted fall time without the drawn path and the wiring, held level, leakage, re-arm time, on-state level and least on-state Vgs against the benches at tt and at the binding corners and the predicted `vdd` standby current at the hot corners, the predicted peak Vgs of the upper devices at tt and at the gate network's design corner and the predicted G1 droop at tt against the fire bench, the gate network's kick and peak against hand calculations and the clamp's bleed time against a transient of the clamp, the clamp Monte Carlo against a second seed and the kit's mismatch coefficient, the mismatch of one device written as one unit, as `m=4` and as `m=4 mult=4`, a stalled stand-in ngspice killed at its time-out, the Rc sweep's bounds and the attempts' worst figures, the recorded Rc sweep and ss_cold Monte Carlo read back against the sizing report and the stress_off row, the layout writer's Magic Tcl on a second run, its p-well report against Magic's extraction of its GDS and the bottom p-well against a hand calculation, the block's ports, probe labels, parts and driver fingers against the netlist, the pfet shape against the kit generator's drawing, and the block writer's refusals just inside and past the place of a gate pin, the reading of Magic's extraction on damaged input, the operating point of a recorded ss_cold block with and without the taps as its start, the recorded ff_cold deck on the second root of the kit's resistor (its top divider segment's current against the kit's body expression) and on 0 V with gmin stepping, the power-up decks' start and supplies check, the bottom-wall and sidewall junction cards against the single card and the single card's charge step against a hand calculation, one supply pnp unit's emitter current against ngspice at tt and ss_cold, the two recorded failures of R36 and R37 and their mends, the four scaled specs of `tests/cases/` against their generator, the spec of R39 sized rather than refused, the writer's vss path resistance against a hand calculation with the stripe contacts and via cuts just past their limits and the kit's values read from Magic's technology file and from damaged copies, the wiring charge of a stand-in core against a hand calculation with its file read back, damaged, and judged just inside and past 5 percent either way, the extracted-core, power-up, crossings and junction studies on stand-ins and damaged cores and blocks, the studies' rows of the cycle bench named apart and a row on an unknown bench refused, the MIM writer's refusal a grid step past the generator's largest side, and the capacitor sweep: its mis-drawn sizing (a side against a hand calculation, copies in the schematic, garbled factors), its factors nearest 1 in both orders and just past the limit, the statistic of its seeds against a hand calculation, its writer on stand-in runs with a guarded error, a stopped run and a missing run, the divider faults' capacitor and factor against the recorded sweep, rows of the limits file stated at another `hv` or `load` and levels that no switch holds at `hv`, each just past and just inside, the armed budget at 2.5, 5 and 8 V and either side of the crossing of its two margins, the rows judged on stand-in figures (just past and on each limit, the worst of two corners in either order, a missing and a garbled figure) and their best figure over the passes, a bench's own error line named with its bench, corner and run folder, the written sizing's numbers and grid, and the table of specs: its specs against their generator, its record read back and each refusal run again.
 
 The runner reads `tests/misses.tsv`, where each line names a failing case and its row of `signoff/pending`. A listed case runs every time, and when it fails the run prints `listed miss: CASE (ROW)` and does not count it as failed. A listed case that passes fails the run with a line that names the row to drop, and so does a listed case with no test when every file is run. A missing or garbled list, or a row that `signoff/pending` does not hold, fails the run before any test. The line before the closing count gives the number of listed misses, and `tests/runner.test` runs the runner on a fixture suite in `tests/cases/runner/` for each of these cases.
 
